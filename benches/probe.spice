@@ -1,0 +1,61 @@
+.subckt probe vss code=15 vt=0
+
+* SUPPLIES AND REFERENCE
+Vsup vdd vss {vdd}
+Vsupd vddd vss {vddd}
+Vsupa vdda vss {vdd}
+* the reference comes from outside the macro, so it has a supply of its own
+Vsupr vref vss {vdd}
+Iref vref iref 100u
+Ven en_s vss {vddd}
+Ren en_s en 1k
+Rcl clamp vss 1k
+
+* BAND CODE AND VTUNE
+Vb0 b0_s vss {vddd * (code % 2)}
+Vb1 b1_s vss {vddd * (floor(code / 2) % 2)}
+Vb2 b2_s vss {vddd * (floor(code / 4) % 2)}
+Vb3 b3_s vss {vddd * (floor(code / 8) % 2)}
+Rb0 b0_s b0 1k
+Rb1 b1_s b1 1k
+Rb2 b2_s b2 1k
+Rb3 b3_s b3 1k
+Vvt vt_s vss {vt}
+Rvt vt_s vtune 10k
+Cvt vtune vss 20p
+
+Xbias iref en clamp vtg vbp vvar ibuf vdd vss bias
+
+* PAIR ALONE
+* 1 H holds both sides at one DC level, as the coil does, and is open at f0
+Xpa tpa tna vtg vbp vdda vss pair
+Lbig tpa tna 1
+Vpa sa vss dc 0 ac 0.5
+Vna sna vss dc 0 ac 0.5 180
+Cpa sa tpa 1
+Cna sna tna 1
+* half the difference of the two short-circuit currents, for .noise
+Hsp nsp vss Vpa 0.5
+Hsn nsense nsp Vna -0.5
+
+* COIL ALONE
+Xca tca tnca cta coil
+Rca cta vss 1g
+Vpc sc vss dc 0 ac 0.5
+Vnc snc vss dc 0 ac 0.5 180
+Cpc sc tca 1
+Cnc snc tnca 1
+
+* WHOLE TANK WITH PAIR
+Xcore tp tn vtg vbp vtune vvar b0 b1 b2 b3 vdd vddd vss core
+Xcoil tp tn ct coil
+Xbuf tp tn outp outn ibuf vdd vss buffer
+* the divider's latches have no DC operating point, so 10 fF stands for its input here
+Cdiv outp vss 10f
+Cop outp vss 50f
+Con outn vss 50f
+Vpb sb vss dc 0 ac 0.5
+Vnb snb vss dc 0 ac 0.5 180
+Cpb sb tp 1
+Cnb snb tn 1
+.ends probe

@@ -1,0 +1,36 @@
+.subckt rig vss code=7 vt=0.6 dvdd=0 enable=1
+
+* SUPPLIES AND REFERENCE
+Vsup vdd vss {vdd + dvdd}
+Vsupd vddd vss {vddd}
+* the reference comes from outside the macro, so it has a supply of its own
+Vsupr vref vss {vdd}
+Iref vref iref 100u
+
+* CONTROLS
+* logic inputs through 1 kOhm, as from a standard cell
+Ven en_s vss {vddd * enable}
+Ren en_s en 1k
+Vcl clamp_s vss 0
+Rcl clamp_s clamp 1k
+Vb0 b0_s vss {vddd * (code % 2)}
+Vb1 b1_s vss {vddd * (floor(code / 2) % 2)}
+Vb2 b2_s vss {vddd * (floor(code / 4) % 2)}
+Vb3 b3_s vss {vddd * (floor(code / 8) % 2)}
+Rb0 b0_s b0 1k
+Rb1 b1_s b1 1k
+Rb2 b2_s b2 1k
+Rb3 b3_s b3 1k
+
+* LOOP FILTER
+Vvt vt_s vss {vt}
+Rvt vt_s vtune 10k
+Cvt vtune vss 20p
+
+Xdut vdd vddd vss iref vtune en clamp b0 b1 b2 b3 outp outn div puttank
+
+* LOADS
+Cop outp vss 50f
+Con outn vss 50f
+Cdiv div vss 20f
+.ends rig

@@ -1,0 +1,46 @@
+.subckt bias iref en clamp vtg vbp vvar ibuf vdd vss
+
+* ENABLE AND CLAMP LOGIC
+Xien_n enb en vss vss sg13_lv_nmos w=0.5u l=0.13u
+Xien_p enb en vdd vdd sg13_lv_pmos w=1u l=0.13u
+Xicl_n clampb clamp vss vss sg13_lv_nmos w=0.5u l=0.13u
+Xicl_p clampb clamp vdd vdd sg13_lv_pmos w=1u l=0.13u
+
+* REFERENCE
+* 100 uA diode, L 1 um for mirror accuracy; Vgs about 0.6 V at tt
+Xref nref nref vss vss sg13_lv_nmos w=4u l=1u
+* 2.5 kOhm lifts the pin to 0.85 V, the varactor bias, which so depends on neither vdd nor a mirror
+Xrvb iref nref vss rppd w=1u l=9.6u
+* en low parks the reference at ground, so every mirror below is off
+Xrefoff nref enb vss vss sg13_lv_nmos w=2u l=0.13u
+
+* TAIL GATE
+Xnt pd nref vss vss sg13_lv_nmos w=4u l=1u
+* tail is 28 of these, same L and finger width
+Xpd pd pd vdd vdd sg13_lv_pmos w=10u l=0.4u ng=2
+* 100 kOhm and 10 pF: 160 kHz corner, so tail noise near 1 MHz offset is cut
+Xrf pd vtg vss rppd w=0.5u l=192u
+Xcf vtg vdd cap_cmim w=80u l=80u
+* while clamped the filter is bypassed, so the tail settles in well under the 2 us wait
+Xbyn pd clamp vtg vss sg13_lv_nmos w=2u l=0.13u
+Xbyp pd clampb vtg vdd sg13_lv_pmos w=4u l=0.13u
+* en low pulls the tail gate to vdd
+Xtoff vtg en vdd vdd sg13_lv_pmos w=2u l=0.13u
+
+* PMOS GATE BIAS
+* 50 uA through 5 kOhm: vbp sits one pair Vsg below vdd - 0.25 V, so the tail keeps 0.25 V
+Xnb vbp nref vss vss sg13_lv_nmos w=2u l=1u
+Xrh vdd xh vss rppd w=1u l=19u
+* pair PMOS density: 128 um at 1.4 mA
+Xrep vbp vbp xh xh sg13_lv_pmos w=4.5u l=0.13u
+
+* VARACTOR GATE BIAS
+* taken from the reference pin; 100 kOhm and 5 pF, bypassed while clamped
+Xrvf iref vvar vss rppd w=0.5u l=192u
+Xcvf vvar vss cap_cmim w=58u l=58u
+Xbvn iref clamp vvar vss sg13_lv_nmos w=2u l=0.13u
+Xbvp iref clampb vvar vdd sg13_lv_pmos w=4u l=0.13u
+
+* BUFFER REFERENCE
+Xpb ibuf pd vdd vdd sg13_lv_pmos w=10u l=0.4u ng=2
+.ends bias

@@ -1,0 +1,34 @@
+.subckt buffer inp inn outp outn ibias vdd vss
+
+* INPUT COUPLING
+* The bottom plates face the tank, which absorbs their parasitic capacitance.
+xccp gatep inp cap_cmim w=10u l=10u ; 150 fF, 5x the gate load, 84% of the tank swing at the gate
+xccn gaten inn cap_cmim w=10u l=10u ; matches xccp
+xrgp gatep vbias vss rppd w=0.5u l=40u ; 21 kOhm, high-pass corner near 40 MHz
+xrgn gaten vbias vss rppd w=0.5u l=40u ; matches xrgp
+
+* INPUT BIAS
+* A scaled copy of the pair device stacked on a resistor puts the gates one Vgs above the tail headroom,
+* so the tail keeps 0.23 V at ss_cold without pushing the pair into triode at ff_cold.
+xrbt vdd vbias vss rppd w=0.5u l=30u ; 16 kOhm, 12 uA at tt
+xmbr vbias vbias vrep vss sg13_lv_nmos w=0.4u l=0.13u ; pair current density at 1/40 of the width
+xrbb vrep vss vss rppd w=0.5u l=50u ; 26 kOhm, sets the tail headroom
+
+* PAIR AND LOADS
+xm1 outn gatep tail vss sg13_lv_nmos w=16u l=0.13u ng=8 ; Vgs 0.7 V at 0.5 mA at ss_cold, 24 fF input per side
+xm2 outp gaten tail vss sg13_lv_nmos w=16u l=0.13u ng=8 ; matches xm1
+xrlp vdd outp vss rppd w=2u l=3.6u ; 500 Ohm, 0.5 V swing with the common mode 0.25 V below vdd
+xrln vdd outn vss rppd w=2u l=3.6u ; matches xrlp
+
+* TAIL MIRROR
+xmref ibias ibias vss vss sg13_lv_nmos w=8u l=0.5u ng=4 ; diode for the 100 uA reference, 2 um fingers
+xmtail tail ibias vss vss sg13_lv_nmos w=80u l=0.5u ng=40 ; 10 to 1, 0.88 to 1.06 mA over the corners
+
+* WIRE LOADS
+xwop outp vss cparasitic c=5f ; estimate
+xwon outn vss cparasitic c=5f ; estimate
+xwgp gatep vss cparasitic c=2f ; estimate
+xwgn gaten vss cparasitic c=2f ; estimate
+xwtail tail vss cparasitic c=3f ; estimate
+
+.ends buffer
