@@ -44,7 +44,7 @@ csern outn 0 50f
 
 * DIVIDER
 * The divider powers up with en low, where every node is driven. With en high the operating
-* point of the dynamic stages often fails to converge.
+* point of the dynamic stages fails to converge at ss_cold.
 ven enable 0 pwl(0 0 {ten} 0 {ten + 0.1n} {vddd} {tidle} {vddd} {tidle + 0.1n} 0)
 ren enable en 1k
 xdiv outp en div vddddiv 0 divider
@@ -98,7 +98,7 @@ wrdata divider_wave.txt v(outp) v(xdiv.x) v(xdiv.clk) v(xdiv.q1) v(div)
 
 * RUN 2 EN LOW
 * en falls and the drive stops at tidle, then the supply current and the edges at div are read.
-alterparam tidle=8n
+alterparam tidle=$&tidle
 reset
 tran 1p $&tend 0 5p
 let idiv = i(vmeas)

@@ -10,6 +10,7 @@ from puttank.waveform import WaveformError
 BOLTZMANN = 1.380649e-23
 TARGET_HZ = 2.5e9
 OFFSET_HZ = 1e6
+FLICKER_HZ = 1e4
 VTUNE_V = 0.6
 INCLUDES = ("spice/core.spice", "benches/probe.spice")
 GATE = "v(xp.xcore.xtuning.gp)"
@@ -66,25 +67,21 @@ echo "qloaded = $&q"
 
 
 def noise(code, f0):
-    """Differential short-circuit noise of the pair at f0 and 10 kHz, and varactor gate noise at the offset."""
+    """Differential short-circuit noise of the pair at f0 and at 10 kHz, and varactor gate noise at the offset."""
     control = f"""noise v(xp.nsense) vin lin 1 {f0} {f0}
 let s_f0 = onoise_spectrum ^ 2
 echo "s_active_f0 = $&s_f0"
 destroy all
-noise v(xp.nsense) vin lin 1 100meg 100meg
-let s_white = onoise_spectrum ^ 2
-echo "s_active_white = $&s_white"
-destroy all
-noise v(xp.nsense) vin lin 1 10k 10k
+noise v(xp.nsense) vin lin 1 {FLICKER_HZ} {FLICKER_HZ}
 let s_low = onoise_spectrum ^ 2
-echo "s_active_10k = $&s_low"
+echo "s_active_low = $&s_low"
 destroy all
 noise {GATE} vin lin 1 {OFFSET_HZ} {OFFSET_HZ}
 let vn = onoise_spectrum
 echo "gate_noise_v = $&vn"
 """
     figures = ngspice.run("noise", probe_deck(code, control), includes=INCLUDES)
-    return need(figures, "s_active_f0", "s_active_white", "s_active_10k", "gate_noise_v")
+    return need(figures, "s_active_f0", "s_active_low", "gate_noise_v")
 
 
 def main():
@@ -92,12 +89,13 @@ def main():
     code = pick_code(temperature)
     f0, gtank, q, kvco = tank(code)
     amplitude = oscillator.tank_runs("amplitude", {"osc": (code, VTUNE_V)})["osc"].peak
-    s_active, s_white, s_low, gate_noise = noise(code, f0)
+    s_active, s_low, gate_noise = noise(code, f0)
 
     # per-side conductance; the differential half of two independent sides carries 2kTG
     s_tank = 2 * BOLTZMANN * temperature * gtank
     factor = 1 + s_active / s_tank
-    corner = 10e3 * max(s_low / s_white - 1, 0)
+    # 1/f below the corner, measured against the same white level near f0 that the noise factor uses
+    corner = FLICKER_HZ * max(s_low / s_active - 1, 0)
     power = amplitude ** 2 * gtank / 4
     leeson = (2 * factor * BOLTZMANN * temperature / power) * (1 + (f0 / (2 * q * OFFSET_HZ)) ** 2) \
         * (1 + corner / OFFSET_HZ)

@@ -6,13 +6,13 @@ xmenn enb en vss vss sg13_lv_nmos w=0.3u l=0.13u ; drives gates only
 
 * INPUT COUPLING
 * The bottom plate faces the buffer output, the stronger of the two nodes.
-xcc x in cap_cmim w=10u l=10u ; 150 fF, XX
+xcc x in cap_cmim w=10u l=10u ; 150 fF, 65 to 76% of the buffer swing reaches x
 
 * SELF-BIASED INVERTER
 * With en low the feedback opens and x is pulled to vddd, so clk rests high and no inverter sits at its trip point.
-xmip n0 x vddd vddd sg13_lv_pmos w=15u l=0.13u ng=8 ; 1.5x the NMOS, best ratio at 3.4 GHz ss_cold
-xmin n0 x vss vss sg13_lv_nmos w=10u l=0.2u ng=5 ; L 0.2 um for lower Vt, gain near threshold at ss_cold
-xrfb n0 fb vss rppd w=0.5u l=60u ; 31 kOhm, light load on n0
+xmip n0 x vddd vddd sg13_lv_pmos w=15u l=0.13u ng=8 ; 1.5x the NMOS, best of 1.25 to 2.5 at ss_cold
+xmin n0 x vss vss sg13_lv_nmos w=10u l=0.2u ng=5 ; L 0.2 um lowers Vt, 10 um reaches 3.6 GHz at ss_cold
+xrfb n0 fb vss rppd w=0.5u l=60u ; 31 kOhm, 16 kOhm loaded n0 too much at ss_cold
 xmfn fb en x vss sg13_lv_nmos w=0.3u l=0.13u ; feedback switch, well below xrfb
 xmfp fb enb x vddd sg13_lv_pmos w=0.3u l=0.13u ; feedback switch, well below xrfb
 xmpu x en vddd vddd sg13_lv_pmos w=1u l=0.13u ; pulls x to vddd within 5 ns of en falling
@@ -33,10 +33,10 @@ xmop div q4 vddd vddd sg13_lv_pmos w=1u l=0.13u ; 20 fF at 200 MHz at most
 xmon div q4 vss vss sg13_lv_nmos w=0.5u l=0.13u ; 20 fF at 200 MHz at most
 
 * WIRE LOADS
-xwx x vss cparasitic c=2f ; estimate
-xwn0 n0 vss cparasitic c=2f ; estimate
-xwclk clk vss cparasitic c=3f ; estimate
-xwdiv div vss cparasitic c=2f ; estimate
+xwx x vss cparasitic c=2f ; routing estimate
+xwn0 n0 vss cparasitic c=2f ; routing estimate
+xwclk clk vss cparasitic c=3f ; routing estimate
+xwdiv div vss cparasitic c=2f ; routing estimate
 
 .ends divider
 
