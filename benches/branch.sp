@@ -2,7 +2,6 @@
 
 .param vvar = 0.85
 .param vcm = 0.45
-.param rbias = {vvar/100u}
 
 * TANK DRIVE
 * Y is taken at the pins, so the 25 Ohm source resistance does not enter the result.
@@ -12,16 +11,16 @@ Vtn driven 0 dc {vcm} ac 0.5 180
 Rtn driven tn 25
 
 * BIAS AND CONTROL
-* vvar is the bias block's 100 uA times its rppd, seen through that same resistance.
+* vvar comes through the bias block's 100 kOhm and 5 pF filter
 Vvar vvarsrc 0 {vvar}
-Rvar vvarsrc vvar {rbias}
+Rvar vvarsrc vvar 100k
+Cvar vvar 0 5p
 Vtune vtunesrc 0 dc 0
 Rtune vtunesrc vtune 1k
 Ctune vtune 0 10p
 
 Xdut tp tn vtune vvar 0 tuning
 
-.options num_threads=1
 
 .control
 let omega = 2*pi*2.5e9

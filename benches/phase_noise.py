@@ -1,13 +1,12 @@
-import math
+import os
 import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
-from puttank import ngspice, oscillator
+from puttank import leeson, ngspice, oscillator
 from puttank.ngspice import SimulationError, need
 from puttank.waveform import WaveformError
 
-BOLTZMANN = 1.380649e-23
 TARGET_HZ = 2.5e9
 OFFSET_HZ = 1e6
 FLICKER_HZ = 1e4
@@ -37,7 +36,7 @@ echo "f0_{tag} = $&f0_{tag}"
 """
 
 
-def pick_code(temperature):
+def pick_code():
     """The code whose f0 at vtune 0.6 V lies nearest 2.5 GHz, from AC runs."""
     control = "".join(f"alter v.xp.vb0 dc = {code % 2} * hi\nalter v.xp.vb1 dc = {code // 2 % 2} * hi\n"
                       f"alter v.xp.vb2 dc = {code // 4 % 2} * hi\nalter v.xp.vb3 dc = {code // 8 % 2} * hi\n"
@@ -85,22 +84,19 @@ echo "gate_noise_v = $&vn"
 
 
 def main():
-    temperature = float(__import__("os").environ["SIGNOFF_TEMP"]) + 273.15
-    code = pick_code(temperature)
+    temperature = float(os.environ["SIGNOFF_TEMP"]) + 273.15
+    code = pick_code()
     f0, gtank, q, kvco = tank(code)
     amplitude = oscillator.tank_runs("amplitude", {"osc": (code, VTUNE_V)})["osc"].peak
     s_active, s_low, gate_noise = noise(code, f0)
 
-    # per-side conductance; the differential half of two independent sides carries 2kTG
-    s_tank = 2 * BOLTZMANN * temperature * gtank
-    factor = 1 + s_active / s_tank
+    factor = leeson.noise_factor(s_active, gtank, temperature)
     # 1/f below the corner, measured against the same white level near f0 that the noise factor uses
-    corner = FLICKER_HZ * max(s_low / s_active - 1, 0)
-    power = amplitude ** 2 * gtank / 4
-    leeson = (2 * factor * BOLTZMANN * temperature / power) * (1 + (f0 / (2 * q * OFFSET_HZ)) ** 2) \
-        * (1 + corner / OFFSET_HZ)
+    corner = leeson.flicker_corner(s_low, s_active, FLICKER_HZ)
+    power = leeson.carrier_power(amplitude, gtank)
+    carrier = leeson.leeson(OFFSET_HZ, f0, q, factor, power, corner, temperature)
     # both gates taken as one, which overstates independent resistor noise by up to 3 dB
-    varactor = (kvco * gate_noise) ** 2 / (2 * OFFSET_HZ ** 2)
+    varactor = leeson.tuning_noise(kvco, gate_noise, OFFSET_HZ)
 
     print(f"code = {code}")
     print(f"f0_hz = {f0:.9g}")
@@ -111,10 +107,10 @@ def main():
     print(f"flicker_corner_hz = {corner:.6g}")
     print(f"kvco_mhz_per_v = {kvco / 1e6:.6g}")
     print(f"gate_noise_nv = {gate_noise * 1e9:.6g}")
-    print(f"l_leeson_dbc_hz = {10 * math.log10(leeson):.6g}")
-    print(f"l_varactor_dbc_hz = {10 * math.log10(varactor):.6g}")
+    print(f"l_leeson_dbc_hz = {leeson.dbc(carrier):.6g}")
+    print(f"l_varactor_dbc_hz = {leeson.dbc(varactor):.6g}")
     print("note: estimate; Leeson's form with device noise from .noise, since ngspice has no periodic noise analysis")
-    print(f"l_1mhz_dbc_hz = {10 * math.log10(leeson + varactor):.6g}")
+    print(f"l_1mhz_dbc_hz = {leeson.dbc(carrier + varactor):.6g}")
 
 
 if __name__ == "__main__":

@@ -20,7 +20,6 @@ Vg100 s100 0 dc {vbody + vgb0} ac 1
 Rg100 s100 g100 1
 Xv100 bw g100 bw bw sg13_lv_pmos w=20u l=1u ng=10
 
-.options num_threads=1
 
 .control
 let freq = 2.5e9

@@ -36,9 +36,12 @@ built yet names the pending row that stands for it.
      - The varactor works in depletion, where its bare slope falls about 3.6 times across the
        window, so kvco_min and kvco_max cannot both pass.
      - blocking
-     - Cc in series and a C-V sweep of the kit device at four corners before sizing.
-     - C-V and branch runs in the tuning note. Open: the slope still falls about 2.9 times, and
-       the kvco rows are pending.
+     - Cc in series and a C-V sweep of the kit device at four corners before sizing. The
+       varactor's source and drain moved to vss, so the channel never inverts and the curve no
+       longer turns back at the top of vtune.
+     - C-V and branch runs and the transient Kvco at four corners in the tuning note; rows
+       kvco_min, kvco_max and vtune_at_target, pending until the model's calibration picks the
+       code.
    * - R4
      - Start-up and amplitude budgeted at 2.5 GHz, where the coil loses least; f0 without the
        pair's capacitance overstates the factor.
@@ -73,7 +76,8 @@ built yet names the pending row that stands for it.
      - Noise on vvar modulates the varactors with the full Kvco, and the estimate counted only
        the pair and tail.
      - major
-     - vvar has its own RC filter; the estimate adds the gate noise from .noise through Kvco.
+     - vvar is taken from the reference pin through its own 100 kOhm and 5 pF filter; the estimate
+       adds the varactor gate noise from .noise through Kvco.
      - phase_noise bench prints l_varactor_dbc_hz and adds it to l_1mhz_dbc_hz.
    * - S3
      - The clock output had no swing, common-mode or duty-cycle limit, so a weak or lopsided

@@ -198,10 +198,10 @@ def main(arguments=None):
         print(f"waveform: {error}", file=sys.stderr)
         return 2
 
-    lead = f"{options.prefix}_" if options.prefix else ""
+    head = f"{options.prefix}_" if options.prefix else ""
     for name, value in (("frequency_hz", result.frequency_hz), (peak_name, result.peak),
                         ("period_spread", result.period_spread)):
-        print(f"{lead}{name} = {value:.9g}")
+        print(f"{head}{name} = {value:.9g}")
     return 0
 
 

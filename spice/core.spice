@@ -5,8 +5,8 @@ Xbank tp tn b0 b1 b2 b3 vddd vss bank
 
 * FIXED TRIM
 * sets 2.5 GHz near code 7.5 at vtune 0.6 V
-Xtrp tp vss cap_cmim w=15u l=15u
-Xtrn tn vss cap_cmim w=15u l=15u
+Xtrp tp vss cap_cmim w=16u l=16u
+Xtrn tn vss cap_cmim w=16u l=16u
 
 * ESTIMATED WIRE LOADS
 * tank rails across pair, tuning and bank and the run to the buffer input, 85 fF per side

@@ -24,12 +24,42 @@ hand-written SPICE subcircuit under `spice/`, one block a file.
 
 ## Results
 
-Figures come from `signoff run signoff/puttank.toml` on the schematic (no layout is drawn yet), worst
-over the corners tt, ss_hot, ss_cold and ff_cold, and over 10 fixed-seed mismatch samples where the
+Figures come from one `signoff run signoff/puttank.toml` of 2026-12-25 on the schematic (no layout
+is drawn yet), worst over the corners tt, ss_hot, ss_cold and ff_cold, and over 10 fixed-seed mismatch samples where the
 row says so. The phase noise is an estimate by Leeson's form, since ngspice has no periodic noise
 analysis.
 
-RESULTS_TABLE
+| row | limit | worst | where | status |
+|---|---|---|---|---|
+| function_typical: divide ratio, whole macro | 15.99 to 16.01 | 16.000 | tt | met |
+| function: margin of 2.5 GHz inside the range | at least 0 MHz | 175.4 MHz | ff_cold | met |
+| startup: safety factor | at least 2 | 2.067 | ss_hot | met |
+| startup_mismatch | at least 2 | 2.636 | tt, 10 samples | met |
+| amplitude: differential peak at the buffer input | at least 0.6 V | 0.773 V | ss_hot | met |
+| amplitude_mismatch | at least 0.6 V | 0.914 V | tt, 10 samples | met |
+| kvco_min | at least 70 MHz/V | 51.5 MHz/V | ff_cold | missed, pending |
+| kvco_max | at most 150 MHz/V | 225.1 MHz/V | ss_hot | missed, pending |
+| vtune_at_target | 0.3 to 0.9 V | 0.537 to 0.667 V | all | met at the bench's own code |
+| phase_noise (estimate) | at most -108 dBc/Hz | -102.1 dBc/Hz | ss_hot | missed, pending |
+| power | at most 8.5 mW | 5.34 mW | tt | met |
+| calibration_yield, agreement, logic_bench, logic_slack, logic_route | | | | not built, pending |
+| phase_noise_stretch (stretch) | at most -114 dBc/Hz | -102.1 dBc/Hz | ss_hot | missed |
+| pushing (stretch) | at most 30 MHz/V | 98.9 MHz/V | ss_cold | missed |
+
+Rows of the project's own configuration, from the design review:
+
+| row | limit | worst | where | status |
+|---|---|---|---|---|
+| coverage_top: code 0 at vtune 0.85 V | at least 2.61 GHz | 2.709 GHz | ss_cold | met |
+| coverage_bottom: code 15 at vtune 0.35 V | at most 2.39 GHz | 2.383 GHz | ff_cold | met |
+| clamp_error after 2 us | at most 10 mV | 3.4 mV | ss_cold | met |
+| settle_tail, 2 us after en | at most 1% | 0.0% | all | met |
+| settle_vvar, 2 us after en | at most 10 mV | 0.0 mV | all | met |
+| idle_current, en low | at most 5 uA | 0.14 uA | ff_cold | met |
+| idle_divider, en low | no toggle | 0 | all | met |
+| output_swing, each of outp and outn | at least 0.3 V pp | 0.380 V | ss_hot | met |
+| output common mode | 0.75 to 1.15 V | 0.842 to 1.070 V | ss_hot, ff_cold | met |
+| output duty cycle | 47 to 53% | 49.94 to 50.06% | | met |
 
 The rows that are not met, and the parts not built yet, are listed in `signoff/pending`, which CI
 prints.
@@ -41,7 +71,7 @@ prints.
 | vdd | supply | 1.2 V | core, bias, buffer, clamp |
 | vddd | supply | 1.2 V | divider, bank drivers, clamp control |
 | vss | ground | 0 V | one substrate tie net |
-| iref | input | 100 uA | reference current; the pin sits near 0.85 V, so the source needs 0.2 V of headroom at 1.08 V |
+| iref | input | 100 uA | reference current; the pin sits at vvar, 0.85 V at tt and 0.98 V at ss_hot, so the source needs 0.1 V of headroom there |
 | vtune | input | 0 to 1.2 V | from the loop filter, released while clamp is high |
 | en | input | vddd logic | enables bias and divider; with en low only leakage flows and div is static |
 | clamp | input | vddd logic | holds vtune at vdd/2 and bypasses the bias filters |
@@ -82,4 +112,19 @@ OPEN` means that everything that failed is on the pending list.
 
 ## Budgets
 
-BUDGET_TABLE
+Power at tt from the whole bench is 5.34 mW (limit 8.5 mW), with the tail at 2.64 mA, the buffer at
+0.98 mA and the divider at 0.42 mA.
+
+Wall times below are from the same `signoff run`, with eight runs sharing eight cores, so each is
+longer than the run alone would take.
+
+| run | wall time | budget |
+|---|---|---|
+| amplitude bench (two macros, 30 ns) | 48 to 63 s | 30 s a core-and-buffer transient |
+| whole bench (two macros and an idle one, 180 ns) | 404 to 610 s | 120 s a whole-macro transient: missed |
+| tuning bench (12 transients of 30 ns) | 323 to 387 s | |
+| phase noise bench | 25 to 27 s | |
+| whole `signoff run` | 625 s for the spec check | 30 minutes on 8 cores |
+
+The whole bench needs 20 divider cycles after settling, so each of its transients runs 180 ns, and
+it keeps both ends of the range and the idle state in one run.

@@ -20,6 +20,7 @@ The buffer is one NMOS differential pair with rppd loads to vdd and an NMOS tail
 | reference diode | 8 um / 0.5 um, 4 fingers | 100 uA |
 | tail | 80 um / 0.5 um, 40 fingers | 10 to 1 |
 | bias replica | 0.4 um / 0.13 um on rppd 26 kOhm, fed by rppd 16 kOhm | gate bias one Vgs above the tail headroom, 12 uA |
+| foot switch | 8 um / 0.13 um under the replica, gate on the reference diode | the replica leg is off with en low, when no reference flows |
 | wire loads | cparasitic, 5 fF per output, 2 fF per gate, 3 fF on the tail | estimates |
 
 The product of load resistance and tail current sets both swing and common mode, and the common mode window of 0.75 to 1.15 V bounds it on both sides. With the rppd and supply corners it must stay between about 0.38 and 0.6 V at tt. We took 0.5 V, which leaves 80 mV to the low end at ss_hot and 65 mV to the high end at ff_cold.
@@ -48,7 +49,7 @@ The waveforms go to buffer_wave.txt. A run takes 8 to 10 s of CPU on one thread.
 
 ## Results
 
-All rows come from `signoff sim build/dev/bufdiv.toml buffer --corner tt,ss_hot,ss_cold,ff_cold --at fin=2.2e9,2.5e9,2.8e9 -j 2`, where build/dev/bufdiv.toml is a scratch configuration that includes the locked limits, lists buffer and divider as cells and names the deck as bench buffer. The input peak was 0.300 to 0.304 V in every run.
+All rows come from `signoff sim tools/blocks.toml buffer --corner tt,ss_hot,ss_cold,ff_cold --at fin=2.2e9,2.5e9,2.8e9 -j 2`, which runs the deck as bench buffer. The input peak was 0.300 to 0.304 V in every run.
 
 | corner | fin (GHz) | swing outp (V) | swing outn (V) | cm (V) | duty (%) | current (mA) | cin (fF) | cin small-signal (fF) |
 |---|---|---|---|---|---|---|---|---|

@@ -52,7 +52,7 @@ The waveforms go to divider_wave.txt and divider_idle_wave.txt. A run of both tr
 
 ## Results
 
-The rows come from `signoff sim build/dev/bufdiv.toml divider --corner tt,ss_hot,ss_cold,ff_cold --at fin=2.0e9,2.5e9,3.2e9 -j 2`, with the scratch configuration described in the buffer note. The idle current is the same run's second transient.
+The rows come from `signoff sim tools/blocks.toml divider --corner tt,ss_hot,ss_cold,ff_cold --at fin=2.0e9,2.5e9,3.2e9 -j 2`. The idle current is the same run's second transient.
 
 | corner | fin (GHz) | ratio | single periods | current (mA) | idle (uA) | idle toggles |
 |---|---|---|---|---|---|---|
@@ -71,7 +71,7 @@ The rows come from `signoff sim build/dev/bufdiv.toml divider --corner tt,ss_hot
 
 A miscounted cycle would show as 15 or 17 in a single period. The excess of up to 0.007 at the ss corners is the delay of the clock path still settling with the bias of x.
 
-Frequency margin, from `signoff sim build/dev/bufdiv.toml divider --corner ss_hot,ss_cold --at fin=3.4e9,3.6e9,3.8e9 -j 2`:
+Frequency margin, from `signoff sim tools/blocks.toml divider --corner ss_hot,ss_cold --at fin=3.4e9,3.6e9,3.8e9 -j 2`:
 
 | corner | 3.4 GHz | 3.6 GHz | 3.8 GHz |
 |---|---|---|---|

@@ -1,11 +1,11 @@
 # Tuning network
 
-Each side of the tank drives a cap_cmim coupling capacitor Cc into an inner gate node. The varactor is an sg13_lv_pmos whose gate sits on that node and whose source, drain and n-well are all tied to vtune. A kit rppd resistor holds the gate at vvar. The gate then sees Vgb = vvar - vtune, so C falls and frequency rises as vtune rises. The block has one section per side and no internal bias levels.
+Each side of the tank drives a cap_cmim coupling capacitor Cc into an inner gate node. The varactor is an sg13_lv_pmos whose gate sits on that node, whose n-well is tied to vtune and whose source and drain sit on vss. A kit rppd resistor holds the gate at vvar. The gate then sees Vgb = vvar - vtune, so C falls and frequency rises as vtune rises. The block has one section per side and no internal bias levels. The sections up to "What does not meet the targets" describe the first version, with source and drain on vtune and Cc of 30 x 30 um; the last two sections give the change and the figures of the present version.
 
 | port | use |
 |---|---|
 | tp, tn | tank nodes, one branch each |
-| vtune | loop filter voltage, on the varactor wells and source/drain |
+| vtune | loop filter voltage, on the varactor wells |
 | vvar | gate bias, about 0.85 V from the bias block |
 | vss | rppd body |
 
@@ -24,7 +24,7 @@ The 30 kOhm resistor and Cc + Cv form a high-pass corner at about 2.6 MHz. Above
 
 ## Device C-V
 
-We swept one device of 20 um (10 fingers of 2 um) with its gate behind a 1 Ohm source, and read C from Im(Y)/omega at 2.5 GHz over Vgb -1.2 to +1.2 V. The flat band is read as the steepest point of the accumulation side. Each row comes from `signoff sim build/dev/tuning.toml tuning_cv --corner CORNER`, with C in fF and slopes in fF/V.
+We swept one device of 20 um (10 fingers of 2 um) with its gate behind a 1 Ohm source, and read C from Im(Y)/omega at 2.5 GHz over Vgb -1.2 to +1.2 V. The flat band is read as the steepest point of the accumulation side. Each row comes from `signoff sim tools/blocks.toml tuning_cv --corner CORNER`, with C in fF and slopes in fF/V.
 
 | L (um) | corner | C at -1.2 V | C min, at Vgb | flat band (V) | C at 0 V | C at 0.45 V | slope at 0 V | slope at 0.45 V | ratio |
 |---|---|---|---|---|---|---|---|---|---|
@@ -42,7 +42,7 @@ With vvar at 0.85 V, Vgb runs from 0.45 V at vtune 0.4 V to 0 V at vtune 0.85 V,
 
 ## Branch at four corners
 
-The branch testbench drives tp and tn in antiphase through 25 Ohm, feeds vvar through 8.5 kOhm (100 uA into rppd) and steps vtune from 0 to 1.2 V in 50 mV steps. It reads each side's Y at the pin. Slopes are over each 50 mV step from 0.40 to 0.85 V. The base rows come from `signoff sim build/dev/tuning.toml tuning_branch --corner CORNER`, and the others add `--at vvar=0.765` or `--at vvar=0.935`.
+The branch testbench drives tp and tn in antiphase through 25 Ohm, feeds vvar through 8.5 kOhm (100 uA into rppd) and steps vtune from 0 to 1.2 V in 50 mV steps. It reads each side's Y at the pin. Slopes are over each 50 mV step from 0.40 to 0.85 V. The base rows come from `signoff sim tools/blocks.toml branch --corner CORNER`, and the others add `--at vvar=0.765` or `--at vvar=0.935`.
 
 | corner | vvar (V) | C at 0.4 V (fF) | C at 0.6 V (fF) | C at 0.8 V (fF) | slope at 0.6 V (fF/V) | slope min (fF/V) | slope max (fF/V) | ratio | G at 0.6 V (uS) | Q at 0.6 V |
 |---|---|---|---|---|---|---|---|---|---|---|
@@ -72,3 +72,23 @@ The capacitance (450 fF) and the slope at 0.6 V (153 fF/V) meet their targets at
 Frequency turns back at the top of vtune. The C minimum lies at vtune 1.00 V at tt and at 0.95 V at ff_cold, and at 0.90 V at ff_cold once vvar drops to 0.765 V. Above it C rises again, which reverses the loop's sign. The vtune_at_target window reaches 0.9 V, so this matters at ff_cold.
 
 The kit's RF variant of the same device (rfmode=1, which adds the gate and well resistances) behaves very differently. A hand run of the tt branch deck with it gave 218 fF at 0.6 V, a slope of the wrong sign and a loss of 1.77 mS per side (Q about 2). The depletion charge must reach the well contact through the well resistance. All figures above use the default model, as every bench of the project does. The extracted core should be checked against this before the tuning network is drawn.
+
+## Source and drain on vss
+
+In the first version the source and drain sat on vtune, so above vtune of about 0.8 V the gate fell far enough below them for the channel to invert, and C rose again. In the transient the tank swing at the gate (about two thirds of it through Cc of 2 Cv) moved that turn to vtune 0.8 V. The tuning bench at tt read 2.5064 GHz at 0.8 V and 2.4913 GHz at 0.9 V, a local Kvco from 178 MHz/V down to -151 MHz/V (`signoff run signoff/puttank.toml`, tuning bench, code 8).
+
+With source and drain on vss the gate stays above them, so the channel never inverts and C keeps falling through depletion. The p+ junctions to the well are reverse-biased by vtune and load vtune only. The AC branch run at tt then falls monotonically from 718 fF at vtune 0 to 380 fF at 1.2 V (`signoff sim tools/blocks.toml branch --corner tt`, Cc 30 x 30 um).
+
+## Kvco at four corners
+
+Each row is a local Kvco over vtune 0.4 to 0.8 V from the transient sweep of the tuning bench, at the code of its own search at vtune 0.6 V.
+
+| attempt | change | tt | ss_hot | ss_cold | ff_cold | run |
+|---|---|---|---|---|---|---|
+| 1 | source and drain on vtune, Cc 30 x 30 um, vvar from a PMOS mirror into rppd | 15.7 to 178 | not run | not run | not run | `signoff run signoff/puttank.toml` |
+| 2 | source and drain on vss, Cc 30 x 30 um | 86.0 to 174.6 | not run | not run | not run | tuning bench of a scratch variant at tt |
+| 3 | Cc 26 x 26 um (1.0 pF, 141 fF/V at 0.6 V in the AC run), vvar from the reference pin | 69.3 to 137.3 | 107.6 to 225.1 | 82.2 to 168.0 | 51.5 to 95.0 | `signoff run signoff/puttank.toml` |
+
+Within one corner the slope now varies about 2 to 1 over the window, close to the 150/70 that the two rows allow. Across corners it moves about 2.3 times, because vvar and the flat band move in opposite directions. vvar is the reference diode's Vgs plus 0.25 V of rppd, so it is highest at ss_hot (0.98 V) and lowest at ff_cold, while the device's flat band is lowest at ss_hot (0.80 V). At ss_hot the window then sits nearest flat band, where the slope is steepest. The kvco rows stay on the pending list with these figures. The next step is a vvar that follows the flat band over temperature and holds still over process, rather than one that follows the NMOS threshold and the rppd sheet.
+
+vtune_at_target is met at every corner with the bench's own code (0.537 V at ss_cold to 0.667 V at ff_cold).
