@@ -3,9 +3,8 @@ import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
-from puttank.waveform import WaveformError, differential, measure, read_wrdata
-
-SETTLE_S = 15e-9
+from puttank.oscillator import measure_tanks
+from puttank.waveform import WaveformError
 
 CASES = {
     "c0_v850": "xhigh",
@@ -14,11 +13,10 @@ CASES = {
 
 
 def main():
-    time, columns = read_wrdata(Path(os.environ["SIGNOFF_DIR"]) / "tank.txt")
+    measured = measure_tanks(Path(os.environ["SIGNOFF_DIR"]) / "tank.txt", CASES.values())
     peaks = []
     for label, instance in CASES.items():
-        swing = differential(columns, f"v({instance}.xdut.tp)", f"v({instance}.xdut.tn)")
-        result = measure(time, swing, settle=SETTLE_S, min_cycles=20)
+        result = measured[instance]
         peaks.append(result.peak)
         print(f"vdiff_peak_v_{label} = {result.peak:.6g}")
         print(f"frequency_hz_{label} = {result.frequency_hz:.9g}")

@@ -3,19 +3,17 @@ import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
-from puttank.waveform import WaveformError, differential, measure, read_wrdata
+from puttank.oscillator import measure_tanks
+from puttank.waveform import WaveformError
 
-SETTLE_S = 15e-9
 STEP_V = 0.05
 
 
 def main():
-    time, columns = read_wrdata(Path(os.environ["SIGNOFF_DIR"]) / "tank.txt")
-    frequency = {}
-    for instance in ("xnominal", "xraised"):
-        swing = differential(columns, f"v({instance}.xdut.tp)", f"v({instance}.xdut.tn)")
-        frequency[instance] = measure(time, swing, settle=SETTLE_S, min_cycles=20).frequency_hz
-        print(f"frequency_hz_{instance[1:]} = {frequency[instance]:.9g}")
+    measured = measure_tanks(Path(os.environ["SIGNOFF_DIR"]) / "tank.txt", ("xnominal", "xraised"))
+    frequency = {instance: result.frequency_hz for instance, result in measured.items()}
+    for instance, value in frequency.items():
+        print(f"frequency_hz_{instance[1:]} = {value:.9g}")
     print(f"mhz_per_v = {abs(frequency['xraised'] - frequency['xnominal']) / STEP_V / 1e6:.6g}")
 
 

@@ -24,11 +24,12 @@ def main():
     code = search(frequency)
     print(f"code = {code}")
 
-    cases = {f"v{round(vtune * 1000)}": (code, vtune) for vtune in SWEEP_V}
-    runs = oscillator.tank_runs("sweep", cases)
-    sweep = [runs[label].frequency_hz for label in cases]
-    for label, value in zip(cases, sweep):
-        print(f"frequency_hz_{label} = {value:.9g}")
+    # one macro a run: a run holding several steps at the pace of all of them
+    sweep = []
+    for vtune in SWEEP_V:
+        label = f"v{round(vtune * 1000)}"
+        sweep.append(frequency(code) if vtune == CLAMP_V else oscillator.frequency(f"sweep_{label}", code, vtune))
+        print(f"frequency_hz_{label} = {sweep[-1]:.9g}")
 
     slopes = local_kvco(SWEEP_V, sweep, KVCO_SPAN_V)
     print(f"kvco_min_mhz_per_v = {slopes.min() / 1e6:.6g}")

@@ -31,10 +31,16 @@ wrdata {name}.txt {' '.join(probes)}
     output = directory / f"{name}.txt"
     output.unlink(missing_ok=True)
     ngspice.run(name, body, directory, INCLUDES)
-    time, columns = read_wrdata(output)
-    return {label: measure(time, differential(columns, f"v(x{label}.xdut.tp)", f"v(x{label}.xdut.tn)"),
-                           settle=SETTLE_S, min_cycles=20)
-            for label in cases}
+    measured = measure_tanks(output, [f"x{label}" for label in cases])
+    return {label: measured[f"x{label}"] for label in cases}
+
+
+def measure_tanks(path, instances, settle=SETTLE_S):
+    """Measurement of the differential tank voltage of each rig instance in a wrdata file."""
+    time, columns = read_wrdata(path)
+    return {instance: measure(time, differential(columns, f"v({instance}.xdut.tp)", f"v({instance}.xdut.tn)"),
+                              settle=settle, min_cycles=20)
+            for instance in instances}
 
 
 def frequency(name, code, vtune, directory=None):

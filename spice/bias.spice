@@ -7,9 +7,9 @@ Xicl_n clampb clamp vss vss sg13_lv_nmos w=0.5u l=0.13u
 Xicl_p clampb clamp vdd vdd sg13_lv_pmos w=1u l=0.13u
 
 * REFERENCE
-* 100 uA diode, L 1 um for mirror accuracy; Vgs about 0.6 V at tt
+* 100 uA diode, L 1 um for mirror accuracy; Vgs 0.60 V at 25 uA/um (gm/ID table, tt, L 1 um)
 Xref nref nref vss vss sg13_lv_nmos w=4u l=1u
-* 2.5 kOhm lifts the pin to 0.85 V, the varactor bias, which so depends on neither vdd nor a mirror
+* 2.5 kOhm lifts the pin to 0.85 V, the varactor bias, so vvar depends on neither vdd nor a mirror
 Xrvb iref nref vss rppd w=1u l=9.6u
 * en low parks the reference at ground, so every mirror below is off
 Xrefoff nref enb vss vss sg13_lv_nmos w=2u l=0.13u

@@ -90,7 +90,8 @@ make check         # the tests (pytest), then signoff run on signoff/puttank.tom
 
 `make sim BENCH=startup CORNER=ss_hot` runs one bench at one corner, `make tables` remakes the
 gm/ID and delay tables under `tables/`, and `make curves` remakes the tuning curves under
-`doc/curves/` (about 5 minutes on 8 cores, not part of CI).
+`doc/curves/` (208 transients, about 10 minutes on 8 cores, not part of CI). The
+curves at tt are in `doc/curves/tuning_tt.png` and `doc/curves/tuning_tt.csv`.
 
 The project needs `signoff`, the sign-off command installed on the design machines, with ngspice 45,
 the IHP SG13G2 kit under `$PDK_ROOT`, Python 3.11 with numpy and pytest, and matplotlib for the
