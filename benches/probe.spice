@@ -50,8 +50,9 @@ Cnc snc tnca 1
 Xcore tp tn vtg vbp vtune vvar b0 b1 b2 b3 vdd vddd vss core
 Xcoil tp tn ct coil
 Xbuf tp tn outp outn ibuf vdd vss buffer
-* the divider's latches have no DC operating point, so 10 fF stands for its input here
-Cdiv outp vss 10f
+* the divider's latches have no DC operating point, so 30 fF stands for its input here
+* (its 150 fF coupling MIM in series with the input inverter's gates)
+Cdiv outp vss 30f
 Cop outp vss 50f
 Con outn vss 50f
 Vpb sb vss dc 0 ac 0.5

@@ -16,7 +16,7 @@ Xrefoff nref enb vss vss sg13_lv_nmos w=2u l=0.13u
 
 * TAIL GATE
 Xnt pd nref vss vss sg13_lv_nmos w=4u l=1u
-* tail is 28 of these, same L and finger width
+* the tail is 32 of these, same L and finger width
 Xpd pd pd vdd vdd sg13_lv_pmos w=10u l=0.4u ng=2
 * 100 kOhm and 10 pF: 160 kHz corner, so tail noise near 1 MHz offset is cut
 Xrf pd vtg vss rppd w=0.5u l=192u
@@ -31,7 +31,7 @@ Xtoff vtg en vdd vdd sg13_lv_pmos w=2u l=0.13u
 * 50 uA through 5 kOhm: vbp sits one pair Vsg below vdd - 0.25 V, so the tail keeps 0.25 V
 Xnb vbp nref vss vss sg13_lv_nmos w=2u l=1u
 Xrh vdd xh vss rppd w=1u l=19u
-* pair PMOS density: 128 um at 1.4 mA
+* pair PMOS density: 128 um at 1.3 mA
 Xrep vbp vbp xh xh sg13_lv_pmos w=4.5u l=0.13u
 
 * VARACTOR GATE BIAS

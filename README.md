@@ -37,7 +37,7 @@ analysis.
 | startup_mismatch | at least 2 | 2.636 | tt, 10 samples | met |
 | amplitude: differential peak at the buffer input | at least 0.6 V | 0.773 V | ss_hot | met |
 | amplitude_mismatch | at least 0.6 V | 0.914 V | tt, 10 samples | met |
-| kvco_min | at least 70 MHz/V | 51.5 MHz/V | ff_cold | missed, pending |
+| kvco_min | at least 70 MHz/V | 51.3 MHz/V | ff_cold | missed, pending |
 | kvco_max | at most 150 MHz/V | 225.1 MHz/V | ss_hot | missed, pending |
 | vtune_at_target | 0.3 to 0.9 V | 0.537 to 0.667 V | all | met at the bench's own code |
 | phase_noise (estimate) | at most -108 dBc/Hz | -102.1 dBc/Hz | ss_hot | missed, pending |
@@ -121,11 +121,11 @@ longer than the run alone would take.
 
 | run | wall time | budget |
 |---|---|---|
-| amplitude bench (two macros, 30 ns) | 48 to 63 s | 30 s a core-and-buffer transient |
-| whole bench (two macros and an idle one, 180 ns) | 404 to 610 s | 120 s a whole-macro transient: missed |
-| tuning bench (12 transients of 30 ns) | 323 to 387 s | |
-| phase noise bench | 25 to 27 s | |
-| whole `signoff run` | 625 s for the spec check | 30 minutes on 8 cores |
+| amplitude bench (two macros, 30 ns) | 46 to 54 s | 30 s a core-and-buffer transient |
+| whole bench (two macros and an idle one, 180 ns) | 397 to 564 s | 120 s a whole-macro transient: missed |
+| tuning bench (11 transients of one macro, 30 ns each) | 210 to 232 s | |
+| phase noise bench | 22 to 24 s | |
+| whole `signoff run` | 564 s for the spec check | 30 minutes on 8 cores |
 
 The whole bench needs 20 divider cycles after settling, so each of its transients runs 180 ns, and
 it keeps both ends of the range and the idle state in one run.

@@ -9,7 +9,7 @@ stage, after both gmin and source stepping had failed.
 
 While the clock of a TSPC stage is still, its precharged nodes have no DC path to either rail, so
 the operating point has floating nodes inside a loop of inverting stages. The startup bench passed
-because its AC fixture stands a 10 fF capacitor in for the divider.
+because its AC fixture stands a 30 fF capacitor in for the divider.
 
 ## Fix
 

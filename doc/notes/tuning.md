@@ -87,7 +87,7 @@ Each row is a local Kvco over vtune 0.4 to 0.8 V from the transient sweep of the
 |---|---|---|---|---|---|---|
 | 1 | source and drain on vtune, Cc 30 x 30 um, vvar from a PMOS mirror into rppd | 15.7 to 178 | not run | not run | not run | `signoff run signoff/puttank.toml` |
 | 2 | source and drain on vss, Cc 30 x 30 um | 86.0 to 174.6 | not run | not run | not run | tuning bench of a scratch variant at tt |
-| 3 | Cc 26 x 26 um (1.0 pF, 141 fF/V at 0.6 V in the AC run), vvar from the reference pin | 69.3 to 137.3 | 107.6 to 225.1 | 82.2 to 168.0 | 51.5 to 95.0 | `signoff run signoff/puttank.toml` |
+| 3 | Cc 26 x 26 um (1.0 pF, 141 fF/V at 0.6 V in the AC run), vvar from the reference pin | 69.3 to 137.3 | 107.6 to 225.1 | 82.2 to 168.0 | 51.3 to 95.0 | `signoff run signoff/puttank.toml` |
 
 Within one corner the slope now varies about 2 to 1 over the window, close to the 150/70 that the two rows allow. Across corners it moves about 2.3 times, because vvar and the flat band move in opposite directions. vvar is the reference diode's Vgs plus 0.25 V of rppd, so it is highest at ss_hot (0.98 V) and lowest at ff_cold, while the device's flat band is lowest at ss_hot (0.80 V). At ss_hot the window then sits nearest flat band, where the slope is steepest. The kvco rows stay on the pending list with these figures. The next step is a vvar that follows the flat band over temperature and holds still over process, rather than one that follows the NMOS threshold and the rppd sheet.
 
