@@ -24,8 +24,8 @@ hand-written SPICE subcircuit under `spice/`, one block a file.
 
 ## Results
 
-Figures come from one `signoff run signoff/puttank.toml` of 2026-12-25 on the schematic (no layout
-is drawn yet), worst over the corners tt, ss_hot, ss_cold and ff_cold, and over 10 fixed-seed mismatch samples where the
+Figures come from the `signoff run signoff/puttank.toml` of a `.ci/run` in a clean clone on
+2026-12-25, on the schematic (no layout is drawn yet), worst over the corners tt, ss_hot, ss_cold and ff_cold, and over 10 fixed-seed mismatch samples where the
 row says so. The phase noise is an estimate by Leeson's form, since ngspice has no periodic noise
 analysis.
 
@@ -33,13 +33,13 @@ analysis.
 |---|---|---|---|---|
 | function_typical: divide ratio, whole macro | 15.99 to 16.01 | 16.000 | tt | met |
 | function: margin of 2.5 GHz inside the range | at least 0 MHz | 175.4 MHz | ff_cold | met |
-| startup: safety factor | at least 2 | 2.067 | ss_hot | met |
-| startup_mismatch | at least 2 | 2.636 | tt, 10 samples | met |
+| startup: safety factor | at least 2 | 2.066 | ss_hot | met |
+| startup_mismatch | at least 2 | 2.635 | tt, 10 samples | met |
 | amplitude: differential peak at the buffer input | at least 0.6 V | 0.773 V | ss_hot | met |
 | amplitude_mismatch | at least 0.6 V | 0.914 V | tt, 10 samples | met |
 | kvco_min | at least 70 MHz/V | 51.3 MHz/V | ff_cold | missed, pending |
 | kvco_max | at most 150 MHz/V | 225.1 MHz/V | ss_hot | missed, pending |
-| vtune_at_target | 0.3 to 0.9 V | 0.537 to 0.667 V | all | met at the bench's own code |
+| vtune_at_target | 0.3 to 0.9 V | 0.537 to 0.669 V | all | met at the bench's own code |
 | phase_noise (estimate) | at most -108 dBc/Hz | -102.1 dBc/Hz | ss_hot | missed, pending |
 | power | at most 8.5 mW | 5.34 mW | tt | met |
 | calibration_yield, agreement, logic_bench, logic_slack, logic_route | | | | not built, pending |
@@ -121,11 +121,11 @@ longer than the run alone would take.
 
 | run | wall time | budget |
 |---|---|---|
-| amplitude bench (two macros, 30 ns) | 46 to 54 s | 30 s a core-and-buffer transient |
-| whole bench (two macros and an idle one, 180 ns) | 397 to 564 s | 120 s a whole-macro transient: missed |
-| tuning bench (11 transients of one macro, 30 ns each) | 210 to 232 s | |
-| phase noise bench | 22 to 24 s | |
-| whole `signoff run` | 564 s for the spec check | 30 minutes on 8 cores |
+| amplitude bench (two macros, 30 ns) | 48 to 63 s | 30 s a core-and-buffer transient |
+| whole bench (two macros and an idle one, 180 ns) | 412 to 595 s | 120 s a whole-macro transient: missed |
+| tuning bench (11 transients of one macro, 30 ns each) | 212 to 234 s | |
+| phase noise bench | 24 to 26 s | |
+| whole `signoff run` | 596 s for the spec check | 30 minutes on 8 cores |
 
 The whole bench needs 20 divider cycles after settling, so each of its transients runs 180 ns, and
 it keeps both ends of the range and the idle state in one run.

@@ -91,4 +91,4 @@ Each row is a local Kvco over vtune 0.4 to 0.8 V from the transient sweep of the
 
 Within one corner the slope now varies about 2 to 1 over the window, close to the 150/70 that the two rows allow. Across corners it moves about 2.3 times, because vvar and the flat band move in opposite directions. vvar is the reference diode's Vgs plus 0.25 V of rppd, so it is highest at ss_hot (0.98 V) and lowest at ff_cold, while the device's flat band is lowest at ss_hot (0.80 V). At ss_hot the window then sits nearest flat band, where the slope is steepest. The kvco rows stay on the pending list with these figures. The next step is a vvar that follows the flat band over temperature and holds still over process, rather than one that follows the NMOS threshold and the rppd sheet.
 
-vtune_at_target is met at every corner with the bench's own code (0.537 V at ss_cold to 0.667 V at ff_cold).
+vtune_at_target is met at every corner with the bench's own code (0.537 V at ss_cold to 0.669 V at ff_cold).
