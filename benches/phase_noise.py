@@ -19,6 +19,7 @@ def probe_deck(code, control):
     return f"""Xp 0 probe code={code} vt={VTUNE_V}
 Vin in 0 dc 0 ac 1
 Rin in 0 1k
+.csparam hi = {{vddd}}
 .control
 {control}
 .endc
@@ -41,8 +42,7 @@ def pick_code():
     control = "".join(f"alter v.xp.vb0 dc = {code % 2} * hi\nalter v.xp.vb1 dc = {code // 2 % 2} * hi\n"
                       f"alter v.xp.vb2 dc = {code // 4 % 2} * hi\nalter v.xp.vb3 dc = {code // 8 % 2} * hi\n"
                       + ac_lines(f"c{code}", 101, 1.8e9, 3.4e9) for code in range(16))
-    figures = ngspice.run("codes", probe_deck(0, control).replace(".control", ".csparam hi = {vddd}\n.control"),
-                          includes=INCLUDES)
+    figures = ngspice.run("codes", probe_deck(0, control), includes=INCLUDES)
     frequencies = {code: need(figures, f"f0_c{code}")[0] for code in range(16)}
     return min(frequencies, key=lambda code: abs(frequencies[code] - TARGET_HZ))
 
