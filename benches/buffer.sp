@@ -38,7 +38,7 @@ xsource ibias mirror vdd vdd sg13_lv_pmos w=8u l=0.5u ng=4
 
 * BUFFER AND LOADS
 * The divider starts with en low, where its operating point is defined.
-xbuf inp inn outp outn ibias vddbuf 0 buffer
+xbuf inp inn outp outn ibias en vddbuf vddd 0 buffer
 cserp outp 0 50f
 csern outn 0 50f
 ven enable 0 pwl(0 0 0.2n 0 0.3n {vddd})

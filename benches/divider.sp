@@ -38,7 +38,7 @@ xmirror mirror mirror vdd vdd sg13_lv_pmos w=8u l=0.5u ng=4
 xsource ibias mirror vdd vdd sg13_lv_pmos w=8u l=0.5u ng=4
 
 * BUFFER AND LOADS
-xbuf inp inn outp outn ibias vdd 0 buffer
+xbuf inp inn outp outn ibias en vdd vddd 0 buffer
 cserp outp 0 50f
 csern outn 0 50f
 

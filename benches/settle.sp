@@ -15,7 +15,7 @@ Vddp vddp 0 {vdd}
 Xpair tank tank vtg vbp vddp 0 pair
 Vtune vtune 0 0.6
 Xtuning tank tank vtune vvar 0 tuning
-Xbuf tank tank outp outn ibuf vdd 0 buffer
+Xbuf tank tank outp outn ibuf en vdd vdd 0 buffer
 
 .control
 tran 2n 6.01u

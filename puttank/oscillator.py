@@ -1,4 +1,4 @@
-"""Transient runs of the whole macro in the bench rig, measured at the tank."""
+"""Transient runs of the whole macro in the bench rig, started from a settled varactor bias."""
 import os
 from pathlib import Path
 
@@ -6,41 +6,77 @@ from puttank import ngspice
 from puttank.waveform import differential, measure, read_wrdata
 
 INCLUDES = ("spice/core.spice", "spice/puttank.spice", "benches/rig.spice")
+# varactor gate of each side, with the sign of the kick that its tank node gets
+GATES = (("xcore.xtuning.gp", 1), ("xcore.xtuning.gn", -1))
+KICK_V = 0.05
+STEP_S = 4e-12
+FIRST_S = 15e-9
+FIRST_STEP_S = 8e-12
+FIRST_AVERAGE_S = 3e-9
 STOP_S = 30e-9
 SETTLE_S = 15e-9
 
 
-def tank_runs(name, cases, directory=None):
-    """cases maps a label to (code, vtune); returns label -> Measurement of the differential tank voltage."""
+def settled_deck(cases, probes, stop, output):
+    """Deck body that runs every rig instance of cases from a settled varactor bias.
+
+    cases maps a label to the rig's parameters as text (for example "code=0 vt=0.85"). The gate bias
+    corner lies far below any record here, so a gate pushed off its bias by the building swing would
+    stay off for the whole run. An operating point gives each gate its bias, a short first run shows
+    how far the swing moves it, and the measured run starts the gate that far on the other side.
+    """
+    instances, initial, parameters = [], [], []
+    operating, first, corrected, saved = [], [], [], []
+    for label, settings in cases.items():
+        rig = f"x{label}"
+        instances.append(f"X{label} 0 rig {settings}")
+        parameters.append(f"mean_{label}=0.5")
+        tank = [f"v({rig}.xdut.tp)", f"v({rig}.xdut.tn)"]
+        initial.append(f"{tank[0]}={{mean_{label}+{KICK_V}}} {tank[1]}={{mean_{label}-{KICK_V}}}")
+        operating += [f"let mean = ({tank[0]} + {tank[1]}) / 2", f"alterparam mean_{label} = $&mean"]
+        for index, (gate, sign) in enumerate(GATES):
+            name, node = f"gate_{label}_{index}", f"v({rig}.xdut.{gate})"
+            parameters.append(f"{name}=0.8")
+            # the gate takes its tank node's kick, so the coupling capacitor starts with its settled charge
+            initial.append(f"{node}={{{name}{sign * KICK_V:+g}}}")
+            saved.append(node)
+            operating += [f"let bias = {node}", f"set {name} = $&bias", f"alterparam {name} = $&bias"]
+            first += [f"meas tran shift_{name} avg {node} from={FIRST_S - FIRST_AVERAGE_S:g} to={FIRST_S:g}",
+                      f"let start = 2 * ${name} - shift_{name}",
+                      f"alterparam {name} = $&start"]
+            corrected += [f"meas tran end_{name} avg {node} from={SETTLE_S:g} to={stop:g}",
+                          f"let error = (end_{name} - ${name}) * 1000",
+                          f"echo \"gate_error_mv_{label}_{index} = $&error\""]
+    lines = [*instances, f".param {' '.join(parameters)}", f".ic {' '.join(initial)}", ".control",
+             "op", *operating, "reset",
+             f"save {' '.join(saved)}", f"tran {FIRST_STEP_S:g} {FIRST_S:g} 0 {FIRST_STEP_S:g}", *first, "reset",
+             f"save {' '.join(saved + probes)}", f"tran {STEP_S:g} {stop:g} 0 {STEP_S:g}", *corrected,
+             "set wr_singlescale", "set wr_vecnames", f"wrdata {output} {' '.join(probes)}", ".endc"]
+    return "\n".join(lines) + "\n"
+
+
+def rig_settings(code, vtune, *rest):
+    settings = f"code={code} vt={vtune}"
+    return settings + (f" dvdd={rest[0]}" if rest else "")
+
+
+def settled_run(name, cases, probes, stop=STOP_S, directory=None):
+    """Run cases from a settled bias; returns the printed figures and the wrdata record of probes."""
     directory = Path(directory or os.environ["SIGNOFF_DIR"])
-    instances, kicks, probes = [], [], []
-    for label, (code, vtune) in cases.items():
-        instances.append(f"X{label} 0 rig code={code} vt={vtune}")
-        kicks.append(f"v(x{label}.xdut.tp)=0.55 v(x{label}.xdut.tn)=0.45")
-        probes.append(f"v(x{label}.xdut.tp) v(x{label}.xdut.tn)")
-    body = "\n".join(instances) + f"""
-.ic {' '.join(kicks)}
-.control
-save {' '.join(probes)}
-tran 4p {STOP_S} 0 4p
-set wr_singlescale
-set wr_vecnames
-wrdata {name}.txt {' '.join(probes)}
-.endc
-"""
     output = directory / f"{name}.txt"
     output.unlink(missing_ok=True)
-    ngspice.run(name, body, directory, INCLUDES)
-    measured = measure_tanks(output, [f"x{label}" for label in cases])
-    return {label: measured[f"x{label}"] for label in cases}
+    figures = ngspice.run(name, settled_deck(cases, probes, stop, output.name), directory, INCLUDES)
+    return figures, read_wrdata(output)
 
 
-def measure_tanks(path, instances, settle=SETTLE_S):
-    """Measurement of the differential tank voltage of each rig instance in a wrdata file."""
-    time, columns = read_wrdata(path)
-    return {instance: measure(time, differential(columns, f"v({instance}.xdut.tp)", f"v({instance}.xdut.tn)"),
-                              settle=settle, min_cycles=20)
-            for instance in instances}
+def tank_runs(name, cases, directory=None):
+    """cases maps a label to (code, vtune) or (code, vtune, dvdd); returns label -> Measurement of the tank."""
+    probes = [f"v(x{label}.xdut.{node})" for label in cases for node in ("tp", "tn")]
+    _, (time, columns) = settled_run(name, {label: rig_settings(*case) for label, case in cases.items()},
+                                     probes, directory=directory)
+    return {label: measure(time, differential(columns, f"v(x{label}.xdut.tp)", f"v(x{label}.xdut.tn)"),
+                           settle=SETTLE_S, min_cycles=20)
+            for label in cases}
 
 
 def frequency(name, code, vtune, directory=None):

@@ -17,6 +17,7 @@ class Measurement:
     peak: float  # half of max minus min over the measured cycles
     cycles: int
     first_rise_s: float
+    drift_hz: float  # frequency of the second half of the cycles less that of the first half
 
 
 # READING
@@ -127,8 +128,9 @@ def measure(time, signal, settle=0.0, min_cycles=20, threshold=None):
         raise WaveformError(f"time and signal differ in shape ({time.shape} and {signal.shape})")
     if not (np.all(np.isfinite(time)) and np.all(np.isfinite(signal))):
         raise WaveformError("time or signal is not finite")
-    if min_cycles < 1:
-        raise WaveformError(f"min_cycles must be at least 1, not {min_cycles}")
+    # two cycles at least, so each half of the record has one for the drift
+    if min_cycles < 2:
+        raise WaveformError(f"min_cycles must be at least 2, not {min_cycles}")
 
     kept = time >= settle
     if np.count_nonzero(kept) < 2:
@@ -146,12 +148,16 @@ def measure(time, signal, settle=0.0, min_cycles=20, threshold=None):
 
     periods = np.diff(rises)
     span = (time >= rises[0]) & (time <= rises[-1])
+    half = cycles // 2
+    early = half / (rises[half] - rises[0])
+    late = (cycles - half) / (rises[-1] - rises[half])
     return Measurement(
         frequency_hz=cycles / (rises[-1] - rises[0]),
         period_spread=float(np.std(periods) / np.mean(periods)),
         peak=float(signal[span].max() - signal[span].min()) / 2,
         cycles=cycles,
         first_rise_s=float(rises[0]),
+        drift_hz=float(late - early),
     )
 
 

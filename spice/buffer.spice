@@ -1,4 +1,4 @@
-.subckt buffer inp inn outp outn ibias vdd vss
+.subckt buffer inp inn outp outn ibias en vdd vddd vss
 
 * INPUT COUPLING
 * The bottom plates face the tank, which absorbs their parasitic capacitance.
@@ -26,6 +26,10 @@ xrln vdd outn vss rppd w=2u l=3.6u ; matches xrlp
 xmref ibias ibias vss vss sg13_lv_nmos w=8u l=0.5u ng=4 ; diode for the 100 uA reference, 2 um fingers
 xmtail tail ibias vss vss sg13_lv_nmos w=80u l=0.5u ng=40 ; 10 to 1, 0.87 to 1.05 mA over the corners
 
+* OUTN DUMMY
+* outp drives the divider, so outn drives a copy of its input stage and both see one load.
+xdummy outn en vddd vss buffer_dummy
+
 * WIRE LOADS
 xwop outp vss cparasitic c=5f ; routing estimate
 xwon outn vss cparasitic c=5f ; routing estimate
@@ -34,3 +38,21 @@ xwgn gaten vss cparasitic c=2f ; routing estimate
 xwtail tail vss cparasitic c=3f ; routing estimate
 
 .ends buffer
+
+* Copy of the divider's input stage and clock driver, sizes as there, with the driver's output open.
+.subckt buffer_dummy in en vddd vss
+xmenp enb en vddd vddd sg13_lv_pmos w=0.5u l=0.13u
+xmenn enb en vss vss sg13_lv_nmos w=0.3u l=0.13u
+xcc x in cap_cmim w=10u l=10u
+xmip n0 x vddd vddd sg13_lv_pmos w=15u l=0.13u ng=8
+xmin n0 x vss vss sg13_lv_nmos w=10u l=0.2u ng=5
+xrfb n0 fb vss rppd w=0.5u l=60u
+xmfn fb en x vss sg13_lv_nmos w=0.3u l=0.13u
+xmfp fb enb x vddd sg13_lv_pmos w=0.3u l=0.13u
+xmpu x en vddd vddd sg13_lv_pmos w=1u l=0.13u
+xmcp clk n0 vddd vddd sg13_lv_pmos w=4.5u l=0.13u ng=2
+xmcn clk n0 vss vss sg13_lv_nmos w=3u l=0.2u ng=2
+xwx x vss cparasitic c=2f ; routing estimate
+xwn0 n0 vss cparasitic c=2f ; routing estimate
+xwclk clk vss cparasitic c=3f ; routing estimate
+.ends buffer_dummy

@@ -3,7 +3,7 @@ Xcore tp tn vtg vbp vtune vvar b0 b1 b2 b3 vdd vddd vss core
 * centre tap left open: the NMOS half sets the tank common mode
 Xcoil tp tn ct coil
 Xbias iref en clamp vtg vbp vvar ibuf vdd vss bias
-Xbuffer tp tn outp outn ibuf vdd vss buffer
+Xbuffer tp tn outp outn ibuf en vdd vddd vss buffer
 Xdivider outp en div vddd vss divider
 Xclamp clamp vtune vdd vddd vss clamp
 

@@ -129,6 +129,33 @@ def test_period_spread_same_in_either_order(frequencies):
     assert relative_error(result.frequency_hz, 1 / np.mean(periods)) < 1e-4
 
 
+@pytest.mark.parametrize("frequencies", [(2.4e9, 2.6e9), (2.6e9, 2.4e9)])
+def test_drift_sign_follows_the_step(frequencies):
+    first, second = frequencies
+    switch = 24 / first
+    stop = switch + 24.5 / second
+    time = np.linspace(0, stop, 200001)
+    cycles = np.where(time < switch, first * time, first * switch + second * (time - switch))
+    result = measure(time, np.sin(2 * np.pi * (cycles - 0.1)))
+
+    counts = np.arange(49) + 0.1
+    rises = np.where(counts <= 24, counts / first, switch + (counts - 24) / second)
+    expected = 24 / (rises[48] - rises[24]) - 24 / (rises[24] - rises[0])
+    assert abs(expected) > 0.9 * abs(second - first)
+    assert result.drift_hz == pytest.approx(expected, rel=1e-3)
+
+
+def test_drift_of_steady_sine_is_small():
+    time = jittered_time(30)
+    assert abs(measure(time, sine(time)).drift_hz) < 1e-4 * FREQUENCY
+
+
+def test_one_cycle_is_too_few_for_drift():
+    time = jittered_time(30)
+    with pytest.raises(WaveformError, match="at least 2"):
+        measure(time, sine(time), min_cycles=1)
+
+
 # RECORDS THAT MUST FAIL
 
 def test_truncated_record_fails():

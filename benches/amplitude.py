@@ -1,0 +1,36 @@
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+from puttank import oscillator
+from puttank.ngspice import SimulationError
+from puttank.waveform import WaveformError
+
+# both ends of the calibrated window
+CASES = {
+    "c0_v850": (0, 0.85),
+    "c15_v350": (15, 0.35),
+}
+
+
+def figures(measured):
+    """Printed figures from label -> Measurement of the tank; the row takes the lower peak."""
+    printed = {}
+    for label, result in measured.items():
+        printed[f"vdiff_peak_v_{label}"] = result.peak
+        printed[f"frequency_hz_{label}"] = result.frequency_hz
+        printed[f"drift_hz_{label}"] = result.drift_hz
+    printed["vdiff_peak_v"] = min(result.peak for result in measured.values())
+    return printed
+
+
+def main():
+    for name, value in figures(oscillator.tank_runs("tank", CASES)).items():
+        print(f"{name} = {value:.9g}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (SimulationError, WaveformError) as error:
+        sys.exit(f"amplitude: {error}")

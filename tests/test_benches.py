@@ -1,0 +1,194 @@
+import importlib.util
+import os
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT))
+
+from puttank import oscillator  # noqa: E402
+from puttank.waveform import Measurement, WaveformError  # noqa: E402
+
+VDD = 1.2
+
+
+def bench(name):
+    spec = importlib.util.spec_from_file_location(name, ROOT / "benches" / f"{name}.py")
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+def write_wrdata(path, time, columns):
+    names = ["time", *columns]
+    rows = np.column_stack([time, *columns.values()])
+    with open(path, "w") as handle:
+        handle.write(" ".join(names) + "\n")
+        for row in rows:
+            handle.write(" ".join(f"{value:.12e}" for value in row) + "\n")
+
+
+def result(frequency, peak=0.9, drift=0.0):
+    return Measurement(frequency_hz=frequency, period_spread=0.0, peak=peak, cycles=40, first_rise_s=15e-9,
+                       drift_hz=drift)
+
+
+# SETTLED START
+
+def test_every_gate_starts_with_the_kick_of_its_tank_node():
+    deck = oscillator.settled_deck({"osc": "code=3 vt=0.6"}, ["v(xosc.xdut.tp)"], 30e-9, "tank.txt")
+    initial = next(line for line in deck.splitlines() if line.startswith(".ic"))
+    assert "v(xosc.xdut.tp)={mean_osc+0.05}" in initial
+    assert "v(xosc.xdut.tn)={mean_osc-0.05}" in initial
+    assert "v(xosc.xdut.xcore.xtuning.gp)={gate_osc_0+0.05}" in initial
+    assert "v(xosc.xdut.xcore.xtuning.gn)={gate_osc_1-0.05}" in initial
+    assert "Xosc 0 rig code=3 vt=0.6" in deck
+
+
+def test_measured_run_starts_each_gate_mirrored_about_its_bias():
+    deck = oscillator.settled_deck({"osc": "code=3 vt=0.6"}, ["v(xosc.xdut.tp)"], 30e-9, "tank.txt").splitlines()
+    # operating point, first run, correction, measured run, in that order
+    first, measured = [index for index, line in enumerate(deck) if line.startswith("tran ")]
+    correction = deck.index("let start = 2 * $gate_osc_0 - shift_gate_osc_0")
+    assert deck.index("op") < first < correction < measured
+    assert deck[measured].split()[2] == "3e-08"
+
+
+def test_rig_settings_carry_a_supply_step_only_when_given():
+    assert oscillator.rig_settings(7, 0.6) == "code=7 vt=0.6"
+    assert oscillator.rig_settings(7, 0.6, 0.05) == "code=7 vt=0.6 dvdd=0.05"
+
+
+# AMPLITUDE AND PUSHING
+
+@pytest.mark.parametrize("high_peak, low_peak", [(1.0, 0.7), (0.7, 1.0)])
+def test_amplitude_takes_the_lower_peak_in_either_order(high_peak, low_peak):
+    printed = bench("amplitude").figures({"c0_v850": result(2.7e9, high_peak), "c15_v350": result(2.3e9, low_peak)})
+    assert printed["vdiff_peak_v"] == 0.7
+    assert printed["frequency_hz_c0_v850"] == 2.7e9
+    assert printed["frequency_hz_c15_v350"] == 2.3e9
+
+
+@pytest.mark.parametrize("raised", [2.495e9, 2.505e9])
+def test_pushing_reads_the_magnitude_of_the_step(raised):
+    printed = bench("pushing").figures({"nominal": result(2.5e9), "raised": result(raised)})
+    # 5 MHz over 50 mV, whatever its sign
+    assert printed["mhz_per_v"] == pytest.approx(100, rel=1e-6)
+
+
+# WHOLE
+
+def square(time, frequency, high):
+    phase = (time * frequency) % 1.0
+    return np.where(phase < 0.5, high, 0.0)
+
+
+def whole_columns(time, label, frequency, ratio):
+    swing = 0.2 * np.sin(2 * np.pi * frequency * time)
+    return {
+        f"v(x{label}.outp)": 0.95 + swing,
+        f"v(x{label}.outn)": 0.95 - swing,
+        f"v(x{label}.div)": square(time, frequency / ratio, VDD),
+        f"i(v.x{label}.vsup)": np.full_like(time, -4e-3),
+        f"i(v.x{label}.vsupd)": np.full_like(time, -0.5e-3),
+        f"v(x{label}.iref)": np.full_like(time, 0.85),
+    }
+
+
+def whole_case(label, frequency, ratio=16):
+    time = np.arange(0, 80e-9, 5e-12)
+    return bench("whole").case_figures(time, whole_columns(time, label, frequency, ratio), label, VDD, VDD)
+
+
+def test_whole_case_reads_frequency_through_the_divider():
+    figures = whole_case("c15_v0", 2.35e9)
+    assert figures["frequency_hz"] == pytest.approx(2.35e9, rel=1e-3)
+    assert figures["divide_ratio"] == pytest.approx(16, abs=0.005)
+    # 1.2 V x 4 mA + 1.2 V x 0.5 mA + 0.85 V x 100 uA
+    assert figures["power_mw"] == pytest.approx(5.485, rel=1e-3)
+    assert figures["out_swing_v"] == pytest.approx(0.4, rel=1e-2)
+    assert figures["out_duty_pct"] == pytest.approx(50, abs=0.5)
+
+
+@pytest.mark.parametrize("high, low, margin", [(2.70e9, 2.35e9, 150), (2.60e9, 2.30e9, 100)])
+def test_whole_range_margin_is_the_nearer_end(high, low, margin):
+    figures = bench("whole").summary({"c0_v1200": whole_case("c0_v1200", high), "c15_v0": whole_case("c15_v0", low)})
+    assert figures["range_margin_mhz"] == pytest.approx(margin, abs=1.5)
+
+
+@pytest.mark.parametrize("ratios", [(15, 16), (16, 15)])
+def test_whole_reports_the_ratio_farther_from_sixteen_in_either_order(ratios):
+    high, low = ratios
+    figures = bench("whole").summary({"c0_v1200": whole_case("c0_v1200", 2.7e9, high),
+                                      "c15_v0": whole_case("c15_v0", 2.35e9, low)})
+    assert figures["divide_ratio"] == pytest.approx(15, abs=0.01)
+
+
+def test_whole_fails_on_a_missing_column():
+    time = np.arange(0, 80e-9, 5e-12)
+    columns = whole_columns(time, "c15_v0", 2.35e9, 16)
+    del columns["v(xc15_v0.div)"]
+    with pytest.raises(WaveformError, match="v\\(xc15_v0.div\\)"):
+        bench("whole").case_figures(time, columns, "c15_v0", VDD, VDD)
+
+
+def test_whole_fails_on_too_few_divider_cycles():
+    time = np.arange(0, 40e-9, 5e-12)
+    with pytest.raises(WaveformError, match="cycles"):
+        bench("whole").case_figures(time, whole_columns(time, "c15_v0", 2.35e9, 16), "c15_v0", VDD, VDD)
+
+
+# IDLE
+
+def run_post(script, directory):
+    environment = dict(os.environ, SIGNOFF_DIR=str(directory), SIGNOFF_VDD=str(VDD), SIGNOFF_VDDD=str(VDD))
+    result = subprocess.run([sys.executable, str(ROOT / "benches" / script)], cwd=ROOT, env=environment,
+                            capture_output=True, text=True)
+    figures = {}
+    for line in result.stdout.splitlines():
+        name, _, value = line.partition(" = ")
+        figures[name] = float(value)
+    return result.returncode, figures, result.stderr
+
+
+def idle_columns(time, toggles=False):
+    return {
+        "v(xidle.div)": square(time, 50e6, VDD) if toggles else np.zeros_like(time),
+        "i(v.xidle.vsup)": np.full_like(time, -1e-6),
+        "i(v.xidle.vsupd)": np.full_like(time, -0.5e-6),
+    }
+
+
+def test_idle_reads_leakage_and_a_still_divider(tmp_path):
+    time = np.arange(0, 40e-9, 10e-12)
+    write_wrdata(tmp_path / "idle.txt", time, idle_columns(time))
+    code, figures, message = run_post("idle_post.py", tmp_path)
+    assert code == 0, message
+    assert figures["idle_ua"] == pytest.approx(1.5)
+    assert figures["idle_div_toggles"] == 0
+
+
+def test_idle_counts_a_divider_that_runs_with_en_low(tmp_path):
+    time = np.arange(0, 40e-9, 10e-12)
+    write_wrdata(tmp_path / "idle.txt", time, idle_columns(time, toggles=True))
+    code, figures, _ = run_post("idle_post.py", tmp_path)
+    assert code == 0
+    assert figures["idle_div_toggles"] > 0
+
+
+def test_idle_fails_on_a_short_record(tmp_path):
+    time = np.arange(0, 20e-9, 10e-12)
+    write_wrdata(tmp_path / "idle.txt", time, idle_columns(time))
+    code, _, message = run_post("idle_post.py", tmp_path)
+    assert code != 0
+    assert "record ends" in message
+
+
+def test_idle_fails_without_its_waveform(tmp_path):
+    code, _, message = run_post("idle_post.py", tmp_path)
+    assert code != 0
+    assert "no such file" in message
