@@ -1,6 +1,5 @@
 * tuning branch admittance at 2.5 GHz against vtune
 
-.param vvar = 0.85
 .param vcm = 0.45
 
 * TANK DRIVE
@@ -11,10 +10,12 @@ Vtn driven 0 dc {vcm} ac 0.5 180
 Rtn driven tn 25
 
 * BIAS AND CONTROL
-* vvar comes through the bias block's 100 kOhm and 5 pF filter
-Vvar vvarsrc 0 {vvar}
-Rvar vvarsrc vvar 100k
-Cvar vvar 0 5p
+* vvar from the bias block, enabled and not clamped
+Vdd vdd 0 {vdd}
+Iref vdd iref 100u
+Ven en 0 {vddd}
+Vcl clamp 0 0
+Xbias iref en clamp vtg vbp vvar ibuf vdd 0 bias
 Vtune vtunesrc 0 dc 0
 Rtune vtunesrc vtune 1k
 Ctune vtune 0 10p
@@ -80,7 +81,17 @@ echo "side_difference_ff = $&sidediff"
 alter vtune dc = 0.6
 op
 let gate = v(xdut.gp)
+let level = v(vvar)
 echo "vgate_vt0p60 = $&gate"
+echo "vvar_v = $&level"
+
+* GATE NOISE
+* Check this against 4kT/R over (2 pi f C) with C = Cc + Cv, since a resistor card that makes no
+* noise in .noise would leave it near zero.
+noise v(xdut.gp) vtunesrc dec 1 1meg 1meg
+setplot noise1
+let gate_noise = onoise_spectrum[0]*1e9
+echo "gate_noise_nv_rthz_1mhz = $&gate_noise"
 .endc
 
 .end

@@ -23,11 +23,15 @@ meas tran itail_wait find i(vddp) at=2.01u
 meas tran itail_final find i(vddp) at=6.01u
 meas tran vvar_wait find v(vvar) at=2.01u
 meas tran vvar_final find v(vvar) at=6.01u
+meas tran gate_wait find v(xtuning.gp) at=2.01u
+meas tran gate_final find v(xtuning.gp) at=6.01u
 let tail_error_pct = abs(itail_wait / itail_final - 1) * 100
 let vvar_error_mv = abs(vvar_wait - vvar_final) * 1000
+let gate_error_mv = abs(gate_wait - gate_final) * 1000
 let itail_ma = abs(itail_final) * 1000
 echo "tail_error_pct = $&tail_error_pct"
 echo "vvar_error_mv = $&vvar_error_mv"
+echo "gate_error_mv = $&gate_error_mv"
 echo "itail_ma = $&itail_ma"
 .endc
 .end

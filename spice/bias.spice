@@ -9,7 +9,7 @@ Xicl_p clampb clamp vdd vdd sg13_lv_pmos w=1u l=0.13u
 * REFERENCE
 * 100 uA diode, L 1 um for mirror accuracy; Vgs 0.60 V at 25 uA/um (gm/ID table, tt, L 1 um)
 Xref nref nref vss vss sg13_lv_nmos w=4u l=1u
-* 2.5 kOhm lifts the pin to 0.85 V, the varactor bias, so vvar depends on neither vdd nor a mirror
+* 2.5 kOhm between the pin and the diode; the pin sits 0.25 V above Vgs (0.98 V at ss_hot)
 Xrvb iref nref vss rppd w=1u l=9.6u
 * en low parks the reference at ground, so every mirror below is off
 Xrefoff nref enb vss vss sg13_lv_nmos w=2u l=0.13u
@@ -35,11 +35,17 @@ Xrh vdd xh vss rppd w=1u l=19u
 Xrep vbp vbp xh xh sg13_lv_pmos w=4.5u l=0.13u
 
 * VARACTOR GATE BIAS
-* taken from the reference pin; 100 kOhm and 5 pF, bypassed while clamped
-Xrvf iref vvar vss rppd w=0.5u l=192u
+* 25 uA into a forward p+/n-well junction, whose voltage has no process corner and falls with
+* temperature, as the varactor's flat band does. The own mirror keeps vvar off the tail's sizes.
+Xnv pv nref vss vss sg13_lv_nmos w=1u l=1u
+Xpvd pv pv vdd vdd sg13_lv_pmos w=5u l=1u
+Xpv vj pv vdd vdd sg13_lv_pmos w=5u l=1u $ L 1 um: 10 to 22 mV of vvar per volt of vdd
+Xjd vj vj vj vss sg13_lv_pmos w=6u l=1u $ source and drain junctions only, gate in accumulation
+* 100 kOhm and 5 pF, bypassed while clamped
+Xrvf vj vvar vss rppd w=0.5u l=192u
 Xcvf vvar vss cap_cmim w=58u l=58u
-Xbvn iref clamp vvar vss sg13_lv_nmos w=2u l=0.13u
-Xbvp iref clampb vvar vdd sg13_lv_pmos w=4u l=0.13u
+Xbvn vj clamp vvar vss sg13_lv_nmos w=2u l=0.13u
+Xbvp vj clampb vvar vdd sg13_lv_pmos w=4u l=0.13u
 
 * BUFFER REFERENCE
 Xpb ibuf pd vdd vdd sg13_lv_pmos w=10u l=0.4u ng=2

@@ -3,11 +3,6 @@ Xpair tp tn vtg vbp vdd vss pair
 Xtuning tp tn vtune vvar vss tuning
 Xbank tp tn b0 b1 b2 b3 vddd vss bank
 
-* FIXED TRIM
-* sets 2.5 GHz near code 7.5 at vtune 0.6 V
-Xtrp tp vss cap_cmim w=16u l=16u
-Xtrn tn vss cap_cmim w=16u l=16u
-
 * ESTIMATED WIRE LOADS
 * tank rails across pair, tuning and bank and the run to the buffer input, 85 fF per side
 Xwp tp vss cparasitic c=85f
