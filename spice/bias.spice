@@ -40,7 +40,7 @@ Xrep vbp vbp xh xh sg13_lv_pmos w=4.5u l=0.13u
 Xnv pv nref vss vss sg13_lv_nmos w=1u l=1u
 Xpvd pv pv vdd vdd sg13_lv_pmos w=5u l=1u
 Xpv vj pv vdd vdd sg13_lv_pmos w=5u l=1u $ L 1 um: 10 to 22 mV of vvar per volt of vdd
-Xjd vj vj vj vss sg13_lv_pmos w=6u l=1u $ source and drain junctions only, gate in accumulation
+Xjd vj vj vj vss sg13_lv_pmos w=3u l=1u $ source and drain junctions only, gate in accumulation
 * 100 kOhm and 5 pF, bypassed while clamped
 Xrvf vj vvar vss rppd w=0.5u l=192u
 Xcvf vvar vss cap_cmim w=58u l=58u
