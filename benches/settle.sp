@@ -14,7 +14,8 @@ Vtank tank 0 0.5
 Vddp vddp 0 {vdd}
 Xpair tank tank vtg vbp vddp 0 pair
 Vtune vtune 0 0.6
-Xtuning tank tank vtune vvar 0 tuning
+Vddd vddd 0 {vddd}
+Xtuning tank tank vtune vvar 0 0 vddd tuning
 Xbuf tank tank outp outn ibuf vdd 0 buffer
 
 .control
