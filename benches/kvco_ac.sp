@@ -7,8 +7,9 @@ Xp 0 probe code=0 vt=0
 
 .csparam hi = {vddd}
 .control
-* AC reads about 2% above the transient, so the code is the one nearest 2.55 GHz
-let target = 2.55e9
+* AC reads up to 1.6% above the transient at code 0 and 0.3% below it at code 15 (amplitude
+* bench against this deck at tt), so the code is the one nearest 2.52 GHz
+let target = 2.52e9
 let freq = vector(48)
 let best = 1e12
 let pick = 0
