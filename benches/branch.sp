@@ -92,9 +92,9 @@ echo "vvar_v = $&level"
 * GATE NOISE
 * Check this against 4kT/R over (2 pi f C) with C = Cc + Cv, since a resistor card that makes no
 * noise in .noise would leave it near zero.
-noise v(xdut.gp) vtunesrc dec 1 1meg 1meg
+noise v(xdut.gp) vtp dec 1 1meg 1meg
 setplot noise1
-let gate_noise = onoise_spectrum[0]*1e9
+let gate_noise = onoise_spectrum*1e9
 echo "gate_noise_nv_rthz_1mhz = $&gate_noise"
 .endc
 

@@ -1,94 +1,193 @@
 # Tuning network
 
-Each side of the tank drives a cap_cmim coupling capacitor Cc into an inner gate node. The varactor is an sg13_lv_pmos whose gate sits on that node, whose n-well is tied to vtune and whose source and drain sit on vss. A kit rppd resistor holds the gate at vvar. The gate then sees Vgb = vvar - vtune, so C falls and frequency rises as vtune rises. The block has one section per side and no internal bias levels. The sections up to "What does not meet the targets" describe the first version, with source and drain on vtune and Cc of 30 x 30 um; the last two sections give the change and the figures of the present version.
+Each side of the tank drives a cap_cmim coupling capacitor Cc into a gate node that carries repeated
+single-finger sg13_lv_pmos varactors on the kit's RF card (rfmode=1). Every varactor has its n-well
+on vtune and its source and drain on vss, and an rhigh resistor holds its gate node at vvar. The gate
+sees Vgb = vvar - vtune, so C falls and frequency rises as vtune rises, and the gate never falls
+below source and drain, so the channel never inverts. A second, smaller section per side is biased at
+vvar for band codes 8 to 15 and parked at vss for codes 0 to 7. The cell also holds the tank's fixed
+trim MIM, so the band centre is set inside the drawn cell.
+
+`spice/tuning.spice` is typed out by `tools/tuning_cell.py`. Edit the script's sizes and run it
+again to change the cell.
 
 | port | use |
 |---|---|
-| tp, tn | tank nodes, one branch each |
-| vtune | loop filter voltage, on the varactor wells |
-| vvar | gate bias, about 0.85 V from the bias block |
-| vss | rppd body |
+| tp, tn | tank nodes |
+| vtune | loop filter voltage, on every varactor well |
+| vvar | gate bias from the bias block |
+| vss | source and drain of the varactors, resistor bodies, trim bottom plates |
+| b3 | band MSB, switches the second section |
+| vddd | supply of the b3 inverter and the section switch |
 
-## Sizes
+## Devices
 
-| device | size | reason |
-|---|---|---|
-| Cc | 30 x 30 um, 1.35 pF | twice Cv at vtune 0.6 V, which gives 450 fF and 153 fF/V at tt |
-| varactor | 4 x (52 um / 1 um, 26 fingers of 2 um) | Cv 673 fF at vtune 0.6 V, L of 1 um for the flatter C-V |
-| bias resistor | rppd 0.5 x 59 um, 30 kOhm | 15 uS at the tank, gate bias corner at 2.6 MHz |
-| vvar | 0.85 V | top of the 0.3 to 0.85 V range of the bias block, closest to flat band |
+The list is per side, and the N side mirrors the P side.
 
-The MIM bottom plate faces the tank, so its substrate capacitance adds to the fixed tank capacitance and does not dilute the varactor. The kit allows a MIM down to 1.14 um wide and 1.30 um² (rules MIM.a and MIM.f of the kit's KLayout DRC deck) and up to 5625 um², and the model adds 40 aF per um of perimeter to 1.5 fF/um².
+| device | count per side | size | reason |
+|---|---|---|---|
+| main varactor | 28 | sg13_lv_pmos 8 um by 1 um, ng=1, rfmode=1 | Q 9.0 to 9.7 at Vgb 0.25 V over the corners, 30 fF each |
+| main Cc | 1 | cap_cmim 28 by 28 um, about 1.18 pF | about 1.4 Cv at vtune 0.6 V, sets Kvco |
+| main gate resistor | 1 | rhigh 0.5 by 202 um, about 550 kOhm | gate bias corner 143 kHz at tt with Cc + Cv |
+| section varactor | 4 | as the main varactor | slope at the codes where the MIM corner puts a bcs tank |
+| section Cc | 1 | cap_cmim 12 by 12 um | |
+| section gate resistor | 1 | as the main one | |
+| fixed trim | 1 | cap_cmim 9.35 by 9.35 um, about 133 fF | centres the band (coverage at four corners) |
 
-The 30 kOhm resistor and Cc + Cv form a high-pass corner at about 2.6 MHz. Above it the gate partly follows vtune, so the loop sees its VCO gain fall to about two thirds. The resistor accounts for about 15 uS of the branch loss and the MIM's 55 mOhm for about 3 uS. The resistor's noise is still to be computed.
+Shared by both sides are the b3 inverter (NMOS 0.5 um and PMOS 1 um, both 0.13 um long), the PMOS
+pass switch that puts vvar on the section's resistor node (1 um by 0.13 um, 0.7 V or more of gate
+drive) and the NMOS that parks that node at vss (0.5 um by 0.13 um). The cell holds 64 varactor
+instances in all, each with rfmode=1.
 
-## Device C-V
+## Varactor on the RF card
 
-We swept one device of 20 um (10 fingers of 2 um) with its gate behind a 1 Ohm source, and read C from Im(Y)/omega at 2.5 GHz over Vgb -1.2 to +1.2 V. The flat band is read as the steepest point of the accumulation side. Each row comes from `signoff sim tools/blocks.toml tuning_cv --corner CORNER`, with C in fF and slopes in fF/V.
+The RF card adds gate, well and junction resistances. Its well resistance per instance goes with
+ng/w while C goes with w times L, so the well RC of an instance goes with ng times L and a single
+finger is best. We swept single-finger instances from `signoff sim tools/blocks.toml varactor_rf
+--corner CORNER` (source and drain on ground, well at 0.6 V, C and Q at 2.5 GHz). At tt:
 
-| L (um) | corner | C at -1.2 V | C min, at Vgb | flat band (V) | C at 0 V | C at 0.45 V | slope at 0 V | slope at 0.45 V | ratio |
-|---|---|---|---|---|---|---|---|---|---|
-| 0.13 | tt | 29.3 | 17.6 at +0.375 | 0.825 | 18.1 | 17.7 | -1.9 | 1.2 | n/a |
-| 0.5 | tt | 123.0 | 35.5 at -0.15 | 0.85 | 36.1 | 42.6 | 6.2 | 29.0 | 4.67 |
-| 0.5 | ss_hot | 118.6 | 35.1 at -0.125 | 0.80 | 35.8 | 43.7 | 7.5 | 36.3 | 4.82 |
-| 0.5 | ss_cold | 120.2 | 34.3 at -0.225 | 0.875 | 35.2 | 41.2 | 5.9 | 25.9 | 4.38 |
-| 0.5 | ff_cold | 127.0 | 36.3 at -0.125 | 0.875 | 36.8 | 42.6 | 5.4 | 26.2 | 4.83 |
-| 1.0 | tt | 244.9 | 57.1 at -0.15 | 0.85 | 58.8 | 73.8 | 16.2 | 63.0 | 3.89 |
-| 1.0 | ss_hot | 236.3 | 57.4 at -0.125 | 0.825 | 59.1 | 76.9 | 18.5 | 77.5 | 4.19 |
-| 1.0 | ss_cold | 239.6 | 55.0 at -0.225 | 0.875 | 57.5 | 71.4 | 15.4 | 56.8 | 3.69 |
-| 1.0 | ff_cold | 252.6 | 58.0 at -0.125 | 0.875 | 59.3 | 73.2 | 14.9 | 57.6 | 3.87 |
+| instance | C at Vgb 0.25 V (fF) | Q at Vgb 0.25 V | Q at Vgb 0.45 V | flat band (V) | slope ratio, Vgb 0.45 to 0 V |
+|---|---|---|---|---|---|
+| 4 um by 1 um | 16.0 | 9.9 | 7.9 | 0.825 | 3.83 |
+| 8 um by 1 um | 30.3 | 9.4 | 7.6 | 0.825 | 3.82 |
+| 12 um by 1 um | 44.6 | 8.5 | 6.9 | 0.800 | 3.80 |
+| 16 um by 1 um | 58.9 | 7.6 | 6.2 | 0.800 | 3.76 |
+| 24 um by 1 um | 92.2 | 5.3 | 4.5 | 0.775 | 3.53 |
+| 8 um by 1.5 um | 40.5 | 5.9 | 4.8 | 0.775 | 3.44 |
+| 8 um by 1 um, default card | 26.7 | above 10^4 | above 10^4 | 0.850 | 3.96 |
 
-With vvar at 0.85 V, Vgb runs from 0.45 V at vtune 0.4 V to 0 V at vtune 0.85 V, which is depletion. The bare slope there falls 3.7 to 4.2 times at L = 1 um and 4.4 to 4.8 times at 0.5 um. At 0.13 um the C minimum moves up to Vgb +0.275 to +0.425 V at every corner, so the slope changes sign inside the window and that length is useless here. We took L = 1 um. Longer devices flatten a little more (hand sweeps gave a ratio of about 3.5 at 5 um), but we kept the length moderate for the sake of loss in real silicon.
+An earlier sweep of the same bench gave Q 24.9 for 4 um by 0.5 um (slope ratio 4.90) and Q 4.3 for
+4 um by 2 um (ratio 3.13). Beyond 8 um the gate resistance takes Q down, and a longer channel
+lowers Q faster than it flattens the curve. We took 8 um by 1 um, the widest instance that keeps Q
+near 9 at every corner (9.41 at tt, 9.00 at ss_hot, 9.69 at ss_cold and 9.55 at ff_cold), so the
+layout draws 28 plus 4 instances per side rather than about 60 at 4 um. The RF card also reads about
+13% more C than the default card for the same drawn width.
 
 ## Branch at four corners
 
-The branch testbench drives tp and tn in antiphase through 25 Ohm, feeds vvar through 8.5 kOhm (100 uA into rppd) and steps vtune from 0 to 1.2 V in 50 mV steps. It reads each side's Y at the pin. Slopes are over each 50 mV step from 0.40 to 0.85 V. The base rows come from `signoff sim tools/blocks.toml branch --corner CORNER`, and the others add `--at vvar=0.765` or `--at vvar=0.935`.
+`signoff sim tools/blocks.toml branch --corner CORNER` drives tp and tn in antiphase and takes vvar
+from the bias block. C includes the fixed trim, so Q is that of the whole cell. The section is
+parked (b3 low).
 
-| corner | vvar (V) | C at 0.4 V (fF) | C at 0.6 V (fF) | C at 0.8 V (fF) | slope at 0.6 V (fF/V) | slope min (fF/V) | slope max (fF/V) | ratio | G at 0.6 V (uS) | Q at 0.6 V |
-|---|---|---|---|---|---|---|---|---|---|---|
-| tt | 0.85 | 490.2 | 449.8 | 425.8 | 153.3 | 85.3 | 246.7 | 2.89 | 17.9 | 396 |
-| ss_hot | 0.85 | 520.5 | 469.8 | 440.4 | 189.3 | 103.9 | 313.7 | 3.02 | 17.3 | 426 |
-| ss_cold | 0.85 | 495.5 | 455.4 | 431.3 | 153.6 | 86.6 | 243.6 | 2.81 | 17.7 | 403 |
-| ff_cold | 0.85 | 468.6 | 434.0 | 413.3 | 132.1 | 73.1 | 210.3 | 2.88 | 18.2 | 375 |
-| tt | 0.765 | 470.2 | 438.1 | 418.9 | 123.7 | 66.9 | 193.2 | 2.89 | 18.1 | 381 |
-| tt | 0.935 | 516.4 | 464.3 | 434.5 | 191.2 | 107.1 | 327.0 | 3.05 | 17.6 | 415 |
-| ss_hot | 0.935 | 554.3 | 487.8 | 451.0 | 239.0 | 131.2 | 421.8 | 3.22 | 17.1 | 449 |
-| ss_cold | 0.935 | 521.2 | 469.9 | 440.0 | 190.4 | 108.1 | 319.7 | 2.96 | 17.5 | 421 |
-| ff_cold | 0.765 | 451.6 | 423.9 | 407.4 | 106.7 | 54.8 | 165.9 | 3.03 | 18.5 | 361 |
+| corner | vvar (V) | C at 0.4 V (fF) | C at 0.6 V (fF) | C at 0.8 V (fF) | slope at 0.6 V (fF/V) | slope ratio, 0.40 to 0.85 V | Q at 0.6 V | gate noise at 1 MHz (nV/rtHz) |
+|---|---|---|---|---|---|---|---|---|
+| tt | 0.839 | 739.4 | 703.2 | 679.6 | 144.7 | 2.38 | 21.1 | 12.2 |
+| ss_hot | 0.745 | 766.7 | 731.0 | 707.9 | 142.3 | 2.30 | 21.1 | 12.2 |
+| ss_cold | 0.870 | 774.7 | 735.1 | 709.3 | 157.8 | 2.38 | 20.6 | 9.7 |
+| ff_cold | 0.876 | 703.4 | 669.4 | 647.1 | 135.9 | 2.36 | 21.6 | 13.6 |
 
-The last three rows are the corners with vvar moved by the rppd corner, as the bias block will move it. At tt a 10% change in vvar moves C at 0.6 V by -2.6% and +3.2% and the slope at 0.6 V by -19% and +25%. This is because a vvar step only shifts the whole curve along vtune. The gate sits at vvar within 5 uV in every run.
+By hand, 4kT/R of 550 kOhm over 2 pi f (Cc + Cv) with about 2.0 pF gives 13.7 nV/rtHz at 1 MHz
+at tt, against 12.2 nV/rtHz from .noise, so the rhigh resistor makes its noise there.
 
-With 1.93 pF per side at 2.5 GHz, 1 fF/V of branch slope is about 0.65 MHz/V of Kvco. Over 0.4 to 0.8 V this gives an estimated local Kvco of 63 to 160 MHz/V at tt, 77 to 203 at ss_hot, 64 to 158 at ss_cold and 54 to 136 at ff_cold with vvar fixed. With vvar following the rppd corner it gives 97 to 273 at ss_hot, 80 to 207 at ss_cold and 43 to 107 at ff_cold.
+## Band centre
 
-## What does not meet the targets
+The trim moved from the core into this cell and shrank from 16 um to 9.35 um, because the RF pair
+and the heavier branch added capacitance. Figures from `signoff sim signoff/puttank.toml amplitude
+--corner CORNER`, with the pair on the RF card as described under Runs:
 
-The capacitance (450 fF) and the slope at 0.6 V (153 fF/V) meet their targets at tt. The slope ratio over 0.4 to 0.85 V is 2.8 to 3.2 at the four corners against the 1.4 aimed for, so the Kvco rows (70 to 150 MHz/V) cannot pass with this branch.
+| corner | code 0 at vtune 0.85 V (GHz) | code 15 at vtune 0.35 V (GHz) | amplitude, worst code (V) |
+|---|---|---|---|
+| tt | 2.7400 | 2.3274 | 0.866 |
+| ss_hot | 2.7610 | 2.2948 | 0.733 |
+| ss_cold | 2.7436 | 2.2847 | 0.779 |
+| ff_cold | 2.7389 | 2.3697 | 0.946 |
 
-- Cc does not flatten the slope enough. With Cc at 0.4 Cv and the branch kept at 450 fF, a hand ngspice run of the tt branch deck gave a ratio of 2.55 and only 55 fF/V at 0.6 V. As Cc shrinks, the ratio tends to about 2.4 at L = 1 um while the slope falls toward zero, because the bare capacitance changes by only about 25% across the window. Meeting 155 fF/V inside 0.55 pF needs Cc of about 2 Cv, where the ratio is close to the bare one.
-- Staggered sections cannot help while their levels lie below vvar. A lower level moves its section toward the C minimum, where its slope first shrinks and then reverses. A second section at 0.75 V raised the ratio to 3.2, and one at 0.65 V made the total slope negative at high vtune (sums of the tt C-V with Cc at 2 Cv).
-- A flat slope needs the window near flat band (Vgb about 0.85 V), so vvar would have to be about 1.3 to 1.5 V. Even there a single section reaches only about 1.9, because the steep part of the kit's C-V is only about 0.5 V wide (half the peak slope at Vgb 0.68 and 1.15 V, L = 1 um, tt).
-- vvar that follows rppd shifts the window by about 85 mV and widens the spread across corners to about 55 to 420 fF/V.
+coverage_top (at least 2.61 GHz) holds with 129 MHz to spare and coverage_bottom (at most
+2.39 GHz) with 20 MHz, both worst at ff_cold. The code step is at least 19 MHz at vtune 0.35, 0.6
+and 0.85 V at every corner (`kvco_ac` bench), so frequency falls monotonically with the code with
+the section switching at code 8.
 
-Frequency turns back at the top of vtune. The C minimum lies at vtune 1.00 V at tt and at 0.95 V at ff_cold, and at 0.90 V at ff_cold once vvar drops to 0.765 V. Above it C rises again, which reverses the loop's sign. The vtune_at_target window reaches 0.9 V, so this matters at ff_cold.
+## Gate bias corner and settling
 
-The kit's RF variant of the same device (rfmode=1, which adds the gate and well resistances) behaves very differently. A hand run of the tt branch deck with it gave 218 fF at 0.6 V, a slope of the wrong sign and a loss of 1.77 mS per side (Q about 2). The depletion charge must reach the well contact through the well resistance. All figures above use the default model, as every bench of the project does. The extracted core should be checked against this before the tuning network is drawn.
+The 550 kOhm rhigh resistors put the corner with Cc + Cv at about 143 kHz at tt and below 210 kHz at
+bcs (rhigh 25% low, MIM 10% low), under the 300 kHz that the loop needs. The gate time constant is
+then about 1.1 us at tt.
 
-## Source and drain on vss
+The settle bench (`signoff sim signoff/puttank.toml settle --corner tt`) now also prints the gate
+node. vvar itself is bypassed while clamp is high and settles (settle_vvar 1.03 mV at tt, limit
+10 mV). The gate reads 0.682 V at 2 us against 0.830 V at 6 us, 148 mV short. So the gates are not
+settled when calibration counts. The fix is a switch across each gate resistor while clamp is high,
+as the bias block does for its filters. That needs clamp (and vddd for its inverter) in the tuning
+cell, and clamp is not a port of the core, so it waits for a port change of the core and the macro.
 
-In the first version the source and drain sat on vtune, so above vtune of about 0.8 V the gate fell far enough below them for the channel to invert, and C rose again. In the transient the tank swing at the gate (about two thirds of it through Cc of 2 Cv) moved that turn to vtune 0.8 V. The tuning bench at tt read 2.5064 GHz at 0.8 V and 2.4913 GHz at 0.9 V, a local Kvco from 178 MHz/V down to -151 MHz/V (`signoff run signoff/puttank.toml`, tuning bench, code 8).
+| row | corner | figure | limit | run |
+|---|---|---|---|---|
+| settle_tail | tt | 0.0% | at most 1% | `signoff sim signoff/puttank.toml settle --corner tt` |
+| settle_vvar | tt | 1.03 mV | at most 10 mV | same run |
+| gate at 2 us against 6 us (no row) | tt | 148 mV | | same run |
+| clamp_error | tt | 2.5 mV | at most 10 mV | `signoff sim signoff/puttank.toml clamp --corner tt` |
 
-With source and drain on vss the gate stays above them, so the channel never inverts and C keeps falling through depletion. The p+ junctions to the well are reverse-biased by vtune and load vtune only. The AC branch run at tt then falls monotonically from 718 fF at vtune 0 to 380 fF at 1.2 V (`signoff sim tools/blocks.toml branch --corner tt`, Cc 30 x 30 um).
+These two benches take 13 to 15 minutes a corner with the RF varactors. The other corners were not
+run.
 
-## Kvco at four corners
+## Loss at start-up
 
-Each row is a local Kvco over vtune 0.4 to 0.8 V from the transient sweep of the tuning bench, at the code of its own search at vtune 0.6 V.
+The RF card makes the varactors lossy near the flat band, which vtune 0 V reaches. The branch bench
+reads 1.43 mS per side at vtune 0 V at tt, against 0.52 mS at 0.6 V. The start-up bench
+(`signoff sim signoff/puttank.toml startup --corner CORNER`, pair on the RF card) gives a safety
+factor of 2.19 at tt and 1.78 at ss_hot, both at code 15 and vtune 0 V, where the tank loses
+9.16 and 9.36 mS. The startup row (at least 2) therefore misses at ss_hot with this cell and the
+present pair sizes.
 
-| attempt | change | tt | ss_hot | ss_cold | ff_cold | run |
-|---|---|---|---|---|---|---|
-| 1 | source and drain on vtune, Cc 30 x 30 um, vvar from a PMOS mirror into rppd | 15.7 to 178 | not run | not run | not run | `signoff run signoff/puttank.toml` |
-| 2 | source and drain on vss, Cc 30 x 30 um | 86.0 to 174.6 | not run | not run | not run | tuning bench of a scratch variant at tt |
-| 3 | Cc 26 x 26 um (1.0 pF, 141 fF/V at 0.6 V in the AC run), vvar from the reference pin | 69.3 to 137.3 | 107.6 to 225.1 | 82.2 to 168.0 | 51.3 to 95.0 | `signoff run signoff/puttank.toml` |
+## Kvco
 
-Within one corner the slope now varies about 2 to 1 over the window, close to the 150/70 that the two rows allow. Across corners it moves about 2.3 times, because vvar and the flat band move in opposite directions. vvar is the reference diode's Vgs plus 0.25 V of rppd, so it is highest at ss_hot (0.98 V) and lowest at ff_cold, while the device's flat band is lowest at ss_hot (0.80 V). At ss_hot the window then sits nearest flat band, where the slope is steepest. The kvco rows stay on the pending list with these figures. The next step is a vvar that follows the flat band over temperature and holds still over process, rather than one that follows the NMOS threshold and the rppd sheet.
+Within one corner the local Kvco still falls about 1.9 to 1 across vtune 0.4 to 0.8 V. The rows
+allow 150/70 = 2.14 for the product of that window ratio and the spread across corners. The branch
+now sits on the RF card, vvar follows the flat band over process, and a section switched by b3 adds
+slope at the high codes, where a bcs MIM corner puts the calibrated code.
 
-vtune_at_target is met at every corner with the bench's own code (0.537 V at ss_cold to 0.669 V at ff_cold).
+The attempts below were judged by `signoff sim tools/blocks.toml kvco_ac --corner CORNER`, a
+small-signal estimate that picks the code nearest a target frequency at vtune 0.6 V and takes f0
+from Im(Y) = 0 at vtune 0.4 to 0.8 V. At the time of attempts 4 to 6 its target was 2.55 GHz, which
+picked codes one below the transient search. We then moved the target to 2.52 GHz from the
+amplitude bench's frequencies. Figures are MHz/V as min to max, with the code in parentheses.
+Attempts 1 to 3 are those of the first landing, on the default card.
+
+| attempt | change | tt | ss_hot | ss_cold | ff_cold | worst window ratio | max over min, all corners |
+|---|---|---|---|---|---|---|---|
+| 1 | source and drain on vtune, Cc 30 um, vvar from a PMOS mirror into rppd (tuning bench) | 15.7 to 178 | not run | not run | not run | | |
+| 2 | source and drain on vss, Cc 30 um (tuning bench) | 86.0 to 174.6 | not run | not run | not run | | |
+| 3 | Cc 26 um, vvar from the reference pin (tuning bench) | 69.3 to 137.3 | 107.6 to 225.1 | 82.2 to 168.0 | 51.3 to 95.0 | 2.0 | 4.39 |
+| 4 | RF card, 28 instances of 8 um, Cc 30 um, vvar from the junction (6 um), trim 11.5 um | 79.7 to 144.3 (6) | 69.9 to 145.5 (5) | 87.9 to 169.4 (4) | 73.1 to 137.6 (8) | 2.08 | 2.42 |
+| 5 | as 4, with a section of 4 instances behind 12 um of Cc switched by b3, trim 9.35 um | 82.0 to 149.0 (6) | 72.8 to 140.7 (5) | 90.7 to 166.6 (4) | 81.1 to 156.1 (8) | 1.93 | 2.29 |
+| 6 | as 5, junction 3 um (vvar 18 mV higher), Cc 28 um | 76.4 to 140.2 (7) | 75.9 to 122.3 (6) | 77.1 to 159.7 (5) | 80.3 to 146.2 (9) | 2.07 | 2.10 |
+
+The section lowered the spread between ss and ff. Raising vvar moved ss_hot's window toward the flat
+band, where the curve is flatter behind Cc. Attempt 6 is the first whose overall ratio fits inside
+2.14, but its ss_cold maximum sits above 150 MHz/V and the estimate is not the row.
+
+The rows themselves come from the tuning bench on attempt 6, `signoff sim signoff/puttank.toml tuning
+--corner CORNER`:
+
+| corner | code | kvco_min (MHz/V) | kvco_max (MHz/V) | window ratio | vtune_at_target (V) |
+|---|---|---|---|---|---|
+| tt | 8 | 65.6 | 122.5 | 1.87 | 0.575 |
+| ss_hot | 8 | 69.1 | 127.0 | 1.84 | 0.738 |
+| ss_cold | 7 | 68.7 | 127.4 | 1.85 | 0.514 |
+| ff_cold | 9 | 59.0 | 109.8 | 1.86 | 0.511 |
+
+kvco_max and vtune_at_target are met at every corner. kvco_min misses at every corner, worst at
+ff_cold with 59.0 MHz/V. Every corner has a window ratio of 1.84 to 1.87. tt, ss_hot and ss_cold lie
+within 4% of each other, and ff_cold sits about 14% lower, so the budget is 1.87 x 1.16 = 2.16
+against 2.14 (127.4 over 59.0 across the corners).
+
+- The transient reads Kvco about 14% under the small-signal estimate at tt (65.6 to 122.5 MHz/V at
+  code 8 against 76.4 to 140.2 at code 7), so attempts 4 to 6 aimed low.
+- The search put the code at 7 (ss_cold), 8 (tt and ss_hot) and 9 (ff_cold). The cap corner moves
+  the code by one or two steps only, so b3 turns the section on at tt, ss_hot and ff_cold alike and
+  cancels little of the MIM term. A section switched at code 10 would sit one code from tt and from
+  ff_cold, well inside the landing error and the tank spread that calibration must cover.
+- The 14% left at ff_cold is about the MIM term that Cc/(Cc + Cv) predicts.
+- A uniform scale of the slope cannot fit both rows while that term stays. Lifting ff_cold to
+  70 MHz/V takes 19% more slope, which puts ss_cold at about 151 MHz/V.
+
+So kvco_min stays missed after three attempts on this structure, with 59.0 MHz/V at ff_cold as its
+best figure, and attempt 6 is kept. Cancelling the MIM term needs something that knows the MIM
+corner more firmly than the band code does here, for example a Kvco measured by the calibration.
+
+## Runs
+
+Every figure above is on the schematic. For these runs the four pair transistors (Xmn1, Xmn2, Xmp1,
+Xmp2) carried rfmode=1 as a change of the working copy that is not committed, since the pair moves
+to the RF card separately. Design runs used `-j 1 --samples 0` so that each bench ran one ngspice
+process at a time.

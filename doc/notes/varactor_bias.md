@@ -1,23 +1,62 @@
-# Varactor bias and supply pushing
+# Varactor bias
 
-## Failure
+## Design
 
-The first bias block made vvar from 25 uA of a PMOS mirror into 34 kOhm of rppd. At 1.08 V the
-mirror output had about 0.23 V across it and left saturation, so vvar followed vdd. The pushing
-bench read 160.7 MHz/V at ss_hot and 145.5 MHz/V at ss_cold against 3.6 MHz/V at ff_cold
-(`signoff run signoff/puttank.toml`, pushing bench).
+vvar is the voltage of a forward-biased p+/n-well junction carrying 25 uA. The junction is an
+sg13_lv_pmos (3 um by 1 um) with gate, source and drain tied together as the anode and its well on
+vss, so only its source and drain junctions conduct and its gate rests in accumulation. In silicon
+this is the substrate PNP that CMOS references use, with its collector on the substrate. The 25 uA
+comes from a small mirror of its own (an NMOS leg off the reference diode into a PMOS pair of
+5 um by 1 um), so the tail's sizes never move vvar. The 100 kOhm and 5 pF filter follows as
+before and is bypassed while clamp is high.
 
-## Fix
+We chose the junction because its voltage has no process corner in the kit and falls with
+temperature, as the varactor's flat band does. The flat band was read on one single-finger RF
+instance of the tuning cell (8 um by 1 um, rfmode=1) as the steepest point of C against Vgb, in
+5 mV steps. It sits at 0.815 V at tt, 0.770 V at ss_hot and 0.835 V at both cold corners, so it
+moves about -0.76 mV/K and not with process. The junction moves about -1.55 mV/K, so the residue
+is a temperature term of about 0.8 mV/K.
 
-The reference current now flows through 2.5 kOhm of rppd above the reference diode, and vvar is
-taken from the pin through the 100 kOhm and 5 pF filter. vvar is then the diode's Vgs plus 0.25 V,
-which depends on neither vdd nor a mirror, and the leg that drew 25 uA is gone. The pin sits near
-0.85 V at tt and 0.98 V at ss_hot (settle bench), so the reference source needs about 0.1 V of
-headroom at ss_hot.
+| item | before | now |
+|---|---|---|
+| source of vvar | reference diode Vgs plus 0.25 V of rppd, taken at the iref pin | 25 uA into a p+/n-well junction |
+| vvar at tt, ss_hot, ss_cold, ff_cold (V) | 0.880, 0.984, 0.942, 0.797 | 0.840, 0.745, 0.871, 0.877 |
+| vvar above the flat band (mV) | +65, +214, +107, -38 | +25, -25, +36, +42 |
+| spread against the flat band (mV) | 252 | 67 |
 
-## What is left
+## Figures
 
-Pushing at ss_hot fell only to 103.8 MHz/V (`signoff sim signoff/puttank.toml pushing --corner
-ss_hot`). At 1.08 V the swing is limited by the supply rather than the tail current, so vdd moves the
-amplitude, and the varactors and junctions turn that into frequency. The pushing row is a stretch
-row. The amplitude control loop that is planned as later work is the fix.
+Each row comes from `signoff sim tools/blocks.toml vvar --corner CORNER`, and the before column
+from the same bench on the bias block of the first landing. The bench holds the bias
+block enabled and not clamped, reads vvar and the iref pin at vdd and at vdd + 50 mV, and sweeps
+the flat band of one varactor instance in the same run.
+
+| corner | vvar (V) | flat band (V) | vvar above flat band (mV) | vvar per volt of vdd (mV/V) | iref pin (V) |
+|---|---|---|---|---|---|
+| tt | 0.840 | 0.815 | +24.5 | 9.7 | 0.880 |
+| ss_hot | 0.745 | 0.770 | -24.9 | 19.8 | 0.984 |
+| ss_cold | 0.871 | 0.835 | +36.0 | 28.6 | 0.942 |
+| ff_cold | 0.877 | 0.835 | +42.0 | 6.4 | 0.797 |
+
+The first version of the junction (6 um wide) read 0.822, 0.724, 0.856 and 0.861 V, that is +7,
+-46, +21 and +26 mV against the flat band. We narrowed it to 3 um, which lifts vvar by about 18 mV,
+because the Kvco estimate then balanced ss_hot against ss_cold better (see the tuning note).
+
+## Pin headroom
+
+The iref pin no longer carries vvar. It still sits 0.25 V above the reference diode through the
+2.5 kOhm rppd of the REFERENCE section, at 0.88 V at tt and 0.98 V at ss_hot, so the 100 uA source
+keeps 0.1 V of headroom at 1.08 V. The resistor now serves no purpose. Removing it needs the mirror
+gates of the tail and PMOS gate bias sections moved from nref to the pin, which we left to the owner
+of those sections.
+
+## Limits of this bias
+
+- The temperature residue of about 0.8 mV/K leaves vvar 25 mV under the flat band at ss_hot and
+  36 to 42 mV over it at 0 C. Only a scaled bandgap sum (junction plus a PTAT term near 1.0 V,
+  divided down by a resistor ratio) reaches -0.76 mV/K at 0.82 V, because a junction plus PTAT
+  term at 0.82 V always falls about 1.5 mV/K. That needs an amplifier and a start-up circuit, which
+  we did not build.
+- The mirror output has 0.2 V across it at ss_cold, so vvar moves 6 to 29 mV per volt of vdd. At the
+  pushing bench's 50 mV step that is under 1.5 mV of vvar, small against the amplitude effect that
+  dominates pushing. The pushing bench was not run on this version.
