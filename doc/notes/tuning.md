@@ -109,6 +109,9 @@ node. vvar itself is bypassed while clamp is high and settles (settle_vvar 1.03 
 settled when calibration counts. The fix is a switch across each gate resistor while clamp is high,
 as the bias block does for its filters. That needs clamp (and vddd for its inverter) in the tuning
 cell, and clamp is not a port of the core, so it waits for a port change of the core and the macro.
+The same switch would serve the b3 section, whose gates move between vss and vvar with the same
+1.1 us time constant when the search sets or clears b3, so the count that follows sees a drifting
+frequency.
 
 | row | corner | figure | limit | run |
 |---|---|---|---|---|
