@@ -118,10 +118,14 @@ frequency.
 | settle_tail | tt | 0.0% | at most 1% | `signoff sim signoff/puttank.toml settle --corner tt` |
 | settle_vvar | tt | 1.03 mV | at most 10 mV | same run |
 | gate at 2 us against 6 us (no row) | tt | 148 mV | | same run |
+| settle_tail | ss_hot | 0.0% | at most 1% | `signoff sim signoff/puttank.toml settle --corner ss_hot` |
+| settle_vvar | ss_hot | 1.00 mV | at most 10 mV | same run |
+| gate at 2 us against 6 us (no row) | ss_hot | 103 mV | | same run |
 | clamp_error | tt | 2.5 mV | at most 10 mV | `signoff sim signoff/puttank.toml clamp --corner tt` |
+| clamp_error | ss_cold | 4.9 mV | at most 10 mV | `signoff sim signoff/puttank.toml clamp --corner ss_cold` |
 
-These two benches take 13 to 15 minutes a corner with the RF varactors. The other corners were not
-run.
+These two benches take 13 to 15 minutes a corner with the RF varactors. settle at ss_cold and
+ff_cold and clamp at ss_hot and ff_cold were not run.
 
 ## Loss at start-up
 
