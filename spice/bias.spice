@@ -16,23 +16,29 @@ Xrefoff nref enb vss vss sg13_lv_nmos w=2u l=0.13u
 
 * TAIL GATE
 Xnt pd nref vss vss sg13_lv_nmos w=4u l=1u
-* the tail is 32 of these, same L and finger width
-Xpd pd pd vdd vdd sg13_lv_pmos w=10u l=0.4u ng=2
-* 100 kOhm and 10 pF: 160 kHz corner, so tail noise near 1 MHz offset is cut
-Xrf pd vtg vss rppd w=0.5u l=192u
-Xcf vtg vdd cap_cmim w=80u l=80u
+Xpd pd pd vdd vdd sg13_lv_pmos w=10u l=0.4u ng=2 $ buffer reference diode
+Xntd td nref vss vss sg13_lv_nmos w=4u l=1u
+Xptd td td vdd vdd sg13_lv_pmos w=20u l=0.8u ng=4 $ the tail is 32 of these, same L and finger width
+* 400 kOhm and 20 pF: 20 kHz corner. Above it the resistor's own noise falls as 1/(R C^2), and at 100 kOhm
+* and 10 pF it was the largest slow source at 1 MHz offset (phase noise bench, tt).
+Xrf td vtg vss rppd w=0.5u l=768u
+Xcf vtg vdd cap_cmim w=115u l=115u
 * while clamped the filter is bypassed, so the tail settles in well under the 2 us wait
-Xbyn pd clamp vtg vss sg13_lv_nmos w=2u l=0.13u
-Xbyp pd clampb vtg vdd sg13_lv_pmos w=4u l=0.13u
+Xbyn td clamp vtg vss sg13_lv_nmos w=2u l=0.13u
+Xbyp td clampb vtg vdd sg13_lv_pmos w=4u l=0.13u
 * en low pulls the tail gate to vdd
 Xtoff vtg en vdd vdd sg13_lv_pmos w=2u l=0.13u
 
 * PMOS GATE BIAS
 * 50 uA through 5 kOhm: vbp sits one pair Vsg below vdd - 0.25 V, so the tail keeps 0.25 V
-Xnb vbp nref vss vss sg13_lv_nmos w=2u l=1u
+Xnb vbr nref vss vss sg13_lv_nmos w=2u l=1u
 Xrh vdd xh vss rppd w=1u l=19u
-* pair PMOS density: 128 um at 1.3 mA
-Xrep vbp vbp xh xh sg13_lv_pmos w=4.5u l=0.13u
+Xrep vbr vbr xh xh sg13_lv_pmos w=4.5u l=0.13u $ pair PMOS density and length: 128 um at 1.3 mA
+* 100 kOhm and 20 pF: vbp moves the tail's Vsd, about 270 MHz/V at tt, so the replica's noise is filtered
+Xrbf vbr vbp vss rppd w=0.5u l=192u
+Xcbf vbp vdd cap_cmim w=115u l=115u
+Xbbn vbr clamp vbp vss sg13_lv_nmos w=2u l=0.13u $ bypass while clamped, as for the tail gate
+Xbbp vbr clampb vbp vdd sg13_lv_pmos w=4u l=0.13u
 
 * VARACTOR GATE BIAS
 * taken from the reference pin; 100 kOhm and 5 pF, bypassed while clamped

@@ -6,7 +6,8 @@ import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
-from puttank.leeson import BOLTZMANN, carrier_power, dbc, flicker_corner, leeson, noise_factor, tuning_noise  # noqa: E402
+from puttank.leeson import (BOLTZMANN, carrier_power, dbc, equivalent_corner, flicker_corner, leeson,  # noqa: E402
+                            noise_factor, sensitivity, upconverted)
 
 T = 300.0
 
@@ -51,11 +52,44 @@ def test_leeson_moves_by_the_right_step(name, change, step_db):
     assert dbc(leeson(**moved)) - dbc(leeson(**base)) == pytest.approx(step_db, abs=0.01)
 
 
-def test_tuning_noise_of_the_design_review_case():
+def test_upconverted_of_the_design_review_case():
     # 56 nV/rtHz on a 100 MHz/V tuning node gives -108 dBc/Hz at 1 MHz
-    assert dbc(tuning_noise(100e6, 56e-9, 1e6)) == pytest.approx(-108.0, abs=0.1)
+    assert dbc(upconverted(56e-9 ** 2, 100e6, 1e6)) == pytest.approx(-108.0, abs=0.1)
 
 
-def test_tuning_noise_grows_twenty_db_a_decade_of_kvco():
-    assert dbc(tuning_noise(1e9, 56e-9, 1e6)) - dbc(tuning_noise(1e8, 56e-9, 1e6)) == pytest.approx(20.0)
-    assert not math.isclose(tuning_noise(2e8, 56e-9, 1e6), 2 * tuning_noise(1e8, 56e-9, 1e6))
+def test_upconverted_known_answer():
+    # 1e-18 A^2/Hz at 50 kHz/uA: 1e-18 * (5e10)^2 / (2 * 1e12)
+    assert upconverted(1e-18, 5e10, 1e6) == pytest.approx(1.25e-9, rel=1e-9)
+
+
+def test_upconverted_grows_twenty_db_a_decade_of_slope():
+    assert dbc(upconverted(1e-15, 1e9, 1e6)) - dbc(upconverted(1e-15, 1e8, 1e6)) == pytest.approx(20.0)
+    assert not math.isclose(upconverted(1e-15, 2e8, 1e6), 2 * upconverted(1e-15, 1e8, 1e6))
+
+
+def test_sensitivity_of_an_offset():
+    # 50 uA that lowers the frequency by 2 MHz is -4e10 Hz/A
+    assert sensitivity(2.498e9, 2.5e9, 50e-6) == pytest.approx(-4e10)
+
+
+def test_equivalent_corner_gives_back_the_total():
+    white = leeson(1e6, 2.5e9, 5, 2, 1e-3, 0.0, T)
+    corner = equivalent_corner(3 * white, white, 1e6)
+    assert corner == pytest.approx(3e6)
+    assert leeson(1e6, 2.5e9, 5, 2, 1e-3, corner, T) == pytest.approx(4 * white)
+
+
+@pytest.mark.parametrize("call", [
+    lambda: sensitivity(2.5e9, 2.5e9, 0.0),
+    lambda: sensitivity(float("nan"), 2.5e9, 1e-6),
+    lambda: upconverted(-1e-18, 5e10, 1e6),
+    lambda: upconverted(None, 5e10, 1e6),
+    lambda: upconverted(1e-18, 5e10, 0.0),
+    lambda: noise_factor(1e-22, 0.0, T),
+    lambda: carrier_power(float("inf"), 4e-3),
+    lambda: leeson(1e6, 2.5e9, 5, 2, "1e-3", 0.0, T),
+    lambda: dbc(0.0),
+])
+def test_missing_or_garbled_input_fails(call):
+    with pytest.raises(ValueError):
+        call()

@@ -1,0 +1,43 @@
+.subckt offset_rig vss code=7 vt=0.6 itp=0 itail=0 ivbp=0 ivvar=0
+
+* SUPPLIES AND REFERENCE
+Vsup vdd vss {vdd}
+Vsupd vddd vss {vddd}
+* the reference comes from outside the macro, so it has a supply of its own
+Vsupr vref vss {vdd}
+Iref vref iref 100u
+Ven en_s vss {vddd}
+Ren en_s en 1k
+Rcl clamp vss 1k
+
+* BAND CODE AND VTUNE
+Vb0 b0_s vss {vddd * (code % 2)}
+Vb1 b1_s vss {vddd * (floor(code / 2) % 2)}
+Vb2 b2_s vss {vddd * (floor(code / 4) % 2)}
+Vb3 b3_s vss {vddd * (floor(code / 8) % 2)}
+Rb0 b0_s b0 1k
+Rb1 b1_s b1 1k
+Rb2 b2_s b2 1k
+Rb3 b3_s b3 1k
+Vvt vt_s vss {vt}
+Rvt vt_s vtune 10k
+Cvt vtune vss 20p
+
+* CORE WITH BUFFER
+Xcore tp tn vtg vbp vtune vvar b0 b1 b2 b3 vdd vddd vss core
+Xcoil tp tn ct coil
+Xbias iref en clamp vtg vbp vvar ibuf vdd vss bias
+Xbuf tp tn outp outn ibuf vdd vss buffer
+* the divider's latches slow every step, so 30 fF stands for its input, as in the start-up probe
+Cdiv outp vss 30f
+Cop outp vss 50f
+Con outn vss 50f
+
+* OFFSETS
+* Each source injects a DC current into its node. The tail node is reached by its flattened name,
+* since it is not a port of the core.
+Itp vss tp dc {itp}
+Itail vss xcore.xpair.vt dc {itail}
+Ivbp vss vbp dc {ivbp}
+Ivvar vss vvar dc {ivvar}
+.ends offset_rig
