@@ -15,8 +15,8 @@ FLICKER_HZ = 1e4
 VTUNE_V = 0.6
 INCLUDES = ("spice/core.spice", "benches/probe.spice")
 RIG = ("spice/core.spice", "benches/offset_rig.spice")
-STOP_S = 30e-9
-SETTLE_S = 15e-9
+STOP_S = 20e-9
+SETTLE_S = 8e-9
 
 # node inside the rig, its offset parameter and step; tn shares tp's slope by symmetry
 STEPS = {
