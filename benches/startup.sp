@@ -47,11 +47,13 @@ let imall = imag((i(v.xp.vnb) - i(v.xp.vpb)) / (v(xp.tp) - v(xp.tn)))
 meas ac f0_c15 when imall=0 cross=1
 echo "f0_hz_c15_v350 = $&f0_c15"
 
-* TAIL FROM A TRANSIENT OPERATING POINT
-tran 1n 200n
-meas tran itail find i(v.xp.vsupa) at=199n
-meas tran vtail find v(xp.xpa.vt) at=199n
-meas tran vsupply find v(xp.vdda) at=199n
+* TAIL FROM THE OPERATING POINT
+* The first step of a 200 ns transient failed on one mismatch sample with the pair on the RF card, so the
+* tail is read from the same operating point that the AC runs use.
+op
+let itail = i(v.xp.vsupa)
+let vtail = v(xp.xpa.vt)
+let vsupply = v(xp.vdda)
 let itail_ma = (0 - itail) * 1000
 let vsd = vsupply - vtail
 echo "itail_ma = $&itail_ma"

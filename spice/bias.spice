@@ -30,11 +30,11 @@ Xbyp td clampb vtg vdd sg13_lv_pmos w=4u l=0.13u
 Xtoff vtg en vdd vdd sg13_lv_pmos w=2u l=0.13u
 
 * PMOS GATE BIAS
-* 50 uA through 5 kOhm: vbp sits one pair Vsg below vdd - 0.25 V, so the tail keeps 0.25 V
+* 50 uA through 5 kOhm: vbp sits one pair Vsg below vdd - 0.25 V, which leaves the tail 0.15 to 0.18 V
 Xnb vbr nref vss vss sg13_lv_nmos w=2u l=1u
 Xrh vdd xh vss rppd w=1u l=19u
 Xrep vbr vbr xh xh sg13_lv_pmos w=4.5u l=0.13u $ pair PMOS density and length: 128 um at 1.3 mA
-* 100 kOhm and 20 pF: vbp moves the tail's Vsd, about 270 MHz/V at tt, so the replica's noise is filtered
+* 100 kOhm and 20 pF: vbp moves the tail's Vsd, about 315 MHz/V at tt, so the replica's noise is filtered
 Xrbf vbr vbp vss rppd w=0.5u l=192u
 Xcbf vbp vdd cap_cmim w=115u l=115u
 Xbbn vbr clamp vbp vss sg13_lv_nmos w=2u l=0.13u $ bypass while clamped, as for the tail gate

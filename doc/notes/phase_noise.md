@@ -1,40 +1,107 @@
-# Phase noise estimate misses -108 dBc/Hz
+# Phase noise estimate
 
-The estimate follows Leeson's form. Amplitude comes from a transient of the whole macro, the tank
-loss and Q from AC runs, and the noise factor F = 1 + S_active/S_tank from a .noise run of the pair
-alone, where S_active is half the difference of the two short-circuit drain currents. The loaded Q is
-the coil's susceptance at f0 over the tank loss, since at f0 the capacitive and inductive
-susceptances are equal. The flicker corner is where the 1/f part of S_active, taken at 10 kHz,
-falls to the white level at f0 that F uses. Noise at the varactor gates is converted through Kvco
-and added. Each figure below is from `signoff sim signoff/puttank.toml phase_noise --corner tt`
-unless the row names a scratch variant of the pair, which was run the same way.
+ngspice has no periodic noise analysis, so the phase noise row is an estimate. It is the white part of
+Leeson's form plus the frequency noise of every slow source in the core, each source weighted by the
+frequency slope that a transient with a small offset at that source shows. The device flicker corner is
+printed beside it as a bound.
 
-## Cause
+## White part
 
-The pair's flicker noise sets the figure. At 10 kHz the PMOS half gives about three quarters of
-S_active and the NMOS half the rest (.noise contributions at code 8, tt). Its 1/f part meets the
-white level near 20 MHz, so the (1 + fc/fm) term of Leeson's form adds about 13 dB at 1 MHz.
-Without it the estimate would be -116.7 dBc/Hz at tt. Per unit of gate area the kit's LV PMOS shows
-about 4.5 times the flicker power of the LV NMOS at these currents.
+Leeson's form without a flicker corner gives the white part at 1 MHz. The tank loss and the loaded Q come
+from an AC run of the start-up probe at the code nearest 2.5 GHz at vtune 0.6 V, and the noise factor
+F = 1 + S_active/S_tank from a .noise run of the pair alone at f0, where S_active is half the difference
+of the two short-circuit drain currents. The amplitude is that of the unshifted case of the offset runs
+below.
 
-The corner is roughly gm over the pair's capacitance, and both are fixed by other rows: start-up at
-code 15 and ss_hot needs about 19 mS, and the pair can take only about 0.6 pF of the 1.93 pF tank
-before 2.5 GHz falls out of the band. Larger devices lower the corner but load the tank.
+## Slow sources
 
-An earlier version of the estimate took the white level at 100 MHz, where the 20 kOhm PMOS gate
-resistors still add their noise, and read a corner of 8 MHz and -106.7 dBc/Hz at tt. That level is
-not the one that F uses, so the corner now refers to f0.
+The offset fixture (benches/offset_rig.spice) is the core with coil, bias and buffer, with the same
+30 fF stand-in for the divider as the start-up probe. One 20 ns transient carries five copies, each with
+one DC current injected at a node:
+
+| copy | node | step | slope in |
+|---|---|---|---|
+| base | none | | |
+| tp | tank node tp | 50 uA | Hz/A |
+| tail | tail node vt | 50 uA | Hz/A |
+| vbp | PMOS gate bias | 0.1 uA | Hz/V of the mean shift of vbp |
+| vvar | varactor gate bias | 0.2 uA | Hz/V of the mean shift of vvar |
+
+Frequencies are read over the last 12 ns. The slope of tn is taken equal to that of tp, since the core is
+symmetric about the tank axis. Moving the window from 8 to 15 ns changed no slope by more than 1%.
+
+The densities at 1 MHz come from .noise runs of the same fixture:
+
+- Pair and tail. tp, tn and vt are held by 1 F to a 0 V source, and so are the PMOS gates. The short-circuit
+  currents at the three nodes are weighted by their slopes and summed in one output. This takes each pair
+  device's gate-referred flicker as a drain current (the NMOS gate is the other tank node, so an injected
+  current is the only way in), the tail device, and the tail gate filter, with the correlation of a PMOS
+  whose noise enters tp and leaves vt.
+- PMOS gates. The density at gp1, with the tank and tail nodes held, holds vbp's noise and the gate
+  resistor's, and is weighted by the vbp slope.
+- Varactor gates. The density at one varactor gate holds vvar's noise and the gate resistor's, and is
+  weighted by the vvar slope. vvar is counted here and nowhere else, and the former separate varactor term
+  is gone.
+
+Each term is S (df/dx)^2 / (2 fm^2). Both gates of each pair are taken as one, moving together, which
+overstates the part from each gate's own resistor by up to 3 dB. The densities come from the operating
+point, so the noise of a device that switches off for part of the cycle is taken at its mean level. The
+offset fixture has no settled start on the varactor gates, but their drift is common to all five copies.
+
+## Which figure the row takes
+
+The row (phase_noise.l_1mhz_dbc_hz) takes the white part plus the slow sources. Leeson's paper, "A Simple
+Model of Feedback Oscillator Noise Spectrum", brings the flicker corner into its spectrum expression as a
+fitted parameter of the oscillator, not as the 1/f corner of its active device. Hajimiri and Lee, in "A
+General Theory of Phase Noise in Electrical Oscillators" (the section on the upconversion of 1/f noise),
+show that the 1/f^3 corner is the device corner scaled by the square of the ratio of the DC value of the
+impulse sensitivity function to its rms value, so it lies well below the device corner in a symmetric
+oscillator. The offset runs measure that conversion for each slow source directly. The first landing took
+the device corner as the 1/f^3 corner, and that figure is printed as l_device_corner_bound_dbc_hz, with
+the varactor gate term added as before.
+
+## Results
+
+From `signoff sim signoff/puttank.toml phase_noise --corner C --samples 0 -j 1`. All figures in dBc/Hz at
+1 MHz, slopes at the code the bench picks.
+
+RESULTS_TABLE
 
 ## Attempts
 
-| attempt | change to the pair | flicker corner | L(1 MHz) at tt | other rows |
-|---|---|---|---|---|
-| baseline | NMOS 64/0.2 um, PMOS 128/0.13 um, Cc 0.6 pF, tail 2.6 mA | 20.5 MHz | -103.1 dBc/Hz | start-up 2.05 at ss_hot |
-| 1 | PMOS 192/0.2 um, Cc 1.9 pF, tail 3.1 mA | 12.0 MHz | -105.4 dBc/Hz | start-up 2.13 at ss_hot; tank 0.2 pF heavier |
-| 2 | as 1 with NMOS 96/0.3 um, PMOS 256/0.3 um, Cc 3.75 pF | 6.7 MHz | -108.1 dBc/Hz | 2.5 GHz out of the band (2.26 GHz at code 0); start-up 1.82 at ss_hot |
-| 3 | NMOS 96/0.2 um, PMOS 128/0.5 um, Cc 2.4 pF, tail 3.1 mA | 5.4 MHz | -108.2 dBc/Hz | 2.48 GHz at code 0; start-up 1.43 at ss_hot, with the tail in triode because the vbp replica no longer matches the PMOS |
+The phase noise row missed at -102.1 dBc/Hz (ss_hot) in the first landing, with the device corner taken as
+the 1/f^3 corner. The three attempts recorded then changed the pair sizes and are kept below. Each later
+row is from the phase noise bench at tt unless it says otherwise. Rows marked hand come from hand ngspice
+runs of the same offset and .noise method, before the bench carried it.
 
-No attempt meets the phase noise row and the start-up row together with 2.5 GHz inside the band, so
-the baseline stays in place and the row stays on the pending list with its figure. The direction
-left is attempt 3 with a long-channel vbp replica and the trim MIM removed, which gives back about
-0.2 pF, together with a lower share of the transconductance in the PMOS half.
+| attempt | change | before | after | run |
+|---|---|---|---|---|
+| 1 (first landing) | PMOS 192/0.2 um, Cc 1.9 pF, tail 3.1 mA | -103.1 | -105.4 | device corner, tt |
+| 2 (first landing) | as 1 with NMOS 96/0.3 um, PMOS 256/0.3 um, Cc 3.75 pF | -103.1 | -108.1, 2.5 GHz out of the band | device corner, tt |
+| 3 (first landing) | NMOS 96/0.2 um, PMOS 128/0.5 um, Cc 2.4 pF, tail 3.1 mA | -103.1 | -108.2, start-up 1.43 at ss_hot | device corner, tt |
+| 4 | the circuit estimate above, pair on the RF card with Cc 24 um and 20 kOhm gate resistors, first-cut bias | | vbp term alone -102.3 | hand, tt |
+| 5 | vbp filtered by 100 kOhm and 20 pF | vbp term alone -102.3 | vbp term alone -122.0, slow sources -103.2 | hand, tt |
+| 6 | tail L 0.8 um with its own diode, tail gate filter 400 kOhm and 20 pF, PMOS gate resistors 5 kOhm | slow sources -103.2 | row -107.2 | bench, tt |
+| 7 | PMOS gate resistors 2.5 kOhm | -107.2 | -107.5 | bench, tt |
+| 8 | tail at 44 x its diode (3.54 mA at tt) | -107.5 | -108.8 | bench, tt |
+
+The hand runs of attempts 4 and 5 used a scratch core with the trim cut to 14.2 um, which puts the band
+back where the first cut had it.
+
+In attempt 4 the vbp node was the largest slow source. vbp sets the tail's Vsd through the PMOS Vsg,
+and the tail sits near 0.2 V, so the frequency moves about 270 MHz/V with vbp, and the replica's noise
+reached the core unfiltered. After attempt 5 the .noise contributions of the pair and tail sum at tt were
+the 100 kOhm tail gate resistor (46%), the PMOS pair's flicker (19%), the tail device and its diode.
+Above its corner a filter resistor's noise at the offset falls as 1/(R C^2), so attempt 6 took the tail
+gate filter to four times the resistance and twice the capacitance. The gate resistors of the PMOS half
+make noise of 4kTR below their corner with Cc, so a lower R helps, at about 0.26 mS of tank loss a side
+for 2.5 kOhm (by hand). More tail current keeps the swing nearer the supply, where it follows the tail current less:
+the tail slope fell from -63.5 to -39.2 kHz/uA from 32 x to 44 x (tail at 36 x gave -108.0 dBc/Hz,
+40 x gave -108.4). A tail at 52 x gave only 0.17 dB more at ss_hot.
+
+Lowering the PMOS flicker with a longer channel was tried in a hand run: PMOS at 0.2 um cut the pair and
+tail sum from -108.7 to -113.3 dBc/Hz at tt, but added 157 fF a side against the first cut and lowered the
+pair's conductance at ss_hot from 18.1 to 15.8 mS, so start-up at code 15 would fall to about 1.9 (by
+hand). It was not kept.
+
+STRETCH
