@@ -3,7 +3,7 @@
 * TAIL
 * 44 x the bias diode: 3.54 mA at tt and 3.09 mA at ss_hot (startup bench). The extra current over the first
 * cut's 32 x keeps the swing nearer the supply, which halves the frequency slope of the tail current.
-Xtail vt vtg vdd vdd sg13_lv_pmos w=880u l=0.8u ng=176 $ L 0.8 um: a quarter of the flicker of 0.4 um at the same W/L
+Xtail vt vtg vdd vdd sg13_lv_pmos w=1040u l=0.8u ng=208 $ L 0.8 um: a quarter of the flicker of 0.4 um at the same W/L
 * holds the tail node at 2 f0 and keeps tail noise out of the pair
 Xcvt vdd vt cap_cmim w=20u l=20u
 
@@ -24,6 +24,6 @@ Xmp2a tn gp2 vt vt sg13_lv_pmos w=64u l=0.13u ng=8 rfmode=1 $ mirror of Xmp1a
 Xmp2b tn gp2 vt vt sg13_lv_pmos w=64u l=0.13u ng=8 rfmode=1 $ mirror of Xmp1b
 Xcc1 tn gp1 cap_cmim w=24u l=24u $ 0.86 pF against 0.2 pF of gate: 81 % of the swing reaches it, for 0.7 mS more at ss_hot
 Xcc2 tp gp2 cap_cmim w=24u l=24u
-Xrb1 gp1 vbp vss rppd w=0.5u l=4.75u $ 2.5 kOhm: below its corner with Cc (60 MHz) its noise falls with R
-Xrb2 gp2 vbp vss rppd w=0.5u l=4.75u
+Xrb1 gp1 vbp vss rppd w=0.5u l=2.4u $ 1.25 kOhm: below its corner with Cc (120 MHz) its noise falls with R
+Xrb2 gp2 vbp vss rppd w=0.5u l=2.4u
 .ends pair

@@ -77,10 +77,10 @@ codes 0 and 15 at vtune 0 and 1.2 V, amplitude the smaller of the two amplitude 
 
 | corner | start-up | f0 there (GHz) | tail (mA) | tail Vsd (V) | amplitude (V) | code 0 at 0.85 V (GHz) | code 15 at 0.35 V (GHz) | phase noise (dBc/Hz) |
 |---|---|---|---|---|---|---|---|---|
-| tt | 3.196 | 2.217 | 3.54 | 0.180 | TT_AMP | TT_TOP | TT_BOT | -108.80 |
+| tt | 3.196 | 2.217 | 3.54 | 0.180 | 0.998 | 2.613 | 2.244 | -108.80 |
 | ss_hot | 2.411 | 2.135 | 3.09 | 0.162 | 0.843 | 2.639 | 2.202 | -108.74 |
-| ss_cold | 2.862 | 2.137 | 3.23 | 0.154 | SC_AMP | SC_TOP | SC_BOT | SC_PN |
-| ff_cold | 3.826 | 2.318 | 3.73 | 0.183 | FC_AMP | FC_TOP | FC_BOT | FC_PN |
+| ss_cold | 2.862 | 2.137 | 3.23 | 0.154 | 0.895 | 2.622 | 2.210 | -109.80 |
+| ff_cold | 3.826 | 2.318 | 3.73 | 0.183 | 1.107 | 2.594 | 2.279 | -107.37 |
 
 MISMATCH_AND_POWER
 

@@ -65,7 +65,29 @@ the varactor gate term added as before.
 From `signoff sim signoff/puttank.toml phase_noise --corner C --samples 0 -j 1`. All figures in dBc/Hz at
 1 MHz, slopes at the code the bench picks.
 
-RESULTS_TABLE
+| corner | code | amplitude (V) | white | pair and tail | PMOS gates | varactor gates | row | circuit corner (MHz) | device corner (MHz) | bound |
+|---|---|---|---|---|---|---|---|---|---|---|
+| tt | 8 | 1.035 | -115.74 | -112.43 | -115.69 | -116.75 | -108.80 | 3.95 | 18.3 | -102.71 |
+| ss_hot | 5 | 0.907 | -114.54 | -116.70 | -117.18 | -112.37 | -108.74 | 2.80 | 16.7 | -101.67 |
+| ss_cold | 5 | 0.948 | -115.42 | -115.17 | -116.80 | -116.08 | -109.80 | 2.64 | 18.0 | -102.43 |
+| ff_cold | 11 | 1.129 | -116.48 | -109.30 | -115.23 | -118.83 | -107.37 | 7.14 | 18.1 | -103.54 |
+
+| corner | tp slope (kHz/uA) | tail slope (kHz/uA) | vbp slope (MHz/V) | vvar slope (MHz/V) |
+|---|---|---|---|---|
+| tt | -24.9 | -39.2 | 315 | -106.8 |
+| ss_hot | -19.2 | -26.3 | 250 | -160.5 |
+| ss_cold | -20.4 | -31.0 | 299 | -119.4 |
+| ff_cold | -31.9 | -53.8 | 339 | -89.0 |
+
+The row is met at tt, ss_hot and ss_cold and missed at ff_cold by 0.6 dB. At ff_cold the slopes of tp and the
+tail are the largest of the four corners, which we read as the 1.32 V supply leaving the swing less
+limited by it. There the .noise contributions of the pair and tail sum are the PMOS
+flicker (44%), the NMOS devices (30%), the tail device (15%) and the tail gate resistor (9%). The
+circuit corner is the 1/f^3 corner of Leeson's form that gives the same total, 2.6 to 7.1 MHz against
+the 16.7 to 18.3 MHz device corner.
+
+A run takes 2.5 to 4.5 minutes of one core (3.5 at tt and 4.5 at ss_cold), most of it the offset
+transient of five copies.
 
 ## Attempts
 
@@ -104,4 +126,6 @@ tail sum from -108.7 to -113.3 dBc/Hz at tt, but added 157 fF a side against the
 pair's conductance at ss_hot from 18.1 to 15.8 mS, so start-up at code 15 would fall to about 1.9 (by
 hand). It was not kept.
 
-STRETCH
+The stretch row (-114 dBc/Hz) stays missed with a best figure of -109.8 dBc/Hz at ss_cold and -107.4 at
+ff_cold. The white part alone is -114.5 to -116.5 dBc/Hz, so the stretch row needs a larger swing or a
+higher Q as well as less flicker.
