@@ -18,12 +18,12 @@ RIG = ("spice/core.spice", "benches/offset_rig.spice")
 STOP_S = 20e-9
 SETTLE_S = 8e-9
 
-# node inside the rig, its offset parameter and step; tn shares tp's slope by symmetry
+# offset parameter of the rig and its step; tn shares tp's slope by symmetry
 STEPS = {
-    "tp": ("tp", "itp", 50e-6),
-    "tail": ("xcore.xpair.vt", "itail", 50e-6),
-    "vbp": ("vbp", "ivbp", 0.1e-6),
-    "vvar": ("vvar", "ivvar", 0.2e-6),
+    "tp": ("itp", 50e-6),
+    "tail": ("itail", 50e-6),
+    "vbp": ("ivbp", 0.1e-6),
+    "vvar": ("ivvar", 0.2e-6),
 }
 PMOS_GATE = "xcore.xpair.gp1"
 VARACTOR_GATE = "xcore.xtuning.gp"
@@ -93,7 +93,7 @@ echo "s_active_low = $&s_low"
 def offsets(code):
     """Frequency, amplitude and mean node voltages of the core with buffer, without and with each offset."""
     directory = Path(os.environ["SIGNOFF_DIR"])
-    cases = {"base": ""} | {name: f"{parameter}={step:.6g}" for name, (_, parameter, step) in STEPS.items()}
+    cases = {"base": ""} | {name: f"{parameter}={step:.6g}" for name, (parameter, step) in STEPS.items()}
     probes = []
     for name in cases:
         probes += [f"v(x{name}.tp)", f"v(x{name}.tn)", f"v(x{name}.vbp)", f"v(x{name}.vvar)"]
@@ -128,7 +128,7 @@ def slopes(results):
     f_base, _, base_means = results["base"]
     found = {}
     for name in ("tp", "tail"):
-        found[name] = leeson.sensitivity(results[name][0], f_base, STEPS[name][2])
+        found[name] = leeson.sensitivity(results[name][0], f_base, STEPS[name][1])
     for name in ("vbp", "vvar"):
         found[name] = leeson.sensitivity(results[name][0], f_base, results[name][2][name] - base_means[name])
     return found

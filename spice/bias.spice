@@ -20,7 +20,7 @@ Xpd pd pd vdd vdd sg13_lv_pmos w=10u l=0.4u ng=2 $ buffer reference diode
 Xntd td nref vss vss sg13_lv_nmos w=4u l=1u
 Xptd td td vdd vdd sg13_lv_pmos w=20u l=0.8u ng=4 $ the tail is 52 of these, same L and finger width
 * 400 kOhm and 20 pF: 20 kHz corner. Above it the resistor's own noise falls as 1/(R C^2), and at 100 kOhm
-* and 10 pF it was the largest slow source at 1 MHz offset (phase noise bench, tt).
+* and 10 pF it was the largest slow source at 1 MHz offset (.noise contributions, tt).
 Xrf td vtg vss rppd w=0.5u l=768u
 Xcf vtg vdd cap_cmim w=115u l=115u
 * while clamped the filter is bypassed, so the tail settles in well under the 2 us wait
@@ -30,11 +30,11 @@ Xbyp td clampb vtg vdd sg13_lv_pmos w=4u l=0.13u
 Xtoff vtg en vdd vdd sg13_lv_pmos w=2u l=0.13u
 
 * PMOS GATE BIAS
-* 50 uA through 5 kOhm: vbp sits one pair Vsg below vdd - 0.25 V, which leaves the tail 0.15 to 0.18 V
+* 50 uA through 5 kOhm: vbp sits one pair Vsg below vdd - 0.25 V, which leaves the tail 0.14 to 0.17 V
 Xnb vbr nref vss vss sg13_lv_nmos w=2u l=1u
 Xrh vdd xh vss rppd w=1u l=19u
 Xrep vbr vbr xh xh sg13_lv_pmos w=4.5u l=0.13u $ pair PMOS density and length: 128 um at 1.3 mA
-* 100 kOhm and 20 pF: vbp moves the tail's Vsd, about 315 MHz/V at tt, so the replica's noise is filtered
+* 100 kOhm and 20 pF: vbp moves the tail's Vsd, about 330 MHz/V at tt, so the replica's noise is filtered
 Xrbf vbr vbp vss rppd w=0.5u l=192u
 Xcbf vbp vdd cap_cmim w=115u l=115u
 Xbbn vbr clamp vbp vss sg13_lv_nmos w=2u l=0.13u $ bypass while clamped, as for the tail gate

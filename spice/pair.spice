@@ -1,8 +1,8 @@
 .subckt pair tp tn vtg vbp vdd vss
 
 * TAIL
-* 44 x the bias diode: 3.54 mA at tt and 3.09 mA at ss_hot (startup bench). The extra current over the first
-* cut's 32 x keeps the swing nearer the supply, which halves the frequency slope of the tail current.
+* 52 x the bias diode: 4.01 mA at tt and 3.46 mA at ss_hot (startup bench). The extra current over the first
+* cut's 32 x keeps the swing nearer the supply, where the frequency follows the tail current less.
 Xtail vt vtg vdd vdd sg13_lv_pmos w=1040u l=0.8u ng=208 $ L 0.8 um: a quarter of the flicker of 0.4 um at the same W/L
 * holds the tail node at 2 f0 and keeps tail noise out of the pair
 Xcvt vdd vt cap_cmim w=20u l=20u

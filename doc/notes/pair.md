@@ -52,14 +52,14 @@ instances a device gave less conductance, not more.
 
 | instance | w | l | ng | rfmode | reason |
 |---|---|---|---|---|---|
-| Xtail | 880 um | 0.8 um | 176 | 0 | 44 x the tail diode, 3.54 mA at tt; L 0.8 um for a quarter of the flicker of 0.4 um |
+| Xtail | 1040 um | 0.8 um | 208 | 0 | 52 x the tail diode, 4.01 mA at tt; L 0.8 um for a quarter of the flicker of 0.4 um |
 | Xmn1a, Xmn1b | 32 um | 0.2 um | 4 | 1 | one side's NMOS as two instances, 8 um fingers; L 0.2 um for a lower Vt |
 | Xmn2a, Xmn2b | 32 um | 0.2 um | 4 | 1 | the other side |
 | Xmp1a, Xmp1b | 64 um | 0.13 um | 8 | 1 | one side's PMOS as two instances, 8 um fingers |
 | Xmp2a, Xmp2b | 64 um | 0.13 um | 8 | 1 | the other side |
 | Xcvt | cap_cmim 20 x 20 um | | | | tail node held at 2 f0 |
 | Xcc1, Xcc2 | cap_cmim 24 x 24 um | | | | 0.86 pF against 0.2 pF of PMOS gate, 81 % of the swing reaches it |
-| Xrb1, Xrb2 | rppd 0.5 x 4.75 um | | | | 2.5 kOhm, lowest gate resistor noise that costs little loss |
+| Xrb1, Xrb2 | rppd 0.5 x 2.4 um | | | | 1.25 kOhm, for low gate resistor noise at about 0.5 mS of tank loss a side |
 
 The tail stays on the default card, since it sits at AC ground and the RF card changed no figure when
 we tried it there. Each device keeps the first cut's total width per side (64 um NMOS, 128 um PMOS).
@@ -72,17 +72,27 @@ clamp is high. The reasons are in the phase noise note.
 ## Results
 
 Each row comes from `signoff sim signoff/puttank.toml BENCH --corner C --samples 0 -j 1` with BENCH
-startup, amplitude or phase_noise, on the present core with its 16 x 16 um trim. Start-up is the worst of
+startup, amplitude or phase_noise, on the present core with its 16 x 16 um trim. The phase noise at
+ff_cold was run on a scratch copy whose pair and bias netlists equal these apart from comments. Start-up is the worst of
 codes 0 and 15 at vtune 0 and 1.2 V, amplitude the smaller of the two amplitude cases.
 
 | corner | start-up | f0 there (GHz) | tail (mA) | tail Vsd (V) | amplitude (V) | code 0 at 0.85 V (GHz) | code 15 at 0.35 V (GHz) | phase noise (dBc/Hz) |
 |---|---|---|---|---|---|---|---|---|
-| tt | 3.196 | 2.217 | 3.54 | 0.180 | 0.998 | 2.613 | 2.244 | -108.80 |
-| ss_hot | 2.411 | 2.135 | 3.09 | 0.162 | 0.843 | 2.639 | 2.202 | -108.74 |
-| ss_cold | 2.862 | 2.137 | 3.23 | 0.154 | 0.895 | 2.622 | 2.210 | -109.80 |
-| ff_cold | 3.826 | 2.318 | 3.73 | 0.183 | 1.107 | 2.594 | 2.279 | -107.37 |
+| tt | 3.426 | 2.224 | 4.01 | 0.165 | 1.029 | 2.603 | 2.236 | -109.74 |
+| ss_hot | 2.551 | 2.139 | 3.46 | 0.148 | 0.867 | 2.636 | 2.199 | -109.16 |
+| ss_cold | 3.040 | 2.142 | 3.64 | 0.141 | not run | not run | not run | PN_SC |
+| ff_cold | 4.124 | 2.327 | 4.24 | 0.169 | not run | not run | not run | -108.56 |
 
-MISMATCH_AND_POWER
+Over 10 mismatch samples at tt (`--samples 10`), start-up ran from 3.346 to 3.525 and the amplitude from
+1.024 to 1.032 V. The whole bench at tt read 6.92 mW (limit 8.5 mW) and met every output row there.
+
+The amplitude bench was not run on the final pair at ss_cold and ff_cold. With the 44 x tail of the
+previous commit it read 0.895 V, 2.622 GHz and 2.210 GHz at ss_cold, and 1.107 V, 2.594 GHz (code 0,
+missed) and 2.279 GHz at ff_cold.
+
+The coverage row for code 0 misses at tt (2.603 GHz against 2.61 GHz) with the present trim, because the
+pair adds about 95 fF a side (next section). Code 0 still reaches 2.5 GHz at every corner run, and the
+row comes back once the trim gives that capacitance back.
 
 ## Tank capacitance against the first cut
 
@@ -92,12 +102,12 @@ against the present pair.
 
 | corner | first cut (fF) | present (fF) | added per side (fF) |
 |---|---|---|---|
-| tt | 509 | 611 | 102 |
-| ss_hot | 503 | 591 | 88 |
-| ss_cold | 514 | 615 | 100 |
-| ff_cold | 510 | 618 | 108 |
+| tt | 509 | 603 | 94 |
+| ss_hot | 503 | 587 | 83 |
+| ss_cold | 514 | 609 | 95 |
+| ff_cold | 510 | 605 | 95 |
 
-About 100 fF per side comes out of the trim, which is 387 fF per side at 16 x 16 um. A scratch core
+About 95 fF per side comes out of the trim, which is 387 fF per side at 16 x 16 um. A scratch core
 with the trim cut to 14.2 x 14.2 um (about 80 fF less) put code 15 at vtune 0 at ss_hot back to 2.175 GHz
 against 2.171 GHz for the first cut, with an earlier version of this pair at 32 x tail current.
 

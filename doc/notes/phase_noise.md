@@ -67,27 +67,26 @@ From `signoff sim signoff/puttank.toml phase_noise --corner C --samples 0 -j 1`.
 
 | corner | code | amplitude (V) | white | pair and tail | PMOS gates | varactor gates | row | circuit corner (MHz) | device corner (MHz) | bound |
 |---|---|---|---|---|---|---|---|---|---|---|
-| tt | 8 | 1.035 | -115.74 | -112.43 | -115.69 | -116.75 | -108.80 | 3.95 | 18.3 | -102.71 |
-| ss_hot | 5 | 0.907 | -114.54 | -116.70 | -117.18 | -112.37 | -108.74 | 2.80 | 16.7 | -101.67 |
-| ss_cold | 5 | 0.948 | -115.42 | -115.17 | -116.80 | -116.08 | -109.80 | 2.64 | 18.0 | -102.43 |
-| ff_cold | 11 | 1.129 | -116.48 | -109.30 | -115.23 | -118.83 | -107.37 | 7.14 | 18.1 | -103.54 |
+| tt | 8 | 1.062 | -115.52 | -114.29 | -117.04 | -116.78 | -109.74 | 2.78 | 19.4 | -102.27 |
+| ss_hot | 5 | 0.926 | -114.35 | -118.14 | -119.59 | -112.34 | -109.16 | 2.31 | 17.6 | -101.30 |
+SS_COLD_ROW
+| ff_cold | 11 | 1.167 | -116.27 | -111.42 | -115.09 | -118.94 | -108.56 | 4.91 | 19.2 | -103.10 |
 
 | corner | tp slope (kHz/uA) | tail slope (kHz/uA) | vbp slope (MHz/V) | vvar slope (MHz/V) |
 |---|---|---|---|---|
-| tt | -24.9 | -39.2 | 315 | -106.8 |
-| ss_hot | -19.2 | -26.3 | 250 | -160.5 |
-| ss_cold | -20.4 | -31.0 | 299 | -119.4 |
-| ff_cold | -31.9 | -53.8 | 339 | -89.0 |
+| tt | -20.8 | -30.1 | 330 | -106.5 |
+| ss_hot | -16.6 | -20.8 | 243 | -161.2 |
+SS_COLD_SLOPES
+| ff_cold | -26.0 | -40.2 | 405 | -87.8 |
 
-The row is met at tt, ss_hot and ss_cold and missed at ff_cold by 0.6 dB. At ff_cold the slopes of tp and the
-tail are the largest of the four corners, which we read as the 1.32 V supply leaving the swing less
-limited by it. There the .noise contributions of the pair and tail sum are the PMOS
-flicker (44%), the NMOS devices (30%), the tail device (15%) and the tail gate resistor (9%). The
-circuit corner is the 1/f^3 corner of Leeson's form that gives the same total, 2.6 to 7.1 MHz against
-the 16.7 to 18.3 MHz device corner.
+The ff_cold row was run on a scratch copy whose pair and bias netlists equal the committed ones apart
+from comments. SS_COLD_TEXT The slopes of tp and the tail are largest at ff_cold, which we read as the
+1.32 V supply leaving the swing less limited by it, and there the pair and tail sum sets the figure. At
+ss_hot the varactor gates set it, with the steepest vvar slope. The circuit corner is the 1/f^3 corner of
+Leeson's form that gives the same total, 2.3 to 4.9 MHz against the 17.6 to 19.4 MHz device corner.
 
-A run takes 2.5 to 4.5 minutes of one core (3.5 at tt and 4.5 at ss_cold), most of it the offset
-transient of five copies.
+With the 44 x tail a run took 2.5 (ss_hot) to 4.5 minutes (ss_cold) of one core, and with the final
+pair 3.5 minutes at tt and at ff_cold. Most of it is the offset transient of five copies.
 
 ## Attempts
 
@@ -106,6 +105,7 @@ runs of the same offset and .noise method, before the bench carried it.
 | 6 | tail L 0.8 um with its own diode, tail gate filter 400 kOhm and 20 pF, PMOS gate resistors 5 kOhm | slow sources -103.2 | row -107.2 | bench, tt |
 | 7 | PMOS gate resistors 2.5 kOhm | -107.2 | -107.5 | bench, tt |
 | 8 | tail at 44 x its diode (3.54 mA at tt) | -107.5 | -108.8 | bench, tt |
+| 9 | tail at 52 x its diode (4.01 mA at tt), PMOS gate resistors 1.25 kOhm | -107.4 at ff_cold | -108.6 at ff_cold, -109.7 at tt | bench, ff_cold and tt |
 
 The hand runs of attempts 4 and 5 used a scratch core with the trim cut to 14.2 um, which puts the band
 back where the first cut had it.
@@ -118,14 +118,17 @@ Above its corner a filter resistor's noise at the offset falls as 1/(R C^2), so 
 gate filter to four times the resistance and twice the capacitance. The gate resistors of the PMOS half
 make noise of 4kTR below their corner with Cc, so a lower R helps, at about 0.26 mS of tank loss a side
 for 2.5 kOhm (by hand). More tail current keeps the swing nearer the supply, where it follows the tail current less:
-the tail slope fell from -63.5 to -39.2 kHz/uA from 32 x to 44 x (tail at 36 x gave -108.0 dBc/Hz,
-40 x gave -108.4). A tail at 52 x gave only 0.17 dB more at ss_hot.
+the tail slope at tt fell from -63.5 kHz/uA at 32 x to -39.2 at 44 x and -30.1 at 52 x (a tail at 36 x
+gave -108.0 dBc/Hz, 40 x gave -108.4). After attempt 8 the row still missed at ff_cold (-107.37 dBc/Hz),
+where the tail slope was -53.8 kHz/uA, so attempt 9 raised the tail to 52 x and halved the PMOS gate
+resistors again. The lower resistors gained less than their noise, since the vbp slope rose from 339 to
+405 MHz/V at ff_cold as the tail came closer to the edge of saturation.
 
 Lowering the PMOS flicker with a longer channel was tried in a hand run: PMOS at 0.2 um cut the pair and
 tail sum from -108.7 to -113.3 dBc/Hz at tt, but added 157 fF a side against the first cut and lowered the
 pair's conductance at ss_hot from 18.1 to 15.8 mS, so start-up at code 15 would fall to about 1.9 (by
 hand). It was not kept.
 
-The stretch row (-114 dBc/Hz) stays missed with a best figure of -109.8 dBc/Hz at ss_cold and -107.4 at
-ff_cold. The white part alone is -114.5 to -116.5 dBc/Hz, so the stretch row needs a larger swing or a
-higher Q as well as less flicker.
+The stretch row (-114 dBc/Hz) stays missed, with its worst figure of -108.56 dBc/Hz at ff_cold. The
+white part alone is -114.4 to -116.3 dBc/Hz, so the stretch row needs a larger swing or a higher Q as
+well as less flicker and a quieter varactor bias.
