@@ -80,7 +80,7 @@ codes 0 and 15 at vtune 0 and 1.2 V, amplitude the smaller of the two amplitude 
 |---|---|---|---|---|---|---|---|---|
 | tt | 3.426 | 2.224 | 4.01 | 0.165 | 1.029 | 2.603 | 2.236 | -109.74 |
 | ss_hot | 2.551 | 2.139 | 3.46 | 0.148 | 0.867 | 2.636 | 2.199 | -109.16 |
-| ss_cold | 3.040 | 2.142 | 3.64 | 0.141 | not run | not run | not run | PN_SC |
+| ss_cold | 3.040 | 2.142 | 3.64 | 0.141 | not run | not run | not run | -110.53 |
 | ff_cold | 4.124 | 2.327 | 4.24 | 0.169 | not run | not run | not run | -108.56 |
 
 Over 10 mismatch samples at tt (`--samples 10`), start-up ran from 3.346 to 3.525 and the amplitude from

@@ -69,21 +69,21 @@ From `signoff sim signoff/puttank.toml phase_noise --corner C --samples 0 -j 1`.
 |---|---|---|---|---|---|---|---|---|---|---|
 | tt | 8 | 1.062 | -115.52 | -114.29 | -117.04 | -116.78 | -109.74 | 2.78 | 19.4 | -102.27 |
 | ss_hot | 5 | 0.926 | -114.35 | -118.14 | -119.59 | -112.34 | -109.16 | 2.31 | 17.6 | -101.30 |
-SS_COLD_ROW
+| ss_cold | 5 | 0.967 | -115.20 | -116.75 | -119.06 | -116.07 | -110.53 | 1.93 | 18.9 | -102.03 |
 | ff_cold | 11 | 1.167 | -116.27 | -111.42 | -115.09 | -118.94 | -108.56 | 4.91 | 19.2 | -103.10 |
 
 | corner | tp slope (kHz/uA) | tail slope (kHz/uA) | vbp slope (MHz/V) | vvar slope (MHz/V) |
 |---|---|---|---|---|
 | tt | -20.8 | -30.1 | 330 | -106.5 |
 | ss_hot | -16.6 | -20.8 | 243 | -161.2 |
-SS_COLD_SLOPES
+| ss_cold | -17.4 | -24.4 | 293 | -119.6 |
 | ff_cold | -26.0 | -40.2 | 405 | -87.8 |
 
 The ff_cold row was run on a scratch copy whose pair and bias netlists equal the committed ones apart
-from comments. SS_COLD_TEXT The slopes of tp and the tail are largest at ff_cold, which we read as the
+from comments. The row is met at all four corners, by 0.56 dB at ff_cold. The slopes of tp and the tail are largest at ff_cold, which we read as the
 1.32 V supply leaving the swing less limited by it, and there the pair and tail sum sets the figure. At
 ss_hot the varactor gates set it, with the steepest vvar slope. The circuit corner is the 1/f^3 corner of
-Leeson's form that gives the same total, 2.3 to 4.9 MHz against the 17.6 to 19.4 MHz device corner.
+Leeson's form that gives the same total, 1.9 to 4.9 MHz against the 17.6 to 19.4 MHz device corner.
 
 With the 44 x tail a run took 2.5 (ss_hot) to 4.5 minutes (ss_cold) of one core, and with the final
 pair 3.5 minutes at tt and at ff_cold. Most of it is the offset transient of five copies.
