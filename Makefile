@@ -3,10 +3,10 @@ CONFIG := signoff/puttank.toml
 CORNER ?= tt
 BENCH ?= whole
 
-.PHONY: check test signoff sim typical tables curves clean
+.PHONY: check layout test signoff sim typical tables curves clean
 
 # PROJECT CHECK
-check: test signoff
+check: layout test signoff
 
 test:
 	$(PYTHON) -m pytest -q tests
@@ -14,6 +14,11 @@ test:
 signoff:
 	cat signoff/pending
 	signoff run $(CONFIG)
+
+# LAYOUT
+# core.py runs under python3 with gdstk and calls $$PYTHON_EXE, which has KLayout's module, for the kit's PCells
+layout:
+	$(PYTHON) layout/core.py --out build/gds
 
 # DESIGN RUNS
 sim:

@@ -1,0 +1,253 @@
+import argparse
+import json
+import os
+import subprocess
+import sys
+import tempfile
+
+import gdstk
+
+# BANK SIZES
+SWITCH_W, SWITCH_L, SWITCH_NG = 16.0, 0.13, 4
+PULL_W, PULL_L = 0.3, 2.0
+UNIT_CAP = 5.6
+DRIVER = [(1.0, 2.0), (4.0, 8.0)]  # nmos and pmos width of each inverter, l 0.13 um
+UNIT_PITCH = 7.5
+# one slot a row, mirrored about the array centre; "d" is the dummy slot beside bit 0
+SLOTS = [3, 2, 3, 1, 3, 2, 3, 0, "d", 3, 2, 3, 1, 3, 2, 3]
+
+# LAYERS
+ACTIV, POLY, CONT, NWELL, PSD = (1, 0), (5, 0), (6, 0), (31, 0), (14, 0)
+METAL = {1: (8, 0), 2: (10, 0), 3: (30, 0), 4: (50, 0), 5: (67, 0), 6: (126, 0)}
+VIA = {1: (19, 0), 2: (29, 0), 3: (49, 0), 4: (66, 0), 5: (125, 0)}
+MIM = (36, 0)
+
+
+def mos_name(kind, w, l, ng=1):
+    return f"{kind}_w{w:g}_l{l:g}_ng{ng}".replace(".", "p")
+
+
+def cap_name(side):
+    return f"cmim_{side:g}".replace(".", "p")
+
+
+def device_requests():
+    requests = []
+
+    def mos(kind, w, l, ng=1):
+        requests.append((mos_name(kind, w, l, ng), kind, {"w": f"{w:g}u", "l": f"{l:g}u", "ng": str(ng)}))
+
+    mos("nmos", SWITCH_W, SWITCH_L, SWITCH_NG)
+    mos("nmos", PULL_W, PULL_L)
+    mos("pmos", PULL_W, PULL_L)
+    for wn, wp in DRIVER:
+        mos("nmos", wn, 0.13)
+        mos("pmos", wp, 0.13)
+    requests.append((cap_name(UNIT_CAP), "cmim", {"w": f"{UNIT_CAP:g}u", "l": f"{UNIT_CAP:g}u"}))
+    requests.append(("ptap", "ptap1", {"w": "1u", "l": "1u"}))
+    requests.append(("ntap", "ntap1", {"w": "1u", "l": "1u"}))
+    return requests
+
+
+def draw_devices(requests):
+    with tempfile.TemporaryDirectory() as folder:
+        spec = os.path.join(folder, "devices.json")
+        out = os.path.join(folder, "devices.gds")
+        json.dump(requests, open(spec, "w"))
+        python = os.environ.get("PYTHON_EXE", "python3")
+        here = os.path.dirname(os.path.abspath(__file__))
+        subprocess.run([python, os.path.join(here, "devices.py"), spec, out], check=True)
+        library = gdstk.read_gds(out)
+    return {cell.name: cell for cell in library.cells}
+
+
+class Drawing:
+    def __init__(self, name, devices):
+        self.cell = gdstk.Cell(name)
+        self.devices = devices
+
+    def box(self, layer, x0, y0, x1, y1):
+        self.cell.add(gdstk.rectangle((min(x0, x1), min(y0, y1)), (max(x0, x1), max(y0, y1)),
+                                      layer=layer[0], datatype=layer[1]))
+
+    def place(self, name, x, y, mirror=False):
+        # mirror flips x about the device origin
+        self.cell.add(gdstk.Reference(self.devices[name], (x, y), rotation=3.141592653589793 if mirror else 0,
+                                      x_reflection=mirror))
+
+    def via(self, x, y, low, high):
+        for level in range(low, high):
+            size = 0.42 if level == 5 else 0.19
+            self.box(VIA[level], x - size / 2, y - size / 2, x + size / 2, y + size / 2)
+        for level in range(low, high + 1):
+            pad = {1: 0.3, 5: 0.62, 6: 1.64}.get(level, 0.4)
+            self.box(METAL[level], x - pad / 2, y - pad / 2, x + pad / 2, y + pad / 2)
+
+    def contact(self, x, y):
+        self.box(CONT, x - 0.08, y - 0.08, x + 0.08, y + 0.08)
+
+    def port(self, name, level, x0, y0, x1, y1):
+        layer, _ = METAL[level]
+        self.box(METAL[level], x0, y0, x1, y1)
+        self.box((layer, 2), x0, y0, x1, y1)
+        self.cell.add(gdstk.Label(name, ((x0 + x1) / 2, (y0 + y1) / 2), layer=layer, texttype=25))
+
+
+def stripe_x(origin, l, i):
+    return origin + 0.15 + i * (l + 0.38)
+
+
+def gate_x(origin, l, i):
+    return origin + 0.34 + i * (l + 0.38) + l / 2
+
+
+# BANK
+SELECT_X = [-0.9, -0.3, 0.3, 0.9]
+CAP_INNER = 6.6
+RAIL_TOP = 15.4
+VSS_STRAP, VDDD_STRAP = 13.3, 14.3
+
+
+def bank_unit(d, y, bit):
+    f = SWITCH_W / SWITCH_NG
+    x_switch = -(SWITCH_NG * (SWITCH_L + 0.38) + 0.3) / 2
+
+    # RAILS AND TIES
+    d.box(METAL[1], -VSS_STRAP - 0.3, y - 0.7, VSS_STRAP + 0.3, y - 0.3)
+    d.box(METAL[2], -VDDD_STRAP - 0.3, y + 3.5, VDDD_STRAP + 0.3, y + 4.0)
+    for side in (-1, 1):
+        d.via(side * VSS_STRAP, y - 0.5, 1, 3)
+        d.via(side * VDDD_STRAP, y + 3.75, 2, 3)
+
+    # CAPACITORS
+    for side in (-1, 1):
+        x0 = CAP_INNER if side > 0 else -CAP_INNER - UNIT_CAP
+        inner = side * CAP_INNER
+        if bit == "d":
+            # dummy slot keeps the plates' metal but no MIM, so it adds no device
+            d.box(METAL[5], x0 - 0.6, y - 0.6, x0 + UNIT_CAP + 0.6, y + UNIT_CAP + 0.6)
+            d.box(METAL[6], x0 + 0.28, y + 0.28, x0 + UNIT_CAP - 0.28, y + UNIT_CAP - 0.28)
+        else:
+            d.place(cap_name(UNIT_CAP), x0, y)
+            d.box(METAL[5], inner + side * 0.5, y + 1.2, inner - side * 0.9, y + 1.7)
+            d.via(inner - side * 0.7, y + 1.45, 2, 5)
+        d.box(METAL[6], side * (CAP_INNER + UNIT_CAP - 0.4), y + 0.28, side * (RAIL_TOP - 2.0), y + UNIT_CAP - 0.28)
+    d.place("ptap", -0.5, y - 1.0)
+    if bit == "d":
+        return
+
+    # SWITCH
+    d.place(mos_name("nmos", SWITCH_W, SWITCH_L, SWITCH_NG), x_switch, y + 1.0)
+    for i in range(SWITCH_NG + 1):
+        x = stripe_x(x_switch, SWITCH_L, i)
+        if i % 2 == 0:
+            d.box(METAL[1], x - 0.08, y + 0.3, x + 0.08, y + 1.0)
+        else:
+            d.box(METAL[1], x - 0.13, y + 1.27, x + 0.13, y + 1.63)
+            d.via(x, y + 1.45, 1, 2)
+    first, last = stripe_x(x_switch, SWITCH_L, 0), stripe_x(x_switch, SWITCH_L, SWITCH_NG)
+    d.box(METAL[1], -2.44, y + 0.3, last + 0.08, y + 0.6)
+    d.box(METAL[2], stripe_x(x_switch, SWITCH_L, 1) - 0.2, y + 1.3, CAP_INNER - 0.5, y + 1.6)
+    d.box(POLY, gate_x(x_switch, SWITCH_L, 0) - 0.16, y + f + 1.18,
+          gate_x(x_switch, SWITCH_L, SWITCH_NG - 1) + 0.16, y + f + 1.5)
+    for i in range(SWITCH_NG):
+        d.contact(gate_x(x_switch, SWITCH_L, i), y + f + 1.34)
+    d.box(METAL[1], -3.64, y + f + 1.21, 3.64, y + f + 1.47)
+    d.via(SELECT_X[bit], y + f + 1.34, 1, 3)
+
+    # PLATE PULLS
+    for side in (-1, 1):
+        x_pull = -4.85 if side < 0 else 4.85
+        for kind, y_pull in (("nmos", 0.3), ("pmos", 2.3)):
+            d.place(mos_name(kind, PULL_W, PULL_L), x_pull, y + y_pull, mirror=side > 0)
+        inner = side * 2.32
+        outer = side * 4.7
+        d.box(METAL[1], inner - 0.12, y + 0.3, inner + 0.12, y + 2.6)
+        d.via(inner, y + 1.45, 1, 2)
+        d.box(METAL[2], inner, y + 1.3, side * (CAP_INNER - 0.5), y + 1.6)
+        d.box(METAL[1], outer - 0.08, y - 0.3, outer + 0.08, y + 0.6)
+        d.box(METAL[1], outer - 0.08, y + 2.3, outer + 0.08, y + 3.3)
+        gate = side * 3.51
+        d.box(POLY, gate - 0.3, y + 0.78, gate + 0.3, y + 2.12)
+        d.contact(gate, y + 1.45)
+        d.box(METAL[1], gate - 0.13, y + 1.32, gate + 0.13, y + f + 1.47)
+        d.place("ntap", side * 4.8 - 0.5, y + 3.2)
+        d.via(side * 4.8, y + 3.75, 1, 2)
+        d.box(NWELL, side * 5.54, y + 1.99, side * 1.86, y + 4.44)
+
+
+def bank_driver(d, k, x, y):
+    gap = 1.6
+    for stage, (wn, wp) in enumerate(DRIVER):
+        a = x + 2.0 * stage
+        d.place(mos_name("nmos", wn, 0.13), a, y - wn)
+        d.place(mos_name("pmos", wp, 0.13), a, y + gap)
+        d.box(POLY, a + 0.34, y + 0.1, a + 0.47, y + gap - 0.1)
+        d.box(POLY, a - 0.2, y + 0.65, a + 0.47, y + 0.95)
+        d.contact(a - 0.05, y + 0.8)
+        d.box(METAL[1], a - 0.18, y + 0.6, a + 0.08, y + 1.0)
+        d.box(METAL[1], a + 0.58, y, a + 0.74, y + gap)
+        d.box(METAL[1], a + 0.07, y - 5.2, a + 0.23, y - wn)
+        d.box(METAL[1], a + 0.07, y + gap + wp, a + 0.23, y + gap + 8.9)
+        if stage == 0:
+            d.port(f"b{k}", 1, a - 0.18, y + 0.6, a + 0.08, y + 1.0)
+            d.box(METAL[1], a + 0.58, y + 0.65, a + 2.0, y + 0.95)
+    return x + 2.66
+
+
+def bank(devices):
+    d = Drawing("bank", devices)
+
+    # UNIT ARRAY
+    for slot, bit in enumerate(SLOTS):
+        bank_unit(d, slot * UNIT_PITCH, bit)
+    top = len(SLOTS) * UNIT_PITCH
+
+    # DRIVERS
+    y = -16.0
+    turns = [-2.2, -3.0, -3.0, -2.2]
+    for x, turn in zip(SELECT_X, turns):
+        d.box(METAL[3], x - 0.15, turn - 0.15, x + 0.15, top - 1.8)
+    for k, x in enumerate([-9.0, -5.0, 1.5, 5.5]):
+        out = bank_driver(d, k, x, y)
+        d.box(METAL[1], out - 0.13, y + 0.62, out + 0.13, y + 0.98)
+        d.via(out, y + 0.8, 1, 2)
+        d.box(METAL[2], out - 0.15, y + 0.8, out + 0.15, turns[k])
+        d.via(out, turns[k], 2, 3)
+        d.box(METAL[3], out, turns[k] - 0.15, SELECT_X[k], turns[k] + 0.15)
+    d.box(METAL[1], -VSS_STRAP - 0.3, y - 5.4, VSS_STRAP + 0.3, y - 4.9)
+    d.box(METAL[1], -VDDD_STRAP - 0.3, y + 10.3, VDDD_STRAP + 0.3, y + 10.8)
+    # the well reaches 1.5 um past the ties so that the buried layer generated under it covers theirs (NBL.a)
+    d.box(NWELL, -12.5, y + 1.29, 12.5, y + 12.5)
+    for x in (-11.0, -1.0, 10.0):
+        d.place("ptap", x, y - 5.65)
+        d.place("ntap", x, y + 10.05)
+    for side in (-1, 1):
+        d.via(side * VSS_STRAP, y - 5.15, 1, 3)
+        d.via(side * VDDD_STRAP, y + 10.55, 1, 3)
+
+    # STRAPS AND PORTS
+    for side in (-1, 1):
+        d.port("vss", 3, side * VSS_STRAP - 0.3, y - 5.5, side * VSS_STRAP + 0.3, top)
+        d.port("vddd", 3, side * VDDD_STRAP - 0.3, y - 5.5, side * VDDD_STRAP + 0.3, top)
+    d.port("tp", 6, -RAIL_TOP, -1.0, -RAIL_TOP + 2.0, top)
+    d.port("tn", 6, RAIL_TOP - 2.0, -1.0, RAIL_TOP, top)
+    return d.cell
+
+
+def main():
+    parser = argparse.ArgumentParser()
+    parser.add_argument("--out", default="build/gds")
+    args = parser.parse_args()
+    os.makedirs(args.out, exist_ok=True)
+    devices = draw_devices(device_requests())
+
+    cells = {"bank": bank(devices)}
+    for name, cell in cells.items():
+        library = gdstk.Library(unit=1e-6, precision=1e-9)
+        library.add(cell, *cell.dependencies(True))
+        library.write_gds(os.path.join(args.out, f"{name}.gds"))
+
+
+if __name__ == "__main__":
+    sys.exit(main())
