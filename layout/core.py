@@ -1,5 +1,6 @@
 import argparse
 import json
+import math
 import os
 import subprocess
 import sys
@@ -15,6 +16,13 @@ DRIVER = [(1.0, 2.0), (4.0, 8.0)]  # nmos and pmos width of each inverter, l 0.1
 UNIT_PITCH = 7.5
 # one slot a row, mirrored about the array centre; "d" is the dummy slot beside bit 0
 SLOTS = [3, 2, 3, 1, 3, 2, 3, 0, "d", 3, 2, 3, 1, 3, 2, 3]
+
+# PAIR SIZES
+TAIL_W, TAIL_L, TAIL_NG = 320.0, 0.4, 64
+NMOS_W, NMOS_L, NMOS_NG = 64.0, 0.2, 16  # each side
+PMOS_W, PMOS_L, PMOS_NG = 128.0, 0.13, 32  # each side
+TAIL_CAP, COUPLING_CAP = 20.0, 20.0
+BIAS_R_W, BIAS_R_L = 0.5, 38.0
 
 # LAYERS
 ACTIV, POLY, CONT, NWELL, PSD = (1, 0), (5, 0), (6, 0), (31, 0), (14, 0)
@@ -43,10 +51,16 @@ def device_requests():
     for wn, wp in DRIVER:
         mos("nmos", wn, 0.13)
         mos("pmos", wp, 0.13)
+    mos("nmos", NMOS_W / NMOS_NG * (2 * NMOS_NG + 2), NMOS_L, 2 * NMOS_NG + 2)
+    mos("pmos", PMOS_W / PMOS_NG * (2 * PMOS_NG + 2), PMOS_L, 2 * PMOS_NG + 2)
+    mos("pmos", TAIL_W / 2, TAIL_L, TAIL_NG // 2)
+    for side in (TAIL_CAP, COUPLING_CAP):
+        requests.append((cap_name(side), "cmim", {"w": f"{side:g}u", "l": f"{side:g}u"}))
+    requests.append(("rppd_bias", "rppd", {"w": f"{BIAS_R_W:g}u", "l": f"{BIAS_R_L:g}u", "b": "0"}))
     requests.append((cap_name(UNIT_CAP), "cmim", {"w": f"{UNIT_CAP:g}u", "l": f"{UNIT_CAP:g}u"}))
     requests.append(("ptap", "ptap1", {"w": "1u", "l": "1u"}))
     requests.append(("ntap", "ntap1", {"w": "1u", "l": "1u"}))
-    return requests
+    return list({name: (name, pcell, params) for name, pcell, params in requests}.values())
 
 
 def draw_devices(requests):
@@ -70,10 +84,10 @@ class Drawing:
         self.cell.add(gdstk.rectangle((min(x0, x1), min(y0, y1)), (max(x0, x1), max(y0, y1)),
                                       layer=layer[0], datatype=layer[1]))
 
-    def place(self, name, x, y, mirror=False):
-        # mirror flips x about the device origin
-        self.cell.add(gdstk.Reference(self.devices[name], (x, y), rotation=3.141592653589793 if mirror else 0,
-                                      x_reflection=mirror))
+    def place(self, name, x, y, mirror=False, turn=0):
+        # mirror flips x about the device origin, turn counts quarter turns anticlockwise
+        rotation = (turn + (2 if mirror else 0)) * math.pi / 2
+        self.cell.add(gdstk.Reference(self.devices[name], (x, y), rotation=rotation, x_reflection=mirror))
 
     def via(self, x, y, low, high):
         for level in range(low, high):
@@ -100,6 +114,15 @@ def stripe_x(origin, l, i):
 def gate_x(origin, l, i):
     return origin + 0.34 + i * (l + 0.38) + l / 2
 
+
+# PLACEMENT
+STRAP = 20.5
+CAP_EDGE = 22.5
+VT_LINE = 19.3
+VT_RISER = 21.5
+VTG_LINE = 16.5
+VDD_RISER = 28.6
+VSS_PORT = 14.0
 
 # BANK
 SELECT_X = [-0.9, -0.3, 0.3, 0.9]
@@ -235,6 +258,158 @@ def bank(devices):
     return d.cell
 
 
+# PAIR
+def mos_row(d, kind, width, l, units, x, y, dummies):
+    """Fingers in pairs that share a drain, sources on a Metal1 bar below, drains down to Metal3 bars, gates up."""
+    f = width
+    pitch = l + 0.38
+    gates = (["dummy"] if dummies else []) + [label for label in units for _ in range(2)] + (["dummy"] if dummies else [])
+    ng = len(gates)
+    x0 = x - (ng * pitch + 0.3) / 2
+    d.place(mos_name(kind, f * ng, l, ng), x0, y)
+    labels = list(dict.fromkeys(units))
+    drain_y = {label: y - 1.6 - 0.8 * i for i, label in enumerate(labels)}
+    gate_y = {label: y + f + 1.2 + 0.8 * i for i, label in enumerate(labels)}
+    offset = 1 if dummies else 0
+
+    # SOURCES
+    drains = {offset + 2 * k + 1: label for k, label in enumerate(units)}
+    for i in range(ng + 1):
+        if i not in drains:
+            xs = stripe_x(x0, l, i)
+            d.box(METAL[1], xs - 0.08, y - 0.5, xs + 0.08, y)
+    d.box(METAL[1], x0, y - 0.9, x0 + ng * pitch + 0.3, y - 0.5)
+    for i, label in enumerate(gates):
+        if label == "dummy":
+            xg = gate_x(x0, l, i)
+            d.box(POLY, xg - l / 2, y - 0.3, xg + l / 2, y)
+            d.box(POLY, xg - 0.15, y - 0.85, xg + 0.15, y - 0.3)
+            d.contact(xg, y - 0.7)
+
+    # DRAINS AND GATES
+    for i, label in drains.items():
+        xs = stripe_x(x0, l, i)
+        d.box(METAL[1], xs - 0.13, y, xs + 0.13, y + f)
+        d.box(METAL[2], xs - 0.13, y + f - 0.1, xs + 0.13, drain_y[label])
+        for k in range(int((f - 0.59) / 0.6) + 1):
+            d.box(VIA[1], xs - 0.095, y + 0.2 + 0.6 * k, xs + 0.095, y + 0.39 + 0.6 * k)
+        d.via(xs, drain_y[label], 2, 3)
+        d.box(POLY, gate_x(x0, l, i - 1) - l / 2, y + f + 0.18, gate_x(x0, l, i) + l / 2, y + f + 0.6)
+        d.contact(xs, y + f + 0.42)
+        d.via(xs, y + f + 0.42, 1, 2)
+        d.box(METAL[2], xs - 0.13, y + f + 0.42, xs + 0.13, gate_y[label])
+        d.via(xs, gate_y[label], 2, 3)
+    right = x0 + ng * pitch + 0.3
+    for label in labels:
+        d.box(METAL[3], x0, drain_y[label] - 0.15, right, drain_y[label] + 0.15)
+        d.box(METAL[3], x0, gate_y[label] - 0.15, right, gate_y[label] + 0.15)
+    return x0, right, drain_y, gate_y
+
+
+def row_ties(d, tie, left, right, y):
+    for x in (left - 1.6, right + 0.6):
+        d.place(tie, x, y - 1.2)
+    d.box(METAL[1], left - 1.5, y - 0.9, right + 1.5, y - 0.5)
+
+
+def pair(devices):
+    d = Drawing("pair", devices)
+    interleave = ["a", "b", "b", "a"]
+
+    # NMOS HALF
+    y_nmos = 0.0
+    units = [interleave[k % 4] for k in range(NMOS_NG)]
+    left, right, drain_y, gate_y = mos_row(d, "nmos", NMOS_W / NMOS_NG, NMOS_L, units, 0.0, y_nmos, True)
+    row_ties(d, "ptap", left, right, y_nmos)
+    d.box(METAL[1], -VSS_PORT, y_nmos - 0.9, VSS_PORT, y_nmos - 0.5)
+    d.port("vss", 1, VSS_PORT - 1.0, y_nmos - 0.9, VSS_PORT, y_nmos - 0.5)
+    d.box(METAL[3], -STRAP, drain_y["a"] - 0.15, left, drain_y["a"] + 0.15)
+    d.box(METAL[3], right, drain_y["b"] - 0.15, STRAP, drain_y["b"] + 0.15)
+    d.box(METAL[3], right, gate_y["a"] - 0.15, STRAP, gate_y["a"] + 0.15)
+    d.box(METAL[3], -STRAP, gate_y["b"] - 0.15, left, gate_y["b"] + 0.15)
+    for side, label in ((-1, "a"), (1, "b")):
+        d.via(side * STRAP, drain_y[label], 3, 4)
+    for side, label in ((1, "a"), (-1, "b")):
+        d.via(side * STRAP, gate_y[label], 3, 4)
+
+    # PMOS HALF
+    y_pmos = 9.5
+    f = PMOS_W / PMOS_NG
+    units = [interleave[k % 4] for k in range(PMOS_NG)]
+    left, right, drain_y, gate_y = mos_row(d, "pmos", f, PMOS_L, units, 0.0, y_pmos, True)
+    row_ties(d, "ntap", left, right, y_pmos)
+    d.box(NWELL, left - 3.1, y_pmos - 2.7, right + 3.1, y_pmos + f + 0.31)
+    d.box(METAL[3], -STRAP, drain_y["a"] - 0.15, left, drain_y["a"] + 0.15)
+    d.box(METAL[3], right, drain_y["b"] - 0.15, STRAP, drain_y["b"] + 0.15)
+    for side, label in ((-1, "a"), (1, "b")):
+        d.via(side * STRAP, drain_y[label], 3, 4)
+        d.box(METAL[4], side * STRAP - 0.2, -1.6 - 0.8 * (side > 0), side * STRAP + 0.2, drain_y[label])
+    for side, label in ((1, "a"), (-1, "b")):
+        d.box(METAL[3], side * right, gate_y[label] - 0.15, side * (CAP_EDGE - 0.9), gate_y[label] + 0.15)
+        d.via(side * (CAP_EDGE - 0.9), gate_y[label], 3, 5)
+        d.box(METAL[5], side * (CAP_EDGE - 1.2), gate_y[label] - 0.3, side * (CAP_EDGE + 0.2), gate_y[label] + 0.3)
+    d.box(METAL[1], left - 1.0, y_pmos - 0.9, -VT_LINE - 0.2, y_pmos - 0.5)
+    d.box(METAL[1], right + 1.0, y_pmos - 0.9, VT_LINE + 0.2, y_pmos - 0.5)
+
+    # COUPLING CAPACITORS AND TANK PORTS
+    y_cap = -3.0
+    for side, net in ((-1, "tp"), (1, "tn")):
+        x_cap = CAP_EDGE if side > 0 else -CAP_EDGE - COUPLING_CAP
+        d.place(cap_name(COUPLING_CAP), x_cap, y_cap)
+        d.via(side * STRAP, 3.0, 4, 6)
+        d.box(METAL[6], side * (STRAP - 0.82), 2.2, side * (CAP_EDGE + 3.0), 3.84)
+        d.port(net, 4, side * STRAP - 0.2, -2.6, side * STRAP + 0.2, 8.0)
+
+    # GATE BIAS RESISTORS
+    y_res = -6.0
+    d.place("rppd_bias", -2.0, y_res, turn=1)
+    d.place("rppd_bias", 2.0, y_res + 0.5, turn=3)
+    d.port("vbp", 1, -1.8, y_res + 0.02, 1.8, y_res + 0.48)
+    for side in (-1, 1):
+        end = side * (2.0 + BIAS_R_L + 0.28)
+        d.via(end, y_res + 0.25, 1, 4)
+        d.box(METAL[4], end - 0.2, y_res + 0.25, end + 0.2, y_cap - 0.9)
+        d.via(end, y_cap - 0.9, 4, 5)
+        d.box(METAL[5], end - 0.31, y_cap - 1.2, end + 0.31, y_cap)
+
+    # TAIL
+    # two rows of half the fingers, so that no P+ lies more than 20 um from a well tie (LU.a)
+    f = TAIL_W / TAIL_NG
+    rows = [20.0, 29.5]
+    for y_tail in rows:
+        left, right, drain_y, gate_y = mos_row(d, "pmos", f, TAIL_L, ["t"] * (TAIL_NG // 4), 0.0, y_tail, False)
+        row_ties(d, "ntap", left, right, y_tail)
+        for side in (-1, 1):
+            d.box(METAL[3], side * (right - 1.0), drain_y["t"] - 0.15, side * (VT_LINE + 0.2), drain_y["t"] + 0.15)
+            d.via(side * VT_LINE, drain_y["t"], 2, 3)
+            d.box(METAL[1], side * (right + 1.0), y_tail - 0.9, side * VDD_RISER, y_tail - 0.5)
+            d.via(side * VDD_RISER, y_tail - 0.7, 1, 6)
+        d.box(METAL[3], -VTG_LINE - 0.2, gate_y["t"] - 0.15, left, gate_y["t"] + 0.15)
+        d.via(-VTG_LINE, gate_y["t"], 2, 3)
+    d.box(METAL[2], -VTG_LINE - 0.2, rows[0] + f + 1.2, -VTG_LINE + 0.2, rows[1] + f + 1.2)
+    d.port("vtg", 3, left - 0.2, gate_y["t"] - 0.15, right + 0.2, gate_y["t"] + 0.15)
+    d.box(NWELL, left - 3.1, rows[0] - 2.7, right + 3.1, rows[1] + f + 0.31)
+
+    # TAIL NODE
+    for side in (-1, 1):
+        d.box(METAL[2], side * VT_LINE - 0.2, y_pmos - 0.7, side * VT_LINE + 0.2, rows[1] - 1.6)
+        d.via(side * VT_LINE, y_pmos - 0.7, 1, 2)
+    y_filter = rows[1] + f + 3.0
+    d.place(cap_name(TAIL_CAP), -TAIL_CAP / 2, y_filter)
+    d.box(METAL[3], -VT_RISER - 0.2, rows[1] - 1.75, -VT_LINE, rows[1] - 1.45)
+    d.via(-VT_RISER, rows[1] - 1.6, 3, 4)
+    d.box(METAL[4], -VT_RISER - 0.2, rows[1] - 1.6, -VT_RISER + 0.2, y_filter - 0.9)
+    d.via(-VT_RISER, y_filter - 0.9, 4, 5)
+    d.box(METAL[5], -VT_RISER - 0.31, y_filter - 1.2, -TAIL_CAP / 2, y_filter - 0.6)
+
+    # SUPPLY
+    for side in (-1, 1):
+        d.box(METAL[6], side * (VDD_RISER - 0.82), rows[0] - 1.5, side * (VDD_RISER + 0.82), y_filter + 11.0)
+        d.box(METAL[6], side * (VDD_RISER + 0.82), y_filter + 9.0, side * (TAIL_CAP / 2 - 3.0), y_filter + 11.0)
+    d.port("vdd", 1, right + 1.0, rows[0] - 0.9, VDD_RISER, rows[0] - 0.5)
+    return d.cell
+
+
 def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("--out", default="build/gds")
@@ -242,7 +417,7 @@ def main():
     os.makedirs(args.out, exist_ok=True)
     devices = draw_devices(device_requests())
 
-    cells = {"bank": bank(devices)}
+    cells = {"bank": bank(devices), "pair": pair(devices)}
     for name, cell in cells.items():
         library = gdstk.Library(unit=1e-6, precision=1e-9)
         library.add(cell, *cell.dependencies(True))
