@@ -24,6 +24,13 @@ PMOS_W, PMOS_L, PMOS_NG = 128.0, 0.13, 32  # each side
 TAIL_CAP, COUPLING_CAP = 20.0, 20.0
 BIAS_R_W, BIAS_R_L = 0.5, 38.0
 
+# TUNING SIZES
+COUPLING_CAP_TUNING = 26.0
+VARACTOR_W, VARACTOR_L = 2.0, 1.0  # one finger
+VARACTOR_FINGERS = 104  # each side
+ROW_FINGERS = 26
+VVAR_R_KIND, VVAR_R_W, VVAR_R_L = "rppd", 0.5, 59.0
+
 # LAYERS
 ACTIV, POLY, CONT, NWELL, PSD = (1, 0), (5, 0), (6, 0), (31, 0), (14, 0)
 METAL = {1: (8, 0), 2: (10, 0), 3: (30, 0), 4: (50, 0), 5: (67, 0), 6: (126, 0)}
@@ -37,6 +44,11 @@ def mos_name(kind, w, l, ng=1):
 
 def cap_name(side):
     return f"cmim_{side:g}".replace(".", "p")
+
+
+def varactor_rows():
+    full, rest = divmod(VARACTOR_FINGERS, ROW_FINGERS)
+    return [ROW_FINGERS] * full + ([rest] if rest else [])
 
 
 def device_requests():
@@ -56,6 +68,11 @@ def device_requests():
     mos("pmos", TAIL_W / 2, TAIL_L, TAIL_NG // 2)
     for side in (TAIL_CAP, COUPLING_CAP):
         requests.append((cap_name(side), "cmim", {"w": f"{side:g}u", "l": f"{side:g}u"}))
+    for count in set(varactor_rows()):
+        mos("pmos", VARACTOR_W * count, VARACTOR_L, count)
+    requests.append((cap_name(COUPLING_CAP_TUNING), "cmim",
+                     {"w": f"{COUPLING_CAP_TUNING:g}u", "l": f"{COUPLING_CAP_TUNING:g}u"}))
+    requests.append(("resistor_vvar", VVAR_R_KIND, {"w": f"{VVAR_R_W:g}u", "l": f"{VVAR_R_L:g}u", "b": "0"}))
     requests.append(("rppd_bias", "rppd", {"w": f"{BIAS_R_W:g}u", "l": f"{BIAS_R_L:g}u", "b": "0"}))
     requests.append((cap_name(UNIT_CAP), "cmim", {"w": f"{UNIT_CAP:g}u", "l": f"{UNIT_CAP:g}u"}))
     requests.append(("ptap", "ptap1", {"w": "1u", "l": "1u"}))
@@ -123,6 +140,7 @@ VT_RISER = 21.5
 VTG_LINE = 16.5
 VDD_RISER = 28.6
 VSS_PORT = 14.0
+TUNING_INNER = 2.5
 
 # BANK
 SELECT_X = [-0.9, -0.3, 0.3, 0.9]
@@ -410,6 +428,85 @@ def pair(devices):
     return d.cell
 
 
+# TUNING
+def varactor_row(d, count, x_inner, y, side):
+    """All sources and drains on vss below, all gates on one poly bar above."""
+    pitch = VARACTOR_L + 0.38
+    width = count * pitch + 0.3
+    x0 = x_inner - width if side < 0 else x_inner
+    f = VARACTOR_W
+    d.place(mos_name("pmos", VARACTOR_W * count, VARACTOR_L, count), x0, y)
+    for i in range(count + 1):
+        xs = stripe_x(x0, VARACTOR_L, i)
+        d.box(METAL[1], xs - 0.08, y - 0.5, xs + 0.08, y)
+    d.box(POLY, gate_x(x0, VARACTOR_L, 0) - VARACTOR_L / 2, y + f + 0.18,
+          gate_x(x0, VARACTOR_L, count - 1) + VARACTOR_L / 2, y + f + 0.6)
+    for i in range(1, count):
+        d.contact(stripe_x(x0, VARACTOR_L, i), y + f + 0.42)
+    for x in (x0 - 1.6, x0 + width + 0.6):
+        d.place("ntap", x, y)
+    return x0, x0 + width
+
+
+def tuning(devices):
+    d = Drawing("tuning", devices)
+    rows = varactor_rows()
+    width = max(rows) * (VARACTOR_L + 0.38) + 0.3
+    outer = TUNING_INNER + width
+    y_var = COUPLING_CAP_TUNING + 5.0
+    pitch = VARACTOR_W + 2.2
+    top = y_var + (len(rows) - 1) * pitch
+
+    # VARACTORS
+    for r, count in enumerate(rows):
+        y = y_var + r * pitch
+        for side in (-1, 1):
+            x0, x1 = varactor_row(d, count, side * TUNING_INNER, y, side)
+            gate_end = side * (outer + 3.0)
+            d.box(METAL[1], x0 if side > 0 else x1, y + VARACTOR_W + 0.27, gate_end, y + VARACTOR_W + 0.57)
+            d.via(gate_end, y + VARACTOR_W + 0.42, 1, 2)
+            for x in (x0 - 1.1, x1 + 1.1):
+                d.via(x, y + 0.5, 1, 2)
+        d.box(METAL[1], -outer, y - 0.9, outer, y - 0.5)
+        d.via(0.0, y - 0.7, 1, 2)
+    d.box(NWELL, -outer - 3.1, y_var - 1.5, outer + 3.1, top + VARACTOR_W + 0.31)
+
+    # WELL AND GROUND LINES
+    for x in (outer + 1.1, TUNING_INNER - 1.1):
+        for side in (-1, 1):
+            d.box(METAL[2], side * x - 0.2, y_var + 0.3, side * x + 0.2, top + VARACTOR_W + 2.0)
+            d.via(side * x, top + VARACTOR_W + 2.0, 2, 3)
+    d.port("vtune", 3, -outer - 1.3, top + VARACTOR_W + 1.85, outer + 1.3, top + VARACTOR_W + 2.15)
+    d.place("ptap", -0.5, y_var - 4.0)
+    d.via(0.0, y_var - 3.5, 1, 2)
+    d.port("vss", 2, -0.2, y_var - 3.5, 0.2, top - 0.7)
+
+    # COUPLING CAPACITORS
+    # the bottom plate faces the tank, the top plate carries the varactor gates
+    y_res = -8.0
+    res_top = y_res + VVAR_R_L + 0.28
+    for side, net in ((-1, "tp"), (1, "tn")):
+        x_cap = 2.0 if side > 0 else -2.0 - COUPLING_CAP_TUNING
+        d.place(cap_name(COUPLING_CAP_TUNING), x_cap, 0.0)
+        gate_line = side * (outer + 3.0)
+        d.box(METAL[2], gate_line - 0.2, COUPLING_CAP_TUNING / 2, gate_line + 0.2, res_top)
+        d.via(gate_line, COUPLING_CAP_TUNING / 2, 2, 6)
+        d.box(METAL[6], gate_line, COUPLING_CAP_TUNING / 2 - 1.0, side * (2.0 + COUPLING_CAP_TUNING - 3.0),
+              COUPLING_CAP_TUNING / 2 + 1.0)
+        edge = side * (2.0 + COUPLING_CAP_TUNING + 0.6)
+        d.port(net, 5, edge - 0.8, -0.6, edge + 0.8, COUPLING_CAP_TUNING + 0.6)
+
+    # GATE BIAS RESISTORS
+    for side in (-1, 1):
+        x_res = side * (outer + 5.5)
+        d.place("resistor_vvar", x_res - 0.25, y_res)
+        d.via(x_res, res_top, 1, 2)
+        d.box(METAL[2], side * (outer + 3.0), res_top - 0.2, x_res, res_top + 0.2)
+        d.via(x_res, y_res - 0.28, 1, 3)
+    d.port("vvar", 3, -outer - 5.5, y_res - 0.43, outer + 5.5, y_res - 0.13)
+    return d.cell
+
+
 def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("--out", default="build/gds")
@@ -417,7 +514,7 @@ def main():
     os.makedirs(args.out, exist_ok=True)
     devices = draw_devices(device_requests())
 
-    cells = {"bank": bank(devices), "pair": pair(devices)}
+    cells = {"bank": bank(devices), "pair": pair(devices), "tuning": tuning(devices)}
     for name, cell in cells.items():
         library = gdstk.Library(unit=1e-6, precision=1e-9)
         library.add(cell, *cell.dependencies(True))
