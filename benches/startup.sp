@@ -1,5 +1,8 @@
 puttank start-up: negative conductance of the pair over tank loss at f0
 .include spice/core.spice
+.include spice/bias.spice
+.include spice/buffer.spice
+.include spice/coil.spice
 .include benches/probe.spice
 
 Xp 0 probe code=0 vt=0

@@ -141,6 +141,9 @@ VTG_LINE = 16.5
 VDD_RISER = 28.6
 VSS_PORT = 14.0
 TUNING_INNER = 2.5
+CORE_ORDER = ["bank", "tuning", "pair"]
+CORE_GAP = 4.0
+CORE_RAIL = 46.5
 
 # BANK
 SELECT_X = [-0.9, -0.3, 0.3, 0.9]
@@ -507,6 +510,30 @@ def tuning(devices):
     return d.cell
 
 
+# CORE
+def core(cells):
+    """Leaf cells stacked along the tank axis, with the tank rails that join them."""
+    d = Drawing("core", {})
+    y = 0.0
+    offsets = {}
+    for name in CORE_ORDER:
+        (_, bottom), (_, top) = cells[name].bounding_box()
+        offsets[name] = y - bottom
+        d.cell.add(gdstk.Reference(cells[name], (0.0, offsets[name])))
+        y += top - bottom + CORE_GAP
+    bank_tap = offsets["bank"] + len(SLOTS) * UNIT_PITCH - 2.0
+    tuning_tap = offsets["tuning"] + COUPLING_CAP_TUNING - 4.0
+    pair_tap = offsets["pair"] + 3.0
+    for side in (-1, 1):
+        rail = side * CORE_RAIL
+        d.box(METAL[6], rail - 1.0, bank_tap - 1.0, rail + 1.0, pair_tap + 1.0)
+        d.box(METAL[6], side * RAIL_TOP, bank_tap - 1.0, rail, bank_tap + 1.0)
+        d.box(METAL[5], side * (2.0 + COUPLING_CAP_TUNING), tuning_tap - 0.8, rail, tuning_tap + 0.8)
+        d.via(rail, tuning_tap, 5, 6)
+        d.box(METAL[6], side * (CAP_EDGE + COUPLING_CAP - 0.5), pair_tap - 1.0, rail, pair_tap + 1.0)
+    return d.cell
+
+
 def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("--out", default="build/gds")
@@ -515,6 +542,7 @@ def main():
     devices = draw_devices(device_requests())
 
     cells = {"bank": bank(devices), "pair": pair(devices), "tuning": tuning(devices)}
+    cells["core"] = core(cells)
     for name, cell in cells.items():
         library = gdstk.Library(unit=1e-6, precision=1e-9)
         library.add(cell, *cell.dependencies(True))
