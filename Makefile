@@ -3,7 +3,7 @@ CONFIG := signoff/puttank.toml
 CORNER ?= tt
 BENCH ?= whole
 
-.PHONY: check layout test signoff sim typical tables curves clean
+.PHONY: check layout png test signoff sim typical tables curves clean
 
 # PROJECT CHECK
 check: layout test signoff
@@ -19,6 +19,9 @@ signoff:
 # core.py runs under python3 with gdstk and calls $$PYTHON_EXE, which has KLayout's module, for the kit's PCells
 layout:
 	$(PYTHON) layout/core.py --out build/gds
+
+png: layout
+	$(PYTHON_EXE) layout/png.py build/gds/core.gds doc/core.png
 
 # DESIGN RUNS
 sim:

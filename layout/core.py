@@ -31,11 +31,23 @@ VARACTOR_FINGERS = 104  # each side
 ROW_FINGERS = 26
 VVAR_R_KIND, VVAR_R_W, VVAR_R_L = "rppd", 0.5, 59.0
 
+# PLACEMENT
+STRAP = 20.5
+CAP_EDGE = 22.5
+VT_LINE = 19.3
+VT_RISER = 21.5
+VTG_LINE = 16.5
+VDD_RISER = 28.6
+VSS_PORT = 14.0
+TUNING_INNER = 2.5
+CORE_ORDER = ["bank", "tuning", "pair"]
+CORE_GAP = 4.0
+CORE_RAIL = 46.5
+
 # LAYERS
-ACTIV, POLY, CONT, NWELL, PSD = (1, 0), (5, 0), (6, 0), (31, 0), (14, 0)
+POLY, CONT, NWELL = (5, 0), (6, 0), (31, 0)
 METAL = {1: (8, 0), 2: (10, 0), 3: (30, 0), 4: (50, 0), 5: (67, 0), 6: (126, 0)}
 VIA = {1: (19, 0), 2: (29, 0), 3: (49, 0), 4: (66, 0), 5: (125, 0)}
-MIM = (36, 0)
 
 
 def mos_name(kind, w, l, ng=1):
@@ -124,6 +136,7 @@ class Drawing:
         self.cell.add(gdstk.Label(name, ((x0 + x1) / 2, (y0 + y1) / 2), layer=layer, texttype=25))
 
 
+# finger positions as the kit's MOS PCell draws them
 def stripe_x(origin, l, i):
     return origin + 0.15 + i * (l + 0.38)
 
@@ -131,19 +144,6 @@ def stripe_x(origin, l, i):
 def gate_x(origin, l, i):
     return origin + 0.34 + i * (l + 0.38) + l / 2
 
-
-# PLACEMENT
-STRAP = 20.5
-CAP_EDGE = 22.5
-VT_LINE = 19.3
-VT_RISER = 21.5
-VTG_LINE = 16.5
-VDD_RISER = 28.6
-VSS_PORT = 14.0
-TUNING_INNER = 2.5
-CORE_ORDER = ["bank", "tuning", "pair"]
-CORE_GAP = 4.0
-CORE_RAIL = 46.5
 
 # BANK
 SELECT_X = [-0.9, -0.3, 0.3, 0.9]
@@ -187,9 +187,8 @@ def bank_unit(d, y, bit):
         if i % 2 == 0:
             d.box(METAL[1], x - 0.08, y + 0.3, x + 0.08, y + 1.0)
         else:
-            d.box(METAL[1], x - 0.13, y + 1.27, x + 0.13, y + 1.63)
             d.via(x, y + 1.45, 1, 2)
-    first, last = stripe_x(x_switch, SWITCH_L, 0), stripe_x(x_switch, SWITCH_L, SWITCH_NG)
+    last = stripe_x(x_switch, SWITCH_L, SWITCH_NG)
     d.box(METAL[1], -2.44, y + 0.3, last + 0.08, y + 0.6)
     d.box(METAL[2], stripe_x(x_switch, SWITCH_L, 1) - 0.2, y + 1.3, CAP_INNER - 0.5, y + 1.6)
     d.box(POLY, gate_x(x_switch, SWITCH_L, 0) - 0.16, y + f + 1.18,

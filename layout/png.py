@@ -13,7 +13,7 @@ def main():
     view.load_layer_props(LAYERS)
     view.max_hier()
     view.zoom_fit()
-    view.save_image(png, 480, 1200)
+    view.save_image(png, 320, 900)
 
 
 main()

@@ -1,0 +1,95 @@
+# Drawn core
+
+The pair, the tuning network and the band bank are drawn as three leaf cells, `pair`, `tuning` and
+`bank`, by one short script, `layout/core.py`. The kit's PCells (library SG13_dev) draw each device
+through KLayout's Python in `layout/devices.py`, one at a time, and gdstk places and wires them by
+hand-written coordinates. Device sizes are named constants at the top of `layout/core.py`, so a new
+finger count or capacitor side is a change of one number. The script also writes `core.gds`, which
+stacks the three cells along the tank axis and draws the tank rails between them. That cell is used
+for the picture in `doc/core.png` and for the rail estimate below, and is not signed off.
+
+`make layout` writes `build/gds/{pair,tuning,bank,core}.gds`. It runs under python3 with gdstk
+(installed from pip) and calls `$PYTHON_EXE`, which has KLayout's module, for the PCells. `make png`
+remakes the picture.
+
+## Pair
+
+- The NMOS half is one row of 34 fingers of 4 um by 0.2 um. Fingers go in pairs that share a
+  drain, in the order ABBA repeated four times, so both halves have their centroid on the axis. One
+  dummy finger at each end has gate, source and drain on vss.
+- The PMOS half is drawn the same way, 66 fingers of 4 um by 0.13 um, with end dummies on vt, in
+  its own well on vt.
+- Sources sit on a Metal1 bar below each row. Drains go down on Metal2 to one Metal3 bar per side,
+  gates go up to one Metal3 bar per side, and a Metal4 strap on each side joins tp (left) and tn
+  (right).
+- The tail is split into two rows of 32 fingers of 5 um by 0.4 um in one vdd well. One row of 64
+  fingers put the centre 25 um from the nearest well tie, past the 20 um of LU.a.
+- The coupling MIMs and gate-bias resistors mirror each other about the axis. Cc2 (top plate tp) is
+  on the left, Cc1 (top plate tn) on the right. The tail MIM sits above the tail.
+
+## Tuning network
+
+- Each side holds 104 varactor fingers of 2 um by 1 um in four rows of 26, mirrored about the axis,
+  all in one well on vtune with ties at both ends of every row. Sources and drains are on vss and
+  every gate of a side is on one poly bar.
+- Each side's Cc (26 um) is below its varactors, with the bottom plate (tp or tn) as the port and
+  the top plate carrying the gate node. The 59 um gate-bias resistors run up the outer edges, and
+  their lower ends join on the vvar bar.
+
+## Band bank
+
+- The 15 units and one dummy form a column of 16 slots across the axis. Every unit is itself
+  mirrored, with its tp MIM and plate pulls on the left and its tn MIM and plate pulls on the right.
+- The slots hold, from the bottom, bits 3 2 3 1 3 2 3 0, the dummy, then 3 2 3 1 3 2 3. Every bit
+  has its units placed in mirror pairs about the centre of the column. Bit 0 is paired with the
+  dummy, which keeps the plates' metal but has no MIM and no devices.
+- Four select lines on Metal3 run up the axis. The four drivers sit below the column.
+- Every unit has its own substrate tie on its vss rail, and the drivers have three, so every N+
+  area outside a well lies well within 20 um of a tie (LU.b).
+
+## Results
+
+The rows come from `signoff run signoff/core.toml`, which ends `SIGNOFF PASS core`.
+
+| cell | DRC | LVS | area |
+|---|---|---|---|
+| pair | clean | matched | 5542.7 um2 |
+| tuning | clean | matched | 5375.2 um2 |
+| bank | clean | matched | 4363.7 um2 |
+
+Start-up safety factor on the extracted cells (limit at least 2):
+
+| corner | safety factor |
+|---|---|
+| tt | 2.708 |
+| ss_hot | 2.065 |
+| ss_cold | 2.437 |
+| ff_cold | 3.240 |
+
+The pair is drawn with the sizes of the present `spice/pair.spice`, on the default model card.
+The ss_hot figure has little margin, and the RF card is expected to lower it.
+
+## Tank rail estimate
+
+The estimated wire loads inside the cells are gone, since extraction now carries them. What stays
+in `spice/core.spice` is the tank rail between the cells, as drawn in `core.gds`. Each side is a
+TopMetal1 rail 2 um wide and 81.4 um long with straps to the bank and the pair, plus a Metal5 strap
+1.6 um wide and 18.5 um long to the tuning network. We take the typical area and fringe
+capacitance to substrate from the kit's Magic extraction rules:
+
+| layer | area | perimeter | area cap | fringe cap | C |
+|---|---|---|---|---|---|
+| TopMetal1 | 230.0 um2 | 234.0 um | 5.649 aF/um2 | 37.383 aF/um | 1.30 + 8.75 = 10.05 fF |
+| Metal5 | 29.8 um2 | 40.8 um | 7.136 aF/um2 | 27.527 aF/um | 0.21 + 1.12 = 1.34 fF |
+
+The sum is 11.4 fF per side, written as `cparasitic` so that it follows the capacitance corner.
+The Metal5 strap crosses the tuning cell, and its coupling to the nets below is counted as if it
+were to substrate. The vtg and vbp loads of 10 fF stand for the runs from the bias block, which is
+not drawn. The run from the tank to the buffer input lies outside the drawn core and carries no
+estimate here.
+
+## Planted fault
+
+`tests/faults/pair_gate_on_own_rail.patch` takes the NMOS gate bars of the pair to the strap on the
+side of their own drain, so each NMOS is diode-connected. `make layout` rebuilds the GDS, and LVS of
+the pair fails.
