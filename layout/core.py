@@ -491,7 +491,8 @@ def tuning(devices):
         x_cap = 2.0 if side > 0 else -2.0 - COUPLING_CAP_TUNING
         d.place(cap_name(COUPLING_CAP_TUNING), x_cap, 0.0)
         gate_line = side * (outer + 3.0)
-        d.box(METAL[2], gate_line - 0.2, COUPLING_CAP_TUNING / 2, gate_line + 0.2, res_top)
+        d.box(METAL[2], gate_line - 0.2, min(COUPLING_CAP_TUNING / 2, res_top),
+              gate_line + 0.2, max(res_top, top + VARACTOR_W + 0.42))
         d.via(gate_line, COUPLING_CAP_TUNING / 2, 2, 6)
         d.box(METAL[6], gate_line, COUPLING_CAP_TUNING / 2 - 1.0, side * (2.0 + COUPLING_CAP_TUNING - 3.0),
               COUPLING_CAP_TUNING / 2 + 1.0)
