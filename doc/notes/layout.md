@@ -69,6 +69,19 @@ Start-up safety factor on the extracted cells (limit at least 2):
 The pair is drawn with the sizes of the present `spice/pair.spice`, on the default model card.
 The ss_hot figure has little margin, and the RF card is expected to lower it.
 
+The models configuration takes the same three extracted cells, so every bench of
+`signoff/puttank.toml` runs on them. Two of its benches were run one corner each:
+
+| command | figure | value |
+|---|---|---|
+| `signoff sim signoff/puttank.toml startup --corner tt` | startup safety factor | 2.708 |
+| same run, 10 mismatch samples | least safety factor | 2.649 |
+| `signoff sim -j 1 --samples 0 signoff/puttank.toml amplitude --corner ff_cold` | amplitude | 1.009 V |
+| same run | code 0 at vtune 0.85 V | 2.661 GHz |
+| same run | code 15 at vtune 0.35 V | 2.359 GHz |
+
+The other benches and corners of that configuration were not run on the drawn cells.
+
 ## Tank rail estimate
 
 The estimated wire loads inside the cells are gone, since extraction now carries them. What stays
