@@ -32,13 +32,7 @@ ROW_FINGERS = 26
 VVAR_R_KIND, VVAR_R_W, VVAR_R_L = "rppd", 0.5, 59.0
 
 # PLACEMENT
-STRAP = 20.5
-CAP_EDGE = 22.5
-VT_LINE = 19.3
-VT_RISER = 21.5
-VTG_LINE = 16.5
-VDD_RISER = 28.6
-VSS_PORT = 14.0
+ROW_WIDTH = 36.0  # longest transistor row, so that every finger lies within 20 um of a tie at its ends
 TUNING_INNER = 2.5
 CORE_ORDER = ["bank", "tuning", "pair"]
 CORE_GAP = 4.0
@@ -75,9 +69,10 @@ def device_requests():
     for wn, wp in DRIVER:
         mos("nmos", wn, 0.13)
         mos("pmos", wp, 0.13)
-    mos("nmos", NMOS_W / NMOS_NG * (2 * NMOS_NG + 2), NMOS_L, 2 * NMOS_NG + 2)
-    mos("pmos", PMOS_W / PMOS_NG * (2 * PMOS_NG + 2), PMOS_L, 2 * PMOS_NG + 2)
-    mos("pmos", TAIL_W / 2, TAIL_L, TAIL_NG // 2)
+    for kind, width, l, rows, dummies in pair_rows():
+        for units in rows:
+            ng = 2 * len(units) + (2 if dummies else 0)
+            mos(kind, width * ng, l, ng)
     for side in (TAIL_CAP, COUPLING_CAP):
         requests.append((cap_name(side), "cmim", {"w": f"{side:g}u", "l": f"{side:g}u"}))
     for count in set(varactor_rows()):
@@ -332,56 +327,84 @@ def row_ties(d, tie, left, right, y):
     d.box(METAL[1], left - 1.5, y - 0.9, right + 1.5, y - 0.5)
 
 
+def split_rows(units, pitch, dummies):
+    """Rows no wider than ROW_WIDTH, with whole ABBA groups in each row of a half."""
+    room = int(((ROW_WIDTH - 0.3) / pitch - (2 if dummies else 0)) / 2)
+    group = 4 if dummies else 1
+    count = math.ceil(len(units) / (room // group * group))
+    per_row = math.ceil(len(units) / count / group) * group
+    return [units[i:i + per_row] for i in range(0, len(units), per_row)]
+
+
+def pair_rows():
+    interleave = ["a", "b", "b", "a"]
+    return [
+        ("nmos", NMOS_W / NMOS_NG, NMOS_L,
+         split_rows([interleave[k % 4] for k in range(NMOS_NG)], NMOS_L + 0.38, True), True),
+        ("pmos", PMOS_W / PMOS_NG, PMOS_L,
+         split_rows([interleave[k % 4] for k in range(PMOS_NG)], PMOS_L + 0.38, True), True),
+        ("pmos", TAIL_W / TAIL_NG, TAIL_L, split_rows(["t"] * (TAIL_NG // 2), TAIL_L + 0.38, False), False),
+    ]
+
+
 def pair(devices):
     d = Drawing("pair", devices)
-    interleave = ["a", "b", "b", "a"]
+    half = ROW_WIDTH / 2
+    strap, cap_edge, vt_line = half + 3.5, half + 5.5, half + 2.3
+    (_, f_n, _, nmos_rows, _), (_, f_p, _, pmos_rows, _), (_, f_t, _, tail_rows, _) = pair_rows()
+    y_cap = -3.0
 
     # NMOS HALF
-    y_nmos = 0.0
-    units = [interleave[k % 4] for k in range(NMOS_NG)]
-    left, right, drain_y, gate_y = mos_row(d, "nmos", NMOS_W / NMOS_NG, NMOS_L, units, 0.0, y_nmos, True)
-    row_ties(d, "ptap", left, right, y_nmos)
-    d.box(METAL[1], -VSS_PORT, y_nmos - 0.9, VSS_PORT, y_nmos - 0.5)
-    d.port("vss", 1, VSS_PORT - 1.0, y_nmos - 0.9, VSS_PORT, y_nmos - 0.5)
-    d.box(METAL[3], -STRAP, drain_y["a"] - 0.15, left, drain_y["a"] + 0.15)
-    d.box(METAL[3], right, drain_y["b"] - 0.15, STRAP, drain_y["b"] + 0.15)
-    d.box(METAL[3], right, gate_y["a"] - 0.15, STRAP, gate_y["a"] + 0.15)
-    d.box(METAL[3], -STRAP, gate_y["b"] - 0.15, left, gate_y["b"] + 0.15)
-    for side, label in ((-1, "a"), (1, "b")):
-        d.via(side * STRAP, drain_y[label], 3, 4)
-    for side, label in ((1, "a"), (-1, "b")):
-        d.via(side * STRAP, gate_y[label], 3, 4)
+    y_nmos = [r * (f_n + 5.2) for r in range(len(nmos_rows))]
+    for units, y in zip(nmos_rows, y_nmos):
+        left, right, drain_y, gate_y = mos_row(d, "nmos", f_n, NMOS_L, units, 0.0, y, True)
+        row_ties(d, "ptap", left, right, y)
+        d.box(METAL[1], -half - 1.5, y - 0.9, half + 1.5, y - 0.5)
+        d.box(METAL[3], -strap, drain_y["a"] - 0.15, left, drain_y["a"] + 0.15)
+        d.box(METAL[3], right, drain_y["b"] - 0.15, strap, drain_y["b"] + 0.15)
+        d.box(METAL[3], right, gate_y["a"] - 0.15, strap, gate_y["a"] + 0.15)
+        d.box(METAL[3], -strap, gate_y["b"] - 0.15, left, gate_y["b"] + 0.15)
+        for side, label in ((-1, "a"), (1, "b")):
+            d.via(side * strap, drain_y[label], 3, 4)
+        for side, label in ((1, "a"), (-1, "b")):
+            d.via(side * strap, gate_y[label], 3, 4)
+        for side in (-1, 1):
+            d.via(side * (half + 1.1), y - 0.7, 1, 2)
+    for side in (-1, 1):
+        d.port("vss", 2, side * (half + 1.1) - 0.2, y_nmos[0] - 0.9, side * (half + 1.1) + 0.2, y_nmos[-1] - 0.5)
 
     # PMOS HALF
-    y_pmos = 9.5
-    f = PMOS_W / PMOS_NG
-    units = [interleave[k % 4] for k in range(PMOS_NG)]
-    left, right, drain_y, gate_y = mos_row(d, "pmos", f, PMOS_L, units, 0.0, y_pmos, True)
-    row_ties(d, "ntap", left, right, y_pmos)
-    d.box(NWELL, left - 3.1, y_pmos - 2.7, right + 3.1, y_pmos + f + 0.31)
-    d.box(METAL[3], -STRAP, drain_y["a"] - 0.15, left, drain_y["a"] + 0.15)
-    d.box(METAL[3], right, drain_y["b"] - 0.15, STRAP, drain_y["b"] + 0.15)
-    for side, label in ((-1, "a"), (1, "b")):
-        d.via(side * STRAP, drain_y[label], 3, 4)
-        d.box(METAL[4], side * STRAP - 0.2, -1.6 - 0.8 * (side > 0), side * STRAP + 0.2, drain_y[label])
-    for side, label in ((1, "a"), (-1, "b")):
-        d.box(METAL[3], side * right, gate_y[label] - 0.15, side * (CAP_EDGE - 0.9), gate_y[label] + 0.15)
-        d.via(side * (CAP_EDGE - 0.9), gate_y[label], 3, 5)
-        d.box(METAL[5], side * (CAP_EDGE - 1.2), gate_y[label] - 0.3, side * (CAP_EDGE + 0.2), gate_y[label] + 0.3)
-    d.box(METAL[1], left - 1.0, y_pmos - 0.9, -VT_LINE - 0.2, y_pmos - 0.5)
-    d.box(METAL[1], right + 1.0, y_pmos - 0.9, VT_LINE + 0.2, y_pmos - 0.5)
+    y_pmos = [y_nmos[-1] + f_n + 5.5 + r * (f_p + 5.2) for r in range(len(pmos_rows))]
+    for units, y in zip(pmos_rows, y_pmos):
+        left, right, drain_y, gate_y = mos_row(d, "pmos", f_p, PMOS_L, units, 0.0, y, True)
+        row_ties(d, "ntap", left, right, y)
+        d.box(METAL[1], -vt_line - 0.2, y - 0.9, vt_line + 0.2, y - 0.5)
+        d.box(METAL[3], -strap, drain_y["a"] - 0.15, left, drain_y["a"] + 0.15)
+        d.box(METAL[3], right, drain_y["b"] - 0.15, strap, drain_y["b"] + 0.15)
+        for side, label in ((-1, "a"), (1, "b")):
+            d.via(side * strap, drain_y[label], 3, 4)
+        for side, label in ((1, "a"), (-1, "b")):
+            d.box(METAL[3], side * right, gate_y[label] - 0.15, side * (cap_edge - 0.9), gate_y[label] + 0.15)
+            d.via(side * (cap_edge - 0.9), gate_y[label], 3, 4)
+        for side in (-1, 1):
+            d.via(side * vt_line, y - 0.7, 1, 2)
+    d.box(NWELL, -half - 3.1, y_pmos[0] - 2.7, half + 3.1, y_pmos[-1] + f_p + 0.31)
 
     # COUPLING CAPACITORS AND TANK PORTS
-    y_cap = -3.0
-    for side, net in ((-1, "tp"), (1, "tn")):
-        x_cap = CAP_EDGE if side > 0 else -CAP_EDGE - COUPLING_CAP
+    y_tab = y_cap + COUPLING_CAP / 2
+    for side, net, label in ((-1, "tp", "b"), (1, "tn", "a")):
+        x_cap = cap_edge if side > 0 else -cap_edge - COUPLING_CAP
         d.place(cap_name(COUPLING_CAP), x_cap, y_cap)
-        d.via(side * STRAP, 3.0, 4, 6)
-        d.box(METAL[6], side * (STRAP - 0.82), 2.2, side * (CAP_EDGE + 3.0), 3.84)
-        d.port(net, 4, side * STRAP - 0.2, -2.6, side * STRAP + 0.2, 8.0)
+        d.via(side * strap, y_cap + 6.0, 4, 6)
+        d.box(METAL[6], side * (strap - 0.82), y_cap + 5.2, side * (cap_edge + 3.0), y_cap + 6.84)
+        d.port(net, 4, side * strap - 0.2, y_nmos[0] - 2.6, side * strap + 0.2, y_pmos[-1] - 1.4)
+        gate_top = y_pmos[-1] + f_p + 1.2 + 0.8 * (label == "b")
+        d.box(METAL[4], side * (cap_edge - 0.9) - 0.2, y_tab, side * (cap_edge - 0.9) + 0.2, gate_top)
+        d.via(side * (cap_edge - 0.9), y_tab, 4, 5)
+        d.box(METAL[5], side * (cap_edge - 1.2), y_tab - 0.3, side * (cap_edge + 0.2), y_tab + 0.3)
 
     # GATE BIAS RESISTORS
-    y_res = -6.0
+    y_res = y_nmos[0] - 6.0
     d.place("rppd_bias", -2.0, y_res, turn=1)
     d.place("rppd_bias", 2.0, y_res + 0.5, turn=3)
     d.port("vbp", 1, -1.8, y_res + 0.02, 1.8, y_res + 0.48)
@@ -393,40 +416,40 @@ def pair(devices):
         d.box(METAL[5], end - 0.31, y_cap - 1.2, end + 0.31, y_cap)
 
     # TAIL
-    # two rows of half the fingers, so that no P+ lies more than 20 um from a well tie (LU.a)
-    f = TAIL_W / TAIL_NG
-    rows = [20.0, 29.5]
-    for y_tail in rows:
-        left, right, drain_y, gate_y = mos_row(d, "pmos", f, TAIL_L, ["t"] * (TAIL_NG // 4), 0.0, y_tail, False)
-        row_ties(d, "ntap", left, right, y_tail)
+    # the vdd risers are TopMetal1, so the tail starts above the coupling MIMs' top plates
+    y_start = max(y_pmos[-1] + f_p + 6.5, y_cap + COUPLING_CAP + 3.5)
+    y_tail = [y_start + r * (f_t + 4.5) for r in range(len(tail_rows))]
+    vtg_line, vt_riser, vdd_riser = half + 1.1, half + 3.5, half + 10.6
+    for units, y in zip(tail_rows, y_tail):
+        left, right, drain_y, gate_y = mos_row(d, "pmos", f_t, TAIL_L, units, 0.0, y, False)
+        row_ties(d, "ntap", left, right, y)
         for side in (-1, 1):
-            d.box(METAL[3], side * (right - 1.0), drain_y["t"] - 0.15, side * (VT_LINE + 0.2), drain_y["t"] + 0.15)
-            d.via(side * VT_LINE, drain_y["t"], 2, 3)
-            d.box(METAL[1], side * (right + 1.0), y_tail - 0.9, side * VDD_RISER, y_tail - 0.5)
-            d.via(side * VDD_RISER, y_tail - 0.7, 1, 6)
-        d.box(METAL[3], -VTG_LINE - 0.2, gate_y["t"] - 0.15, left, gate_y["t"] + 0.15)
-        d.via(-VTG_LINE, gate_y["t"], 2, 3)
-    d.box(METAL[2], -VTG_LINE - 0.2, rows[0] + f + 1.2, -VTG_LINE + 0.2, rows[1] + f + 1.2)
+            d.box(METAL[3], side * right, drain_y["t"] - 0.15, side * (vt_line + 0.2), drain_y["t"] + 0.15)
+            d.via(side * vt_line, drain_y["t"], 2, 3)
+            d.box(METAL[1], side * (right + 1.0), y - 0.9, side * vdd_riser, y - 0.5)
+            d.via(side * vdd_riser, y - 0.7, 1, 6)
+        d.box(METAL[3], -vtg_line - 0.2, gate_y["t"] - 0.15, left, gate_y["t"] + 0.15)
+        d.via(-vtg_line, gate_y["t"], 2, 3)
+    d.box(METAL[2], -vtg_line - 0.2, y_tail[0] + f_t + 1.2, -vtg_line + 0.2, y_tail[-1] + f_t + 1.2)
     d.port("vtg", 3, left - 0.2, gate_y["t"] - 0.15, right + 0.2, gate_y["t"] + 0.15)
-    d.box(NWELL, left - 3.1, rows[0] - 2.7, right + 3.1, rows[1] + f + 0.31)
+    d.box(NWELL, left - 3.1, y_tail[0] - 2.7, right + 3.1, y_tail[-1] + f_t + 0.31)
+    d.port("vdd", 1, right + 1.0, y_tail[0] - 0.9, vdd_riser, y_tail[0] - 0.5)
 
     # TAIL NODE
     for side in (-1, 1):
-        d.box(METAL[2], side * VT_LINE - 0.2, y_pmos - 0.7, side * VT_LINE + 0.2, rows[1] - 1.6)
-        d.via(side * VT_LINE, y_pmos - 0.7, 1, 2)
-    y_filter = rows[1] + f + 3.0
+        d.box(METAL[2], side * vt_line - 0.2, y_pmos[0] - 0.7, side * vt_line + 0.2, y_tail[-1] - 1.6)
+    y_filter = y_tail[-1] + f_t + 3.0
     d.place(cap_name(TAIL_CAP), -TAIL_CAP / 2, y_filter)
-    d.box(METAL[3], -VT_RISER - 0.2, rows[1] - 1.75, -VT_LINE, rows[1] - 1.45)
-    d.via(-VT_RISER, rows[1] - 1.6, 3, 4)
-    d.box(METAL[4], -VT_RISER - 0.2, rows[1] - 1.6, -VT_RISER + 0.2, y_filter - 0.9)
-    d.via(-VT_RISER, y_filter - 0.9, 4, 5)
-    d.box(METAL[5], -VT_RISER - 0.31, y_filter - 1.2, -TAIL_CAP / 2, y_filter - 0.6)
+    d.box(METAL[3], -vt_riser - 0.2, y_tail[-1] - 1.75, -vt_line, y_tail[-1] - 1.45)
+    d.via(-vt_riser, y_tail[-1] - 1.6, 3, 4)
+    d.box(METAL[4], -vt_riser - 0.2, y_tail[-1] - 1.6, -vt_riser + 0.2, y_filter - 0.9)
+    d.via(-vt_riser, y_filter - 0.9, 4, 5)
+    d.box(METAL[5], -vt_riser - 0.31, y_filter - 1.2, -TAIL_CAP / 2, y_filter - 0.6)
 
     # SUPPLY
     for side in (-1, 1):
-        d.box(METAL[6], side * (VDD_RISER - 0.82), rows[0] - 1.5, side * (VDD_RISER + 0.82), y_filter + 11.0)
-        d.box(METAL[6], side * (VDD_RISER + 0.82), y_filter + 9.0, side * (TAIL_CAP / 2 - 3.0), y_filter + 11.0)
-    d.port("vdd", 1, right + 1.0, rows[0] - 0.9, VDD_RISER, rows[0] - 0.5)
+        d.box(METAL[6], side * (vdd_riser - 0.82), y_tail[0] - 1.5, side * (vdd_riser + 0.82), y_filter + 11.0)
+        d.box(METAL[6], side * (vdd_riser + 0.82), y_filter + 9.0, side * (TAIL_CAP / 2 - 3.0), y_filter + 11.0)
     return d.cell
 
 
@@ -530,7 +553,7 @@ def core(cells):
         d.box(METAL[6], side * RAIL_TOP, bank_tap - 1.0, rail, bank_tap + 1.0)
         d.box(METAL[5], side * (2.0 + COUPLING_CAP_TUNING), tuning_tap - 0.8, rail, tuning_tap + 0.8)
         d.via(rail, tuning_tap, 5, 6)
-        d.box(METAL[6], side * (CAP_EDGE + COUPLING_CAP - 0.5), pair_tap - 1.0, rail, pair_tap + 1.0)
+        d.box(METAL[6], side * (ROW_WIDTH / 2 + 5.0 + COUPLING_CAP), pair_tap - 1.0, rail, pair_tap + 1.0)
     return d.cell
 
 
