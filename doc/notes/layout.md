@@ -14,16 +14,18 @@ remakes the picture.
 
 ## Pair
 
-- The NMOS half is one row of 34 fingers of 4 um by 0.2 um. Fingers go in pairs that share a
-  drain, in the order ABBA repeated four times, so both halves have their centroid on the axis. One
-  dummy finger at each end has gate, source and drain on vss.
-- The PMOS half is drawn the same way, 66 fingers of 4 um by 0.13 um, with end dummies on vt, in
-  its own well on vt.
+- Each half is drawn in rows of fingers that share a drain in pairs. The pairs of the two sides go
+  in the order ABBA, repeated, so both sides have their centroid on the axis in every row. One
+  dummy finger at each end of a row has gate, source and drain on the row's source net.
+- A row is at most 36 um long, with ties at both ends, so no finger lies more than 20 um from a tie
+  (LU.a for P+ in a well, LU.b for N+). The script splits a half into as many rows as that needs,
+  with whole ABBA groups in each.
+- With the present sizes the NMOS half is one row of 34 fingers of 4 um by 0.2 um with end dummies
+  on vss. The PMOS half is one row of 66 fingers of 4 um by 0.13 um with end dummies on vt, in its
+  own well on vt. The tail is two rows of 32 fingers of 5 um by 0.4 um in one vdd well.
 - Sources sit on a Metal1 bar below each row. Drains go down on Metal2 to one Metal3 bar per side,
   gates go up to one Metal3 bar per side, and a Metal4 strap on each side joins tp (left) and tn
   (right).
-- The tail is split into two rows of 32 fingers of 5 um by 0.4 um in one vdd well. One row of 64
-  fingers put the centre 25 um from the nearest well tie, past the 20 um of LU.a.
 - The coupling MIMs and gate-bias resistors mirror each other about the axis. Cc2 (top plate tp) is
   on the left, Cc1 (top plate tn) on the right. The tail MIM sits above the tail.
 
@@ -53,7 +55,7 @@ The rows come from `signoff run signoff/core.toml`, which ends `SIGNOFF PASS cor
 
 | cell | DRC | LVS | area |
 |---|---|---|---|
-| pair | clean | matched | 5542.7 um2 |
+| pair | clean | matched | 5715.4 um2 |
 | tuning | clean | matched | 5375.2 um2 |
 | bank | clean | matched | 4363.7 um2 |
 
