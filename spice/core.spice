@@ -9,9 +9,9 @@ Xtrp tp vss cap_cmim w=16u l=16u
 Xtrn tn vss cap_cmim w=16u l=16u
 
 * ESTIMATED WIRE LOADS
-* tank rails of the drawn core between the cells, 81 um of TopMetal1 and the straps, 11.4 fF per side
-Xwp tp vss cparasitic c=11.4f
-Xwn tn vss cparasitic c=11.4f
+* tank rails of the drawn core between the cells, 81 um of TopMetal1 and the straps, 11.3 fF per side
+Xwp tp vss cparasitic c=11.3f
+Xwn tn vss cparasitic c=11.3f
 * vtg and vbp runs from the bias block, which is not drawn
 Xwt vtg vss cparasitic c=10f
 Xwb vbp vss cparasitic c=10f

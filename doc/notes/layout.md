@@ -64,9 +64,9 @@ Start-up safety factor on the extracted cells (limit at least 2):
 | corner | safety factor |
 |---|---|
 | tt | 2.708 |
-| ss_hot | 2.065 |
+| ss_hot | 2.064 |
 | ss_cold | 2.437 |
-| ff_cold | 3.240 |
+| ff_cold | 3.239 |
 
 The pair is drawn with the sizes of the present `spice/pair.spice`, on the default model card.
 The ss_hot figure has little margin, and the RF card is expected to lower it.
@@ -95,14 +95,15 @@ The estimated wire loads inside the cells are gone, since extraction now carries
 in `spice/core.spice` is the tank rail between the cells, as drawn in `core.gds`. Each side is a
 TopMetal1 rail 2 um wide and 81.4 um long with straps to the bank and the pair, plus a Metal5 strap
 1.6 um wide and 18.5 um long to the tuning network. We take the typical area and fringe
-capacitance to substrate from the kit's Magic extraction rules:
+capacitance to substrate from the kit's Magic extraction rules, and the area and perimeter of
+one side's merged shapes from `core.gds`:
 
 | layer | area | perimeter | area cap | fringe cap | C |
 |---|---|---|---|---|---|
-| TopMetal1 | 230.0 um2 | 234.0 um | 5.649 aF/um2 | 37.383 aF/um | 1.30 + 8.75 = 10.05 fF |
+| TopMetal1 | 228.0 um2 | 232.0 um | 5.649 aF/um2 | 37.383 aF/um | 1.29 + 8.67 = 9.96 fF |
 | Metal5 | 29.8 um2 | 40.8 um | 7.136 aF/um2 | 27.527 aF/um | 0.21 + 1.12 = 1.34 fF |
 
-The sum is 11.4 fF per side, written as `cparasitic` so that it follows the capacitance corner.
+The sum is 11.3 fF per side, written as `cparasitic` so that it follows the capacitance corner.
 The Metal5 strap crosses the tuning cell, and its coupling to the nets below is counted as if it
 were to substrate. The vtg and vbp loads of 10 fF stand for the runs from the bias block, which is
 not drawn. The run from the tank to the buffer input lies outside the drawn core and carries no
