@@ -79,7 +79,7 @@ The models configuration takes the same three extracted cells, so every bench of
 | `signoff sim -j 2 signoff/puttank.toml startup --corner tt` | startup safety factor | 2.708 |
 | same run, 10 mismatch samples | least safety factor | 2.665 |
 | `signoff sim -j 1 --samples 0 signoff/puttank.toml amplitude --corner ff_cold` | amplitude | 1.009 V |
-| same run | code 0 at vtune 0.85 V | 2.661 GHz |
+| same run | code 0 at vtune 0.85 V | 2.660 GHz |
 | same run | code 15 at vtune 0.35 V | 2.359 GHz |
 
 `signoff sim -j 1 --samples 0 signoff/puttank.toml whole --corner tt` met every row of the whole
