@@ -4,10 +4,10 @@ Xtuning tp tn vtune vvar vss b3 vddd tuning
 Xbank tp tn b0 b1 b2 b3 vddd vss bank
 
 * ESTIMATED WIRE LOADS
-* tank rails across pair, tuning and bank and the run to the buffer input, 85 fF per side
-Xwp tp vss cparasitic c=85f
-Xwn tn vss cparasitic c=85f
-* tail node, vtg and vbp runs
+* tank rails of the drawn core between the cells, 81 um of TopMetal1 and the straps, 11.3 fF per side
+Xwp tp vss cparasitic c=11.3f
+Xwn tn vss cparasitic c=11.3f
+* vtg and vbp runs from the bias block, which is not drawn
 Xwt vtg vss cparasitic c=10f
 Xwb vbp vss cparasitic c=10f
 .ends core
