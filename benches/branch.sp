@@ -24,7 +24,7 @@ Vtune vtunesrc 0 dc 0
 Rtune vtunesrc vtune 1k
 Ctune vtune 0 10p
 
-Xdut tp tn vtune vvar 0 b3 vddd tuning
+Xdut tp tn vtune vvar 0 b3 vddd clamp tuning
 
 
 .control

@@ -16,8 +16,8 @@ Cvh vhigh 0 20p
 * varactor wells load vtune as in the core; tank and gate bias held at their DC levels
 Vtank tank 0 0.5
 Vvar vvar 0 0.8
-Xtl tank tank vlow vvar 0 0 vddd tuning
-Xth tank tank vhigh vvar 0 0 vddd tuning
+Xtl tank tank vlow vvar 0 0 vddd clamp tuning
+Xth tank tank vhigh vvar 0 0 vddd clamp tuning
 
 .ic v(vlow)=0 v(vhigh)={vdd}
 .control

@@ -24,7 +24,7 @@ Rvt vt_s vtune 10k
 Cvt vtune vss 20p
 
 * CORE WITH BUFFER
-Xcore tp tn vtg vbp vtune vvar b0 b1 b2 b3 vdd vddd vss core
+Xcore tp tn vtg vbp vtune vvar b0 b1 b2 b3 clamp vdd vddd vss core
 Xcoil tp tn ct coil
 Xbias iref en clamp vtg vbp vvar ibuf vdd vss bias
 Xbuf tp tn outp outn ibuf vdd vss buffer

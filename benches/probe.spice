@@ -47,7 +47,7 @@ Cpc sc tca 1
 Cnc snc tnca 1
 
 * WHOLE TANK WITH PAIR
-Xcore tp tn vtg vbp vtune vvar b0 b1 b2 b3 vdd vddd vss core
+Xcore tp tn vtg vbp vtune vvar b0 b1 b2 b3 clamp vdd vddd vss core
 Xcoil tp tn ct coil
 Xbuf tp tn outp outn ibuf en vdd vddd vss buffer
 * the divider's latches have no DC operating point, so 30 fF stands for its input here

@@ -7,7 +7,7 @@ from puttank.waveform import differential, measure, read_wrdata
 
 INCLUDES = ("spice/core.spice", "spice/puttank.spice", "benches/rig.spice")
 # varactor gate of each side, with the sign of the kick that its tank node gets
-GATES = (("xcore.xtuning.gp", 1), ("xcore.xtuning.gn", -1))
+GATES = (("xcore.xtuning.gp", 1), ("xcore.xtuning.gn", -1), ("xcore.xtuning.gp2", 1), ("xcore.xtuning.gn2", -1))
 KICK_V = 0.05
 STEP_S = 4e-12
 FIRST_S = 15e-9

@@ -18,7 +18,7 @@ Xrefoff nref enb vss vss sg13_lv_nmos w=2u l=0.13u
 Xnt pd nref vss vss sg13_lv_nmos w=4u l=1u
 Xpd pd pd vdd vdd sg13_lv_pmos w=10u l=0.4u ng=2 $ buffer reference diode
 Xntd td nref vss vss sg13_lv_nmos w=4u l=1u
-Xptd td td vdd vdd sg13_lv_pmos w=20u l=0.8u ng=4 $ the tail is 52 of these, same L and finger width
+Xptd td td vdd vdd sg13_lv_pmos w=20u l=0.8u $ the tail is 52 of these, same L and finger width
 * 400 kOhm and 20 pF: 20 kHz corner. Above it the resistor's own noise falls as 1/(R C^2), and at 100 kOhm
 * and 10 pF it was the largest slow source at 1 MHz offset (.noise contributions, tt).
 Xrf td vtg vss rppd w=0.5u l=768u

@@ -3,7 +3,7 @@
 * TAIL
 * 52 x the bias diode: 4.01 mA at tt and 3.46 mA at ss_hot (startup bench). The extra current over the first
 * cut's 32 x keeps the swing nearer the supply, where the frequency follows the tail current less.
-Xtail vt vtg vdd vdd sg13_lv_pmos w=1040u l=0.8u ng=208 $ L 0.8 um: a quarter of the flicker of 0.4 um at the same W/L
+Xtail vt vtg vdd vdd sg13_lv_pmos w=1040u l=0.8u ng=52 $ L 0.8 um: a quarter of the flicker of 0.4 um at the same W/L; 20 um fingers
 * holds the tail node at 2 f0 and keeps tail noise out of the pair
 Xcvt vdd vt cap_cmim w=20u l=20u
 

@@ -1,5 +1,5 @@
 .subckt puttank vdd vddd vss iref vtune en clamp b0 b1 b2 b3 outp outn div
-Xcore tp tn vtg vbp vtune vvar b0 b1 b2 b3 vdd vddd vss core
+Xcore tp tn vtg vbp vtune vvar b0 b1 b2 b3 clamp vdd vddd vss core
 * centre tap left open: the NMOS half sets the tank common mode
 Xcoil tp tn ct coil
 Xbias iref en clamp vtg vbp vvar ibuf vdd vss bias
