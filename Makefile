@@ -11,8 +11,10 @@ check: layout test signoff
 test:
 	$(PYTHON) -m pytest -q tests
 
+# the drawn core first: its DRC and LVS take minutes, the models configuration most of the run
 signoff:
 	cat signoff/pending
+	signoff run signoff/core.toml
 	signoff run $(CONFIG)
 
 # LAYOUT
@@ -25,7 +27,7 @@ png: layout
 
 # DESIGN RUNS
 sim:
-	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
+	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER) --samples 0 -j 1
 
 typical:
 	signoff sim $(CONFIG) whole --corner tt

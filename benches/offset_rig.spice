@@ -27,7 +27,7 @@ Cvt vtune vss 20p
 Xcore tp tn vtg vbp vtune vvar b0 b1 b2 b3 clamp vdd vddd vss core
 Xcoil tp tn ct coil
 Xbias iref en clamp vtg vbp vvar ibuf vdd vss bias
-Xbuf tp tn outp outn ibuf vdd vss buffer
+Xbuf tp tn outp outn ibuf en vdd vddd vss buffer
 * the divider's latches slow every step, so 30 fF stands for its input, as in the start-up probe
 Cdiv outp vss 30f
 Cop outp vss 50f

@@ -5,7 +5,7 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
-from puttank import leeson, ngspice
+from puttank import leeson, ngspice, oscillator
 from puttank.ngspice import SimulationError, need
 from puttank.waveform import WaveformError, column, differential, measure, read_wrdata
 
@@ -15,8 +15,6 @@ FLICKER_HZ = 1e4
 VTUNE_V = 0.6
 INCLUDES = ("spice/core.spice", "benches/probe.spice")
 RIG = ("spice/core.spice", "benches/offset_rig.spice")
-STOP_S = 20e-9
-SETTLE_S = 8e-9
 
 # offset parameter of the rig and its step; tn shares tp's slope by symmetry
 STEPS = {
@@ -97,29 +95,25 @@ def offsets(code):
     probes = []
     for name in cases:
         probes += [f"v(x{name}.tp)", f"v(x{name}.tn)", f"v(x{name}.vbp)", f"v(x{name}.vvar)"]
-    body = "\n".join(f"X{name} 0 offset_rig code={code} vt={VTUNE_V} {values}" for name, values in cases.items())
-    body += "\n.ic " + " ".join(f"v(x{name}.tp)=0.55 v(x{name}.tn)=0.45" for name in cases)
-    body += f"""
-.control
-save {' '.join(probes)}
-tran 4p {STOP_S} 0 4p
-set wr_singlescale
-set wr_vecnames
-wrdata offsets.txt {' '.join(probes)}
-.endc
-"""
+    settings = {name: f"code={code} vt={VTUNE_V} {values}".strip() for name, values in cases.items()}
     output = directory / "offsets.txt"
     output.unlink(missing_ok=True)
-    ngspice.run("offsets", body, includes=RIG)
+    body = oscillator.settled_deck(settings, probes, oscillator.STOP_S, output.name, rig="offset_rig", path="")
+    figures = ngspice.run("offsets", body, includes=RIG)
 
     time, columns = read_wrdata(output)
-    kept = time >= SETTLE_S
+    kept = time >= oscillator.SETTLE_S
     results = {}
     for name in cases:
         result = measure(time, differential(columns, f"v(x{name}.tp)", f"v(x{name}.tn)"),
-                         settle=SETTLE_S, min_cycles=20)
+                         settle=oscillator.SETTLE_S, min_cycles=20)
         means = {node: float(np.mean(column(columns, f"v(x{name}.{node})")[kept])) for node in ("vbp", "vvar")}
         results[name] = (result.frequency_hz, result.peak, means)
+        if name == "base":
+            print(f"drift_hz = {result.drift_hz:.6g}")
+    for name, value in figures.items():
+        if name.startswith("gate_error_mv_base"):
+            print(f"{name} = {value:.6g}")
     return results
 
 

@@ -18,6 +18,9 @@ Vddd vddd 0 {vddd}
 Xtuning tank tank vtune vvar 0 0 vddd clamp tuning
 Xbuf tank tank outp outn ibuf en vdd vddd 0 buffer
 
+* The RF card's charge states hold the step near 6 ps at the default charge tolerance, which made
+* this microsecond run take 15 minutes. At 1 pC a 20 ns clamp run at tt read vtune within 0.1 mV of the default.
+.option chgtol=1e-12
 .control
 tran 2n 6.01u
 meas tran itail_wait find i(vddp) at=2.01u

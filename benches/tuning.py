@@ -1,4 +1,5 @@
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
@@ -10,6 +11,8 @@ from puttank.waveform import WaveformError
 CLAMP_V = 0.6
 SWEEP_V = [0.3, 0.4, 0.5, 0.6, 0.7, 0.8, 0.9]
 KVCO_SPAN_V = (0.4, 0.8)
+# sweep runs side by side; the search steps depend on each other and run one at a time
+WORKERS = 3
 
 
 def main():
@@ -25,11 +28,13 @@ def main():
     print(f"code = {code}")
 
     # one macro a run: a run holding several steps at the pace of all of them
-    sweep = []
-    for vtune in SWEEP_V:
-        label = f"v{round(vtune * 1000)}"
-        sweep.append(frequency(code) if vtune == CLAMP_V else oscillator.frequency(f"sweep_{label}", code, vtune))
-        print(f"frequency_hz_{label} = {sweep[-1]:.9g}")
+    def point(vtune):
+        return frequency(code) if vtune == CLAMP_V else oscillator.frequency(f"sweep_v{round(vtune * 1000)}", code, vtune)
+
+    with ThreadPoolExecutor(WORKERS) as pool:
+        sweep = list(pool.map(point, SWEEP_V))
+    for vtune, value in zip(SWEEP_V, sweep):
+        print(f"frequency_hz_v{round(vtune * 1000)} = {value:.9g}")
 
     slopes = local_kvco(SWEEP_V, sweep, KVCO_SPAN_V)
     print(f"kvco_min_mhz_per_v = {slopes.min() / 1e6:.6g}")

@@ -9,9 +9,9 @@ from puttank import oscillator
 from puttank.ngspice import SimulationError
 from puttank.waveform import WaveformError, column, duty_cycle, measure
 
-SETTLE_S = 12e-9
+SETTLE_S = oscillator.SETTLE_S
 # eight divider periods at the bottom of the range (141 MHz) after settling, and one to find the first edge
-STOP_S = 80e-9
+STOP_S = 70e-9
 DIVIDER_CYCLES = 8
 OUTPUT_CYCLES = 20
 TARGET_HZ = 2.5e9

@@ -86,3 +86,120 @@ built yet names the pending row that stands for it.
      - Limits in the port table of the README.
      - rows output_swing, output_cm_low, output_cm_high, output_duty_low and output_duty_high
        (whole bench) at every corner.
+
+A reading of the first landing, its netlists, waveforms and figures, gave the rows with prefix L.
+Each names the run that covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 9 30 25
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - test or run
+   * - L1
+     - vvar followed the NMOS reference diode and rose at ss_hot, where the varactor's flat band
+       falls, so Kvco spread 2.3 times across the corners.
+     - blocking
+     - vvar is a forward p+/n-well junction fed from its own mirror, which carries no process
+       corner and falls with temperature as the flat band does. Its spread against the flat band
+       fell from 252 mV to 67 mV.
+     - block runs ``signoff sim tools/blocks.toml vvar`` and ``tuning_cv`` at four corners (tuning
+       and varactor bias notes); rows kvco_min and kvco_max.
+   * - L2
+     - A window ratio near 2.0 and a MIM corner of about 8% leave no room inside 70 to 150 MHz/V.
+     - blocking
+     - A varactor section switched by b3 adds slope at the high codes, where a heavy MIM corner puts
+       the calibrated code, and Cc and vvar were re-chosen. Three recorded attempts on this structure
+       leave kvco_min missed (tuning note), so the row stays on the pending list with its best
+       figure.
+     - tuning bench at four corners; rows kvco_min, kvco_max, vtune_at_target.
+   * - L3
+     - The estimate took the pair's 20.5 MHz device flicker corner as Leeson's 1/f^3 corner, which
+       added 13 dB at 1 MHz.
+     - major
+     - The row takes the white part plus each slow source's density from .noise weighted by its
+       frequency slope from transient offset runs; the device-corner figure is printed as a bound.
+       A 400 kOhm and 20 pF tail filter, a vbp filter and a longer tail lowered the flicker itself.
+     - phase_noise bench at four corners (phase noise note); rows phase_noise and
+       phase_noise_stretch.
+   * - L4
+     - Small-signal capacitances put the model 1.5 to 3% high.
+     - major
+     - Waits for the model, which takes large-signal capacitances from driven block transients.
+     - pending with the model (rows agreement and model).
+   * - L5
+     - On the kit's RF card the first landing's 26-finger varactors lost most of their capacitance
+       and Q, and its band, start-up and tuning all broke (RF card note).
+     - blocking
+     - The varactor is 64 single-finger instances of 8 um by 1 um on the RF card, and each pair
+       device is two RF-card instances of 8 um fingers with a larger tail. The band was recentred
+       with the trim MIM, which moved into the tuning cell.
+     - startup, amplitude (with coverage_top and coverage_bottom) and tuning at four corners on the
+       RF card; core.toml's start-up row on the extracted cells.
+   * - L6
+     - outp carried the divider's input and outn only its 50 fF, so the outputs sat apart at ss_hot.
+     - minor
+     - outn carries a copy of the divider's input stage and clock driver, gated by en.
+     - whole bench output rows at every corner (transient bench note).
+   * - L7
+     - The 2.6 MHz gate-bias high-pass lowered the loop's Kvco, and a lower corner leaves the gates
+       unsettled in every transient and at the calibration count.
+     - major
+     - 550 kOhm rhigh gate resistors put the corner near 140 kHz. Each is bypassed by a
+       transmission gate while clamp is high, so the gates settle within the 2 us wait. Every
+       transient bench starts from a settled gate bias and prints its frequency drift.
+     - rows settle_vvar, settle_gate and clamp_error at every corner; gate_error_mv and drift_hz
+       printed by every transient bench.
+   * - L8
+     - coverage_bottom read 2.3848 GHz against 2.39 GHz at ff, 85 C and 1.08 V.
+     - minor
+     - Rerun on the RF-card design at that crossing.
+     - crossing runs (crossings note).
+   * - L9
+     - The whole bench took 412 to 595 s with three macros in one 180 ns transient.
+     - minor
+     - One macro a transient of 70 ns, with at least 20 output and 8 divider cycles after settling,
+       and the idle state in its own bench.
+     - CPU times in the README; rows idle_current and idle_divider from the idle bench.
+   * - L10
+     - The pending list promised two rule scripts of the project's own (LU.b and wide-line
+       spacing).
+     - minor
+     - Not built. signoff's DRC runs the kit's deck, whose latch-up table holds LU.b and whose
+       Metal tables hold the wide-line spacing rules, and the project writes no check that signoff
+       makes.
+     - own_rule_scripts row of the pending list.
+   * - L11
+     - One drawn core would leave the pair-alone admittance of the start-up bench on the schematic.
+     - major
+     - pair, tuning and bank are three drawn leaf cells, placed into the core by the layout script.
+     - ``signoff run signoff/core.toml``: DRC, LVS and the start-up row on the extracted cells.
+
+Self-biased blocks
+------------------
+
+The macro has no feedback amplifier. Each block that biases itself, and the run that shows it
+starting at every corner:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 40 30
+
+   * - block
+     - what must start
+     - run
+   * - divider input inverter
+     - the inverter settles at its trip point through its feedback resistor once en rises, and
+       toggles from the buffer output
+     - whole bench at four corners (function and function_typical read the divided clock)
+   * - buffer bias replica and outn dummy
+     - the replica sets the input gates one Vgs above the tail headroom; the dummy's inverter biases
+       as the divider's does
+     - whole bench output rows at four corners
+   * - bias block after en
+     - the reference, tail mirror, vbp replica and vvar junction come up from the off state with the
+       filters bypassed by clamp
+     - settle bench at four corners (settle_tail, settle_vvar, settle_gate)

@@ -9,18 +9,20 @@ INCLUDES = ("spice/core.spice", "spice/puttank.spice", "benches/rig.spice")
 # varactor gate of each side, with the sign of the kick that its tank node gets
 GATES = (("xcore.xtuning.gp", 1), ("xcore.xtuning.gn", -1), ("xcore.xtuning.gp2", 1), ("xcore.xtuning.gn2", -1))
 KICK_V = 0.05
+# the swing is within 0.1% of its final peak 2 ns after the kick (code 15, ss_hot)
 STEP_S = 4e-12
-FIRST_S = 15e-9
+FIRST_S = 6e-9
 FIRST_STEP_S = 8e-12
 FIRST_AVERAGE_S = 3e-9
-STOP_S = 30e-9
-SETTLE_S = 15e-9
+STOP_S = 16e-9
+SETTLE_S = 5e-9
 
 
-def settled_deck(cases, probes, stop, output):
+def settled_deck(cases, probes, stop, output, rig="rig", path="xdut."):
     """Deck body that runs every rig instance of cases from a settled varactor bias.
 
-    cases maps a label to the rig's parameters as text (for example "code=0 vt=0.85"). The gate bias
+    cases maps a label to the rig's parameters as text (for example "code=0 vt=0.85"), and path leads
+    from a rig instance to the tank nodes and the core. The gate bias
     corner lies far below any record here, so a gate pushed off its bias by the building swing would
     stay off for the whole run. An operating point gives each gate its bias, a short first run shows
     how far the swing moves it, and the measured run starts the gate that far on the other side.
@@ -28,14 +30,14 @@ def settled_deck(cases, probes, stop, output):
     instances, initial, parameters = [], [], []
     operating, first, corrected, saved = [], [], [], []
     for label, settings in cases.items():
-        rig = f"x{label}"
-        instances.append(f"X{label} 0 rig {settings}")
+        top = f"x{label}.{path}"
+        instances.append(f"X{label} 0 {rig} {settings}")
         parameters.append(f"mean_{label}=0.5")
-        tank = [f"v({rig}.xdut.tp)", f"v({rig}.xdut.tn)"]
+        tank = [f"v({top}tp)", f"v({top}tn)"]
         initial.append(f"{tank[0]}={{mean_{label}+{KICK_V}}} {tank[1]}={{mean_{label}-{KICK_V}}}")
         operating += [f"let mean = ({tank[0]} + {tank[1]}) / 2", f"alterparam mean_{label} = $&mean"]
         for index, (gate, sign) in enumerate(GATES):
-            name, node = f"gate_{label}_{index}", f"v({rig}.xdut.{gate})"
+            name, node = f"gate_{label}_{index}", f"v({top}{gate})"
             parameters.append(f"{name}=0.8")
             # the gate takes its tank node's kick, so the coupling capacitor starts with its settled charge
             initial.append(f"{node}={{{name}{sign * KICK_V:+g}}}")

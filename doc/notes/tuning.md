@@ -103,29 +103,28 @@ The 550 kOhm rhigh resistors put the corner with Cc + Cv at about 143 kHz at tt 
 bcs (rhigh 25% low, MIM 10% low), under the 300 kHz that the loop needs. The gate time constant is
 then about 1.1 us at tt.
 
-The settle bench (`signoff sim signoff/puttank.toml settle --corner tt`) now also prints the gate
-node. vvar itself is bypassed while clamp is high and settles (settle_vvar 1.03 mV at tt, limit
-10 mV). The gate reads 0.682 V at 2 us against 0.830 V at 6 us, 148 mV short. So the gates are not
-settled when calibration counts. The fix is a switch across each gate resistor while clamp is high,
-as the bias block does for its filters. That needs clamp (and vddd for its inverter) in the tuning
-cell, and clamp is not a port of the core, so it waits for a port change of the core and the macro.
-The same switch would serve the b3 section, whose gates move between vss and vvar with the same
-1.1 us time constant when the search sets or clears b3, so the count that follows sees a drifting
-frequency.
+The settle bench (`signoff sim signoff/puttank.toml settle --corner tt`) also prints the gate
+node. With the resistors alone the gate read 0.682 V at 2 us against 0.830 V at 6 us at tt, 148 mV
+short, and 103 mV short at ss_hot, so the gates were not settled when calibration counts. The b3
+section's gates moved between vss and vvar with the same 1.1 us time constant whenever the search
+set or cleared b3.
+
+Each of the four gate resistors is now bypassed by a transmission gate (NMOS 0.5/0.13 um, PMOS
+1/0.13 um) while clamp is high, as the bias block does for its filters, so clamp and vddd are ports
+of the tuning cell and clamp a port of the core. With the bypass the settle bench reads the gate
+at 2 us within 0.1 mV of its value at 6 us at tt (row settle_gate).
 
 | row | corner | figure | limit | run |
 |---|---|---|---|---|
-| settle_tail | tt | 0.0% | at most 1% | `signoff sim signoff/puttank.toml settle --corner tt` |
-| settle_vvar | tt | 1.03 mV | at most 10 mV | same run |
-| gate at 2 us against 6 us (no row) | tt | 148 mV | | same run |
-| settle_tail | ss_hot | 0.0% | at most 1% | `signoff sim signoff/puttank.toml settle --corner ss_hot` |
-| settle_vvar | ss_hot | 1.00 mV | at most 10 mV | same run |
-| gate at 2 us against 6 us (no row) | ss_hot | 103 mV | | same run |
-| clamp_error | tt | 2.5 mV | at most 10 mV | `signoff sim signoff/puttank.toml clamp --corner tt` |
-| clamp_error | ss_cold | 4.9 mV | at most 10 mV | `signoff sim signoff/puttank.toml clamp --corner ss_cold` |
+| settle_tail | tt | 0.001% | at most 1% | `signoff sim signoff/puttank.toml settle --corner tt --samples 0 -j 1` |
+| settle_vvar | tt | 0.0 mV | at most 10 mV | same run |
+| settle_gate | tt | 0.0 mV | at most 10 mV | same run |
+| clamp_error | tt | 1.76 mV | at most 10 mV | `signoff sim signoff/puttank.toml clamp --corner tt --samples 0 -j 1` |
 
-These two benches take 13 to 15 minutes a corner with the RF varactors. settle at ss_cold and
-ff_cold and clamp at ss_hot and ff_cold were not run.
+The other corners are in the README's results. With the RF varactors these two microsecond benches
+took 13 to 15 minutes a corner, held near 6 ps steps by the card's charge states. Both decks now
+set a charge tolerance of 1 pC, which left vtune of a 20 ns clamp run at tt within 0.1 mV of the
+default and brings each run to under 20 s.
 
 ## Loss at start-up
 
