@@ -83,11 +83,13 @@ The models configuration takes the same three extracted cells, so every bench of
 | same run | code 15 at vtune 0.35 V | 2.359 GHz |
 
 `signoff sim -j 1 --samples 0 signoff/puttank.toml whole --corner tt` met every row of the whole
-bench on the drawn cells (divide ratio 16.000, range margin 163.4 MHz, power 5.35 mW, output swing
-0.423 V). It took 28.8 minutes of wall time on one core with the machine shared, against 412 to
-595 s on the schematic. Magic extracts every finger as a device, so the drawn core has 508 MOS
-instances (pair 164, tuning 208, bank 136) where the schematic has 104, and the transient benches
-slow down about in proportion. The other benches and corners of that configuration were not run on the drawn cells.
+bench on the drawn cells in a first run (divide ratio 16.000, range margin 163.4 MHz, power
+5.35 mW, output swing 0.423 V), after 28.8 minutes of wall time on one core with the machine
+shared. That run was on the pair before its rows were split, which moved the tank straps by 1 um.
+The same command on the present drawing stopped at signoff's time-out of 30 minutes, so its rows
+were not measured. The schematic took 412 to 595 s. Magic extracts every finger as a device, so
+the drawn core has 508 MOS instances (pair 164, tuning 208, bank 136) where the schematic has 104,
+and the transient benches slow down about in proportion. The other benches and corners of that configuration were not run on the drawn cells.
 
 ## Tank rail estimate
 
