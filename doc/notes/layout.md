@@ -89,7 +89,9 @@ shared. That run was on the pair before its rows were split, which moved the tan
 The same command on the present drawing stopped at signoff's time-out of 30 minutes, so its rows
 were not measured. The schematic took 412 to 595 s. Magic extracts every finger as a device, so
 the drawn core has 508 MOS instances (pair 164, tuning 208, bank 136) where the schematic has 104,
-and the transient benches slow down about in proportion. The other benches and corners of that configuration were not run on the drawn cells.
+and the transient benches slow down about in proportion.
+
+The other benches and corners of that configuration were not run on the drawn cells.
 
 ## Tank rail estimate
 
