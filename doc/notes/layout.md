@@ -72,7 +72,7 @@ The pair is drawn with the sizes of the present `spice/pair.spice`, on the defau
 The ss_hot figure has little margin, and the RF card is expected to lower it.
 
 The models configuration takes the same three extracted cells, so every bench of
-`signoff/puttank.toml` runs on them. Two of its benches were run one corner each:
+`signoff/puttank.toml` runs on them. Three of its benches were run, one corner each:
 
 | command | figure | value |
 |---|---|---|
