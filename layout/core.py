@@ -18,11 +18,11 @@ UNIT_PITCH = 7.5
 SLOTS = [3, 2, 3, 1, 3, 2, 3, 0, "d", 3, 2, 3, 1, 3, 2, 3]
 
 # PAIR SIZES
-TAIL_W, TAIL_L, TAIL_NG = 320.0, 0.4, 64
-NMOS_W, NMOS_L, NMOS_NG = 64.0, 0.2, 16  # each side
-PMOS_W, PMOS_L, PMOS_NG = 128.0, 0.13, 32  # each side
-TAIL_CAP, COUPLING_CAP = 20.0, 20.0
-BIAS_R_W, BIAS_R_L = 0.5, 38.0
+TAIL_W, TAIL_L, TAIL_NG = 1040.0, 0.8, 52
+NMOS_W, NMOS_L, NMOS_NG = 64.0, 0.2, 8  # each side, two instances
+PMOS_W, PMOS_L, PMOS_NG = 128.0, 0.13, 16  # each side, two instances
+TAIL_CAP, COUPLING_CAP = 20.0, 24.0
+BIAS_R_W, BIAS_R_L = 0.5, 2.4
 
 # TUNING SIZES
 COUPLING_CAP_TUNING = 26.0
@@ -84,6 +84,7 @@ def device_requests():
     requests.append((cap_name(UNIT_CAP), "cmim", {"w": f"{UNIT_CAP:g}u", "l": f"{UNIT_CAP:g}u"}))
     requests.append(("ptap", "ptap1", {"w": "1u", "l": "1u"}))
     requests.append(("ntap", "ntap1", {"w": "1u", "l": "1u"}))
+    requests.append(("ntap_tail", "ntap1", {"w": "1u", "l": f"{TAIL_W / TAIL_NG:g}u"}))
     return list({name: (name, pcell, params) for name, pcell, params in requests}.values())
 
 
@@ -396,7 +397,7 @@ def pair(devices):
         x_cap = cap_edge if side > 0 else -cap_edge - COUPLING_CAP
         d.place(cap_name(COUPLING_CAP), x_cap, y_cap)
         d.via(side * strap, y_cap + 6.0, 4, 6)
-        d.box(METAL[6], side * (strap - 0.82), y_cap + 5.2, side * (cap_edge + 3.0), y_cap + 6.84)
+        d.box(METAL[6], side * (strap - 0.82), y_cap + 5.18, side * (cap_edge + 3.0), y_cap + 6.82)
         d.port(net, 4, side * strap - 0.2, y_nmos[0] - 2.6, side * strap + 0.2, y_pmos[-1] - 1.4)
         gate_top = y_pmos[-1] + f_p + 1.2 + 0.8 * (label == "b")
         d.box(METAL[4], side * (cap_edge - 0.9) - 0.2, y_tab, side * (cap_edge - 0.9) + 0.2, gate_top)
@@ -413,7 +414,7 @@ def pair(devices):
         d.via(end, y_res + 0.25, 1, 4)
         d.box(METAL[4], end - 0.2, y_res + 0.25, end + 0.2, y_cap - 0.9)
         d.via(end, y_cap - 0.9, 4, 5)
-        d.box(METAL[5], end - 0.31, y_cap - 1.2, end + 0.31, y_cap)
+        d.box(METAL[5], end - 0.31, y_cap - 1.2, side * (cap_edge + 1.0), y_cap - 0.6)
 
     # TAIL
     # the vdd risers are TopMetal1, so the tail starts above the coupling MIMs' top plates
@@ -422,7 +423,8 @@ def pair(devices):
     vtg_line, vt_riser, vdd_riser = half + 1.1, half + 3.5, half + 10.6
     for units, y in zip(tail_rows, y_tail):
         left, right, drain_y, gate_y = mos_row(d, "pmos", f_t, TAIL_L, units, 0.0, y, False)
-        row_ties(d, "ntap", left, right, y)
+        # the fingers are 20 um long, so the ties at the row ends run their whole length
+        row_ties(d, "ntap_tail", left, right, y)
         for side in (-1, 1):
             d.box(METAL[3], side * right, drain_y["t"] - 0.15, side * (vt_line + 0.2), drain_y["t"] + 0.15)
             d.via(side * vt_line, drain_y["t"], 2, 3)
