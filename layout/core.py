@@ -25,18 +25,29 @@ TAIL_CAP, COUPLING_CAP = 20.0, 24.0
 BIAS_R_W, BIAS_R_L = 0.5, 2.4
 
 # TUNING SIZES
-COUPLING_CAP_TUNING = 26.0
-VARACTOR_W, VARACTOR_L = 2.0, 1.0  # one finger
-VARACTOR_FINGERS = 104  # each side
-ROW_FINGERS = 26
-VVAR_R_KIND, VVAR_R_W, VVAR_R_L = "rppd", 0.5, 59.0
+COUPLING_CAP_TUNING, COUPLING_CAP_SECTION, TRIM_CAP = 28.0, 12.0, 9.35
+VARACTOR_W, VARACTOR_L = 8.0, 1.0  # one finger
+VARACTOR_MAIN, VARACTOR_SECTION = 28, 4  # each side
+ROW_FINGERS = 14
+GATE_R_W, GATE_R_L, GATE_R_SEGMENTS = 0.5, 202.0, 4  # rhigh, drawn as four straight segments in series
+SMALL_W, SMALL_L = {"nmos": 0.5, "pmos": 1.0}, 0.13
+# left stripe, right stripe and gate of the nmos and the pmos in each column of switches
+SWITCH_COLUMNS = [
+    (-10.5, ("vsection", "gp2", "clamp"), ("vsection", "gp2", "clampb")),
+    (-7.0, ("vvar", "gp", "clamp"), ("vvar", "gp", "clampb")),
+    (-3.5, ("vss", "b3b", "b3"), ("vddd", "b3b", "b3")),
+    (0.0, ("vss", "vsection", "b3b"), ("vvar", "vsection", "b3b")),
+    (3.5, ("vss", "clampb", "clamp"), ("vddd", "clampb", "clamp")),
+    (7.0, ("vvar", "gn", "clamp"), ("vvar", "gn", "clampb")),
+    (10.5, ("vsection", "gn2", "clamp"), ("vsection", "gn2", "clampb")),
+]
 
 # PLACEMENT
 ROW_WIDTH = 36.0  # longest transistor row, so that every finger lies within 20 um of a tie at its ends
 TUNING_INNER = 2.5
 CORE_ORDER = ["bank", "tuning", "pair"]
 CORE_GAP = 4.0
-CORE_RAIL = 46.5
+CORE_RAIL = 58.0
 
 # LAYERS
 POLY, CONT, NWELL = (5, 0), (6, 0), (31, 0)
@@ -50,11 +61,6 @@ def mos_name(kind, w, l, ng=1):
 
 def cap_name(side):
     return f"cmim_{side:g}".replace(".", "p")
-
-
-def varactor_rows():
-    full, rest = divmod(VARACTOR_FINGERS, ROW_FINGERS)
-    return [ROW_FINGERS] * full + ([rest] if rest else [])
 
 
 def device_requests():
@@ -75,11 +81,14 @@ def device_requests():
             mos(kind, width * ng, l, ng)
     for side in (TAIL_CAP, COUPLING_CAP):
         requests.append((cap_name(side), "cmim", {"w": f"{side:g}u", "l": f"{side:g}u"}))
-    for count in set(varactor_rows()):
+    for count in (ROW_FINGERS, VARACTOR_SECTION):
         mos("pmos", VARACTOR_W * count, VARACTOR_L, count)
-    requests.append((cap_name(COUPLING_CAP_TUNING), "cmim",
-                     {"w": f"{COUPLING_CAP_TUNING:g}u", "l": f"{COUPLING_CAP_TUNING:g}u"}))
-    requests.append(("resistor_vvar", VVAR_R_KIND, {"w": f"{VVAR_R_W:g}u", "l": f"{VVAR_R_L:g}u", "b": "0"}))
+    for kind, w in SMALL_W.items():
+        mos(kind, w, SMALL_L)
+    for side in (COUPLING_CAP_TUNING, COUPLING_CAP_SECTION, TRIM_CAP):
+        requests.append((cap_name(side), "cmim", {"w": f"{side:g}u", "l": f"{side:g}u"}))
+    segment = GATE_R_L / GATE_R_SEGMENTS
+    requests.append(("resistor_gate", "rhigh", {"w": f"{GATE_R_W:g}u", "l": f"{segment:g}u", "b": "0"}))
     requests.append(("rppd_bias", "rppd", {"w": f"{BIAS_R_W:g}u", "l": f"{BIAS_R_L:g}u", "b": "0"}))
     requests.append((cap_name(UNIT_CAP), "cmim", {"w": f"{UNIT_CAP:g}u", "l": f"{UNIT_CAP:g}u"}))
     requests.append(("ptap", "ptap1", {"w": "1u", "l": "1u"}))
@@ -475,63 +484,186 @@ def varactor_row(d, count, x_inner, y, side):
     return x0, x0 + width
 
 
+def gate_resistor(d, side, x_inner, y):
+    """Segments in series, joined alternately at the top and the bottom; returns both ends."""
+    centres = [side * (x_inner + 0.25 + 2.0 * k) for k in range(GATE_R_SEGMENTS)]
+    for k, x in enumerate(centres):
+        d.place("resistor_gate", x - 0.25, y)
+        if k + 1 < len(centres):
+            y_join = y + GATE_R_L / GATE_R_SEGMENTS + 0.28 if k % 2 == 0 else y - 0.28
+            d.box(METAL[1], x - side * 0.23, y_join - 0.13, centres[k + 1] + side * 0.23, y_join + 0.13)
+    return centres[0], centres[-1], y - 0.28
+
+
+def switch(d, kind, a, b, left, right, gate, tracks, rails):
+    """One small transistor whose left and right stripes and gate go out on Metal2 stubs.
+
+    The left stripe always leaves away from the middle channel and the gate towards it. The right
+    stripe turns off at a + 1.6 and goes to its own net's track, in whichever channel holds it.
+    """
+    w = SMALL_W[kind]
+    away = -1 if kind == "nmos" else 1
+    d.place(mos_name(kind, w, SMALL_L), a, b)
+    edge = b if kind == "nmos" else b + w
+    gate_edge = b + w if kind == "nmos" else b
+
+    # LEFT STRIPE
+    pin = edge + away * 0.6
+    d.box(METAL[1], a + 0.07, min(edge, pin), a + 0.23, max(edge, pin))
+    d.via(a + 0.15, pin, 1, 2)
+    stub(d, a + 0.15, pin, left, tracks, rails)
+
+    # RIGHT STRIPE
+    d.via(a + 0.66, b + w / 2, 1, 2)
+    d.box(METAL[2], a + 0.66, b + w / 2 - 0.2, a + 1.8, b + w / 2 + 0.2)
+    stub(d, a + 1.6, b + w / 2, right, tracks, rails)
+
+    # GATE
+    pad = gate_edge - away * 0.45
+    d.box(POLY, a + 0.34, min(gate_edge, pad), a + 0.47, max(gate_edge, pad))
+    d.box(POLY, a + 0.255, pad - 0.15, a + 0.555, pad + 0.15)
+    d.contact(a + 0.405, pad)
+    d.via(a + 0.405, pad, 1, 2)
+    stub(d, a + 0.405, pad, gate, tracks, rails)
+
+
+def stub(d, x, y, net, tracks, rails):
+    # a net on a rail ends on Metal1 with a via, any other on its track in the nearest channel
+    if net in rails:
+        target = min(rails[net], key=lambda t: abs(t - y))
+        d.via(x, target, 1, 2)
+    else:
+        target = min(tracks[net], key=lambda t: abs(t - y))
+        d.via(x, target, 2, 3)
+        tracks[net][target].append(x)
+    d.box(METAL[2], x - 0.2, min(y, target), x + 0.2, max(y, target))
+
+
 def tuning(devices):
     d = Drawing("tuning", devices)
-    rows = varactor_rows()
-    width = max(rows) * (VARACTOR_L + 0.38) + 0.3
+    width = ROW_FINGERS * (VARACTOR_L + 0.38) + 0.3
     outer = TUNING_INNER + width
-    y_var = COUPLING_CAP_TUNING + 5.0
+    y_var = COUPLING_CAP_TUNING + 3.0
     pitch = VARACTOR_W + 2.2
+    rows = [("main", ROW_FINGERS)] * (VARACTOR_MAIN // ROW_FINGERS) + [("section", VARACTOR_SECTION)]
     top = y_var + (len(rows) - 1) * pitch
+    main_line, section_line = outer + 11.0, outer + 12.5
+    y_section = -4.0 - COUPLING_CAP_SECTION
 
     # VARACTORS
-    for r, count in enumerate(rows):
+    for r, (group, count) in enumerate(rows):
         y = y_var + r * pitch
+        line = main_line if group == "main" else section_line
         for side in (-1, 1):
             x0, x1 = varactor_row(d, count, side * TUNING_INNER, y, side)
-            gate_end = side * (outer + 3.0)
-            d.box(METAL[1], x0 if side > 0 else x1, y + VARACTOR_W + 0.27, gate_end, y + VARACTOR_W + 0.57)
-            d.via(gate_end, y + VARACTOR_W + 0.42, 1, 2)
+            d.box(METAL[1], x0 if side > 0 else x1, y + VARACTOR_W + 0.27, side * line, y + VARACTOR_W + 0.57)
+            d.via(side * line, y + VARACTOR_W + 0.42, 1, 2)
             for x in (x0 - 1.1, x1 + 1.1):
                 d.via(x, y + 0.5, 1, 2)
+            if count < ROW_FINGERS:
+                tie = x1 + 1.1 if side > 0 else x0 - 1.1
+                d.box(METAL[1], tie, y + 0.3, side * (outer + 1.1), y + 0.7)
+                d.via(side * (outer + 1.1), y + 0.5, 1, 2)
         d.box(METAL[1], -outer, y - 0.9, outer, y - 0.5)
         d.via(0.0, y - 0.7, 1, 2)
     d.box(NWELL, -outer - 3.1, y_var - 1.5, outer + 3.1, top + VARACTOR_W + 0.31)
 
-    # WELL AND GROUND LINES
+    # WELL LINE
     for x in (outer + 1.1, TUNING_INNER - 1.1):
         for side in (-1, 1):
             d.box(METAL[2], side * x - 0.2, y_var + 0.3, side * x + 0.2, top + VARACTOR_W + 2.0)
             d.via(side * x, top + VARACTOR_W + 2.0, 2, 3)
     d.port("vtune", 3, -outer - 1.3, top + VARACTOR_W + 1.85, outer + 1.3, top + VARACTOR_W + 2.15)
-    d.place("ptap", -0.5, y_var - 4.0)
-    d.via(0.0, y_var - 3.5, 1, 2)
-    d.port("vss", 2, -0.2, y_var - 3.5, 0.2, top - 0.7)
 
-    # COUPLING CAPACITORS
-    # the bottom plate faces the tank, the top plate carries the varactor gates
-    y_res = -8.0
-    res_top = y_res + VVAR_R_L + 0.28
+    # COUPLING AND TRIM CAPACITORS
+    # bottom plates face the tank, top plates carry the varactor gates; the trim is the other way round
+    x_section = COUPLING_CAP_TUNING + 2.0 - COUPLING_CAP_SECTION
     for side, net in ((-1, "tp"), (1, "tn")):
-        x_cap = 2.0 if side > 0 else -2.0 - COUPLING_CAP_TUNING
-        d.place(cap_name(COUPLING_CAP_TUNING), x_cap, 0.0)
-        gate_line = side * (outer + 3.0)
-        d.box(METAL[2], gate_line - 0.2, min(COUPLING_CAP_TUNING / 2, res_top),
-              gate_line + 0.2, max(res_top, top + VARACTOR_W + 0.42))
-        d.via(gate_line, COUPLING_CAP_TUNING / 2, 2, 6)
-        d.box(METAL[6], gate_line, COUPLING_CAP_TUNING / 2 - 1.0, side * (2.0 + COUPLING_CAP_TUNING - 3.0),
-              COUPLING_CAP_TUNING / 2 + 1.0)
-        edge = side * (2.0 + COUPLING_CAP_TUNING + 0.6)
-        d.port(net, 5, edge - 0.8, -0.6, edge + 0.8, COUPLING_CAP_TUNING + 0.6)
+        def left_edge(x, size):
+            return x if side > 0 else -x - size
+        d.place(cap_name(COUPLING_CAP_TUNING), left_edge(2.0, COUPLING_CAP_TUNING), 0.0)
+        d.place(cap_name(COUPLING_CAP_SECTION), left_edge(x_section, COUPLING_CAP_SECTION), y_section)
+        d.place(cap_name(TRIM_CAP), left_edge(2.0, TRIM_CAP), -4.65 - TRIM_CAP)
+        d.port(net, 5, side * 4.0, -3.5, side * (COUPLING_CAP_TUNING + 2.0), -0.5)
 
-    # GATE BIAS RESISTORS
+        # trim top plate up to the tank plate
+        d.box(METAL[6], side * 6.18, -4.0 - TRIM_CAP / 2, side * 7.82, -1.68)
+        d.via(side * 7.0, -2.5, 5, 6)
+
+        # trim bottom plate down to vss
+        d.box(METAL[5], side * 5.5, -17.0, side * 7.5, -4.65 - TRIM_CAP)
+        d.via(side * 6.5, -16.5, 2, 5)
+
+        # gate lines onto the top plates
+        for line, y_plate, inner in ((main_line, COUPLING_CAP_TUNING / 2, 2.0 + COUPLING_CAP_TUNING - 3.0),
+                                     (section_line, y_section + COUPLING_CAP_SECTION / 2, COUPLING_CAP_TUNING - 1.0)):
+            d.via(side * line, y_plate, 2, 6)
+            d.box(METAL[6], side * inner, y_plate - 1.0, side * (line + 0.82), y_plate + 1.0)
+
+    # GATE RESISTORS
+    y_main_r = COUPLING_CAP_TUNING / 2
+    y_section_r = y_section + COUPLING_CAP_SECTION / 2
+    ends = {}
     for side in (-1, 1):
-        x_res = side * (outer + 5.5)
-        d.place("resistor_vvar", x_res - 0.25, y_res)
-        d.via(x_res, res_top, 1, 2)
-        d.box(METAL[2], side * (outer + 3.0), res_top - 0.2, x_res, res_top + 0.2)
-        d.via(x_res, y_res - 0.28, 1, 3)
-    d.port("vvar", 3, -outer - 5.5, y_res - 0.43, outer + 5.5, y_res - 0.13)
+        gate_end, far_end, y = gate_resistor(d, side, outer + 15.0, y_main_r)
+        d.via(gate_end, y, 1, 3)
+        d.box(METAL[3], side * main_line, y - 0.15, gate_end, y + 0.15)
+        ends[("vvar", side)] = (far_end, y)
+        gate_end, far_end, y = gate_resistor(d, side, outer + 24.0, y_section_r)
+        d.via(gate_end, y, 1, 3)
+        d.box(METAL[3], side * section_line, y - 0.15, gate_end, y + 0.15)
+        ends[("vsection", side)] = (far_end, y)
+
+    # SWITCHES
+    y_n = y_section - 17.5
+    y_p = y_n + 5.45
+    rails = {"vss": [y_n - 5.8], "vddd": [y_p + 6.4]}
+    lower = ["vvar", "vsection", "gp", "gp2", "gn", "gn2"]
+    middle = ["clamp", "b3", "b3b", "vsection", "clampb"]
+    tracks = {}
+    for k, net in enumerate(lower):
+        tracks.setdefault(net, {})[y_n - 1.4 - 0.7 * k] = []
+        tracks[net][y_p + 2.3 + 0.7 * k] = []
+    for k, net in enumerate(middle):
+        tracks.setdefault(net, {})[y_n + 1.5 + 0.7 * k] = []
+    for a, nmos, pmos in SWITCH_COLUMNS:
+        switch(d, "nmos", a, y_n, *nmos, tracks, rails)
+        switch(d, "pmos", a, y_p, *pmos, tracks, rails)
+
+    # LONG LINES
+    # gate lines, resistor ends and the vss return come down the sides and drop a via on each track they cross
+    main_top = y_var + (len(rows) - 2) * pitch + VARACTOR_W + 0.42
+    section_top = top + VARACTOR_W + 0.42
+    verticals = [("gp", -main_line, main_top), ("gn", main_line, main_top),
+                 ("gp2", -section_line, section_top), ("gn2", section_line, section_top)]
+    for (net, side), (x, y) in ends.items():
+        d.via(x, y, 1, 2)
+        verticals.append((net, x, y))
+    for net, x, y in verticals:
+        for y_track, crossings in tracks[net].items():
+            d.via(x, y_track, 2, 3)
+            crossings.append(x)
+        d.box(METAL[2], x - 0.2, min(tracks[net]), x + 0.2, y)
+    for net, levels in tracks.items():
+        for y_track, crossings in levels.items():
+            if crossings:
+                d.box(METAL[3], min(crossings) - 0.2, y_track - 0.15, max(crossings) + 0.2, y_track + 0.15)
+
+    # RAILS, TIES AND PORTS
+    d.port("vss", 1, -14.0, rails["vss"][0] - 0.2, 14.0, rails["vss"][0] + 0.2)
+    d.port("vddd", 1, -14.0, rails["vddd"][0] - 0.2, 14.0, rails["vddd"][0] + 0.2)
+    for x in (-12.5, -0.5, 11.5):
+        d.place("ptap", x, rails["vss"][0] - 0.5)
+        d.place("ntap", x, rails["vddd"][0] - 0.5)
+    d.box(NWELL, -14.5, y_p - 1.3, 14.5, rails["vddd"][0] + 2.0)
+    for side in (-1, 1):
+        d.box(METAL[2], side * 13.5 - 0.2, rails["vss"][0], side * 13.5 + 0.2, -16.3)
+        d.via(side * 13.5, rails["vss"][0], 1, 2)
+    d.box(METAL[2], -13.7, -16.7, 13.7, -16.3)
+    d.box(METAL[2], -0.2, -16.5, 0.2, top - 0.7)
+    for net in ("vvar", "b3", "clamp"):
+        y_track, crossings = max(tracks[net].items(), key=lambda item: len(item[1]))
+        d.port(net, 3, min(crossings) - 0.2, y_track - 0.15, max(crossings) + 0.2, y_track + 0.15)
     return d.cell
 
 
@@ -547,13 +679,13 @@ def core(cells):
         d.cell.add(gdstk.Reference(cells[name], (0.0, offsets[name])))
         y += top - bottom + CORE_GAP
     bank_tap = offsets["bank"] + len(SLOTS) * UNIT_PITCH - 2.0
-    tuning_tap = offsets["tuning"] + COUPLING_CAP_TUNING - 4.0
+    tuning_tap = offsets["tuning"] + 5.0
     pair_tap = offsets["pair"] + 3.0
     for side in (-1, 1):
         rail = side * CORE_RAIL
         d.box(METAL[6], rail - 1.0, bank_tap - 1.0, rail + 1.0, pair_tap + 1.0)
         d.box(METAL[6], side * RAIL_TOP, bank_tap - 1.0, rail, bank_tap + 1.0)
-        d.box(METAL[5], side * (2.0 + COUPLING_CAP_TUNING), tuning_tap - 0.8, rail, tuning_tap + 0.8)
+        d.box(METAL[5], side * (1.0 + COUPLING_CAP_TUNING), tuning_tap - 0.8, rail, tuning_tap + 0.8)
         d.via(rail, tuning_tap, 5, 6)
         d.box(METAL[6], side * (ROW_WIDTH / 2 + 5.0 + COUPLING_CAP), pair_tap - 1.0, rail, pair_tap + 1.0)
     return d.cell
