@@ -496,11 +496,9 @@ def gate_resistor(d, side, x_inner, y):
 
 
 def switch(d, kind, a, b, left, right, gate, tracks, rails):
-    """One small transistor whose left and right stripes and gate go out on Metal2 stubs.
-
-    The left stripe always leaves away from the middle channel and the gate towards it. The right
-    stripe turns off at a + 1.6 and goes to its own net's track, in whichever channel holds it.
-    """
+    """One small transistor, its stripes and gate taken out on Metal2 stubs to their tracks."""
+    # the left stripe leaves away from the middle channel and the gate towards it, and the right
+    # stripe steps out to a + 1.6 so that its stub clears both
     w = SMALL_W[kind]
     away = -1 if kind == "nmos" else 1
     d.place(mos_name(kind, w, SMALL_L), a, b)

@@ -14,29 +14,46 @@ remakes the picture.
 
 ## Pair
 
-- Each half is drawn in rows of fingers that share a drain in pairs. The pairs of the two sides go
-  in the order ABBA, repeated, so both sides have their centroid on the axis in every row. One
-  dummy finger at each end of a row has gate, source and drain on the row's source net.
-- A row is at most 36 um long, with ties at both ends, so no finger lies more than 20 um from a tie
-  (LU.a for P+ in a well, LU.b for N+). The script splits a half into as many rows as that needs,
-  with whole ABBA groups in each.
-- With the present sizes the NMOS half is one row of 34 fingers of 4 um by 0.2 um with end dummies
-  on vss. The PMOS half is one row of 66 fingers of 4 um by 0.13 um with end dummies on vt, in its
-  own well on vt. The tail is two rows of 32 fingers of 5 um by 0.4 um in one vdd well.
+- Each cross-coupled device of the netlist is two instances of 8 um fingers. The drawing takes the
+  two instances of one side as one set of fingers, so each side of the NMOS half has 8 fingers of
+  8 um by 0.2 um and each side of the PMOS half has 16 fingers of 8 um by 0.13 um. LVS merges the
+  parallel fingers back into the schematic's 64 um and 128 um per side.
+- Fingers share a drain in pairs. The pairs of the two sides go in the order ABBA, repeated, so both
+  sides have their centroid on the axis. One dummy finger at each end of a row has gate, source and
+  drain on the row's source net.
+- The NMOS half is one row of 18 fingers (10.7 um long) with end dummies on vss. The PMOS half is
+  one row of 34 fingers (17.6 um) with end dummies on vt, in its own well on vt. A row is split only
+  when it would pass 36 um, so no finger lies more than 20 um from a tie (LU.a, LU.b).
+- The tail is two rows of 26 fingers of 20 um by 0.8 um in one vdd well. A tie at a row's end is
+  as long as the fingers, because with 1 um ties the far end of a 20 um finger was 26 um from the
+  nearest one and failed LU.a.
 - Sources sit on a Metal1 bar below each row. Drains go down on Metal2 to one Metal3 bar per side,
   gates go up to one Metal3 bar per side, and a Metal4 strap on each side joins tp (left) and tn
   (right).
-- The coupling MIMs and gate-bias resistors mirror each other about the axis. Cc2 (top plate tp) is
-  on the left, Cc1 (top plate tn) on the right. The tail MIM sits above the tail.
+- The 24 um coupling MIMs and the 2.4 um rppd gate resistors mirror each other about the axis. Cc2
+  (top plate tp) is on the left, Cc1 (top plate tn) on the right, and each resistor runs on Metal5
+  to its MIM's bottom plate. The 20 um tail MIM sits above the tail.
 
 ## Tuning network
 
-- Each side holds 104 varactor fingers of 2 um by 1 um in four rows of 26, mirrored about the axis,
-  all in one well on vtune with ties at both ends of every row. Sources and drains are on vss and
-  every gate of a side is on one poly bar.
-- Each side's Cc (26 um) is below its varactors, with the bottom plate (tp or tn) as the port and
-  the top plate carrying the gate node. The 59 um gate-bias resistors run up the outer edges, and
-  their lower ends join on the vvar bar.
+- Each side holds 32 varactors of 8 um by 1 um, one finger each, in rows mirrored about the axis:
+  two rows of 14 on the main gate node (gp, gn) and one row of 4 on the section gate node (gp2,
+  gn2). Every source and drain is on vss, so neighbouring fingers of a row share a diffusion, and
+  Magic extracts 64 one-finger devices. All rows are in one well on vtune, with ties at both ends
+  of every row.
+- Each side's 28 um coupling MIM is below its varactors, with the 12 um section MIM and the 9.35 um
+  trim MIM below it. The bottom plates of the two coupling MIMs and the top plate of the trim MIM
+  meet on one Metal5 plate, which is the tank port. The trim's bottom plate goes down to vss.
+- The main and section gate nodes each come down the outer edge on their own Metal2 line, which
+  lands on its MIM's top plate through a stack of vias.
+- Each 202 um rhigh gate resistor is four straight 50.5 um segments in series, joined on Metal1
+  at alternate ends. The kit's PCell with bends draws each segment at the full l, so it cannot draw
+  the netlist's length. LVS merges the series segments.
+- The b3 and clamp inverters, the vsection switch pair and the four bypass gates sit in one
+  strip of seven columns below the capacitors, NMOS below and PMOS above in a vddd well. Gates meet
+  on Metal3 tracks between the two rows, and drains and sources on tracks below and above them.
+  The gate lines and the resistor ends come down the outer edges and drop a via on each track of
+  their net.
 
 ## Band bank
 
@@ -51,63 +68,46 @@ remakes the picture.
 
 ## Results
 
-The rows come from `signoff run signoff/core.toml`, which ends `SIGNOFF PASS core`.
+The rows come from `signoff run -j 2 signoff/core.toml`, which ends `SIGNOFF PASS core`. The
+start-up figures are the least of four points, band codes 0 and 15 at vtune 0 and 1.2 V.
 
 | cell | DRC | LVS | area |
 |---|---|---|---|
-| pair | clean | matched | 5715.4 um2 |
-| tuning | clean | matched | 5375.2 um2 |
+| pair | clean | matched | 9841.3 um2 |
+| tuning | clean | matched | 11086 um2 |
 | bank | clean | matched | 4363.7 um2 |
 
 Start-up safety factor on the extracted cells (limit at least 2):
 
 | corner | safety factor |
 |---|---|
-| tt | 2.708 |
-| ss_hot | 2.064 |
-| ss_cold | 2.437 |
-| ff_cold | 3.239 |
+| tt | 3.080 |
+| ss_hot | 2.411 |
+| ss_cold | 2.756 |
+| ff_cold | 3.573 |
 
-The pair is drawn with the sizes of the present `spice/pair.spice`, on the default model card.
-The ss_hot figure has little margin, and the RF card is expected to lower it.
+The pair and the tuning network are drawn from the final netlists, and the extracted pair carries
+rfmode=1 on its cross-coupled devices as the schematic does.
 
-The models configuration takes the same three extracted cells, so every bench of
-`signoff/puttank.toml` runs on them. Three of its benches were run, one corner each:
-
-| command | figure | value |
-|---|---|---|
-| `signoff sim -j 2 signoff/puttank.toml startup --corner tt` | startup safety factor | 2.708 |
-| same run, 10 mismatch samples | least safety factor | 2.665 |
-| `signoff sim -j 1 --samples 0 signoff/puttank.toml amplitude --corner ff_cold` | amplitude | 1.009 V |
-| same run | code 0 at vtune 0.85 V | 2.660 GHz |
-| same run | code 15 at vtune 0.35 V | 2.359 GHz |
-
-`signoff sim -j 1 --samples 0 signoff/puttank.toml whole --corner tt` met every row of the whole
-bench on the drawn cells in a first run (divide ratio 16.000, range margin 163.4 MHz, power
-5.35 mW, output swing 0.423 V), after 28.8 minutes of wall time on one core with the machine
-shared. That run was on the pair before its rows were split, which moved the tank straps by 1 um.
-The same command on the present drawing stopped at signoff's time-out of 30 minutes, so its rows
-were not measured. The schematic took 412 to 595 s. Magic extracts every finger as a device, so
-the drawn core has 508 MOS instances (pair 164, tuning 208, bank 136) where the schematic has 104,
-and the transient benches slow down about in proportion.
-
-The other benches and corners of that configuration were not run on the drawn cells.
+Only the start-up bench of `signoff/core.toml` was run on the extracted cells. No bench of
+`signoff/puttank.toml` was run on them. The models configuration takes the schematic cells, so
+its benches on the drawn cells are still to be run.
 
 ## Tank rail estimate
 
 The estimated wire loads inside the cells are gone, since extraction now carries them. What stays
 in `spice/core.spice` is the tank rail between the cells, as drawn in `core.gds`. Each side is a
-TopMetal1 rail 2 um wide and 81.4 um long with straps to the bank and the pair, plus a Metal5 strap
-1.6 um wide and 18.5 um long to the tuning network. We take the typical area and fringe
+TopMetal1 rail 2 um wide and 126.1 um long with straps to the bank and the pair, plus a Metal5
+strap 1.6 um wide and 29.3 um long to the tuning network. We take the typical area and fringe
 capacitance to substrate from the kit's Magic extraction rules, and the area and perimeter of
 one side's merged shapes from `core.gds`:
 
 | layer | area | perimeter | area cap | fringe cap | C |
 |---|---|---|---|---|---|
-| TopMetal1 | 228.0 um2 | 232.0 um | 5.649 aF/um2 | 37.383 aF/um | 1.29 + 8.67 = 9.96 fF |
-| Metal5 | 29.8 um2 | 40.8 um | 7.136 aF/um2 | 27.527 aF/um | 0.21 + 1.12 = 1.34 fF |
+| TopMetal1 | 355.5 um2 | 359.5 um | 5.649 aF/um2 | 37.383 aF/um | 2.01 + 13.44 = 15.45 fF |
+| Metal5 | 46.6 um2 | 61.8 um | 7.136 aF/um2 | 27.527 aF/um | 0.33 + 1.70 = 2.03 fF |
 
-The sum is 11.3 fF per side, written as `cparasitic` so that it follows the capacitance corner.
+The sum is 17.5 fF per side, written as `cparasitic` so that it follows the capacitance corner.
 The Metal5 strap crosses the tuning cell, and its coupling to the nets below is counted as if it
 were to substrate. The vtg and vbp loads of 10 fF stand for the runs from the bias block, which is
 not drawn. The run from the tank to the buffer input lies outside the drawn core and carries no
@@ -117,4 +117,5 @@ estimate here.
 
 `tests/faults/pair_gate_on_own_rail.patch` takes the NMOS gate bars of the pair to the strap on the
 side of their own drain, so each NMOS is diode-connected. `make layout` rebuilds the GDS, and LVS of
-the pair fails.
+the pair fails. In the run above signoff reported it caught by LVS, with the NMOS wired as tp tp
+vss and tn tn vss in the layout.
