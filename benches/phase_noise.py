@@ -111,6 +111,7 @@ def offsets(code):
         results[name] = (result.frequency_hz, result.peak, means)
         if name == "base":
             print(f"drift_hz = {result.drift_hz:.6g}")
+    print(f"cpu_s_offsets = {figures['cpu_s']:.1f}")
     for name, value in figures.items():
         if name.startswith("gate_error_mv_base"):
             print(f"{name} = {value:.6g}")

@@ -38,14 +38,17 @@ def run(name, body, directory=None, includes=()):
 
     log = directory / f"{name}.log"
     with open(log, "w") as output:
-        code = subprocess.run(["ngspice", "-b", deck.name], cwd=directory, stdout=output,
-                              stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL).returncode
+        process = subprocess.Popen(["ngspice", "-b", deck.name], cwd=directory, stdout=output,
+                                   stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL)
+        # wait4 gives this run's own CPU time, even with other runs of the bench going on beside it
+        _, status, usage = os.wait4(process.pid, 0)
+        process.returncode = code = os.waitstatus_to_exitcode(status)
     text = log.read_text(errors="replace")
     failures = [line for line in text.splitlines() if FAILURE.search(line) and "warning" not in line.lower()]
     if code != 0 or failures:
         raise SimulationError(f"{deck}: ngspice exit {code}; " + "; ".join(failures[:3]))
 
-    figures = {}
+    figures = {"cpu_s": usage.ru_utime + usage.ru_stime}
     for line in text.splitlines():
         match = FIGURE.match(line)
         if match:

@@ -68,6 +68,7 @@ def settled_run(name, cases, probes, stop=STOP_S, directory=None):
     output = directory / f"{name}.txt"
     output.unlink(missing_ok=True)
     figures = ngspice.run(name, settled_deck(cases, probes, stop, output.name), directory, INCLUDES)
+    print(f"cpu_s_{name} = {figures['cpu_s']:.1f}")
     return figures, read_wrdata(output)
 
 

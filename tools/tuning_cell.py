@@ -9,7 +9,7 @@ VARACTOR_W = "8u"
 VARACTOR_L = "1u"
 COUPLING = "28u"           # Cc of the main section, square cap_cmim side
 SECTION_COUPLING = "12u"   # Cc of the switched section
-TRIM = "9.35u"             # fixed trim, square cap_cmim side
+TRIM = "10.4u"              # fixed trim, square cap_cmim side
 GATE_RESISTOR_L = "202u"   # rhigh, 0.5 um wide
 
 OUTPUT = Path(__file__).resolve().parent.parent / "spice" / "tuning.spice"
@@ -70,7 +70,7 @@ def netlist(varactors, coupling, trim, switched, switched_coupling):
                   + (" $ passes vvar, 0.8 to 0.9 V" if gate == "gp" else "")]
     lines += ["",
               "* FIXED TRIM",
-              f"XTp tp vss cap_cmim w={trim} l={trim} $ about 133 fF: coverage holds at every corner",
+              f"XTp tp vss cap_cmim w={trim} l={trim} $ about 164 fF: coverage holds at every corner and at ff, 85 C, 1.08 V",
               f"XTn tn vss cap_cmim w={trim} l={trim}",
               ".ends tuning"]
     return "\n".join(lines) + "\n"
