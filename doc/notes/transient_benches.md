@@ -8,23 +8,29 @@ The varactor gates sit behind Cc and reach vvar only through the gate-bias resis
 
 The deck therefore runs three analyses:
 - An operating point gives each gate its bias (vvar) and the tank's mean.
-- A first run of 15 ns, at 8 ps steps, shows where each gate sits once the swing has built up, averaged over its last 3 ns.
-- The measured run starts each gate mirrored about its bias by that shift, and the tank at its mean with a 50 mV kick. Each gate takes the kick of its own tank node, so the coupling capacitor starts with its settled charge.
+- A first run of 6 ns shows where each gate sits once the swing has built up, averaged over its last 3 ns. The swing is within 0.1% of its final peak 2 ns after the kick even at code 15 and ss_hot.
+- The measured run of 16 ns starts each gate mirrored about its bias by that shift, and the tank at its mean with a 50 mV kick, and measures from 5 ns on. Each gate takes the kick of its own tank node, so the coupling capacitor starts with its settled charge.
 
 The measured run prints `gate_error_mv_LABEL_INDEX`, the mean of each gate over the measurement window less its bias, and each bench prints `drift_hz_LABEL`, the frequency of the second half of the measured cycles less that of the first half.
 
 ## Whole and idle benches
 
-The whole bench ran two macros and an idle one in a single 180 ns transient, which took 412 to 595 s of wall time in a full run. It now runs one macro a transient (code 0 at vtune 1.2 V, then code 15 at vtune 0 V), each for 80 ns, and measures at least 20 output cycles and 8 divider cycles after 12 ns of settling. The divider runs at 141 MHz at the bottom of the range, so 8 periods and one to find the first edge fit in 68 ns. The idle state (en low) is a bench of its own, a 40 ns transient whose current is averaged over its last 20 ns.
+The whole bench ran two macros and an idle one in a single 180 ns transient, which took 412 to 595 s of wall time in a full run. It now runs one macro a transient (code 0 at vtune 1.2 V, then code 15 at vtune 0 V), each for 70 ns, and measures at least 20 output cycles and 8 divider cycles after 5 ns of settling. The divider runs at 141 MHz at the bottom of the range, so 8 periods and one to find the first edge fit in 65 ns. The idle state (en low) is a bench of its own, a 40 ns transient whose current is averaged over its last 20 ns.
 
-| run | cpu time | budget |
+On the default card of the first landing this brought one whole-macro transient (first and measured run, then 15 and 80 ns) to 79 s of CPU time at tt, inside the 120 s budget. The RF card then made every transient of the macro several times slower. We ran 12 ns of one macro (code 15, vtune 0.35 V, tt) by hand with the RF card on some of the tank devices:
+
+| RF card on | time points | CPU time |
 |---|---|---|
-| whole, one macro at tt (first and measured run) | 79 s | 120 s a whole-macro transient |
-| amplitude, two macros at tt | 74 s | |
-| idle at ff_cold | 10 s | |
+| pair and varactors | 6013 | 60.5 s |
+| pair only | 6138 | 39.2 s |
+| varactors only | 3073 | 25.7 s |
+| none | 3009 | 15.9 s |
 
-The figures are the user time of `signoff sim signoff/puttank.toml BENCH --corner CORNER --samples 0` on the schematic, on a machine shared with other runs.
+- The RF pair halves the step to about 2 ps, against the 4 ps limit that the benches set, through the nodes of its gate resistance and charge segments.
+- The RF varactors raise the cost of a time point by about 60%.
+
+Each bench now prints the CPU time of each of its ngspice runs as cpu_s_NAME, and the README gives them from the CI run.
 
 ## Output balance
 
-outp drives the divider (a 150 fF MIM into its self-biased input inverter) and outn drove only the serializer's 50 fF. At ss_hot outp ran 0.65 to 1.03 V and outn 0.60 to 1.09 V. The buffer now carries a copy of the divider's input stage and clock driver on outn (buffer_dummy, gated by en as the divider is). The whole bench at ss_hot then reads outp 0.657 to 1.036 V and outn 0.649 to 1.044 V at code 0, and 0.649 to 1.047 V against 0.641 to 1.050 V at code 15 (`signoff sim signoff/puttank.toml whole --corner ss_hot --samples 0`, schematic).
+outp drives the divider (a 150 fF MIM into its self-biased input inverter) and outn drove only the serializer's 50 fF. At ss_hot outp ran 0.65 to 1.03 V and outn 0.60 to 1.09 V. The buffer now carries a copy of the divider's input stage and clock driver on outn (buffer_dummy, gated by en as the divider is). The whole bench at ss_hot then reads outp 0.657 to 1.036 V and outn 0.649 to 1.044 V at code 0, and 0.649 to 1.047 V against 0.641 to 1.050 V at code 15 (`signoff sim signoff/puttank.toml whole --corner ss_hot --samples 0`, schematic, default card, before the RF-card core).
