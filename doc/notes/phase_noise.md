@@ -16,7 +16,7 @@ below.
 ## Slow sources
 
 The offset fixture (benches/offset_rig.spice) is the core with coil, bias and buffer, with the same
-30 fF stand-in for the divider as the start-up probe. One 20 ns transient carries five copies, each with
+30 fF stand-in for the divider as the start-up probe. One deck carries five copies, each with
 one DC current injected at a node:
 
 | copy | node | step | slope in |
@@ -27,8 +27,10 @@ one DC current injected at a node:
 | vbp | PMOS gate bias | 0.1 uA | Hz/V of the mean shift of vbp |
 | vvar | varactor gate bias | 0.2 uA | Hz/V of the mean shift of vvar |
 
-Frequencies are read over the last 12 ns. The slope of tn is taken equal to that of tp, since the core is
-symmetric about the tank axis. Moving the window from 8 to 15 ns changed no slope by more than 1%.
+The deck starts from a settled varactor bias as every transient bench does (transient bench note): a
+6 ns first run, then a 16 ns measured run read from 5 ns on. The slope of tn is taken equal to that of
+tp, since the core is symmetric about the tank axis. With the earlier single 20 ns run, moving the
+start of the window from 8 to 15 ns changed no slope by more than 1%.
 
 The densities at 1 MHz come from .noise runs of the same fixture:
 
@@ -41,12 +43,14 @@ The densities at 1 MHz come from .noise runs of the same fixture:
   resistor's, and is weighted by the vbp slope.
 - Varactor gates. The density at one varactor gate holds vvar's noise and the gate resistor's, and is
   weighted by the vvar slope. vvar is counted here and nowhere else, and the former separate varactor term
-  is gone.
+  is gone. The gates of the section switched by b3 (gp2, gn2) have resistors of their own, whose noise is
+  not counted; that section carries 4 of the 32 varactors a side behind a smaller Cc, so its share of the
+  slope, and of this term, is small, but it was not computed.
 
 Each term is S (df/dx)^2 / (2 fm^2). Both gates of each pair are taken as one, moving together, which
 overstates the part from each gate's own resistor by up to 3 dB. The densities come from the operating
 point, so the noise of a device that switches off for part of the cycle is taken at its mean level. The
-offset fixture has no settled start on the varactor gates, but their drift is common to all five copies.
+offset fixture prints the base copy's gate error and frequency drift.
 
 ## Which figure the row takes
 
