@@ -3,8 +3,6 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from puttank import oscillator
-from puttank.ngspice import SimulationError
-from puttank.waveform import WaveformError
 
 STEP_V = 0.05
 CASES = {
@@ -24,13 +22,5 @@ def figures(measured):
     return printed
 
 
-def main():
-    for name, value in figures(oscillator.tank_runs("tank", CASES)).items():
-        print(f"{name} = {value:.9g}")
-
-
 if __name__ == "__main__":
-    try:
-        main()
-    except (SimulationError, WaveformError) as error:
-        sys.exit(f"pushing: {error}")
+    oscillator.tank_bench("pushing", CASES, figures)

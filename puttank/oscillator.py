@@ -1,9 +1,11 @@
 """Transient runs of the whole macro in the bench rig, started from a settled varactor bias."""
 import os
+import sys
 from pathlib import Path
 
 from puttank import ngspice
-from puttank.waveform import differential, measure, read_wrdata
+from puttank.ngspice import SimulationError
+from puttank.waveform import WaveformError, differential, measure, read_wrdata
 
 INCLUDES = ("spice/core.spice", "spice/puttank.spice", "benches/rig.spice")
 # varactor gate of each side, with the sign of the kick that its tank node gets
@@ -84,3 +86,12 @@ def tank_runs(name, cases, directory=None):
 
 def frequency(name, code, vtune, directory=None):
     return tank_runs(name, {"osc": (code, vtune)}, directory)["osc"].frequency_hz
+
+
+def tank_bench(bench, cases, figures):
+    """Main of a bench that runs cases in one deck and prints figures(label -> Measurement)."""
+    try:
+        for name, value in figures(tank_runs("tank", cases)).items():
+            print(f"{name} = {value:.9g}")
+    except (SimulationError, WaveformError) as error:
+        sys.exit(f"{bench}: {error}")

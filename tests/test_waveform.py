@@ -112,17 +112,20 @@ def test_peak_takes_largest_cycles_in_either_order(amplitudes):
     assert relative_error(result.peak, 0.5) < 2e-3
 
 
-@pytest.mark.parametrize("frequencies", [(2.4e9, 2.6e9), (2.6e9, 2.4e9)])
-def test_period_spread_same_in_either_order(frequencies):
-    first, second = frequencies
+def stepped(first, second):
+    """24 cycles at one frequency, then 24.5 at another; returns the measurement and the true rises."""
     switch = 24 / first
     stop = switch + 24.5 / second
     time = np.linspace(0, stop, 200001)
     cycles = np.where(time < switch, first * time, first * switch + second * (time - switch))
     result = measure(time, np.sin(2 * np.pi * (cycles - 0.1)))
-
     counts = np.arange(49) + 0.1
-    rises = np.where(counts <= 24, counts / first, switch + (counts - 24) / second)
+    return result, np.where(counts <= 24, counts / first, switch + (counts - 24) / second)
+
+
+@pytest.mark.parametrize("frequencies", [(2.4e9, 2.6e9), (2.6e9, 2.4e9)])
+def test_period_spread_same_in_either_order(frequencies):
+    result, rises = stepped(*frequencies)
     periods = np.diff(rises)
     assert result.cycles == 48
     assert relative_error(result.period_spread, np.std(periods) / np.mean(periods)) < 1e-3
@@ -132,14 +135,7 @@ def test_period_spread_same_in_either_order(frequencies):
 @pytest.mark.parametrize("frequencies", [(2.4e9, 2.6e9), (2.6e9, 2.4e9)])
 def test_drift_sign_follows_the_step(frequencies):
     first, second = frequencies
-    switch = 24 / first
-    stop = switch + 24.5 / second
-    time = np.linspace(0, stop, 200001)
-    cycles = np.where(time < switch, first * time, first * switch + second * (time - switch))
-    result = measure(time, np.sin(2 * np.pi * (cycles - 0.1)))
-
-    counts = np.arange(49) + 0.1
-    rises = np.where(counts <= 24, counts / first, switch + (counts - 24) / second)
+    result, rises = stepped(first, second)
     expected = 24 / (rises[48] - rises[24]) - 24 / (rises[24] - rises[0])
     assert abs(expected) > 0.9 * abs(second - first)
     assert result.drift_hz == pytest.approx(expected, rel=1e-3)
