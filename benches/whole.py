@@ -10,8 +10,9 @@ from puttank.ngspice import SimulationError
 from puttank.waveform import WaveformError, column, duty_cycle, measure
 
 SETTLE_S = oscillator.SETTLE_S
-# eight divider periods at the bottom of the range (141 MHz) after settling, and one to find the first edge
-STOP_S = 70e-9
+# eight divider periods at the bottom of the range (2.15 GHz over 16 at ss_cold, 7.4 ns) after settling,
+# and one to find the first edge; 70 ns left only seven there
+STOP_S = 80e-9
 DIVIDER_CYCLES = 8
 OUTPUT_CYCLES = 20
 TARGET_HZ = 2.5e9

@@ -161,7 +161,7 @@ Each names the run that covers it.
    * - L9
      - The whole bench took 412 to 595 s with three macros in one 180 ns transient.
      - minor
-     - One macro a transient of 70 ns, with at least 20 output and 8 divider cycles after settling,
+     - One macro a transient of 80 ns, with at least 20 output and 8 divider cycles after settling,
        and the idle state in its own bench.
      - CPU times in the README; rows idle_current and idle_divider from the idle bench.
    * - L10

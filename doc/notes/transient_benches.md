@@ -15,7 +15,7 @@ The measured run prints `gate_error_mv_LABEL_INDEX`, the mean of each gate over 
 
 ## Whole and idle benches
 
-The whole bench ran two macros and an idle one in a single 180 ns transient, which took 412 to 595 s of wall time in a full run. It now runs one macro a transient (code 0 at vtune 1.2 V, then code 15 at vtune 0 V), each for 70 ns, and measures at least 20 output cycles and 8 divider cycles after 5 ns of settling. The divider runs at 141 MHz at the bottom of the range, so 8 periods and one to find the first edge fit in 65 ns. The idle state (en low) is a bench of its own, a 40 ns transient whose current is averaged over its last 20 ns.
+The whole bench ran two macros and an idle one in a single 180 ns transient, which took 412 to 595 s of wall time in a full run. It now runs one macro a transient (code 0 at vtune 1.2 V, then code 15 at vtune 0 V), each for 80 ns, and measures at least 20 output cycles and 8 divider cycles after 5 ns of settling. The divider runs at about 135 MHz at the bottom of the range at ss_cold, so 8 periods and one to find the first edge need about 67 ns; a 70 ns run found only seven there. The idle state (en low) is a bench of its own, a 40 ns transient whose current is averaged over its last 20 ns.
 
 On the default card of the first landing this brought one whole-macro transient (first and measured run, then 15 and 80 ns) to 79 s of CPU time at tt, inside the 120 s budget. The RF card then made every transient of the macro several times slower. We ran 12 ns of one macro (code 15, vtune 0.35 V, tt) by hand with the RF card on some of the tank devices:
 
