@@ -41,7 +41,7 @@ remakes the picture.
   gn2). Every source and drain is on vss, so neighbouring fingers of a row share a diffusion, and
   Magic extracts 64 one-finger devices. All rows are in one well on vtune, with ties at both ends
   of every row.
-- Each side's 28 um coupling MIM is below its varactors, with the 12 um section MIM and the 9.35 um
+- Each side's 28 um coupling MIM is below its varactors, with the 12 um section MIM and the 10.4 um
   trim MIM below it. The bottom plates of the two coupling MIMs and the top plate of the trim MIM
   meet on one Metal5 plate, which is the tank port. The trim's bottom plate goes down to vss.
 - The main and section gate nodes each come down the outer edge on their own Metal2 line, which

@@ -32,7 +32,7 @@ The list is per side, and the N side mirrors the P side.
 | section varactor | 4 | as the main varactor | slope at the codes where the MIM corner puts a bcs tank |
 | section Cc | 1 | cap_cmim 12 by 12 um | |
 | section gate resistor | 1 | as the main one | |
-| fixed trim | 1 | cap_cmim 9.35 by 9.35 um, about 133 fF | centres the band (coverage at four corners) |
+| fixed trim | 1 | cap_cmim 10.4 by 10.4 um, about 164 fF | centres the band (coverage at four corners and at ff, 85 C, 1.08 V; crossings note) |
 
 Shared by both sides are the b3 inverter (NMOS 0.5 um and PMOS 1 um, both 0.13 um long), the PMOS
 pass switch that puts vvar on the section's resistor node (1 um by 0.13 um, 0.7 V or more of gate
@@ -96,6 +96,20 @@ coverage_top (at least 2.61 GHz) holds with 129 MHz to spare and coverage_bottom
 2.39 GHz) with 20 MHz, both worst at ff_cold. The code step is at least 19 MHz at vtune 0.35, 0.6
 and 0.85 V at every corner (`kvco_ac` bench), so frequency falls monotonically with the code with
 the section switching at code 8.
+
+The final pair (two RF-card instances a device and a 52 times tail) added about 95 fF per side and the
+rails of the drawn core 17.5 fF, and the amplitude bench on the merged core read
+(`signoff sim signoff/puttank.toml amplitude --corner CORNER --samples 0 -j 1`, trim 9.35 um):
+
+| corner | code 0 at vtune 0.85 V (GHz) | code 15 at vtune 0.35 V (GHz) | amplitude, worst code (V) |
+|---|---|---|---|
+| tt | 2.7362 | 2.3165 | 1.014 |
+| ss_hot | 2.8108 | 2.3215 | 0.862 |
+| ss_cold | 2.7675 | 2.2943 | 0.906 |
+| ff_cold | 2.6836 | 2.3240 | 1.128 |
+
+At ff, 85 C and 1.08 V code 15 then read 2.3979 GHz, above the 2.39 GHz of coverage_bottom, so the
+trim grew to 10.4 um (crossings note). The sign-off corners' figures with that trim are in the README.
 
 ## Gate bias corner and settling
 
