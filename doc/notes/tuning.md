@@ -97,9 +97,10 @@ coverage_top (at least 2.61 GHz) holds with 129 MHz to spare and coverage_bottom
 and 0.85 V at every corner (`kvco_ac` bench), so frequency falls monotonically with the code with
 the section switching at code 8.
 
-The final pair (two RF-card instances a device and a 52 times tail) added about 95 fF per side and the
-rails of the drawn core 17.5 fF, and the amplitude bench on the merged core read
-(`signoff sim signoff/puttank.toml amplitude --corner CORNER --samples 0 -j 1`, trim 9.35 um):
+The final pair (two RF-card instances a device and a 52 times tail) added about 95 fF per side, and the
+amplitude bench on the merged core read as below (`signoff sim signoff/puttank.toml amplitude --corner
+CORNER --samples 0 -j 1`, trim 9.35 um). The tt and ss_hot rows ran with the first rail estimate of the
+drawn core (11.3 fF per side), the others with the present one (17.5 fF).
 
 | corner | code 0 at vtune 0.85 V (GHz) | code 15 at vtune 0.35 V (GHz) | amplitude, worst code (V) |
 |---|---|---|---|
