@@ -27,7 +27,55 @@ cross-coupled pair and the varactors) are simulated on the kit's RF card (rfmode
 
 ## Results
 
-@@RESULTS@@
+Figures come from single-bench runs, `signoff sim signoff/puttank.toml BENCH --corner CORNER
+--samples 0 -j 1` at tt, ss_hot, ss_cold and ff_cold on 2026-12-25, and the start-up row on the drawn
+cells from `signoff run signoff/core.toml`. The source column says whether a figure is from the
+schematic or the extracted cells. Each row holds the worst corner. The phase noise is an estimate by
+Leeson's form with the slow sources weighted by measured frequency slopes, since ngspice has no
+periodic noise analysis (phase noise note).
+
+| row | limit | worst | where | source | status |
+|---|---|---|---|---|---|
+| function_typical: divide ratio, whole macro | 15.99 to 16.01 | 16.001 | tt | schematic | met |
+| function: margin of 2.5 GHz inside the range | at least 0 MHz | 199.9 MHz | ff_cold | schematic | met |
+| startup: safety factor | at least 2 | 2.381 | ss_hot | schematic | met |
+| startup on the drawn cells | at least 2 | 2.411 | ss_hot | extracted | met |
+| startup_mismatch | at least 2 | see the CI run | tt, 10 samples | schematic | |
+| amplitude: differential peak at the buffer input | at least 0.6 V | 0.862 V | ss_hot | schematic | met |
+| amplitude_mismatch | at least 0.6 V | see the CI run | tt, 10 samples | schematic | |
+| kvco_min | at least 70 MHz/V | 60.8 MHz/V | ff_cold (66.2 at tt) | schematic | missed, pending |
+| kvco_max | at most 150 MHz/V | 139.1 MHz/V | ss_cold | schematic | met |
+| vtune_at_target | 0.3 to 0.9 V | 0.547 to 0.626 V | ff_cold, ss_hot | schematic | met at the bench's own code |
+| phase_noise (estimate) | at most -108 dBc/Hz | -108.52 dBc/Hz | ff_cold | schematic | met |
+| power | at most 8.5 mW | 7.35 mW | tt | schematic | met |
+| calibration_yield, agreement, logic_bench, logic_slack, logic_route | | | | | not built, pending |
+| phase_noise_stretch (stretch) | at most -114 dBc/Hz | -108.52 dBc/Hz | ff_cold | schematic | missed |
+| pushing (stretch) | at most 30 MHz/V | see the CI run | | schematic | |
+
+Rows of the project's own configuration, from the design review:
+
+| row | limit | worst | where | source | status |
+|---|---|---|---|---|---|
+| coverage_top: code 0 at vtune 0.85 V | at least 2.61 GHz | 2.684 GHz | ff_cold | schematic | met |
+| coverage_bottom: code 15 at vtune 0.35 V | at most 2.39 GHz | 2.324 GHz | ff_cold | schematic | met |
+| coverage_bottom_hot_low: the same at ff, 85 C, 1.08 V | at most 2.39 GHz | 2.379 GHz | ff_hot_low crossing | schematic | met |
+| clamp_error after 2 us | at most 10 mV | 3.81 mV | ss_cold | schematic | met |
+| settle_tail, 2 us after en | at most 1% | 0.001% | all | schematic | met |
+| settle_vvar, 2 us after en | at most 10 mV | 0.0 mV | all | schematic | met |
+| settle_gate, 2 us after en | at most 10 mV | 0.0 mV | all | schematic | met |
+| idle_current, en low | at most 5 uA | 0.54 uA | ss_hot | schematic | met |
+| idle_divider, en low | no toggle | 0 | all | schematic | met |
+| output_swing, each of outp and outn | at least 0.3 V pp | 0.378 V | ss_hot | schematic | met |
+| output common mode | 0.75 to 1.15 V | 0.840 to 1.068 V | ss_hot, ff_cold | schematic | met |
+| output duty cycle | 47 to 53% | 49.95 to 50.04% | ss_hot, ff_cold | schematic | met |
+
+The trim MIM grew from 9.35 to 10.4 um per side after the crossing runs (crossings note). The
+amplitude and coverage figures at the four corners, the whole bench at tt, ss_hot and ff_cold and the
+phase noise at tt come from runs with the 9.35 um trim, which puts the band about 18 MHz higher; the
+CI run gives every row with the 10.4 um trim.
+
+The crossings (ss with 1.32 V at 0 C, ff with 1.08 V at 85 C, and the passives against the
+transistors) are recorded in `doc/notes/crossings.md`.
 
 The rows that are not met, and the parts not built yet, are listed in `signoff/pending`, which CI
 prints. The models configuration runs on the schematic cells. The start-up row also runs on the

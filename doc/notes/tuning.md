@@ -202,8 +202,23 @@ against 2.14 (127.4 over 59.0 across the corners).
 - A uniform scale of the slope cannot fit both rows while that term stays. Lifting ff_cold to
   70 MHz/V takes 19% more slope, which puts ss_cold at about 151 MHz/V.
 
-So kvco_min stays missed after three attempts on this structure, with 59.0 MHz/V at ff_cold as its
-best figure, and attempt 6 is kept. Cancelling the MIM term needs something that knows the MIM
+On the merged core (final pair, drawn rails, clamp bypass, trim 10.4 um) the tuning bench reads
+(`signoff sim signoff/puttank.toml tuning --corner CORNER --samples 0 -j 1`):
+
+| corner | code | kvco_min (MHz/V) | kvco_max (MHz/V) | vtune_at_target (V) |
+|---|---|---|---|---|
+| tt | 7 | 66.2 | 125.1 | 0.597 |
+| ss_hot | 8 | 74.1 | 138.6 | 0.626 |
+| ss_cold | 7 | 72.8 | 139.1 | 0.573 |
+| ff_cold | 6 | 60.8 | 116.2 | 0.547 |
+
+With the 9.35 um trim the codes were 8, 9, 8 and 7, and ss_cold at code 8, with the b3 section on, read
+154.6 MHz/V at vtune 0.4 to 0.5 V, over kvco_max. The larger trim moved tt and ss_cold below code 8. The
+figures move with the code that the search lands on, which is the landing error that the architecture
+allows for.
+
+So kvco_min stays missed after three attempts on this structure, with 60.8 MHz/V at ff_cold on the
+merged core as its present figure (59.0 MHz/V in attempt 6), and attempt 6 is kept. Cancelling the MIM term needs something that knows the MIM
 corner more firmly than the band code does here, for example a Kvco measured by the calibration.
 
 ## Runs
