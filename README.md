@@ -155,4 +155,22 @@ OPEN` means that everything that failed is on the pending list.
 
 ## Budgets
 
-@@BUDGETS@@
+Power at tt from the whole bench is 7.35 mW (limit 8.5 mW). The tail takes 4.0 mA (start-up bench),
+the buffer about 1.0 mA and the divider 0.44 mA (crossing and block runs); the rest is the bias, the
+copy of the divider's input on outn and the clamp.
+
+CPU time of single runs, each the user time of `signoff sim signoff/puttank.toml BENCH --corner
+CORNER --samples 0 -j 1` on the schematic, on a machine shared with other runs. Every command bench
+also prints `cpu_s_NAME`, the CPU time of each of its ngspice runs, in the CI log.
+
+| run | CPU time | budget |
+|---|---|---|
+| amplitude bench at tt (two macros, a 6 ns first run and a 16 ns measured run) | 366 s | 30 s a core-and-buffer transient: missed |
+| clamp bench at tt (2 us) | 17 s | |
+| settle bench at tt (6 us) | 14 s | |
+| idle bench at ss_cold (40 ns) | 33 s | |
+| signoff run of signoff/core.toml (DRC, LVS, extraction, start-up at four corners, one fault) | 37 min on two workers, 21 min of wall time | |
+
+The RF card's pair holds every transient of the macro near 2 ps steps, and its 64 single-finger
+varactors make each step dearer (transient bench note), so the transient budgets of the first landing
+no longer hold. The pending list keeps that as the row cpu_budget.
