@@ -96,8 +96,8 @@ signoff makes. The pending list keeps this as its own row.
 | tuning | 11086 um2 | clean | matched |
 | bank | 4363.7 um2 | clean | matched |
 
-The areas are signoff's CELL.area_um2 from `signoff run -j 2 signoff/core.toml` before the trim
-MIM grew by 1 um, which the tuning cell's outline absorbs. The pair halves are interdigitated in
+The areas are signoff's CELL.area_um2 from `signoff run -j 2 signoff/core.toml` on a clean clone of
+the final drawing, which ended SIGNOFF PASS core. The pair halves are interdigitated in
 common centroid with end dummies, the two sides of the tuning network mirror each other about the
 tank axis, and each bit of the bank has its units in mirror pairs about the centre of a 16-slot
 column. `doc/core.png` shows the core, and `doc/notes/layout.md` the rail estimate.
