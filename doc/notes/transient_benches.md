@@ -34,3 +34,7 @@ Each bench now prints the CPU time of each of its ngspice runs as cpu_s_NAME, an
 ## Output balance
 
 outp drives the divider (a 150 fF MIM into its self-biased input inverter) and outn drove only the serializer's 50 fF. At ss_hot outp ran 0.65 to 1.03 V and outn 0.60 to 1.09 V. The buffer now carries a copy of the divider's input stage and clock driver on outn (buffer_dummy, gated by en as the divider is). The whole bench at ss_hot then reads outp 0.657 to 1.036 V and outn 0.649 to 1.044 V at code 0, and 0.649 to 1.047 V against 0.641 to 1.050 V at code 15 (`signoff sim signoff/puttank.toml whole --corner ss_hot --samples 0`, schematic, default card, before the RF-card core).
+
+## Benches without a swing
+
+The settle, clamp and idle benches hold no oscillation, and on the RF card their steps fell near zero: settle and clamp took 13 to 15 minutes a corner for 2 to 6 us, and the idle bench at ss_cold had not finished 40 ns after 30 minutes, signoff's limit for a run. The card's charge states, not any node voltage, set the step there. The three decks now set a charge tolerance of 1 pC (chgtol=1e-12). A 20 ns clamp run at tt then read vtune within 0.1 mV of the default, and the idle bench at ss_cold took 33 s of CPU time and read 0.036 uA with div still.
