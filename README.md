@@ -27,52 +27,47 @@ cross-coupled pair and the varactors) are simulated on the kit's RF card (rfmode
 
 ## Results
 
-Figures come from single-bench runs, `signoff sim signoff/puttank.toml BENCH --corner CORNER
---samples 0 -j 1` at tt, ss_hot, ss_cold and ff_cold on 2026-12-25, and the start-up row on the drawn
-cells from `signoff run signoff/core.toml`. The source column says whether a figure is from the
-schematic or the extracted cells. Each row holds the worst corner. The phase noise is an estimate by
-Leeson's form with the slow sources weighted by measured frequency slopes, since ngspice has no
-periodic noise analysis (phase noise note).
+Figures come from the `signoff run` of both configurations in one `.ci/run` on a clean clone with an
+empty HOME on 2026-12-25 (44 minutes on 8 cores; `SIGNOFF PASS core`, `SIGNOFF OPEN puttank`). Each
+row holds its worst over the corners tt, ss_hot, ss_cold and ff_cold, or over 10 fixed-seed mismatch
+samples where the row says so. The source column says whether a figure is from the schematic or the
+extracted cells. The phase noise is an estimate by Leeson's form with the slow sources weighted by
+measured frequency slopes, since ngspice has no periodic noise analysis (phase noise note).
 
 | row | limit | worst | where | source | status |
 |---|---|---|---|---|---|
-| function_typical: divide ratio, whole macro | 15.99 to 16.01 | 16.001 | tt | schematic | met |
-| function: margin of 2.5 GHz inside the range | at least 0 MHz | 199.9 MHz | ff_cold | schematic | met |
-| startup: safety factor | at least 2 | 2.381 | ss_hot | schematic | met |
-| startup on the drawn cells | at least 2 | 2.411 | ss_hot | extracted | met |
-| startup_mismatch | at least 2 | see the CI run | tt, 10 samples | schematic | |
-| amplitude: differential peak at the buffer input | at least 0.6 V | 0.862 V | ss_hot | schematic | met |
-| amplitude_mismatch | at least 0.6 V | see the CI run | tt, 10 samples | schematic | |
+| function_typical: divide ratio, whole macro | 15.99 to 16.01 | 16.000 | tt | schematic | met |
+| function: margin of 2.5 GHz inside the range | at least 0 MHz | 174.1 MHz | ff_cold | schematic | met |
+| startup: safety factor | at least 2 | 2.356 | ss_hot | schematic | met |
+| startup on the drawn cells (signoff/core.toml) | at least 2 | 2.390 | ss_hot | extracted | met |
+| startup_mismatch | at least 2 | 2.924 | tt, 10 samples | schematic | met |
+| amplitude: differential peak at the buffer input | at least 0.6 V | 0.858 V | ss_hot | schematic | met |
+| amplitude_mismatch | at least 0.6 V | 1.008 V | tt, 10 samples | schematic | met |
 | kvco_min | at least 70 MHz/V | 60.8 MHz/V | ff_cold (66.2 at tt) | schematic | missed, pending |
 | kvco_max | at most 150 MHz/V | 139.1 MHz/V | ss_cold | schematic | met |
 | vtune_at_target | 0.3 to 0.9 V | 0.547 to 0.626 V | ff_cold, ss_hot | schematic | met at the bench's own code |
 | phase_noise (estimate) | at most -108 dBc/Hz | -108.52 dBc/Hz | ff_cold | schematic | met |
-| power | at most 8.5 mW | 7.35 mW | tt | schematic | met |
+| power | at most 8.5 mW | 7.36 mW | tt | schematic | met |
 | calibration_yield, agreement, logic_bench, logic_slack, logic_route | | | | | not built, pending |
 | phase_noise_stretch (stretch) | at most -114 dBc/Hz | -108.52 dBc/Hz | ff_cold | schematic | missed |
-| pushing (stretch) | at most 30 MHz/V | see the CI run | | schematic | |
+| pushing (stretch) | at most 30 MHz/V | 283 MHz/V | ss_cold | schematic | missed |
 
 Rows of the project's own configuration, from the design review:
 
 | row | limit | worst | where | source | status |
 |---|---|---|---|---|---|
-| coverage_top: code 0 at vtune 0.85 V | at least 2.61 GHz | 2.684 GHz | ff_cold | schematic | met |
-| coverage_bottom: code 15 at vtune 0.35 V | at most 2.39 GHz | 2.324 GHz | ff_cold | schematic | met |
-| coverage_bottom_hot_low: the same at ff, 85 C, 1.08 V | at most 2.39 GHz | 2.379 GHz | ff_hot_low crossing | schematic | met |
+| coverage_top: code 0 at vtune 0.85 V | at least 2.61 GHz | 2.658 GHz | ff_cold | schematic | met |
+| coverage_bottom: code 15 at vtune 0.35 V | at most 2.39 GHz | 2.308 GHz | ff_cold | schematic | met |
+| coverage_bottom_hot_low: the same at ff, 85 C, vdd 1.08 V | at most 2.39 GHz | 2.378 GHz | ff_cold at 85 C, 1.08 V | schematic | met |
 | clamp_error after 2 us | at most 10 mV | 3.81 mV | ss_cold | schematic | met |
-| settle_tail, 2 us after en | at most 1% | 0.001% | all | schematic | met |
+| settle_tail, 2 us after en | at most 1% | 0.001% | tt | schematic | met |
 | settle_vvar, 2 us after en | at most 10 mV | 0.0 mV | all | schematic | met |
 | settle_gate, 2 us after en | at most 10 mV | 0.0 mV | all | schematic | met |
 | idle_current, en low | at most 5 uA | 0.54 uA | ss_hot | schematic | met |
 | idle_divider, en low | no toggle | 0 | all | schematic | met |
-| output_swing, each of outp and outn | at least 0.3 V pp | 0.378 V | ss_hot | schematic | met |
+| output_swing, each of outp and outn | at least 0.3 V pp | 0.379 V | ss_hot | schematic | met |
 | output common mode | 0.75 to 1.15 V | 0.840 to 1.068 V | ss_hot, ff_cold | schematic | met |
-| output duty cycle | 47 to 53% | 49.95 to 50.04% | ss_hot, ff_cold | schematic | met |
-
-The trim MIM grew from 9.35 to 10.4 um per side after the crossing runs (crossings note). The
-amplitude and coverage figures at the four corners, the whole bench at tt, ss_hot and ff_cold and the
-phase noise at tt come from runs with the 9.35 um trim, which puts the band about 18 MHz higher; the
-CI run gives every row with the 10.4 um trim.
+| output duty cycle | 47 to 53% | 49.96 to 50.04% | ss_hot, ff_cold | schematic | met |
 
 The crossings (ss with 1.32 V at 0 C, ff with 1.08 V at 85 C, and the passives against the
 transistors) are recorded in `doc/notes/crossings.md`.
@@ -155,21 +150,22 @@ OPEN` means that everything that failed is on the pending list.
 
 ## Budgets
 
-Power at tt from the whole bench is 7.35 mW (limit 8.5 mW). The tail takes 4.0 mA (start-up bench),
+Power at tt from the whole bench is 7.36 mW (limit 8.5 mW). The tail takes 4.0 mA (start-up bench),
 the buffer about 1.0 mA and the divider 0.44 mA (crossing and block runs); the rest is the bias, the
 copy of the divider's input on outn and the clamp.
 
-CPU time of single runs, each the user time of `signoff sim signoff/puttank.toml BENCH --corner
-CORNER --samples 0 -j 1` on the schematic, on a machine shared with other runs. Every command bench
-also prints `cpu_s_NAME`, the CPU time of each of its ngspice runs, in the CI log.
+CPU time of each ngspice run, as the benches print it (`cpu_s_NAME`) in the same CI run, least
+to greatest over the four corners:
 
 | run | CPU time | budget |
 |---|---|---|
-| amplitude bench at tt (two macros, a 6 ns first run and a 16 ns measured run) | 366 s | 30 s a core-and-buffer transient: missed |
-| clamp bench at tt (2 us) | 17 s | |
-| settle bench at tt (6 us) | 14 s | |
-| idle bench at ss_cold (40 ns) | 33 s | |
-| signoff run of signoff/core.toml (DRC, LVS, extraction, start-up at four corners, one fault) | 37 min on two workers, 21 min of wall time | |
+| amplitude bench, one deck of two macros (6 ns first run, 16 ns measured run) | 280 to 375 s | 30 s a core-and-buffer transient: missed |
+| pushing bench, one deck of two macros | 278 to 324 s | |
+| whole bench, one macro (6 ns first run, 80 ns measured run) | 236 to 491 s a run, two runs a corner | 120 s a whole-macro transient: missed |
+| tuning bench, ten runs of one macro | 792 to 1187 s a corner | |
+| phase noise bench, the offset deck of five cores with buffer | 536 to 787 s | |
+| clamp, settle and idle benches (from single runs) | 14 to 33 s | |
+| the whole `.ci/run` | 44 minutes of wall time, 301 minutes of CPU time | 30 minutes on 8 cores: missed |
 
 The RF card's pair holds every transient of the macro near 2 ps steps, and its 64 single-finger
 varactors make each step dearer (transient bench note), so the transient budgets of the first landing
