@@ -11,8 +11,8 @@ INCLUDES = ("spice/core.spice", "spice/puttank.spice", "benches/rig.spice")
 # varactor gate of each side, with the sign of the kick that its tank node gets
 GATES = (("xcore.xtuning.gp", 1), ("xcore.xtuning.gn", -1), ("xcore.xtuning.gp2", 1), ("xcore.xtuning.gn2", -1))
 KICK_V = 0.05
-# the swing is within 0.1% of its final peak 2 ns after the kick (code 15, ss_hot)
 STEP_S = 4e-12
+# the swing is within 0.1% of its final peak 2 ns after the kick (code 15, ss_hot)
 FIRST_S = 6e-9
 FIRST_STEP_S = 8e-12
 FIRST_AVERAGE_S = 3e-9
@@ -24,9 +24,8 @@ def settled_deck(cases, probes, stop, output, rig="rig", path="xdut."):
     """Deck body that runs every rig instance of cases from a settled varactor bias.
 
     cases maps a label to the rig's parameters as text (for example "code=0 vt=0.85"), and path leads
-    from a rig instance to the tank nodes and the core. The gate bias
-    corner lies far below any record here, so a gate pushed off its bias by the building swing would
-    stay off for the whole run. An operating point gives each gate its bias, a short first run shows
+    from a rig instance to the tank nodes and the core. The gate bias corner lies far below any record
+    here, so a gate pushed off its bias by the building swing would stay off for the whole run. An operating point gives each gate its bias, a short first run shows
     how far the swing moves it, and the measured run starts the gate that far on the other side.
     """
     instances, initial, parameters = [], [], []
