@@ -3,10 +3,10 @@ CONFIG := signoff/puttank.toml
 CORNER ?= tt
 BENCH ?= whole
 
-.PHONY: check layout png test signoff sim typical tables curves clean
+.PHONY: check layout views png test signoff sim typical tables curves clean
 
 # PROJECT CHECK
-check: layout test signoff
+check: layout views test signoff
 
 test:
 	$(PYTHON) -m pytest -q tests
@@ -21,6 +21,14 @@ signoff:
 # core.py runs under python3 with gdstk and calls $$PYTHON_EXE, which has KLayout's module, for the kit's PCells
 layout:
 	$(PYTHON) layout/core.py --out build/gds
+
+# the simulated view of each drawn cell: Magic's extraction (signoff extract, with the project's view
+# left out), its parallel fingers folded into m by layout/fold.py
+VIEWS := pair tuning bank
+views: layout
+	signoff extract signoff/core.toml -D view= $(VIEWS)
+	mkdir -p build/views
+	for cell in $(VIEWS); do $(PYTHON) layout/fold.py build/extracted/$$cell.spice build/views/$$cell.spice || exit 1; done
 
 png: layout
 	$(PYTHON_EXE) layout/png.py build/gds/core.gds doc/core.png

@@ -1,8 +1,8 @@
 Design review
 =============
 
-The plan was read by reviewers who had only the requirements and the plan, and who worked concrete
-cases through it by hand. Each fault they could show is listed here with its fix and the test or run
+The plan was read against the requirements alone, working concrete
+cases through it. Each fault that this reading showed is listed here with its fix and the test or run
 that covers it. Rows from a second reading of the plan carry the prefix S. A case whose test is not
 built yet names the pending row that stands for it.
 

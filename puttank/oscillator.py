@@ -18,6 +18,10 @@ FIRST_STEP_S = 8e-12
 FIRST_AVERAGE_S = 3e-9
 STOP_S = 16e-9
 SETTLE_S = 5e-9
+# The sign-off options hold reltol at 1e-4. These runs take 1e-3, which at tt on the extracted cells
+# moved no frequency by more than 0.03%, Kvco by 0.1% and the phase-noise estimate by 0.12 dB, and
+# took 40% less CPU time (transient bench note).
+RELTOL = 1e-3
 
 
 def settled_deck(cases, probes, stop, output, rig="rig", path="xdut."):
@@ -50,9 +54,10 @@ def settled_deck(cases, probes, stop, output, rig="rig", path="xdut."):
             corrected += [f"meas tran end_{name} avg {node} from={SETTLE_S:g} to={stop:g}",
                           f"let error = (end_{name} - ${name}) * 1000",
                           f"echo \"gate_error_mv_{label}_{index} = $&error\""]
+    option = f"option reltol={RELTOL:g}"  # after each reset, which restores the deck's options
     lines = [*instances, f".param {' '.join(parameters)}", f".ic {' '.join(initial)}", ".control",
-             "op", *operating, "reset",
-             f"save {' '.join(saved)}", f"tran {FIRST_STEP_S:g} {FIRST_S:g} 0 {FIRST_STEP_S:g}", *first, "reset",
+             "op", *operating, "reset", option,
+             f"save {' '.join(saved)}", f"tran {FIRST_STEP_S:g} {FIRST_S:g} 0 {FIRST_STEP_S:g}", *first, "reset", option,
              f"save {' '.join(saved + probes)}", f"tran {STEP_S:g} {stop:g} 0 {STEP_S:g}", *corrected,
              "set wr_singlescale", "set wr_vecnames", f"wrdata {output} {' '.join(probes)}", ".endc"]
     return "\n".join(lines) + "\n"

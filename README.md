@@ -73,10 +73,11 @@ The crossings (ss with 1.32 V at 0 C, ff with 1.08 V at 85 C, and the passives a
 transistors) are recorded in `doc/notes/crossings.md`.
 
 The rows that are not met, and the parts not built yet, are listed in `signoff/pending`, which CI
-prints. The models configuration runs on the schematic cells. The start-up row also runs on the
-extracted pair, tuning and bank in `signoff/core.toml`, which holds them to the kit's DRC deck and
-LVS. Every other bench on the extracted cells is pending, because per-finger extraction and the RF
-card make each macro transient several times slower than CI can hold.
+prints. Both configurations simulate the drawn pair, tuning network and bank through their
+extracted view, and the bias, buffer, divider, clamp and coil through their schematics, since those
+are not drawn. The view is Magic's extraction with the parallel fingers of each device folded into
+one instance with m (`make views`, layout note). `signoff/core.toml` holds the cells to the kit's
+DRC deck and LVS and runs the start-up row on them.
 
 The specification also asks for two rule scripts of the project's own (LU.b and the wide-line
 spacing rules). They are not written. signoff's DRC runs the kit's deck, whose latch-up table holds
@@ -123,7 +124,7 @@ make typical       # the whole macro on transistors at the typical corner
 make check         # the layout, the tests (pytest), then signoff run on signoff/core.toml and signoff/puttank.toml
 ```
 
-`make sim BENCH=startup CORNER=ss_hot` runs one bench at one corner, `make layout` builds the GDS of the core under `build/gds`, `make png` remakes `doc/core.png`, `make tables` remakes the
+`make sim BENCH=startup CORNER=ss_hot` runs one bench at one corner, `make layout` builds the GDS of the core under `build/gds`, `make views` extracts the drawn cells into the view under `build/views` that the benches simulate, `make png` remakes `doc/core.png`, `make tables` remakes the
 gm/ID and delay tables under `tables/`, and `make curves` remakes the tuning curves under
 `doc/curves/` (208 transients, not part of CI). The curves at tt in `doc/curves/tuning_tt.png` and
 `doc/curves/tuning_tt.csv` are those of the first landing, on the default card; they have not been

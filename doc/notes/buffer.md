@@ -68,7 +68,7 @@ All rows come from `signoff sim tools/blocks.toml buffer --corner tt,ss_hot,ss_c
 
 The lowest swing is 0.385 V at outp, which carries the divider's 150 fF coupling MIM on top of its 50 fF. The duty cycle stays within 0.08% of 50 although the two outputs are loaded unequally. Power at tt is 1.17 mW.
 
-We also ran the deck by hand with ngspice at the crossings, at 2.5 GHz:
+The deck also ran in ngspice alone at the crossings, at 2.5 GHz:
 
 | case | swing outp (V) | swing outn (V) | cm (V) | duty (%) | current (mA) | cin (fF) |
 |---|---|---|---|---|---|---|

@@ -1,6 +1,6 @@
 # Crossings
 
-The sign-off corners pair slow devices with large passives and fast devices with small ones. Once before the corners closed we ran each block's shortest bench at the crossings that the specification's ranges also allow, through `tools/crossings.toml`, which names these corners:
+The sign-off corners pair slow devices with large passives and fast devices with small ones. Once before the corners closed, each block's shortest bench ran at the crossings that the specification's ranges also allow, through `tools/crossings.toml`, which names these corners:
 
 | corner | process | vdd, vddd | temp | res, cap |
 |---|---|---|---|---|
@@ -30,7 +30,7 @@ Every block works at every crossing, and every row that these benches carry is m
 
 ## Coverage at ff, 85 C and 1.08 V
 
-The first landing read 2.3848 GHz for code 15 at vtune 0.35 V at this crossing, against the 2.39 GHz that coverage_bottom allows. We ran the amplitude bench there on the RF-card core:
+The first landing read 2.3848 GHz for code 15 at vtune 0.35 V at this crossing, against the 2.39 GHz that coverage_bottom allows. The amplitude bench ran there on the RF-card core:
 
 | trim MIM | code 0 at 0.85 V | code 15 at 0.35 V | amplitude | run |
 |---|---|---|---|---|

@@ -82,7 +82,7 @@ With the drive at 0.15 V peak per side (`--at fin=3.2e9 --at amp=0.15`) it still
 
 ## Power-up states
 
-TSPC has no reset, so we started the divider with en high from time zero in three forced states and from a supply ramp. These were hand runs of the deck's first transient with ngspice, with en tied high and an .ic on the stage outputs q1 to q4 and the stage nodes a and b:
+TSPC has no reset, so we started the divider with en high from time zero in three forced states and from a supply ramp. These were runs of the deck's first transient in ngspice alone, with en tied high and an .ic on the stage outputs q1 to q4 and the stage nodes a and b:
 - all outputs low, a and b at vddd
 - outputs alternating from high, a and b in the opposite pattern
 - every one of those nodes at vddd/2
@@ -97,7 +97,7 @@ TSPC has no reset, so we started the divider with en high from time zero in thre
 
 After the ramp the bias of x is still settling inside the window, which shortens the periods slightly. None of the runs lost or gained a cycle.
 
-## Other hand runs
+## Other runs outside signoff
 
 | case | fin (GHz) | ratio | current (mA) | idle (uA) | idle toggles |
 |---|---|---|---|---|---|

@@ -89,9 +89,42 @@ Start-up safety factor on the extracted cells (limit at least 2):
 The pair and the tuning network are drawn from the final netlists, and the extracted pair carries
 rfmode=1 on its cross-coupled devices as the schematic does.
 
-Only the start-up bench of `signoff/core.toml` was run on the extracted cells. No bench of
-`signoff/puttank.toml` was run on them. The models configuration takes the schematic cells, so
-its benches on the drawn cells are still to be run.
+## Simulated view
+
+Both configurations simulate the drawn cells through the view that `make views` writes to
+`build/views/`: signoff extracts each cell with Magic (`signoff extract signoff/core.toml -D view=`,
+which leaves the project's view out), and `layout/fold.py` folds the parallel fingers of each
+device into one instance with m. Fingers fold when model, gate, bulk, length, width, junction areas
+and rfmode agree and drain and source are the same two nets in either order, which the kit's
+symmetric MOS card allows. All else is Magic's as it is: every wiring capacitor, the MIMs and the
+resistors. `signoff/core.toml` and `signoff/cells.toml` name the view with `extracted`, so signoff
+holds it to the schematic and to Magic's capacitance.
+
+| cell | MOS fingers extracted | instances after folding |
+|---|---|---|
+| pair | 104 | 10 |
+| tuning | 78 | 23 |
+| bank | 136 | 106 |
+
+The bank folds little, since each unit's plates are nets of their own.
+
+One difference stays: the copies of one folded instance share one mismatch draw, scaled by the kit
+as a device of m times the area, where Magic's netlist draws each finger on its own. The two sides
+of the pair and of the tuning network are separate instances, so their mismatch against each other
+is drawn as before.
+
+The amplitude bench at tt, two macros in one deck, on the three netlists (`signoff sim` with
+`-j 1 --samples 0`, reltol 1e-4 as signed off then):
+
+| cells | CPU time | code 0 at 0.85 V | code 15 at 0.35 V | peak at code 15 |
+|---|---|---|---|---|
+| schematic | 260.2 s | 2.7062 GHz | 2.2980 GHz | 1.0110 V |
+| Magic's extraction, every finger | 435.4 s | 2.6718 GHz | 2.2999 GHz | 1.0166 V |
+| folded view | 143.4 s | 2.6723 GHz | 2.3002 GHz | 1.0155 V |
+
+The folded view reads within 0.02% in frequency and 0.1% in swing of Magic's own netlist, in a third
+of its time. The drawn cells lower code 0 by 1.3% against the schematic and raise code 15 by 0.1%; which
+of the wiring capacitors does it was not separated.
 
 ## Tank rail estimate
 

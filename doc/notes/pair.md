@@ -28,7 +28,7 @@ model card and in the PSP 103 source that the kit ships:
 - 0.48 um of extra charge width per finger (DWQ), and a charge length that changes below three fingers
 - junction resistances and five NQS segments, which hardly moved the figures below
 
-We compared the pair alone with its bias block in hand AC runs at ss_hot (a copy of the pair-alone part
+We compared the pair alone with its bias block in AC runs in ngspice alone at ss_hot (a copy of the pair-alone part
 of the start-up probe). G is the differential conductance at 2.1 GHz, close to f0 at code 15, and C the
 capacitance at 2.5 GHz.
 
@@ -97,7 +97,7 @@ row comes back once the trim gives that capacitance back.
 ## Tank capacitance against the first cut
 
 The pair adds capacitance to the tank, so the trim MIM must give it back to keep 2.5 GHz in the middle of
-the band. The table compares the pair alone with its bias at 2.5 GHz (hand AC runs as above), first cut
+the band. The table compares the pair alone with its bias at 2.5 GHz (AC runs in ngspice alone, as above), first cut
 against the present pair.
 
 | corner | first cut (fF) | present (fF) | added per side (fF) |

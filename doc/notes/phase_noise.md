@@ -111,7 +111,7 @@ runs of the same offset and .noise method, before the bench carried it.
 | 8 | tail at 44 x its diode (3.54 mA at tt) | -107.5 | -108.8 | bench, tt |
 | 9 | tail at 52 x its diode (4.01 mA at tt), PMOS gate resistors 1.25 kOhm | -107.4 at ff_cold | -108.6 at ff_cold, -109.7 at tt | bench, ff_cold and tt |
 
-The hand runs of attempts 4 and 5 used a scratch core with the trim cut to 14.2 um, which puts the band
+The runs of attempts 4 and 5, outside signoff, used a scratch core with the trim cut to 14.2 um, which puts the band
 back where the first cut had it.
 
 In attempt 4 the vbp node was the largest slow source. vbp sets the tail's Vsd through the PMOS Vsg,
@@ -121,14 +121,14 @@ the 100 kOhm tail gate resistor (46%), the PMOS pair's flicker (19%), the tail d
 Above its corner a filter resistor's noise at the offset falls as 1/(R C^2), so attempt 6 took the tail
 gate filter to four times the resistance and twice the capacitance. The gate resistors of the PMOS half
 make noise of 4kTR below their corner with Cc, so a lower R helps, at about 0.26 mS of tank loss a side
-for 2.5 kOhm (by hand). More tail current keeps the swing nearer the supply, where it follows the tail current less:
+for 2.5 kOhm (computed, not simulated). More tail current keeps the swing nearer the supply, where it follows the tail current less:
 the tail slope at tt fell from -63.5 kHz/uA at 32 x to -39.2 at 44 x and -30.1 at 52 x (a tail at 36 x
 gave -108.0 dBc/Hz, 40 x gave -108.4). After attempt 8 the row still missed at ff_cold (-107.37 dBc/Hz),
 where the tail slope was -53.8 kHz/uA, so attempt 9 raised the tail to 52 x and halved the PMOS gate
 resistors again. The lower resistors gained less than their noise, since the vbp slope rose from 339 to
 405 MHz/V at ff_cold as the tail came closer to the edge of saturation.
 
-Lowering the PMOS flicker with a longer channel was tried in a hand run: PMOS at 0.2 um cut the pair and
+Lowering the PMOS flicker with a longer channel was tried in a run outside signoff: PMOS at 0.2 um cut the pair and
 tail sum from -108.7 to -113.3 dBc/Hz at tt, but added 157 fF a side against the first cut and lowered the
 pair's conductance at ss_hot from 18.1 to 15.8 mS, so start-up at code 15 would fall to about 1.9 (by
 hand). It was not kept.

@@ -17,7 +17,7 @@ The measured run prints `gate_error_mv_LABEL_INDEX`, the mean of each gate over 
 
 The whole bench ran two macros and an idle one in a single 180 ns transient, which took 412 to 595 s of wall time in a full run. It now runs one macro a transient (code 0 at vtune 1.2 V, then code 15 at vtune 0 V), each for 80 ns, and measures at least 20 output cycles and 8 divider cycles after 5 ns of settling. The divider runs at about 135 MHz at the bottom of the range at ss_cold, so 8 periods and one to find the first edge need about 67 ns; a 70 ns run found only seven there. The idle state (en low) is a bench of its own, a 40 ns transient whose current is averaged over its last 20 ns.
 
-On the default card of the first landing this brought one whole-macro transient (first and measured run, then 15 and 80 ns) to 79 s of CPU time at tt, inside the 120 s budget. The RF card then made every transient of the macro several times slower. We ran 12 ns of one macro (code 15, vtune 0.35 V, tt) by hand with the RF card on some of the tank devices:
+On the default card of the first landing this brought one whole-macro transient (first and measured run, then 15 and 80 ns) to 79 s of CPU time at tt, inside the 120 s budget. The RF card then made every transient of the macro several times slower. Single 12 ns runs of one macro (code 15, vtune 0.35 V, tt, schematic), with the RF card on some of the tank devices, gave:
 
 | RF card on | time points | CPU time |
 |---|---|---|
@@ -30,6 +30,36 @@ On the default card of the first landing this brought one whole-macro transient 
 - The RF varactors raise the cost of a time point by about 60%.
 
 Each bench now prints the CPU time of each of its ngspice runs as cpu_s_NAME, and the README gives them from the CI run.
+
+## Drawn cells and tolerance
+
+Two changes brought the oscillator runs back toward their budgets, each checked at tt with
+`signoff sim ... --corner tt --samples 0 -j 1` against the run before it:
+
+- The drawn cells are simulated through the folded view of the layout note, in which the parallel
+  fingers of each device are one instance with m. The amplitude deck took 143.4 s of CPU time on it,
+  against 435.4 s on Magic's netlist of every finger and 260.2 s on the schematic.
+- The oscillator runs (`puttank/oscillator.py`) set reltol to 1e-3 for their two transients, where
+  the sign-off options hold 1e-4 for every other analysis. ngspice's `reset` restores the deck's
+  options, so the deck sets it again after each reset. On the folded view at tt:
+
+| figure | reltol 1e-4 | reltol 1e-3 |
+|---|---|---|
+| amplitude deck, CPU time | 143.4 s | 82.6 s |
+| code 0 at 0.85 V | 2.6723 GHz | 2.6719 GHz |
+| code 15 at 0.35 V | 2.3002 GHz | 2.2996 GHz |
+| peak at code 15 | 1.0155 V | 1.0155 V |
+| tuning bench: kvco_min, kvco_max | 70.23, 133.57 MHz/V | 70.18, 133.51 MHz/V |
+| tuning bench: vtune_at_target | 0.5307 V | 0.5342 V |
+| tuning bench, CPU time of its ten runs | 575 s | 369 s |
+| phase noise estimate at 1 MHz | -110.95 dBc/Hz | -111.07 dBc/Hz |
+| phase noise bench, offset deck | 327.5 s | 183.6 s |
+
+The largest move is the slope of vbp in the phase-noise bench, 296.4 against 281.6 MHz/V (5%),
+which moves the estimate by 0.12 dB. The amplitude figures come from the deck's own setting; the
+tuning and phase-noise figures of the 1e-3 column come from a trial configuration that set reltol
+1e-3 for every analysis, its .noise runs too. The settle, clamp and idle decks and the start-up bench keep
+1e-4.
 
 ## Output balance
 

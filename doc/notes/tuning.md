@@ -76,7 +76,7 @@ parked (b3 low).
 | ss_cold | 0.870 | 774.7 | 735.1 | 709.3 | 157.8 | 2.38 | 20.6 | 9.7 |
 | ff_cold | 0.876 | 703.4 | 669.4 | 647.1 | 135.9 | 2.36 | 21.6 | 13.6 |
 
-By hand, 4kT/R of 550 kOhm over 2 pi f (Cc + Cv) with about 2.0 pF gives 13.7 nV/rtHz at 1 MHz
+Computed, 4kT/R of 550 kOhm over 2 pi f (Cc + Cv) with about 2.0 pF gives 13.7 nV/rtHz at 1 MHz
 at tt, against 12.2 nV/rtHz from .noise, so the rhigh resistor makes its noise there.
 
 ## Band centre
