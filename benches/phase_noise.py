@@ -98,8 +98,9 @@ def offsets(code):
     settings = {name: f"code={code} vt={VTUNE_V} {values}".strip() for name, values in cases.items()}
     output = directory / "offsets.txt"
     output.unlink(missing_ok=True)
-    body = oscillator.settled_deck(settings, probes, oscillator.STOP_S, output.name, rig="offset_rig", path="")
-    figures = ngspice.run("offsets", body, includes=RIG)
+    figures = oscillator.run_settled(
+        "offsets", lambda reltol: oscillator.settled_deck(settings, probes, oscillator.STOP_S, output.name,
+                                                          rig="offset_rig", path="", reltol=reltol), includes=RIG)
 
     time, columns = read_wrdata(output)
     kept = time >= oscillator.SETTLE_S

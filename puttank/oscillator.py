@@ -24,7 +24,7 @@ SETTLE_S = 5e-9
 RELTOL = 1e-3
 
 
-def settled_deck(cases, probes, stop, output, rig="rig", path="xdut."):
+def settled_deck(cases, probes, stop, output, rig="rig", path="xdut.", reltol=RELTOL):
     """Deck body that runs every rig instance of cases from a settled varactor bias.
 
     cases maps a label to the rig's parameters as text (for example "code=0 vt=0.85"), and path leads
@@ -54,13 +54,26 @@ def settled_deck(cases, probes, stop, output, rig="rig", path="xdut."):
             corrected += [f"meas tran end_{name} avg {node} from={SETTLE_S:g} to={stop:g}",
                           f"let error = (end_{name} - ${name}) * 1000",
                           f"echo \"gate_error_mv_{label}_{index} = $&error\""]
-    option = f"option reltol={RELTOL:g}"  # after each reset, which restores the deck's options
+    option = f"option reltol={reltol:g}" if reltol else ""  # after each reset, which restores the deck's options
     lines = [*instances, f".param {' '.join(parameters)}", f".ic {' '.join(initial)}", ".control",
              "op", *operating, "reset", option,
              f"save {' '.join(saved)}", f"tran {FIRST_STEP_S:g} {FIRST_S:g} 0 {FIRST_STEP_S:g}", *first, "reset", option,
              f"save {' '.join(saved + probes)}", f"tran {STEP_S:g} {stop:g} 0 {STEP_S:g}", *corrected,
              "set wr_singlescale", "set wr_vecnames", f"wrdata {output} {' '.join(probes)}", ".endc"]
     return "\n".join(lines) + "\n"
+
+
+def run_settled(name, deck, directory=None, includes=INCLUDES):
+    """Run deck(reltol) at RELTOL, and once more at the sign-off options if ngspice loses the step."""
+    try:
+        return ngspice.run(name, deck(RELTOL), directory, includes)
+    except SimulationError as error:
+        if "Timestep too small" not in str(error):
+            raise
+    # At ff_cold the code 0 runs of the whole and amplitude benches lost the step at reltol 1e-3,
+    # on the clamp pin; the sign-off tolerance holds there.
+    print(f"note: {name}: timestep too small at reltol {RELTOL:g}, run again at the sign-off options")
+    return ngspice.run(name, deck(None), directory, includes)
 
 
 def rig_settings(code, vtune, *rest):
@@ -73,7 +86,8 @@ def settled_run(name, cases, probes, stop=STOP_S, directory=None):
     directory = Path(directory or os.environ["SIGNOFF_DIR"])
     output = directory / f"{name}.txt"
     output.unlink(missing_ok=True)
-    figures = ngspice.run(name, settled_deck(cases, probes, stop, output.name), directory, INCLUDES)
+    figures = run_settled(name, lambda reltol: settled_deck(cases, probes, stop, output.name, reltol=reltol),
+                          directory, INCLUDES)
     print(f"cpu_s_{name} = {figures['cpu_s']:.1f}")
     return figures, read_wrdata(output)
 

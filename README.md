@@ -79,6 +79,14 @@ are not drawn. The view is Magic's extraction with the parallel fingers of each 
 one instance with m (`make views`, layout note). `signoff/core.toml` holds the cells to the kit's
 DRC deck and LVS and runs the start-up row on them.
 
+Two planted faults run in CI, each a patch that signoff applies to a copy. In `signoff/core.toml`,
+`tests/faults/pair_gate_on_own_rail.patch` takes the gates of the pair's NMOS half to their own
+drains in the layout script, and LVS must refuse the pair. In `signoff/puttank.toml`,
+`tests/faults/pmos_coupling_same_side.patch` wires the PMOS coupling capacitors from the same side of
+the tank in the layout script and the schematic alike, so LVS still matches, and the startup row must
+fail. Its faulted run read a start-up factor of -0.25 at ss_hot (`signoff run signoff/puttank.toml
+--only faults`, stopped after the faulted run had finished).
+
 The specification also asks for two rule scripts of the project's own (LU.b and the wide-line
 spacing rules). They are not written. signoff's DRC runs the kit's deck, whose latch-up table holds
 LU.b and whose Metal tables hold the wide-line spacing rules, and the project writes no check that

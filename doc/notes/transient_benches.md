@@ -56,7 +56,14 @@ Two changes brought the oscillator runs back toward their budgets, each checked 
 | phase noise bench, offset deck | 327.5 s | 183.6 s |
 
 The largest move is the slope of vbp in the phase-noise bench, 296.4 against 281.6 MHz/V (5%),
-which moves the estimate by 0.12 dB. The amplitude figures come from the deck's own setting; the
+which moves the estimate by 0.12 dB.
+
+At ff_cold the code 0 runs of the whole and amplitude benches stopped at reltol 1e-3 with "Timestep
+too small" on the clamp pin, 0.9 and 2.1 ns into the first run, in the first CI run on the drawn
+cells. An oscillator run that stops that way now runs once more at the sign-off options and prints a
+note that says so. The whole bench at ff_cold then gave its figures with the code 0 run at reltol
+1e-4, which took 250.1 s of CPU time against 124.0 s for the code 15 run at 1e-3
+(`signoff sim signoff/puttank.toml whole --corner ff_cold --samples 0 -j 1`). The amplitude figures come from the deck's own setting; the
 tuning and phase-noise figures of the 1e-3 column come from a trial configuration that set reltol
 1e-3 for every analysis, its .noise runs too. The settle, clamp and idle decks and the start-up bench keep
 1e-4.
