@@ -138,7 +138,7 @@ Each names the run that covers it.
        device is two RF-card instances of 8 um fingers with a larger tail. The band was recentred
        with the trim MIM, which moved into the tuning cell.
      - startup, amplitude (with coverage_top and coverage_bottom) and tuning at four corners on the
-       RF card; core.toml's start-up row on the extracted cells.
+       RF card, on the drawn cells in both configurations.
    * - L6
      - outp carried the divider's input and outn only its 50 fF, so the outputs sat apart at ss_hot.
      - minor
@@ -162,7 +162,11 @@ Each names the run that covers it.
      - The whole bench took 412 to 595 s with three macros in one 180 ns transient.
      - minor
      - One macro a transient of 80 ns, with at least 20 output and 8 divider cycles after settling,
-       and the idle state in its own bench.
+       and the idle state in its own bench. The drawn cells are simulated with their parallel
+       fingers folded into m, and the oscillator runs take reltol 1e-3, with a rerun at the sign-off
+       options where ngspice loses the step. Run alone, the whole bench took 118.2 and 104.5 s at
+       ss_cold, but 124.0 s and, with that rerun, 250.1 s at ff_cold, so the 120 s budget is still
+       missed (row cpu_budget of the pending list).
      - CPU times in the README; rows idle_current and idle_divider from the idle bench.
    * - L10
      - The pending list promised two rule scripts of the project's own (LU.b and wide-line
@@ -176,7 +180,9 @@ Each names the run that covers it.
      - One drawn core would leave the pair-alone admittance of the start-up bench on the schematic.
      - major
      - pair, tuning and bank are three drawn leaf cells, placed into the core by the layout script.
-     - ``signoff run signoff/core.toml``: DRC, LVS and the start-up row on the extracted cells.
+       Every bench of both configurations simulates them through their extracted view.
+     - ``signoff run`` of both configurations in CI: DRC and LVS in core.toml, every row on the
+       extracted cells.
 
 Self-biased blocks
 ------------------

@@ -28,46 +28,51 @@ cross-coupled pair and the varactors) are simulated on the kit's RF card (rfmode
 ## Results
 
 Figures come from the `signoff run` of both configurations in one `.ci/run` on a clean clone with an
-empty HOME on 2026-12-25 (44 minutes on 8 cores; `SIGNOFF PASS core`, `SIGNOFF OPEN puttank`). Each
+empty HOME on 2026-12-25 (14 minutes on 8 cores; `SIGNOFF PASS core`, `SIGNOFF OPEN puttank`). Each
 row holds its worst over the corners tt, ss_hot, ss_cold and ff_cold, or over 10 fixed-seed mismatch
-samples where the row says so. The source column says whether a figure is from the schematic or the
-extracted cells. The phase noise is an estimate by Leeson's form with the slow sources weighted by
-measured frequency slopes, since ngspice has no periodic noise analysis (phase noise note).
+samples where the row says so. Every bench simulates the drawn pair, tuning network and bank through
+their extracted view, with the bias, buffer, divider, clamp and coil from their schematics, since
+those are not drawn; signoff's table calls such rows "on the schematic" because not every cell is
+drawn. The phase noise is an estimate by Leeson's form with the slow sources weighted by measured
+frequency slopes, since ngspice has no periodic noise analysis (phase noise note).
 
-| row | limit | worst | where | source | status |
-|---|---|---|---|---|---|
-| function_typical: divide ratio, whole macro | 15.99 to 16.01 | 16.000 | tt | schematic | met |
-| function: margin of 2.5 GHz inside the range | at least 0 MHz | 174.1 MHz | ff_cold | schematic | met |
-| startup: safety factor | at least 2 | 2.356 | ss_hot | schematic | met |
-| startup on the drawn cells (signoff/core.toml) | at least 2 | 2.390 | ss_hot | extracted | met |
-| startup_mismatch | at least 2 | 2.924 | tt, 10 samples | schematic | met |
-| amplitude: differential peak at the buffer input | at least 0.6 V | 0.858 V | ss_hot | schematic | met |
-| amplitude_mismatch | at least 0.6 V | 1.008 V | tt, 10 samples | schematic | met |
-| kvco_min | at least 70 MHz/V | 60.8 MHz/V | ff_cold (66.2 at tt) | schematic | missed, pending |
-| kvco_max | at most 150 MHz/V | 139.1 MHz/V | ss_cold | schematic | met |
-| vtune_at_target | 0.3 to 0.9 V | 0.547 to 0.626 V | ff_cold, ss_hot | schematic | met at the bench's own code |
-| phase_noise (estimate) | at most -108 dBc/Hz | -108.52 dBc/Hz | ff_cold | schematic | met |
-| power | at most 8.5 mW | 7.36 mW | tt | schematic | met |
-| calibration_yield, agreement, logic_bench, logic_slack, logic_route | | | | | not built, pending |
-| phase_noise_stretch (stretch) | at most -114 dBc/Hz | -108.52 dBc/Hz | ff_cold | schematic | missed |
-| pushing (stretch) | at most 30 MHz/V | 283 MHz/V | ss_cold | schematic | missed |
+| row | limit | worst | where | status |
+|---|---|---|---|---|
+| function_typical: divide ratio, whole macro | 15.99 to 16.01 | 16.000 | tt | met |
+| function: margin of 2.5 GHz inside the range | at least 0 MHz | 144.4 MHz | ff_cold | met |
+| startup: safety factor (both configurations) | at least 2 | 2.382 | ss_hot | met |
+| startup_mismatch | at least 2 | 2.969 | tt, 10 samples | met |
+| amplitude: differential peak at the buffer input | at least 0.6 V | 0.863 V | ss_hot | met |
+| amplitude_mismatch | at least 0.6 V | 1.007 V | tt, 10 samples | met |
+| kvco_min | at least 70 MHz/V | 65.4 MHz/V | ff_cold (70.2 at tt, 71.9 at ss_hot, 77.0 at ss_cold) | missed, pending |
+| kvco_max | at most 150 MHz/V | 148.2 MHz/V | ss_cold | met |
+| vtune_at_target | 0.3 to 0.9 V | 0.506 to 0.534 V | ss_cold, tt | met at the bench's own code |
+| phase_noise (estimate) | at most -108 dBc/Hz | -109.33 dBc/Hz | ff_cold | met |
+| power | at most 8.5 mW | 7.34 mW | tt | met |
+| calibration_yield, agreement, logic_bench, logic_slack, logic_route | | | | not built, pending |
+| phase_noise_stretch (stretch) | at most -114 dBc/Hz | -109.33 dBc/Hz | ff_cold | missed |
+| pushing (stretch) | at most 30 MHz/V | 270.7 MHz/V | ss_cold | missed |
 
 Rows of the project's own configuration, from the design review:
 
-| row | limit | worst | where | source | status |
-|---|---|---|---|---|---|
-| coverage_top: code 0 at vtune 0.85 V | at least 2.61 GHz | 2.658 GHz | ff_cold | schematic | met |
-| coverage_bottom: code 15 at vtune 0.35 V | at most 2.39 GHz | 2.308 GHz | ff_cold | schematic | met |
-| coverage_bottom_hot_low: the same at ff, 85 C, vdd 1.08 V | at most 2.39 GHz | 2.378 GHz | ff_cold at 85 C, 1.08 V | schematic | met |
-| clamp_error after 2 us | at most 10 mV | 3.81 mV | ss_cold | schematic | met |
-| settle_tail, 2 us after en | at most 1% | 0.001% | tt | schematic | met |
-| settle_vvar, 2 us after en | at most 10 mV | 0.0 mV | all | schematic | met |
-| settle_gate, 2 us after en | at most 10 mV | 0.0 mV | all | schematic | met |
-| idle_current, en low | at most 5 uA | 0.54 uA | ss_hot | schematic | met |
-| idle_divider, en low | no toggle | 0 | all | schematic | met |
-| output_swing, each of outp and outn | at least 0.3 V pp | 0.379 V | ss_hot | schematic | met |
-| output common mode | 0.75 to 1.15 V | 0.840 to 1.068 V | ss_hot, ff_cold | schematic | met |
-| output duty cycle | 47 to 53% | 49.96 to 50.04% | ss_hot, ff_cold | schematic | met |
+| row | limit | worst | where | status |
+|---|---|---|---|---|
+| coverage_top: code 0 at vtune 0.85 V | at least 2.61 GHz | 2.628 GHz | ff_cold | met |
+| coverage_bottom: code 15 at vtune 0.35 V | at most 2.39 GHz | 2.309 GHz | ff_cold | met |
+| coverage_bottom_hot_low: the same at ff, 85 C, vdd 1.08 V | at most 2.39 GHz | 2.379 GHz | ff_cold at 85 C, 1.08 V | met |
+| clamp_error after 2 us | at most 10 mV | 3.67 mV | ss_cold | met |
+| settle_tail, 2 us after en | at most 1% | 0.001% | tt | met |
+| settle_vvar, 2 us after en | at most 10 mV | 0.0 mV | all | met |
+| settle_gate, 2 us after en | at most 10 mV | 0.0 mV | all | met |
+| idle_current, en low | at most 5 uA | 0.54 uA | ss_hot | met |
+| idle_divider, en low | no toggle | 0 | all | met |
+| output_swing, each of outp and outn | at least 0.3 V pp | 0.382 V | ss_hot | met |
+| output common mode | 0.75 to 1.15 V | 0.840 to 1.067 V | ss_hot, ff_cold | met |
+| output duty cycle | 47 to 53% | 49.97 to 50.06% | ss_hot, ff_cold | met |
+
+With the drawn cells, code 0 sits about 1.3% lower than on the schematic (layout note). Against the
+CI run on the schematic cells, coverage_top fell from 2.658 to 2.628 GHz at ff_cold, and kvco_min at
+tt rose from 66.2 to 70.2 MHz/V.
 
 The crossings (ss with 1.32 V at 0 C, ff with 1.08 V at 85 C, and the passives against the
 transistors) are recorded in `doc/notes/crossings.md`.
@@ -159,23 +164,24 @@ OPEN` means that everything that failed is on the pending list.
 
 ## Budgets
 
-Power at tt from the whole bench is 7.36 mW (limit 8.5 mW). The tail takes 4.0 mA (start-up bench),
+Power at tt from the whole bench is 7.34 mW (limit 8.5 mW). The tail takes 4.0 mA (start-up bench),
 the buffer about 1.0 mA and the divider 0.44 mA (crossing and block runs); the rest is the bias, the
 copy of the divider's input on outn and the clamp.
 
-CPU time of each ngspice run, as the benches print it (`cpu_s_NAME`) in the same CI run, least
-to greatest over the four corners:
+CPU time of each ngspice run, as the benches print it (`cpu_s_NAME`), least to greatest over the four
+corners. The CI column is from the same CI run, with eight runs sharing the cores. The alone column is
+from `signoff sim ... -j 1 --samples 0` with no other run on the machine (transient bench note).
 
-| run | CPU time | budget |
-|---|---|---|
-| amplitude bench, one deck of two macros (6 ns first run, 16 ns measured run) | 280 to 375 s | 30 s a core-and-buffer transient: missed |
-| pushing bench, one deck of two macros | 278 to 324 s | |
-| whole bench, one macro (6 ns first run, 80 ns measured run) | 236 to 491 s a run, two runs a corner | 120 s a whole-macro transient: missed |
-| tuning bench, ten runs of one macro | 792 to 1187 s a corner | |
-| phase noise bench, the offset deck of five cores with buffer | 536 to 787 s | |
-| clamp, settle and idle benches (from single runs) | 14 to 33 s | |
-| the whole `.ci/run` | 44 minutes of wall time, 301 minutes of CPU time | 30 minutes on 8 cores: missed |
+| run | CI | alone | budget |
+|---|---|---|---|
+| amplitude bench, one deck of two macros (6 ns first run, 16 ns measured run) | 79 to 180 s | 82.6 s at tt | 30 s a core-and-buffer transient: missed |
+| pushing bench, one deck of two macros | 84 to 102 s | | |
+| whole bench, one macro (6 ns first run, 80 ns measured run) | 95 to 264 s a run, two runs a corner | 104.5 and 118.2 s at ss_cold, 124.0 and 250.1 s at ff_cold | 120 s a whole-macro transient: missed |
+| tuning bench, ten runs of one macro | 28 to 45 s a run, 323 to 408 s a corner | 369 s at tt, trial configuration | |
+| phase noise bench, the offset deck of five cores with buffer | 167 to 210 s | 184 s at tt, trial configuration | |
+| the whole `.ci/run` | 14 minutes of wall time, 100 minutes of CPU time | | 30 minutes on 8 cores: met |
 
-The RF card's pair holds every transient of the macro near 2 ps steps, and its 64 single-finger
-varactors make each step dearer (transient bench note), so the transient budgets of the first landing
-no longer hold. The pending list keeps that as the row cpu_budget.
+The oscillator runs take reltol 1e-3 and the folded view of the drawn cells. The code 0 runs at
+ff_cold lose the step at that tolerance and run again at the sign-off options. Run alone, the whole
+bench holds its budget at ss_cold and misses it at ff_cold, by 4 s for code 15 and by the rerun for
+code 0; under the load of CI every corner's code 0 run passes 120 s. The pending list keeps the missed budgets as the row cpu_budget.

@@ -68,8 +68,9 @@ remakes the picture.
 
 ## Results
 
-The rows come from `signoff run -j 2 signoff/core.toml`, which ends `SIGNOFF PASS core`. The
-start-up figures are the least of four points, band codes 0 and 15 at vtune 0 and 1.2 V.
+The rows come from `signoff run signoff/core.toml` in the CI run of 2026-12-25 on a clean clone,
+which ends `SIGNOFF PASS core`. The start-up figures are the least of four points, band codes 0 and
+15 at vtune 0 and 1.2 V, on the folded view below.
 
 | cell | DRC | LVS | area |
 |---|---|---|---|
@@ -81,10 +82,10 @@ Start-up safety factor on the extracted cells (limit at least 2):
 
 | corner | safety factor |
 |---|---|
-| tt | 3.080 |
-| ss_hot | 2.411 |
-| ss_cold | 2.756 |
-| ff_cold | 3.573 |
+| tt | 3.038 |
+| ss_hot | 2.382 |
+| ss_cold | 2.720 |
+| ff_cold | 3.521 |
 
 The pair and the tuning network are drawn from the final netlists, and the extracted pair carries
 rfmode=1 on its cross-coupled devices as the schematic does.

@@ -221,6 +221,20 @@ So kvco_min stays missed after three attempts on this structure, with 60.8 MHz/V
 merged core as its present figure (59.0 MHz/V in attempt 6), and attempt 6 is kept. Cancelling the MIM term needs something that knows the MIM
 corner more firmly than the band code does here, for example a Kvco measured by the calibration.
 
+On the drawn cells (extracted view, CI run of 2026-12-25, oscillator runs at reltol 1e-3) the tuning
+bench reads:
+
+| corner | code | kvco_min (MHz/V) | kvco_max (MHz/V) | vtune_at_target (V) |
+|---|---|---|---|---|
+| tt | 6 | 70.2 | 133.5 | 0.534 |
+| ss_hot | 7 | 71.9 | 132.3 | 0.516 |
+| ss_cold | 6 | 77.0 | 148.2 | 0.506 |
+| ff_cold | 5 | 65.4 | 124.8 | 0.518 |
+
+The drawn cells lower the band (code 0 by about 1.3%), so the search lands one code lower at each
+corner, and kvco_min rises by 4 to 5 MHz/V. It still misses at ff_cold, and kvco_max is now 1.8 MHz/V
+inside its limit at ss_cold.
+
 ## Runs
 
 Every figure above is on the schematic. For these runs the four pair transistors (Xmn1, Xmn2, Xmp1,
