@@ -1,16 +1,4 @@
-"""Fold the parallel fingers of Magic's extraction into one instance each, for simulation.
-
-Usage: python3 layout/fold.py build/extracted/pair.spice build/views/pair.spice
-
-Magic extracts every finger of a drawn transistor as a device of its own. Fingers in parallel
-(the same model, gate, bulk, length, width, junction areas and rfmode, with drain and source
-the same two nets in either order) are one device to the simulator, since the kit's MOS card is
-symmetric in drain and source. This script writes them as one instance with m set to their count;
-every other line of the extraction (wiring capacitors, resistors, MIM capacitors, ports) is
-copied as it is. The view keeps all of Magic's capacitance, and netgen merges the fingers in LVS
-the same way. One difference stays: copies made with m share one mismatch draw (scaled by the
-kit as one device of m times the area), where the extraction draws each finger on its own.
-"""
+"""Usage: python3 layout/fold.py build/extracted/CELL.spice build/views/CELL.spice"""
 import re
 import sys
 
