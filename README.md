@@ -33,42 +33,43 @@ row holds its worst over the corners tt, ss_hot, ss_cold and ff_cold, or over 10
 samples where the row says so. Every bench simulates the drawn pair, tuning network and bank through
 their extracted view, with the bias, buffer, divider, clamp and coil from their schematics, since
 those are not drawn; signoff's table calls such rows "on the schematic" because not every cell is
-drawn. The phase noise is an estimate by Leeson's form with the slow sources weighted by measured
-frequency slopes, since ngspice has no periodic noise analysis (phase noise note).
+drawn. The source column says extracted core for such rows. The phase noise is an estimate by
+Leeson's form with the slow sources weighted by measured frequency slopes, since ngspice has no
+periodic noise analysis (phase noise note).
 
-| row | limit | worst | where | status |
-|---|---|---|---|---|
-| function_typical: divide ratio, whole macro | 15.99 to 16.01 | 16.000 | tt | met |
-| function: margin of 2.5 GHz inside the range | at least 0 MHz | 144.4 MHz | ff_cold | met |
-| startup: safety factor (both configurations) | at least 2 | 2.382 | ss_hot | met |
-| startup_mismatch | at least 2 | 2.969 | tt, 10 samples | met |
-| amplitude: differential peak at the buffer input | at least 0.6 V | 0.863 V | ss_hot | met |
-| amplitude_mismatch | at least 0.6 V | 1.007 V | tt, 10 samples | met |
-| kvco_min | at least 70 MHz/V | 65.4 MHz/V | ff_cold (70.2 at tt, 71.9 at ss_hot, 77.0 at ss_cold) | missed, pending |
-| kvco_max | at most 150 MHz/V | 148.2 MHz/V | ss_cold | met |
-| vtune_at_target | 0.3 to 0.9 V | 0.506 to 0.534 V | ss_cold, tt | met at the bench's own code |
-| phase_noise (estimate) | at most -108 dBc/Hz | -109.33 dBc/Hz | ff_cold | met |
-| power | at most 8.5 mW | 7.34 mW | tt | met |
-| calibration_yield, agreement, logic_bench, logic_slack, logic_route | | | | not built, pending |
-| phase_noise_stretch (stretch) | at most -114 dBc/Hz | -109.33 dBc/Hz | ff_cold | missed |
-| pushing (stretch) | at most 30 MHz/V | 270.7 MHz/V | ss_cold | missed |
+| row | limit | worst | where | source | status |
+|---|---|---|---|---|---|
+| function_typical: divide ratio, whole macro | 15.99 to 16.01 | 16.000 | tt | extracted core | met |
+| function: margin of 2.5 GHz inside the range | at least 0 MHz | 144.4 MHz | ff_cold | extracted core | met |
+| startup: safety factor (both configurations) | at least 2 | 2.382 | ss_hot | extracted core | met |
+| startup_mismatch | at least 2 | 2.969 | tt, 10 samples | extracted core | met |
+| amplitude: differential peak at the buffer input | at least 0.6 V | 0.863 V | ss_hot | extracted core | met |
+| amplitude_mismatch | at least 0.6 V | 1.007 V | tt, 10 samples | extracted core | met |
+| kvco_min | at least 70 MHz/V | 65.4 MHz/V | ff_cold (70.2 at tt, 71.9 at ss_hot, 77.0 at ss_cold) | extracted core | missed, pending |
+| kvco_max | at most 150 MHz/V | 148.2 MHz/V | ss_cold | extracted core | met |
+| vtune_at_target | 0.3 to 0.9 V | 0.506 to 0.534 V | ss_cold, tt | extracted core | met at the bench's own code |
+| phase_noise (estimate) | at most -108 dBc/Hz | -109.33 dBc/Hz | ff_cold | extracted core | met |
+| power | at most 8.5 mW | 7.34 mW | tt | extracted core | met |
+| calibration_yield, agreement, logic_bench, logic_slack, logic_route | | |  | | not built, pending |
+| phase_noise_stretch (stretch) | at most -114 dBc/Hz | -109.33 dBc/Hz | ff_cold | extracted core | missed |
+| pushing (stretch) | at most 30 MHz/V | 270.7 MHz/V | ss_cold | extracted core | missed |
 
 Rows of the project's own configuration, from the design review:
 
-| row | limit | worst | where | status |
-|---|---|---|---|---|
-| coverage_top: code 0 at vtune 0.85 V | at least 2.61 GHz | 2.628 GHz | ff_cold | met |
-| coverage_bottom: code 15 at vtune 0.35 V | at most 2.39 GHz | 2.309 GHz | ff_cold | met |
-| coverage_bottom_hot_low: the same at ff, 85 C, vdd 1.08 V | at most 2.39 GHz | 2.379 GHz | ff_cold at 85 C, 1.08 V | met |
-| clamp_error after 2 us | at most 10 mV | 3.67 mV | ss_cold | met |
-| settle_tail, 2 us after en | at most 1% | 0.001% | tt | met |
-| settle_vvar, 2 us after en | at most 10 mV | 0.0 mV | all | met |
-| settle_gate, 2 us after en | at most 10 mV | 0.0 mV | all | met |
-| idle_current, en low | at most 5 uA | 0.54 uA | ss_hot | met |
-| idle_divider, en low | no toggle | 0 | all | met |
-| output_swing, each of outp and outn | at least 0.3 V pp | 0.382 V | ss_hot | met |
-| output common mode | 0.75 to 1.15 V | 0.840 to 1.067 V | ss_hot, ff_cold | met |
-| output duty cycle | 47 to 53% | 49.97 to 50.06% | ss_hot, ff_cold | met |
+| row | limit | worst | where | source | status |
+|---|---|---|---|---|---|
+| coverage_top: code 0 at vtune 0.85 V | at least 2.61 GHz | 2.628 GHz | ff_cold | extracted core | met |
+| coverage_bottom: code 15 at vtune 0.35 V | at most 2.39 GHz | 2.309 GHz | ff_cold | extracted core | met |
+| coverage_bottom_hot_low: the same at ff, 85 C, vdd 1.08 V | at most 2.39 GHz | 2.379 GHz | ff_cold at 85 C, 1.08 V | extracted core | met |
+| clamp_error after 2 us | at most 10 mV | 3.67 mV | ss_cold | extracted core | met |
+| settle_tail, 2 us after en | at most 1% | 0.001% | tt | extracted core | met |
+| settle_vvar, 2 us after en | at most 10 mV | 0.0 mV | all | extracted core | met |
+| settle_gate, 2 us after en | at most 10 mV | 0.0 mV | all | extracted core | met |
+| idle_current, en low | at most 5 uA | 0.54 uA | ss_hot | extracted core | met |
+| idle_divider, en low | no toggle | 0 | all | extracted core | met |
+| output_swing, each of outp and outn | at least 0.3 V pp | 0.382 V | ss_hot | extracted core | met |
+| output common mode | 0.75 to 1.15 V | 0.840 to 1.067 V | ss_hot, ff_cold | extracted core | met |
+| output duty cycle | 47 to 53% | 49.97 to 50.06% | ss_hot, ff_cold | extracted core | met |
 
 With the drawn cells, code 0 sits about 1.3% lower than on the schematic (layout note). Against the
 CI run on the schematic cells, coverage_top fell from 2.658 to 2.628 GHz at ff_cold, and kvco_min at

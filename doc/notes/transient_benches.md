@@ -63,7 +63,37 @@ too small" on the clamp pin, 0.9 and 2.1 ns into the first run, in the first CI 
 cells. An oscillator run that stops that way now runs once more at the sign-off options and prints a
 note that says so. The whole bench at ff_cold then gave its figures with the code 0 run at reltol
 1e-4, which took 250.1 s of CPU time against 124.0 s for the code 15 run at 1e-3
-(`signoff sim signoff/puttank.toml whole --corner ff_cold --samples 0 -j 1`). The amplitude figures come from the deck's own setting; the
+(`signoff sim signoff/puttank.toml whole --corner ff_cold --samples 0 -j 1`).
+
+The amplitude deck of that corner, cut after its first run and run in ngspice alone, lost the step on
+the clamp pin at every setting tried except the tightest:
+
+| options of the first run | step lost at |
+|---|---|
+| reltol 1e-3 | 2.09 ns |
+| reltol 1e-3, 20 fF on the rig's clamp pin | 3.22 ns |
+| reltol 1e-3, chgtol 1e-12 | 2.09 ns |
+| reltol 1e-3, abstol 1e-10 | 2.28 ns |
+| reltol 1e-3, vntol 1e-5 | 1.70 ns |
+| reltol 5e-4 | 1.52 ns |
+| reltol 2e-4 | held to 6 ns |
+
+With code 0 the b3 section is off, so its gate node (gp2) sits on vss through the gate resistor, and
+at ff_cold it swings from -0.35 to +0.44 V. At the low end the NMOS of its bypass gate, whose gate is
+on clamp, sees 0.35 V from gate to source, and the clamp pin (1 kOhm to the rig's source) moves by
+about 1 mV. Whether that device sets the lost step was not shown, and no other cause was looked for.
+
+Attempts at the 120 s budget of a whole-macro transient on the RF-card core, each run alone at one
+corner:
+
+1. The folded view of the drawn cells: the amplitude deck at tt from 260.2 s on the schematic to
+   143.4 s.
+2. reltol 1e-3 in the oscillator runs: the same deck to 82.6 s, and the whole bench at ss_cold to
+   118.2 and 104.5 s, inside the budget.
+3. Other tolerances for the code 0 run at ff_cold (table above): only reltol 2e-4 kept the step, so
+   that run goes back to the sign-off options and took 250.1 s, and the code 15 run took 124.0 s.
+
+The budget stays missed at ff_cold, on the pending list as cpu_budget. The amplitude figures come from the deck's own setting; the
 tuning and phase-noise figures of the 1e-3 column come from a trial configuration that set reltol
 1e-3 for every analysis, its .noise runs too. The settle, clamp and idle decks and the start-up bench keep
 1e-4.
