@@ -138,16 +138,20 @@ make typical       # the whole macro on transistors at the typical corner
 make check         # the layout, the tests (pytest), then signoff run on signoff/core.toml and signoff/puttank.toml
 ```
 
-`make sim BENCH=startup CORNER=ss_hot` runs one bench at one corner, `make layout` builds the GDS of the core under `build/gds`, `make views` extracts the drawn cells into the view under `build/views` that the benches simulate, `make png` remakes `doc/core.png`, `make tables` remakes the
-gm/ID and delay tables under `tables/`, and `make curves` remakes the tuning curves under
-`doc/curves/` (208 transients, not part of CI). The curves at tt in `doc/curves/tuning_tt.png` and
-`doc/curves/tuning_tt.csv` are those of the first landing, on the default card; they have not been
-remade for the RF-card core, whose transients are about ten times slower.
+`make sim BENCH=startup CORNER=ss_hot` runs one bench at one corner, `make layout` builds the GDS of
+the core under `build/gds`, `make views` extracts the drawn cells into the view under `build/views`
+that the benches simulate, `make png` remakes `doc/core.png`, `make tables` remakes the gm/ID and
+delay tables under `tables/`, and `make curves` remakes the tuning curves under `doc/curves/` (208
+transients, not part of CI). The curves at tt in `doc/curves/tuning_tt.png` and
+`doc/curves/tuning_tt.csv` come from `make curves` on 2026-12-25, on the drawn core. That run wrote
+the CSV and stopped at the plot, since matplotlib was not installed, so the PNG was drawn from the
+CSV by the plot function of `tools/curves.py` once it was. Curves at the other corners are not made.
 
 The project needs `signoff`, the sign-off command installed on the design machines, with ngspice 45,
 the IHP SG13G2 kit under `$PDK_ROOT`, Python 3.11 with numpy, pytest, gdstk and KLayout's module
-(`$PYTHON_EXE`, or python3 with the klayout package), and matplotlib for the curves. The last line of `signoff run` is the verdict. Only `SIGNOFF PASS` is signed off; `SIGNOFF
-OPEN` means that everything that failed is on the pending list.
+(`$PYTHON_EXE`, or python3 with the klayout package), and matplotlib for the curves. The last line
+of `signoff run` is the verdict. Only `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means that
+everything that failed is on the pending list.
 
 ## Layout of the repository
 
