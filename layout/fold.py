@@ -32,7 +32,6 @@ def parse_mos(line):
 
 def fold(text):
     header, devices, rest = [], {}, []
-    order = []
     for line in logical_lines(text):
         parsed = parse_mos(line)
         if parsed is None:
@@ -44,25 +43,18 @@ def fold(text):
             params = {SWAPPED.get(k, k): v for k, v in params.items()}
         multiplier = float(params.pop("m", "1"))
         key = (model, d, g, s, b, tuple(sorted(params.items())))
-        if key not in devices:
-            devices[key] = [name, 0.0]
-            order.append(key)
-        devices[key][1] += multiplier
-    if not order:
+        devices.setdefault(key, [name, 0.0])[1] += multiplier
+    if not devices:
         raise SystemExit("fold: no MOS device found in the extraction")
+    if not any(line.lower().startswith(".subckt") for line in header):
+        raise SystemExit("fold: no .subckt line before the first device")
     out = []
-    for key in order:
-        model, d, g, s, b, params = key
-        name, count = devices[key]
+    for (model, d, g, s, b, params), (name, count) in devices.items():
         words = [name, d, g, s, b, model] + [f"{k}={v}" for k, v in params]
         if count != 1:
             words.append(f"m={count:g}")
         out.append(" ".join(words))
-    # the subcircuit line stays first, the devices come before the other elements
-    subckt = [i for i, line in enumerate(header) if line.lower().startswith(".subckt")]
-    if not subckt:
-        raise SystemExit("fold: no .subckt line before the first device")
-    return header, out, rest, sum(c for _, c in devices.values()), len(order)
+    return header, out, rest, sum(count for _, count in devices.values()), len(devices)
 
 
 def main():

@@ -29,8 +29,9 @@ def settled_deck(cases, probes, stop, output, rig="rig", path="xdut.", reltol=RE
 
     cases maps a label to the rig's parameters as text (for example "code=0 vt=0.85"), and path leads
     from a rig instance to the tank nodes and the core. The gate bias corner lies far below any record
-    here, so a gate pushed off its bias by the building swing would stay off for the whole run. An operating point gives each gate its bias, a short first run shows
-    how far the swing moves it, and the measured run starts the gate that far on the other side.
+    here, so a gate pushed off its bias by the building swing would stay off for the whole run. An
+    operating point gives each gate its bias, a short first run shows how far the swing moves it, and
+    the measured run starts the gate that far on the other side.
     """
     instances, initial, parameters = [], [], []
     operating, first, corrected, saved = [], [], [], []
