@@ -6,15 +6,16 @@ module puttank_divider (
   input  logic en,
   output logic div
 );
-  // the stages hold their state while en is low, so div stays low and static
+  // div is held low while en is low or unknown, and a half period under way when en falls is dropped
   initial div = 1'b0;
 
   always begin
-    if (!en || frequency_hz <= 0) begin
+    if (en !== 1'b1 || frequency_hz <= 0) begin
       div = 1'b0;
       @(en or frequency_hz);
     end else begin
-      #(8.0e9 / frequency_hz) div = ~div;
+      #(8.0e9 / frequency_hz);
+      if (en === 1'b1) div = ~div;
     end
   end
 endmodule

@@ -16,7 +16,7 @@ module puttank_model (
 
   // CLAMP
   // vtune is held at vdd/2 while clamp is high; the loop's drive is released then
-  always @* tank_vtune = clamp ? vdd / 2 : vtune;
+  assign tank_vtune = clamp ? vdd / 2 : vtune;
 
   puttank_tank tank (.band, .vtune(tank_vtune), .k, .frequency_hz, .capacitance_f);
   puttank_divider divider (.frequency_hz, .en, .div);

@@ -16,6 +16,7 @@ module puttank_tank (
   real fixed_c;
   real unit_on[4], unit_off[4];  // one unit cell of bit i, per side
   real swing_of_code[16];        // differential peak at the tank
+  real harmonic_of_code[16];     // the tank's third harmonic mixed back into the fundamental
   int  swings, vtunes;
   real swing_grid[MAX_POINTS], vtune_grid[MAX_POINTS];
   real pair_c[MAX_POINTS], buffer_c[MAX_POINTS];
@@ -47,6 +48,10 @@ module puttank_tank (
         "swing_v": begin
           count = $fscanf(file, "%d %g", index, value) - 1;
           swing_of_code[index] = value;
+        end
+        "harmonic_f": begin
+          count = $fscanf(file, "%d %g", index, value) - 1;
+          harmonic_of_code[index] = value;
         end
         "swing_grid_v": begin
           count = $fscanf(file, "%d", swings);
@@ -133,11 +138,12 @@ module puttank_tank (
 
   // TANK
   // C per side: fixed, the band units on or off, the tuning branch with its b3 section, the pair and the
-  // buffer input, the last three at the code's swing.
+  // buffer input, the last three at the code's swing, and the capacitance that the tank's third harmonic
+  // adds to them at that code.
   function automatic real tank_capacitance(input logic [3:0] code, input real volts);
     real swing, c;
     swing = swing_of_code[code];
-    c = fixed_c + tuning(code[3], volts, swing) + pair(swing) + buffer(swing);
+    c = fixed_c + tuning(code[3], volts, swing) + pair(swing) + buffer(swing) + harmonic_of_code[code];
     for (int i = 0; i < 4; i++) c += (1 << i) * (code[i] ? unit_on[i] : unit_off[i]);
     tank_capacitance = c;
   endfunction

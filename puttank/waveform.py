@@ -161,6 +161,19 @@ def measure(time, signal, settle=0.0, min_cycles=20, threshold=None):
     )
 
 
+def fundamental_peak(time, signal, settle=0.0, min_cycles=20):
+    """Amplitude of the fundamental over the whole cycles after settle, at the measured frequency."""
+    result = measure(time, signal, settle=settle, min_cycles=min_cycles)
+    time = np.asarray(time, dtype=float)
+    signal = np.asarray(signal, dtype=float)
+    kept = time >= settle
+    rises = crossings(time[kept], signal[kept], (signal[kept].min() + signal[kept].max()) / 2)
+    span = (time >= rises[0]) & (time <= rises[-1])
+    t, v = time[span], signal[span]
+    product = v * np.exp(-2j * np.pi * result.frequency_hz * t)
+    return float(abs(np.sum((product[1:] + product[:-1]) * np.diff(t)) / (t[-1] - t[0])))
+
+
 def duty_cycle(time, signal, settle=0.0, min_cycles=20, threshold=None):
     """Share of each whole cycle that the signal spends above the threshold, averaged."""
     result = measure(time, signal, settle=settle, min_cycles=min_cycles, threshold=threshold)
