@@ -109,7 +109,9 @@ module puttank_cal_reset_tb;
         else #13;
         if (points[i] < 0) label = $sformatf("reset %0d cycles after done", -points[i]);
         else label = $sformatf("reset %0d cycles after start", points[i]);
-        reset_and_check({label, phase == 0 ? string'(", at the edge") : string'(", between edges")});
+        if (phase == 0) label = {label, ", at the edge"};
+        else label = {label, ", between edges"};
+        reset_and_check(label);
         run_to_done("calibration after reset", code);
         if (code != reference) begin
           failures++;
