@@ -6,6 +6,9 @@ import sys
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+from puttank.tuning import search  # noqa: E402
+
 RTL = [ROOT / "rtl/puttank_cal.sv"]
 MODEL = sorted((ROOT / "model").glob("*.sv"))
 PARAMETERS = ROOT / "tests/cases/model_nominal.txt"
@@ -25,13 +28,14 @@ def run(command, log, folder):
     return text
 
 
-def figures(text, names, log):
+def figures(text, names, log, kind=int):
     values = {}
+    number = r"-?\d+" if kind is int else r"-?[\d.]+(?:[eE][-+]?\d+)?"
     for name in names:
-        found = re.findall(rf"^{name} = (-?\d+)\s*$", text, re.MULTILINE)
+        found = re.findall(rf"^{name} = ({number})\s*$", text, re.MULTILINE)
         if len(found) != 1:
             raise BenchError(f"{name} is not printed exactly once in {log}")
-        values[name] = int(found[0])
+        values[name] = kind(found[0])
     return values
 
 
@@ -51,14 +55,21 @@ def cosimulation(folder):
     errors = [line for line in text.splitlines() if re.match(r"\s*error", line, re.IGNORECASE)]
     if errors:
         raise BenchError(f"ngspice reported {errors[0].strip()!r}, see {folder / 'cosim.log'}")
-    return figures(text, ["cosim_band", "cosim_expected", "cosim_done", "cosim_failures"], "cosim.log")
+    values = figures(text, ["cosim_band", "cosim_expected", "cosim_done", "cosim_failures"], "cosim.log")
+
+    # the deck's own search against the project's, on the law's counts that it printed
+    counts = figures(text, [f"law_count_{code}" for code in range(16)], "cosim.log", float)
+    values["cosim_search"] = search(lambda code: counts[f"law_count_{code}"], target=500)
+    if values["cosim_search"] != values["cosim_expected"]:
+        values["cosim_failures"] += 1
+    return values
 
 
 def main():
     missing = [tool for tool in TOOLS if shutil.which(tool) is None]
     if missing:
         raise BenchError(f"not installed: {', '.join(missing)}")
-    folder = Path(os.environ.get("SIGNOFF_DIR", ".")).resolve()
+    folder = Path(os.environ.get("SIGNOFF_DIR", ROOT / "build/logic")).resolve()
     folder.mkdir(parents=True, exist_ok=True)
 
     calibration = testbench(folder, "tests/logic/puttank_cal_tb.sv", "calibration",

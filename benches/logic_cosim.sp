@@ -63,6 +63,8 @@ let counts = vector(16)
 let index = 0
 repeat 16
   let counts[index] = 0.2e-6 * sqrt(1 / (coil_l * k * (tank_c + unit_c * index - tuning_slope * (vdd / 2 - 0.6))) - (coil_r / coil_l) ^ 2) / (2 * pi)
+  let value = counts[index]
+  echo law_count_$&index = $&value
   let index = index + 1
 end
 let expected = 0

@@ -53,7 +53,7 @@ The logic bench (benches/logic.py) runs three parts in the run folder and prints
 - The calibration testbench (tests/logic/puttank_cal_tb.sv) runs the RTL against the real-number model with tests/cases/model_nominal.txt. For each case the testbench finds the k that puts one code's count, by the model's own frequency function at vdd/2, at a chosen value. The law then predicts the code by the search, and the case must be robust to the one count that the phase of div can add or remove (a case that is not fails the bench). The cases reach code 15 with no neighbour, code 15 and code 1 through the neighbour, code 0 with and without its own window, and four mid-band codes, two of them through the neighbour. Every calibration is also replayed on the counts seen in its windows, which checks the order of the trial codes and the search exactly.
 - Two codes whose law counts lie equally far from 500 count 500 + d and 500 - d with d near 2.5 here, so the counts seen tie only for some phases of div. The testbench runs five k values around each of two such pairs (7 and 8, 0 and 1) and at k = 1, which all must give the replayed code and one of the two codes, and it fails unless at least one run counted a tie.
 - The reset testbench (tests/logic/puttank_cal_reset_tb.sv) asserts reset before the first clock edge with start high, and then at 17 points of the sequence (settling, each edge of the first window, both drain cycles, the decision, later windows, the neighbour window and after done), each once just after a clock edge and once between edges. During reset and until the next start every output must be at its idle level, and an unknown or floating output fails at any time after reset is first asserted. Each reset is followed by a full calibration, which must find the code of the first one.
-- The d_cosim run (benches/logic_cosim.sp) loads the same RTL in ngspice through d_cosim with simulation="ivlng", wrapped in tests/logic/puttank_cal_cosim.sv into one input and one output vector. An XSPICE d_osc is driven by a B source that holds the nominal tank law (the capacitance of model_nominal.txt, 1.6636 pF plus 38 fF a code, scaled by k, with the coil's series R), and a d_and gate with en and a d_fdiv divide by 16 feed div back. clk_ref, rst_n and start come from pulse sources through 50 Ohm and adc_bridges. Every bridge, gate and the d_cosim output has a delay of 1 to 50 ps in place of the default 1 ns. The deck's control section computes the law's counts, runs the search on them and counts a failure when the band differs, done is low, en is low, or clamp or hold is still high at 24 us.
+- The d_cosim run (benches/logic_cosim.sp) loads the same RTL in ngspice through d_cosim with simulation="ivlng", wrapped in tests/logic/puttank_cal_cosim.sv into one input and one output vector. An XSPICE d_osc is driven by a B source that holds the nominal tank law (the capacitance of model_nominal.txt, 1.6636 pF plus 38 fF a code, scaled by k, with the coil's series R), and a d_and gate with en and a d_fdiv divide by 16 feed div back. clk_ref, rst_n and start come from pulse sources through 50 Ohm and adc_bridges. Every bridge, gate and the d_cosim output has a delay of 1 to 50 ps in place of the default 1 ns. The deck's control section computes the law's counts, runs the search on them and counts a failure when the band differs, done is low, en is low, or clamp or hold is still high at 24 us. It also prints the law's 16 counts, and the bench runs `search()` of puttank/tuning.py on them (cosim_search) and counts one more failure when that differs from the deck's own search.
 
 The d_cosim image is compiled with `iverilog -g2012 -o puttank_cal_cosim` in the run folder, where ngspice finds it by its sim_args, and ivlng.so, ivlng.vpi and libvvp.so are loaded from /usr/local/lib/ngspice. vlnggen (/usr/local/share/ngspice/scripts/vlnggen, run as `ngspice vlnggen FILE.v`) builds a Verilator library for d_cosim and is not used by the ivlng route.
 
@@ -72,7 +72,7 @@ From `signoff sim signoff/puttank.toml logic --corner tt --samples 0 -j 1` on th
 | calibration_failures | 0 |
 | resets | 35 |
 | reset_failures | 0 |
-| cosim_band, cosim_expected (k = 1.0372) | 6, 6 |
+| cosim_band, cosim_expected, cosim_search (k = 1.0372) | 6, 6, 6 |
 | cosim_failures | 0 |
 | failures | 0 |
 
