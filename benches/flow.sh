@@ -49,7 +49,7 @@ export SLOW_LIB_FILES="$FLOW_HOME/platforms/ihp-sg13g2/lib/sg13g2_stdcell_slow_1
 export FAST_LIB_FILES="$FLOW_HOME/platforms/ihp-sg13g2/lib/sg13g2_stdcell_fast_1p32V_m40C.lib"
 openroad -no_init -threads 2 -exit "$work/flow/report.tcl" >"$work/report.log" 2>&1 || {
   tail -n 20 "$work/report.log" >&2; echo "flow: timing report failed" >&2; exit 1; }
-figures=$(grep -E '^[a-z_]+ = -?[0-9.]+$' "$work/report.log" || true)
+figures=$(grep -E '^[a-z0-9_]+ = -?[0-9.]+$' "$work/report.log" || true)
 echo "$figures"
 
 worst=$(awk '/_slack_(slow|fast)_ns = / { n++; if (n == 1 || $3 < w) w = $3 } END { if (n == 4) print w }' <<<"$figures")

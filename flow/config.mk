@@ -29,7 +29,7 @@ export SETUP_SLACK_MARGIN     = 0.05
 # CLOCK TREE
 # Liberty's fanout limit of 8 holds on the tree as well.
 export CTS_CLUSTER_SIZE = 8
-export CTS_BUF_DISTANCE = 100
+export CTS_BUF_DISTANCE = 50
 
 # ROUTING
 export FASTROUTE_TCL        = $(FLOW_DIR)fastroute.tcl

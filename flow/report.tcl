@@ -20,6 +20,12 @@ foreach corner {slow fast} {
   }
 }
 
+# Liberty's slew, capacitance and fanout limits, the clock tree included
+# The counters crash unless the report has run first.
+report_check_types -max_slew -max_capacitance -max_fanout -violators
+set electrical [expr {[sta::max_slew_violation_count] + [sta::max_capacitance_violation_count] + [sta::max_fanout_violation_count]}]
+puts [format "electrical_violations = %d" $electrical]
+
 # Cells and their area, filler left out
 set cells 0
 set area 0.0
