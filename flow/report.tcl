@@ -1,4 +1,4 @@
-# Timing of the routed layout at both corners, one line per figure for benches/flow.sh
+# Figures of the routed layout at both corners
 set results $::env(RESULTS_DIR)
 
 define_corners slow fast
@@ -10,7 +10,8 @@ set ::clock_tree_built 1
 source $::env(CALIBRATION_SDC)
 set_propagated_clock [all_clocks]
 
-# The SPEF comes last, because the SDC's set_load is read wrongly after it
+# The SPEF comes last, because a set_load read after it is timed wrongly.
+# The flow extracts once, and that extraction serves both corners.
 read_spef $results/6_final.spef
 
 foreach corner {slow fast} {
@@ -20,8 +21,8 @@ foreach corner {slow fast} {
   }
 }
 
-# Liberty's slew, capacitance and fanout limits, the clock tree included
-# The counters crash unless the report has run first.
+# ELECTRICAL LIMITS
+# The violation counters crash unless report_check_types has run first.
 report_check_types -max_slew -max_capacitance -max_fanout -violators
 set electrical [expr {[sta::max_slew_violation_count] + [sta::max_capacitance_violation_count] + [sta::max_fanout_violation_count]}]
 puts [format "electrical_violations = %d" $electrical]

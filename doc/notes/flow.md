@@ -38,7 +38,7 @@ The SDC is passed to the post-CTS step as CALIBRATION_SDC, because SDC_FILE is u
 
 ## Figures
 
-The bench reads the final layout in one OpenROAD session with both corners loaded, the project's SDC sourced with the tree built, and the flow's RCX parasitics. It prints the worst setup and hold slack at each corner, their minimum as `worst_slack_ns`, the count of Liberty slew, capacitance and fanout violations, and the violations left by detailed routing as `route_violations`. A missing tool, a failed step or a report that can't be read stops the script with a non-zero exit.
+The bench reads the final layout in one OpenROAD session with both corners loaded, the project's SDC sourced with the tree built, and the parasitics that the flow extracts once with RCX, which serve both corners. The CTS dummy loads (clkload0 to clkload7) are the only drivers left without parasitics, since their outputs are unconnected. It prints the worst setup and hold slack at each corner, their minimum as `worst_slack_ns`, the count of Liberty slew, capacitance and fanout violations, and the violations left by detailed routing as `route_violations`. A missing tool, a failed step or a report that can't be read stops the script with a non-zero exit.
 
 The first cut of the calibration RTL (`rtl/puttank_cal.sv`, 188 lines) gave these figures with `signoff sim signoff/puttank.toml flow --corner tt --samples 0 -j 1`:
 
