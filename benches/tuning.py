@@ -1,35 +1,34 @@
+import os
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
-from puttank import oscillator
+from puttank import model, oscillator
+from puttank.model import ModelError
 from puttank.ngspice import SimulationError
-from puttank.tuning import TuningError, local_kvco, search, vtune_at
+from puttank.tuning import TuningError, local_kvco, vtune_at
 from puttank.waveform import WaveformError
 
-CLAMP_V = 0.6
 SWEEP_V = [0.3, 0.4, 0.5, 0.6, 0.7, 0.8, 0.9]
 KVCO_SPAN_V = (0.4, 0.8)
-# sweep runs side by side; the search steps depend on each other and run one at a time
 WORKERS = 3
 
 
 def main():
-    found = {}
-
-    def frequency(code):
-        if code not in found:
-            found[code] = oscillator.frequency(f"search_c{code}", code, CLAMP_V)
-            print(f"search_frequency_hz_c{code} = {found[code]:.9g}")
-        return found[code]
-
-    code = search(frequency)
+    # the code that the calibration logic picks on the model of this corner, with the tank as drawn (k = 1)
+    directory = Path(os.environ["SIGNOFF_DIR"])
+    parameters = model.parameters(directory)
+    path = directory / "model.txt"
+    parameters.write(path)
+    _, code, low, high, _ = model.calibrations(path, [1.0], float(os.environ["SIGNOFF_VDD"]), directory)[0]
     print(f"code = {code}")
+    print(f"model_frequency_hz_v350 = {low:.9g}")
+    print(f"model_frequency_hz_v850 = {high:.9g}")
 
     # one macro a run: a run holding several steps at the pace of all of them
     def point(vtune):
-        return frequency(code) if vtune == CLAMP_V else oscillator.frequency(f"sweep_v{round(vtune * 1000)}", code, vtune)
+        return oscillator.frequency(f"sweep_v{round(vtune * 1000)}", code, vtune)
 
     with ThreadPoolExecutor(WORKERS) as pool:
         sweep = list(pool.map(point, SWEEP_V))
@@ -49,5 +48,5 @@ def main():
 if __name__ == "__main__":
     try:
         main()
-    except (SimulationError, TuningError, WaveformError) as error:
+    except (SimulationError, TuningError, WaveformError, ModelError) as error:
         sys.exit(f"tuning: {error}")

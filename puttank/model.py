@@ -21,9 +21,9 @@ HARMONIC_CODES = (0, 5, 10, 15)
 HARMONIC_STEPS = 2
 
 # DRIVEN TRANSIENTS
-STEP_S = 2e-12
-STOP_S = 4e-9
-WINDOW_S = 2e-9  # five periods of the drive at the end of each run
+STEP_S = 4e-12
+STOP_S = 3.6e-9
+WINDOW_S = 2e-9  # four periods at least, at 2.2 GHz
 RELTOL = 1e-3  # as the oscillator runs
 WORKERS = 2
 # The tank's common mode is free in the pair's runs, and the rest of the tank holds it as in the oscillator.
@@ -421,3 +421,17 @@ def frequencies(path, points, directory):
     if len(found) != len(points):
         raise ModelError(f"model_points printed {len(found)} points of {len(points)}")
     return [float(fields[4]) for fields in found]
+
+
+def calibrations(path, draws, vdd, directory):
+    """The calibration RTL against the model for each k of draws; returns (k, code, f at 0.35 V, f at 0.85 V, held)."""
+    directory = Path(directory)
+    listing = directory / "draws.txt"
+    listing.write_text("".join(f"{k:.9f}\n" for k in draws))
+    lines = icarus("calibration_tb", (*MODEL_FILES, "rtl/puttank_cal.sv", "benches/calibration_tb.sv"),
+                   [f"+model={path}", f"+draws={listing}", f"+vdd={vdd}"], directory)
+    found = [line.split() for line in lines if line.startswith("draw ")]
+    if len(found) != len(draws):
+        raise ModelError(f"calibration_tb printed {len(found)} draws of {len(draws)}")
+    return [(float(fields[2]), int(fields[3]), float(fields[4]), float(fields[5]), fields[6] == "1")
+            for fields in found]
