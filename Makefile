@@ -3,7 +3,7 @@ CONFIG := signoff/puttank.toml
 CORNER ?= tt
 BENCH ?= whole
 
-.PHONY: check layout views png test signoff sim typical tables curves clean
+.PHONY: check layout views png test signoff sim typical tables curves datasheet clean
 
 # PROJECT CHECK
 check: layout views test signoff
@@ -45,6 +45,10 @@ tables:
 
 curves:
 	signoff sim tools/curves.toml curves --corner tt
+
+# plots and the table of rows from the last `make signoff` (needs matplotlib)
+datasheet:
+	$(PYTHON) tools/datasheet.py --signoff build/signoff --out doc/datasheet
 
 clean:
 	rm -rf build

@@ -39,7 +39,8 @@ def case_figures(time, columns, label, vdd, vddd):
     supply = -column(columns, f"i(v.x{label}.vsup)")[window]
     logic = -column(columns, f"i(v.x{label}.vsupd)")[window]
     reference = column(columns, f"v(x{label}.iref)")[window] * IREF_A
-    power = np.trapezoid(vdd * supply + vddd * logic + reference, time[window]) / np.ptp(time[window])
+    span = np.ptp(time[window])
+    power = np.trapezoid(vdd * supply + vddd * logic + reference, time[window]) / span
 
     # serializer clock output
     swing = min(np.ptp(outp[window]), np.ptp(outn[window]))
@@ -54,6 +55,8 @@ def case_figures(time, columns, label, vdd, vddd):
         "divide_ratio": clock.frequency_hz / divider.frequency_hz,
         "drift_hz": clock.drift_hz,
         "power_mw": power * 1e3,
+        "power_vdd_mw": np.trapezoid(vdd * supply, time[window]) / span * 1e3,
+        "power_vddd_mw": np.trapezoid(vddd * logic, time[window]) / span * 1e3,
         "out_swing_v": swing,
         "out_cm_v": mode,
         "out_duty_pct": duty * 100,

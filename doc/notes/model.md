@@ -1,0 +1,88 @@
+# Real-number model
+
+The model (`model/`) gives the divided clock of the macro for a band code, vtune, vdd and a
+tank-capacitance factor k. `puttank_tank.sv` holds the tank law, `puttank_divider.sv` turns the tank
+frequency into div, and `puttank_model.sv` adds the clamp, which holds the tank's vtune at vdd/2 while
+clamp is high. Its parameters are written for one corner by `puttank/model.py` from block runs of that
+corner, on the same cells and device cards as the rows (the drawn pair, tuning network and bank through
+their extracted view). No bench keeps them: the agreement, calibration and tuning benches each run the
+block decks again.
+
+## Law
+
+The frequency is the one of a parallel C on the coil's series L and R,
+
+    omega^2 = 1 / (L k C) - (R / L)^2
+
+with C per side the sum of
+- the fixed capacitance, the core's wire estimates on the tank rails (AC run),
+- each band unit on or off (AC runs of the bank at codes 0, 1, 2, 4 and 8; the off units share code 0's
+  capacitance, and each bit's on unit is the step from code 0 over its unit count),
+- the tuning network at vtune and the code's swing, with the b3 section on for codes 8 to 15,
+- the pair and the buffer input at the code's swing,
+- the capacitance that the tank's third harmonic adds at the code (below).
+
+The tuning network, the pair and the buffer input are large-signal values. Each is driven by a
+differential sinusoid at 2.5 GHz at four swings (0.7, 0.95, 1.2 and 1.45 V peak), and C is the
+fundamental of the current over the voltage. The tuning network is tabulated at five vtune points
+(0.3 to 0.9 V) for each b3 state. Its gates, the pair's PMOS gates and the buffer's gates start from the
+settled bias, as in the oscillator benches. The pair's drive floats, with 1.3 pF on each side to hold
+the common mode as the rest of the tank does, so the pair sets its own common mode.
+
+The swing law gives each code its swing at vtune 0.6 V and k = 1: the swing at which the pair's
+negative conductance cancels the coil's loss at the law's frequency and the other blocks' losses. It
+uses only the block runs.
+
+## Third harmonic
+
+With the large-signal capacitances alone, the model read 2.7% (code 15) to 4.4% (code 0) above the
+core-and-buffer transients at tt. The tank voltage of those transients carries a third harmonic of
+9 to 11% of the fundamental (0.117 V against 1.105 V at code 0). Driving the whole core with the
+transient's own first, third and fifth harmonics at its frequency gave 1.733 pF per side at the
+fundamental, against 1.595 pF for the sinusoid alone and 1.741 pF that the coil needs at that
+frequency. So the harmonic mixes back into the fundamental current of the nonlinear blocks, mostly the
+pair, and adds about 8% to C.
+
+The model bench finds that harmonic from the blocks. At codes 0, 5, 10 and 15 it starts from the
+blocks' third-harmonic current under the sinusoid, drives the tank's admittance at 3 f (coil, linear
+parts and the blocks' own capacitance) to find the tank's third harmonic, drives the pair, the tuning
+network and the buffer with the fundamental and that harmonic, and corrects the harmonic by a Newton
+step on the current balance at 3 f. Two such steps are run. The change of the blocks' fundamental
+capacitance is the harmonic term of the code, interpolated between the four codes. At tt the
+harmonic settled at 0.118 V and 121 degrees at code 0, against 0.117 V and 119 degrees in the
+transient.
+
+Every input of the model comes from driven or small-signal runs of the blocks. The agreement bench's
+transients only judge it, and no parameter was fitted to them.
+
+## Agreement
+
+The agreement bench runs the core, coil, bias, buffer and clamp at each of the 16 codes at vtune 0.6 V
+(`benches/core_rig.spice`, the divider's input stage standing in for the divider), each from a settled
+bias, and compares the model's frequency with each.
+
+| corner | largest error | at code | swing law error (codes 0, 7, 15) | command |
+|---|---|---|---|---|
+| tt | 0.284% | 0 | 0.67% | `signoff sim signoff/puttank.toml agreement --corner tt --samples 0 -j 1` |
+| ss_hot | 0.285% | 7 | 1.64% | the same at ss_hot |
+| ff_cold | 0.336% | 0 | 0.92% | the same at ff_cold |
+
+These runs used 2 ps steps and 4 ns records for the block decks at tt, and 4 ps steps and 3.6 ns
+records at ss_hot and ff_cold. At tt the two settings gave frequencies within 0.02%, and the second
+halves the CPU time of the block decks (about 190 s a corner on one thread for both decks).
+
+Development steps on the agreement row at tt:
+1. Small-signal capacitances (AC of the same blocks): 2.820 GHz at code 0 against 2.650 GHz in the
+   transient (6.4%).
+2. Large-signal capacitances from sinusoidal drives: 2.767 GHz at code 0 (4.4%) and 2.391 GHz at
+   code 15 (2.7%).
+3. The third harmonic, two Newton steps at four codes: largest error 0.29% (code 0).
+
+## Limits of the model
+
+- The swing law and the harmonic term are taken at vtune 0.6 V and k = 1 and held for other vtune and k.
+- The tuning network and the buffer are driven with their sides in antiphase about a fixed mean, so the
+  tank's common-mode ripple at 2 f is left out for them.
+- The block decks run at 2.5 GHz; the harmonic decks at each code's own frequency.
+- At ff_cold the core-and-buffer transients of codes 0 to 2 lose the step at reltol 1e-3 and run again at
+  the sign-off options, as the whole macro did (transient bench note), so they take 40 to 50 s.
