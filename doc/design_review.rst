@@ -30,8 +30,8 @@ built yet names the pending row that stands for it.
      - blocking
      - 2.5 GHz centred near code 7.5 at vtune 0.6 V with the coil's R included; unit cell of
        about 38 fF per side; two coverage targets at every corner.
-     - rows coverage_top and coverage_bottom (amplitude bench); calibration_yield is pending
-       with the model.
+     - rows coverage_top and coverage_bottom (amplitude bench) and calibration_yield
+       (calibration bench: the RTL against the model, 500 draws) at every corner.
    * - R3
      - The varactor works in depletion, where its bare slope falls about 3.6 times across the
        window, so kvco_min and kvco_max cannot both pass.
@@ -40,8 +40,7 @@ built yet names the pending row that stands for it.
        varactor's source and drain moved to vss, so the channel never inverts and the curve no
        longer turns back at the top of vtune.
      - C-V and branch runs and the transient Kvco at four corners in the tuning note; rows
-       kvco_min, kvco_max and vtune_at_target, pending until the model's calibration picks the
-       code.
+       kvco_min, kvco_max and vtune_at_target at the code that the model's calibration picks.
    * - R4
      - Start-up and amplitude budgeted at 2.5 GHz, where the coil loses least; f0 without the
        pair's capacitance overstates the factor.
@@ -53,14 +52,17 @@ built yet names the pending row that stands for it.
      - A model without the coil's series R reads 1.7 to 2.3% high and picks a code about three
        steps off.
      - major
-     - omega^2 = 1/(LC) - (R/L)^2 with C from block AC runs.
-     - pending (R5 and agreement) until the model exists.
+     - omega^2 = 1/(LC) - (R/L)^2 in the model, with C from block runs.
+     - unit test of the law on a Q 5 tank (2 nH, 2.0 pF, 6.28 Ohm, 2.466 GHz), which fails with
+       a planted patch that drops R (tests/test_model.py); row agreement at every corner.
    * - R6
      - The vdd/2 clamp through 10 kOhm fights a live loop-filter drive and leaves vtune near
        0.29 or 0.91 V.
      - major
-     - The calibration logic raises hold while clamping, and the benches release the drive.
-     - row clamp_error (clamp bench) at every corner.
+     - The calibration logic raises hold while clamping, and the benches release the drive. The
+       model clamps at each corner's vdd/2.
+     - row clamp_error (clamp bench) at every corner; the calibration bench runs the model at the
+       corner's vdd.
    * - R7
      - With en low the divider's self-biased inverter rests at its trip point and draws current.
      - minor
@@ -128,8 +130,11 @@ Each names the run that covers it.
    * - L4
      - Small-signal capacitances put the model 1.5 to 3% high.
      - major
-     - Waits for the model, which takes large-signal capacitances from driven block transients.
-     - pending with the model (rows agreement and model).
+     - The model takes large-signal capacitances from block transients driven at four swings, a
+       swing law per code from the blocks' conductance balance, and the capacitance that the tank's
+       third harmonic (about 10% of the fundamental) adds, from a balance at 3 f on the same blocks
+       (model note).
+     - rows agreement and swing_law (agreement bench) at every corner.
    * - L5
      - On the kit's RF card the first landing's 26-finger varactors lost most of their capacitance
        and Q, and its band, start-up and tuning all broke (RF card note).
@@ -152,7 +157,8 @@ Each names the run that covers it.
        transmission gate while clamp is high, so the gates settle within the 2 us wait. Every
        transient bench starts from a settled gate bias and prints its frequency drift.
      - rows settle_vvar, settle_gate and clamp_error at every corner; gate_error_mv and drift_hz
-       printed by every transient bench.
+       printed by every transient bench, the agreement bench's 16 transients included; the model's
+       driven block runs start their slow gates settled in the same way.
    * - L8
      - coverage_bottom read 2.3848 GHz against 2.39 GHz at ff, 85 C and 1.08 V.
      - minor

@@ -28,7 +28,9 @@ cross-coupled pair and the varactors) are simulated on the kit's RF card (rfmode
 ## Results
 
 Figures come from the `signoff run` of both configurations in one `.ci/run` on a clean clone with an
-empty HOME on 2026-12-25 (14 minutes on 8 cores; `SIGNOFF PASS core`, `SIGNOFF OPEN puttank`). Each
+empty HOME on 2026-12-25, of commit 945b753 (28 minutes on 8 cores; `SIGNOFF PASS core`,
+`SIGNOFF OPEN puttank` with kvco_min the one row missed). `doc/datasheet.md` carries the same run's
+figures with their margins, the tuning curves, the phase-noise estimate and power by block. Each
 row holds its worst over the corners tt, ss_hot, ss_cold and ff_cold, or over 10 fixed-seed mismatch
 samples where the row says so. Every bench simulates the drawn pair, tuning network and bank through
 their extracted view, with the bias, buffer, divider, clamp and coil from their schematics, since
@@ -45,12 +47,16 @@ periodic noise analysis (phase noise note).
 | startup_mismatch | at least 2 | 2.969 | tt, 10 samples | extracted core | met |
 | amplitude: differential peak at the buffer input | at least 0.6 V | 0.863 V | ss_hot | extracted core | met |
 | amplitude_mismatch | at least 0.6 V | 1.007 V | tt, 10 samples | extracted core | met |
-| kvco_min | at least 70 MHz/V | 65.4 MHz/V | ff_cold (70.2 at tt, 71.9 at ss_hot, 77.0 at ss_cold) | extracted core | missed, pending |
+| kvco_min, at the model's calibrated code | at least 70 MHz/V | 65.4 MHz/V | ff_cold (70.2 at tt, 71.9 at ss_hot, 77.0 at ss_cold) | extracted core | missed, pending |
 | kvco_max | at most 150 MHz/V | 148.2 MHz/V | ss_cold | extracted core | met |
-| vtune_at_target | 0.3 to 0.9 V | 0.506 to 0.534 V | ss_cold, tt | extracted core | met at the bench's own code |
+| vtune_at_target | 0.3 to 0.9 V | 0.506 to 0.534 V | ss_cold, tt | extracted core | met |
 | phase_noise (estimate) | at most -108 dBc/Hz | -109.33 dBc/Hz | ff_cold | extracted core | met |
 | power | at most 8.5 mW | 7.34 mW | tt | extracted core | met |
-| calibration_yield, agreement, logic_bench, logic_slack, logic_route | | |  | | not built, pending |
+| calibration_yield: 500 draws of k, 3.3% sigma | at least 99% | 99.8% | ff_cold (100% elsewhere) | model | met |
+| agreement: 16 codes at vtune 0.6 V | at most 0.4% | 0.340% | ss_cold (0.281 tt, 0.285 ss_hot, 0.336 ff_cold) | model against extracted core | met |
+| logic_bench: calibration testbench, reset test, d_cosim run | no failure | 0 | one corner | RTL | met |
+| logic_slack: setup and hold, slow and fast, 5% derate | at least 0 ns | 0.105 ns | fast, hold | routed logic | met |
+| logic_route: violations after detailed routing | none | 0 | | routed logic | met |
 | phase_noise_stretch (stretch) | at most -114 dBc/Hz | -109.33 dBc/Hz | ff_cold | extracted core | missed |
 | pushing (stretch) | at most 30 MHz/V | 270.7 MHz/V | ss_cold | extracted core | missed |
 
@@ -59,6 +65,7 @@ Rows of the project's own configuration, from the design review:
 | row | limit | worst | where | source | status |
 |---|---|---|---|---|---|
 | coverage_top: code 0 at vtune 0.85 V | at least 2.61 GHz | 2.628 GHz | ff_cold | extracted core | met |
+| swing_law: model swing against transistors at codes 0, 7, 15 | at most 5% | 1.64% | ss_hot | model against extracted core | met |
 | coverage_bottom: code 15 at vtune 0.35 V | at most 2.39 GHz | 2.309 GHz | ff_cold | extracted core | met |
 | coverage_bottom_hot_low: the same at ff, 85 C, vdd 1.08 V | at most 2.39 GHz | 2.379 GHz | ff_cold at 85 C, 1.08 V | extracted core | met |
 | clamp_error after 2 us | at most 10 mV | 3.67 mV | ss_cold | extracted core | met |
@@ -85,13 +92,36 @@ are not drawn. The view is Magic's extraction with the parallel fingers of each 
 one instance with m (`make views`, layout note). `signoff/core.toml` holds the cells to the kit's
 DRC deck and LVS and runs the start-up row on them.
 
-Two planted faults run in CI, each a patch that signoff applies to a copy. In `signoff/core.toml`,
-`tests/faults/pair_gate_on_own_rail.patch` takes the gates of the pair's NMOS half to their own
-drains in the layout script, and LVS must refuse the pair. In `signoff/puttank.toml`,
-`tests/faults/pmos_coupling_same_side.patch` wires the PMOS coupling capacitors from the same side of
-the tank in the layout script and the schematic alike, so LVS still matches, and the startup row must
-fail. Its faulted run read a start-up factor of -0.25 at ss_hot (`signoff run signoff/puttank.toml
---only faults`, stopped after the faulted run had finished).
+Four planted faults run in CI, each a patch that signoff applies to a copy, and the CI run above
+passed all four (faults check of each configuration).
+
+| patch | configuration | what it plants | must fail |
+|---|---|---|---|
+| `tests/faults/pair_gate_on_own_rail.patch` | core | the NMOS gates of the pair on their own drains, in the layout script | LVS |
+| `tests/faults/pmos_coupling_same_side.patch` | puttank | the PMOS coupling capacitors from the same side of the tank, in the layout script and the schematic, so LVS still matches | startup |
+| `tests/faults/coil_half_mistyped.patch` | puttank | one half of the coil entered as 2.2 nH, which moves the model's L | calibration_yield |
+| `tests/faults/neighbour_compare_reversed.patch` | puttank | the neighbour compare of the calibration logic taken the wrong way | logic_bench |
+
+The coil fault's faulted run read a calibration yield of 93.2% at ff_cold (`signoff sim
+signoff/puttank.toml calibration --corner ff_cold` on a patched copy), and the logic fault's 26
+failures. A fifth patch, `tests/faults/law_without_r.patch`, drops the coil's series R from the model's
+law, and the unit test of the law (`tests/test_model.py`, a Q 5 tank of 2 nH, 2.0 pF and 6.28 Ohm at
+2.466 GHz) must fail on it.
+
+## Model and calibration logic
+
+`model/` is a real-number SystemVerilog model of the macro (law, divider, clamp), with its parameters for
+one corner written by `puttank/model.py` from block runs of the drawn and schematic cells: AC runs of the
+bank, coil and wire loads, and transients of the tuning network, pair and buffer input driven at four
+swings, with the tank's third harmonic found by a balance at 3 f on the same blocks (model note). The
+agreement bench holds the model to 16 core-and-buffer transients a corner, the calibration bench runs
+the calibration logic in Icarus against the model over 500 draws of k, and the tuning bench takes its
+code from that calibration with k = 1.
+
+`rtl/puttank_cal.sv` is the calibration logic (logic note). The logic bench runs its self-checking
+testbench and reset test in Icarus, and one d_cosim run in ngspice against an XSPICE VCO and divider.
+`benches/flow.sh` runs it through OpenROAD-flow-scripts on ihp-sg13g2 at the slow and fast corners with
+a 5% derate, routed (flow note); the flow's `make lvs` is not used, since it fails as installed.
 
 The specification also asks for two rule scripts of the project's own (LU.b and the wide-line
 spacing rules). They are not written. signoff's DRC runs the kit's deck, whose latch-up table holds
@@ -174,22 +204,26 @@ everything that failed is on the pending list.
 
 ## Budgets
 
-Power at tt from the whole bench is 7.34 mW (limit 8.5 mW). The tail takes 4.0 mA (start-up bench),
-the buffer about 1.0 mA and the divider 0.44 mA (crossing and block runs); the rest is the bias, the
-copy of the divider's input on outn and the clamp.
+Power at tt from the whole bench is 7.34 mW (limit 8.5 mW): 4.74 mW in the core's tail (3.95 mA,
+start-up bench), 1.80 mW in the bias, buffer, clamp and the buffer's dummy load, 0.71 mW on vddd in the
+divider and bank drivers, and 0.09 mW in the reference (datasheet, power).
 
 CPU time of each ngspice run, as the benches print it (`cpu_s_NAME`), least to greatest over the four
-corners. The CI column is from the same CI run, with eight runs sharing the cores. The alone column is
-from `signoff sim ... -j 1 --samples 0` with no other run on the machine (transient bench note).
+corners, from the CI run above, with many runs sharing the cores. The alone column is from
+`signoff sim ... -j 1 --samples 0` with no other run on the machine (transient bench and model notes).
+A run repeated at the sign-off options after a lost step prints the CPU time of its second run only.
 
 | run | CI | alone | budget |
 |---|---|---|---|
-| amplitude bench, one deck of two macros (6 ns first run, 16 ns measured run) | 79 to 180 s | 82.6 s at tt | 30 s a core-and-buffer transient: missed |
-| pushing bench, one deck of two macros | 84 to 102 s | | |
-| whole bench, one macro (6 ns first run, 80 ns measured run) | 95 to 264 s a run, two runs a corner | 104.5 and 118.2 s at ss_cold, 124.0 and 250.1 s at ff_cold | 120 s a whole-macro transient: missed |
-| tuning bench, ten runs of one macro | 28 to 45 s a run, 323 to 408 s a corner | 369 s at tt, trial configuration | |
-| phase noise bench, the offset deck of five cores with buffer | 167 to 210 s | 184 s at tt, trial configuration | |
-| the whole `.ci/run` | 14 minutes of wall time, 100 minutes of CPU time | | 30 minutes on 8 cores: met |
+| amplitude bench, one deck of two macros (6 ns first run, 16 ns measured run) | 79 to 169 s | 82.6 s at tt | 30 s a core-and-buffer transient: missed |
+| pushing bench, one deck of two macros | 81 to 99 s | | |
+| whole bench, one macro (6 ns first run, 80 ns measured run) | 89 to 233 s a run, two runs a corner | 104.5 and 118.2 s at ss_cold, 124.0 and 250.1 s at ff_cold | 120 s a whole-macro transient: missed |
+| agreement bench, one core-and-buffer transient a code (16 a corner) | 20 to 52 s; the largest of each corner 34 to 52 s | 23 to 25 s at tt | 30 s a core-and-buffer transient: missed under load and at ff_cold codes 0 to 2 |
+| model block runs (four driven decks, the AC deck and two harmonic decks), in each of the agreement, calibration and tuning benches | 188 to 340 s a corner | 189 s at tt, beside one other bench | |
+| tuning bench, seven runs of one macro after the model's runs | 29 to 53 s a run | | |
+| phase noise bench, the offset deck of five cores with buffer | 155 to 246 s | 184 s at tt, trial configuration | |
+| flow bench, ORFS | 105 s of CPU, 219 s of wall time | 98 s | |
+| the whole `.ci/run` | 28 minutes of wall time, 189 minutes of CPU time | | 30 minutes on 8 cores: met |
 
 The oscillator runs take reltol 1e-3 and the folded view of the drawn cells. The code 0 runs at
 ff_cold lose the step at that tolerance and run again at the sign-off options. Run alone, the whole

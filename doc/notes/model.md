@@ -61,14 +61,22 @@ The agreement bench runs the core, coil, bias, buffer and clamp at each of the 1
 (`benches/core_rig.spice`, the divider's input stage standing in for the divider), each from a settled
 bias, and compares the model's frequency with each.
 
-| corner | largest error | at code | swing law error (codes 0, 7, 15) | command |
+| corner | largest error | at code | swing law error (codes 0, 7, 15) | calibration yield |
 |---|---|---|---|---|
-| tt | 0.284% | 0 | 0.67% | `signoff sim signoff/puttank.toml agreement --corner tt --samples 0 -j 1` |
-| ss_hot | 0.285% | 7 | 1.64% | the same at ss_hot |
-| ff_cold | 0.336% | 0 | 0.92% | the same at ff_cold |
+| tt | 0.281% | 0 | 0.80% | 100% |
+| ss_hot | 0.285% | 7 | 1.64% | 100% |
+| ss_cold | 0.340% | 7 | 1.43% | 100% |
+| ff_cold | 0.336% | 0 | 0.92% | 99.8% (one draw at k = 1.102, 3.1 sigma heavy, tops out at 2.496 GHz) |
 
-These runs used 2 ps steps and 4 ns records for the block decks at tt, and 4 ps steps and 3.6 ns
-records at ss_hot and ff_cold. At tt the two settings gave frequencies within 0.02%, and the second
+The table is from the CI run of commit 945b753 on 2026-12-25. The model's frequency is below the
+transistors' at ff_cold at every code (-0.21 to -0.34%), and above them at ss_hot and ss_cold, most at
+codes 5 to 8 (up to +0.34% at code 7 at ss_cold). Those codes lie between the harmonic runs at codes 5
+and 10, across the b3 boundary, where the harmonic term is interpolated. The ss_cold margin to 0.4% is
+0.06%; harmonic runs at codes 7 and 8 would be the next step if it shrinks.
+
+Before that run, the same bench alone (`signoff sim signoff/puttank.toml agreement --corner C --samples 0
+-j 1`) gave 0.284% at tt with 2 ps steps and 4 ns records for the block decks, and 0.285% at ss_hot,
+0.340% at ss_cold and 0.336% at ff_cold with the present 4 ps steps and 3.6 ns records. At tt the two settings gave frequencies within 0.02%, and the second
 halves the CPU time of the block decks (about 190 s a corner on one thread for both decks).
 
 Development steps on the agreement row at tt:

@@ -235,6 +235,12 @@ The drawn cells lower the band (code 0 by about 1.3%), so the search lands one c
 corner, and kvco_min rises by 4 to 5 MHz/V. It still misses at ff_cold, and kvco_max is now 1.8 MHz/V
 inside its limit at ss_cold.
 
+The tuning bench now takes its code from the calibration logic run against the model of the corner with
+k = 1, in place of its own search on transistor runs. In the CI run of commit 945b753 the model picked
+the same code at every corner (6, 7, 6 and 5), so the four figures of each corner are unchanged. The
+model put 2.5 GHz at vtune 0.35 to 0.85 V at every corner, and the transistor curve crosses it at
+0.506 to 0.534 V.
+
 ## Runs
 
 Every figure above is on the schematic. For these runs the four pair transistors (Xmn1, Xmn2, Xmp1,
