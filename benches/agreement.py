@@ -39,11 +39,9 @@ def main():
     directory = Path(os.environ["SIGNOFF_DIR"])
     with ThreadPoolExecutor(WORKERS) as pool:
         runs = [pool.submit(transient, code, directory) for code in CODES]
-        parameters = model.parameters(directory)
+        parameters, path = model.written(directory)
         transistors = [run.result() for run in runs]
 
-    path = directory / "model.txt"
-    parameters.write(path)
     predicted = model.frequencies(path, [(code, VTUNE_V, 1.0) for code in CODES], directory)
 
     errors = []

@@ -108,20 +108,15 @@ module puttank_tank (
     fraction = step < 0 ? 0.0 : step > 1 ? 1.0 : step;
   endfunction
 
-  function automatic real pair(input real swing);
+  // the pair's capacitance, or the buffer input's
+  function automatic real on_swing(input bit of_buffer, input real swing);
     int s;
-    real t;
+    real t, low, high;
     s = below(swing, 1);
     t = fraction(swing, 1, s);
-    pair = pair_c[s] + t * (pair_c[s + 1] - pair_c[s]);
-  endfunction
-
-  function automatic real buffer(input real swing);
-    int s;
-    real t;
-    s = below(swing, 1);
-    t = fraction(swing, 1, s);
-    buffer = buffer_c[s] + t * (buffer_c[s + 1] - buffer_c[s]);
+    low = of_buffer ? buffer_c[s] : pair_c[s];
+    high = of_buffer ? buffer_c[s + 1] : pair_c[s + 1];
+    on_swing = low + t * (high - low);
   endfunction
 
   function automatic real tuning(input bit section, input real volts, input real swing);
@@ -143,7 +138,7 @@ module puttank_tank (
   function automatic real tank_capacitance(input logic [3:0] code, input real volts);
     real swing, c;
     swing = swing_of_code[code];
-    c = fixed_c + tuning(code[3], volts, swing) + pair(swing) + buffer(swing) + harmonic_of_code[code];
+    c = fixed_c + tuning(code[3], volts, swing) + on_swing(0, swing) + on_swing(1, swing) + harmonic_of_code[code];
     for (int i = 0; i < 4; i++) c += (1 << i) * (code[i] ? unit_on[i] : unit_off[i]);
     tank_capacitance = c;
   endfunction

@@ -423,6 +423,15 @@ def frequencies(path, points, directory):
     return [float(fields[4]) for fields in found]
 
 
+def written(directory):
+    """Parameters of this corner from its block runs, and the file that the model reads them from."""
+    directory = Path(directory)
+    found = parameters(directory)
+    path = directory / "model.txt"
+    found.write(path)
+    return found, path
+
+
 def calibrations(path, draws, vdd, directory):
     """The calibration RTL against the model for each k of draws; returns (k, code, f at 0.35 V, f at 0.85 V, held)."""
     directory = Path(directory)
