@@ -7,7 +7,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from puttank import model, oscillator
 from puttank.model import ModelError
 from puttank.ngspice import SimulationError
-from puttank.waveform import WaveformError, differential, fundamental_peak, measure, read_wrdata
+from puttank.waveform import WaveformError, differential, fundamental_peak, measure
 
 VTUNE_V = 0.6
 CODES = range(16)
@@ -19,16 +19,10 @@ WORKERS = 2
 
 def transient(code, directory):
     """Core, coil, bias and buffer on transistors at one code, from a settled bias."""
-    name = f"core_c{code}"
     label = f"c{code}"
-    output = directory / f"{name}.txt"
-    output.unlink(missing_ok=True)
     probes = [f"v(x{label}.tp)", f"v(x{label}.tn)"]
-    figures = oscillator.run_settled(
-        name, lambda reltol: oscillator.settled_deck({label: f"code={code} vt={VTUNE_V}"}, probes, oscillator.STOP_S,
-                                                     output.name, rig="core_rig", path="", reltol=reltol),
-        directory, RIG)
-    time, columns = read_wrdata(output)
+    figures, (time, columns) = oscillator.settled_run(f"core_{label}", {label: f"code={code} vt={VTUNE_V}"}, probes,
+                                                      directory=directory, rig="core_rig", path="", includes=RIG)
     signal = differential(columns, *probes)
     result = measure(time, signal, settle=oscillator.SETTLE_S, min_cycles=20)
     swing = fundamental_peak(time, signal, settle=oscillator.SETTLE_S)
@@ -53,7 +47,6 @@ def main():
         print(f"error_pct_c{code} = {error:.4f}")
         print(f"drift_hz_c{code} = {result.drift_hz:.6g}")
         print(f"swing_v_c{code} = {swing:.6g}")
-        print(f"cpu_s_c{code} = {cpu:.1f}")
     print(f"max_error_pct = {max(errors):.4f}")
 
     swing_errors = []

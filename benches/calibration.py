@@ -16,7 +16,7 @@ SEED = 1
 
 def main():
     directory = Path(os.environ["SIGNOFF_DIR"])
-    parameters, path = model.written(directory)
+    _, path = model.written(directory)
 
     draws = 1 + SIGMA * np.random.default_rng(SEED).standard_normal(DRAWS)
     results = model.calibrations(path, draws, float(os.environ["SIGNOFF_VDD"]), directory)

@@ -18,7 +18,7 @@ WORKERS = 3
 def main():
     # the code that the calibration logic picks on the model of this corner, with the tank as drawn (k = 1)
     directory = Path(os.environ["SIGNOFF_DIR"])
-    parameters, path = model.written(directory)
+    _, path = model.written(directory)
     _, code, low, high, _ = model.calibrations(path, [1.0], float(os.environ["SIGNOFF_VDD"]), directory)[0]
     print(f"code = {code}")
     print(f"model_frequency_hz_v350 = {low:.9g}")

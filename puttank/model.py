@@ -10,13 +10,13 @@ import numpy as np
 
 from puttank import ngspice
 from puttank.ngspice import ROOT, SimulationError
-from puttank.waveform import WaveformError, read_wrdata
+from puttank.waveform import WaveformError, complex_amplitude, read_wrdata
 
 # GRIDS
 SWINGS_V = (0.7, 0.95, 1.2, 1.45)  # differential peak at the tank
 VTUNES_V = (0.3, 0.45, 0.6, 0.75, 0.9)
 DRIVE_HZ = 2.5e9
-BIT_CODES = (0, 1, 2, 4, 8, 15)
+BIT_CODES = (0, 1, 2, 4, 8)
 HARMONIC_CODES = (0, 5, 10, 15)
 HARMONIC_STEPS = 2
 
@@ -195,9 +195,7 @@ def harmonic(time, values, frequency, n=1):
     if periods < 4:
         raise ModelError(f"only {periods} periods of the drive in the record")
     inside = time >= time[-1] - periods * period - 1e-15
-    t, v = time[inside], values[inside]
-    product = v * np.exp(-2j * np.pi * n * frequency * t)
-    return np.sum((product[1:] + product[:-1]) * np.diff(t)) / (t[-1] - t[0])
+    return complex_amplitude(time[inside], values[inside], n * frequency)
 
 
 class Response(NamedTuple):
@@ -240,7 +238,6 @@ class Parameters:
         self.unit_on = [self.unit_off + (bank[1 << bit][1] - bank[0][1]) / (1 << bit) for bit in range(4)]
         self.unit_g_off = bank[0][0] / 15
         self.unit_g_on = [self.unit_g_off + (bank[1 << bit][0] - bank[0][0]) / (1 << bit) for bit in range(4)]
-        self.bank_c15 = bank[15][1]
 
         def table(label):
             found = driven[label]
@@ -299,14 +296,14 @@ class Parameters:
             low, high = (middle, high) if self.conductance(code, vtune, middle) < 0 else (low, middle)
         return (low + high) / 2
 
-    def tank_admittance(self, code, frequency, capacitance):
+    def tank_admittance(self, frequency, capacitance):
         """Per-side admittance of the coil and a capacitance at frequency."""
         omega = 2 * np.pi * frequency
         return 1 / (self.coil_r + 1j * omega * self.coil_l) + 1j * omega * capacitance
 
-    def third_harmonic(self, code, vtune, frequency, third_current, capacitance):
+    def third_harmonic(self, frequency, third_current, capacitance):
         """Third harmonic of the tank voltage that the blocks' third-harmonic current drives into the tank."""
-        return -third_current / self.tank_admittance(code, 3 * frequency, capacitance)
+        return -third_current / self.tank_admittance(3 * frequency, capacitance)
 
     def write(self, path):
         lines = [f"coil_l_h {self.coil_l:.9e}", f"coil_r_ohm {self.coil_r:.9e}", f"fixed_f {self.fixed_c:.9e}"]
@@ -367,7 +364,7 @@ def parameters(directory=None):
         frequency = found.frequency(code, 0.6, swing)
         capacitance = found.capacitance(code, 0.6, swing)
         current = found.nonlinear(code, 0.6, swing, 2)
-        thirds[code] = found.third_harmonic(code, 0.6, frequency, current, capacitance)
+        thirds[code] = found.third_harmonic(frequency, current, capacitance)
     for step in range(HARMONIC_STEPS):
         table = {}
         for code in HARMONIC_CODES:
@@ -382,14 +379,16 @@ def parameters(directory=None):
             current = sum(results[label].third for label in labels)
             # Newton step with the blocks' own capacitance as their admittance at 3 f
             frequency = found.frequency(code, 0.6, swing)
-            residual = current + found.tank_admittance(code, 3 * frequency, found.linear_capacitance(code)) * thirds[code]
-            total = found.tank_admittance(code, 3 * frequency, found.capacitance(code, 0.6, swing))
+            residual = current + found.tank_admittance(3 * frequency, found.linear_capacitance(code)) * thirds[code]
+            total = found.tank_admittance(3 * frequency, found.capacitance(code, 0.6, swing))
             print(f"third_v_c{code}_{step} = {abs(thirds[code]):.5f}")
             print(f"third_deg_c{code}_{step} = {np.degrees(np.angle(thirds[code])):.2f}")
             print(f"harmonic_f_c{code}_{step} = {corrections[-1]:.5e}")
             thirds[code] = thirds[code] - residual / total
         found.harmonic_c = np.interp(range(16), HARMONIC_CODES, corrections)
     return found
+
+
 # THE MODEL IN ICARUS
 
 def icarus(name, sources, arguments, directory):

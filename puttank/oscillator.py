@@ -82,13 +82,13 @@ def rig_settings(code, vtune, *rest):
     return settings + (f" dvdd={rest[0]}" if rest else "")
 
 
-def settled_run(name, cases, probes, stop=STOP_S, directory=None):
+def settled_run(name, cases, probes, stop=STOP_S, directory=None, rig="rig", path="xdut.", includes=INCLUDES):
     """Run cases from a settled bias; returns the printed figures and the wrdata record of probes."""
     directory = Path(directory or os.environ["SIGNOFF_DIR"])
     output = directory / f"{name}.txt"
     output.unlink(missing_ok=True)
-    figures = run_settled(name, lambda reltol: settled_deck(cases, probes, stop, output.name, reltol=reltol),
-                          directory, INCLUDES)
+    figures = run_settled(name, lambda reltol: settled_deck(cases, probes, stop, output.name, rig, path, reltol),
+                          directory, includes)
     print(f"cpu_s_{name} = {figures['cpu_s']:.1f}")
     return figures, read_wrdata(output)
 

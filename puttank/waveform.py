@@ -161,6 +161,12 @@ def measure(time, signal, settle=0.0, min_cycles=20, threshold=None):
     )
 
 
+def complex_amplitude(time, signal, frequency):
+    """Fourier coefficient at frequency over the samples given, which should span whole periods."""
+    product = np.asarray(signal) * np.exp(-2j * np.pi * frequency * np.asarray(time))
+    return np.sum((product[1:] + product[:-1]) * np.diff(time)) / (time[-1] - time[0])
+
+
 def fundamental_peak(time, signal, settle=0.0, min_cycles=20):
     """Amplitude of the fundamental over the whole cycles after settle, at the measured frequency."""
     result = measure(time, signal, settle=settle, min_cycles=min_cycles)
@@ -169,9 +175,7 @@ def fundamental_peak(time, signal, settle=0.0, min_cycles=20):
     kept = time >= settle
     rises = crossings(time[kept], signal[kept], (signal[kept].min() + signal[kept].max()) / 2)
     span = (time >= rises[0]) & (time <= rises[-1])
-    t, v = time[span], signal[span]
-    product = v * np.exp(-2j * np.pi * result.frequency_hz * t)
-    return float(abs(np.sum((product[1:] + product[:-1]) * np.diff(t)) / (t[-1] - t[0])))
+    return float(abs(complex_amplitude(time[span], signal[span], result.frequency_hz)))
 
 
 def duty_cycle(time, signal, settle=0.0, min_cycles=20, threshold=None):
