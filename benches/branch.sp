@@ -1,7 +1,6 @@
 * tuning branch admittance at 2.5 GHz against vtune
 
 .param vcm = 0.45
-.param section = 0
 
 * TANK DRIVE
 * Y is taken at the pins, so the 25 Ohm source resistance does not enter the result.
@@ -17,14 +16,12 @@ Iref vdd iref 100u
 Ven en 0 {vddd}
 Vcl clamp 0 0
 Xbias iref en clamp vtg vbp vvar ibuf vdd 0 bias
-* section switched by b3, parked unless run with --at section=1
 Vddd vddd 0 {vddd}
-Vb3 b3 0 {section * vddd}
 Vtune vtunesrc 0 dc 0
 Rtune vtunesrc vtune 1k
 Ctune vtune 0 10p
 
-Xdut tp tn vtune vvar 0 b3 vddd clamp tuning
+Xdut tp tn vtune vvar 0 vddd clamp tuning
 
 
 .control

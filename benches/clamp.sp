@@ -16,8 +16,8 @@ Cvh vhigh 0 20p
 * varactor wells load vtune as in the core; tank and gate bias held at their DC levels
 Vtank tank 0 0.5
 Vvar vvar 0 0.8
-Xtl tank tank vlow vvar 0 0 vddd clamp tuning
-Xth tank tank vhigh vvar 0 0 vddd clamp tuning
+Xtl tank tank vlow vvar 0 vddd clamp tuning
+Xth tank tank vhigh vvar 0 vddd clamp tuning
 
 * The RF card's charge states hold the step near 6 ps at the default charge tolerance, which made
 * this microsecond run take 15 minutes. At 1 pC a 20 ns clamp run at tt read vtune within 0.1 mV of the default.

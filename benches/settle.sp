@@ -15,7 +15,7 @@ Vddp vddp 0 {vdd}
 Xpair tank tank vtg vbp vddp 0 pair
 Vtune vtune 0 0.6
 Vddd vddd 0 {vddd}
-Xtuning tank tank vtune vvar 0 0 vddd clamp tuning
+Xtuning tank tank vtune vvar 0 vddd clamp tuning
 Xbuf tank tank outp outn ibuf en vdd vddd 0 buffer
 
 * The RF card's charge states hold the step near 6 ps at the default charge tolerance, which made

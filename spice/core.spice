@@ -1,6 +1,6 @@
 .subckt core tp tn vtg vbp vtune vvar b0 b1 b2 b3 clamp vdd vddd vss
 Xpair tp tn vtg vbp vdd vss pair
-Xtuning tp tn vtune vvar vss b3 vddd clamp tuning
+Xtuning tp tn vtune vvar vss vddd clamp tuning
 Xbank tp tn b0 b1 b2 b3 vddd vss bank
 
 * ESTIMATED WIRE LOADS
