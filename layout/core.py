@@ -25,21 +25,17 @@ TAIL_CAP, COUPLING_CAP = 20.0, 24.0
 BIAS_R_W, BIAS_R_L = 0.5, 2.4
 
 # TUNING SIZES
-COUPLING_CAP_TUNING, COUPLING_CAP_SECTION, TRIM_CAP = 28.0, 12.0, 10.4
+COUPLING_CAP_TUNING, TRIM_CAP = 28.0, 10.4
 VARACTOR_W, VARACTOR_L = 8.0, 1.0  # one finger
-VARACTOR_MAIN, VARACTOR_SECTION = 28, 4  # each side
+VARACTORS = 28  # each side
 ROW_FINGERS = 14
 GATE_R_W, GATE_R_L, GATE_R_SEGMENTS = 0.5, 202.0, 4  # rhigh, drawn as four straight segments in series
 SMALL_W, SMALL_L = {"nmos": 0.5, "pmos": 1.0}, 0.13
 # left stripe, right stripe and gate of the nmos and the pmos in each column of switches
 SWITCH_COLUMNS = [
-    (-10.5, ("vsection", "gp2", "clamp"), ("vsection", "gp2", "clampb")),
-    (-7.0, ("vvar", "gp", "clamp"), ("vvar", "gp", "clampb")),
-    (-3.5, ("vss", "b3b", "b3"), ("vddd", "b3b", "b3")),
-    (0.0, ("vss", "vsection", "b3b"), ("vvar", "vsection", "b3b")),
-    (3.5, ("vss", "clampb", "clamp"), ("vddd", "clampb", "clamp")),
-    (7.0, ("vvar", "gn", "clamp"), ("vvar", "gn", "clampb")),
-    (10.5, ("vsection", "gn2", "clamp"), ("vsection", "gn2", "clampb")),
+    (-4.4, ("vvar", "gp", "clamp"), ("vvar", "gp", "clampb")),
+    (-0.9, ("vss", "clampb", "clamp"), ("vddd", "clampb", "clamp")),
+    (2.6, ("vvar", "gn", "clamp"), ("vvar", "gn", "clampb")),
 ]
 
 # PLACEMENT
@@ -81,11 +77,10 @@ def device_requests():
             mos(kind, width * ng, l, ng)
     for side in (TAIL_CAP, COUPLING_CAP):
         requests.append((cap_name(side), "cmim", {"w": f"{side:g}u", "l": f"{side:g}u"}))
-    for count in (ROW_FINGERS, VARACTOR_SECTION):
-        mos("pmos", VARACTOR_W * count, VARACTOR_L, count)
+    mos("pmos", VARACTOR_W * ROW_FINGERS, VARACTOR_L, ROW_FINGERS)
     for kind, w in SMALL_W.items():
         mos(kind, w, SMALL_L)
-    for side in (COUPLING_CAP_TUNING, COUPLING_CAP_SECTION, TRIM_CAP):
+    for side in (COUPLING_CAP_TUNING, TRIM_CAP):
         requests.append((cap_name(side), "cmim", {"w": f"{side:g}u", "l": f"{side:g}u"}))
     segment = GATE_R_L / GATE_R_SEGMENTS
     requests.append(("resistor_gate", "rhigh", {"w": f"{GATE_R_W:g}u", "l": f"{segment:g}u", "b": "0"}))
@@ -543,25 +538,21 @@ def tuning(devices):
     outer = TUNING_INNER + width
     y_var = COUPLING_CAP_TUNING + 3.0
     pitch = VARACTOR_W + 2.2
-    rows = [("main", ROW_FINGERS)] * (VARACTOR_MAIN // ROW_FINGERS) + [("section", VARACTOR_SECTION)]
-    top = y_var + (len(rows) - 1) * pitch
-    main_line, section_line = outer + 11.0, outer + 12.5
-    y_section = -4.0 - COUPLING_CAP_SECTION
+    rows = VARACTORS // ROW_FINGERS
+    top = y_var + (rows - 1) * pitch
+    line = outer + 11.0
+    y_trim = -4.65 - TRIM_CAP
+    y_strap = y_trim - 1.45
 
     # VARACTORS
-    for r, (group, count) in enumerate(rows):
+    for r in range(rows):
         y = y_var + r * pitch
-        line = main_line if group == "main" else section_line
         for side in (-1, 1):
-            x0, x1 = varactor_row(d, count, side * TUNING_INNER, y, side)
+            x0, x1 = varactor_row(d, ROW_FINGERS, side * TUNING_INNER, y, side)
             d.box(METAL[1], x0 if side > 0 else x1, y + VARACTOR_W + 0.27, side * line, y + VARACTOR_W + 0.57)
             d.via(side * line, y + VARACTOR_W + 0.42, 1, 2)
             for x in (x0 - 1.1, x1 + 1.1):
                 d.via(x, y + 0.5, 1, 2)
-            if count < ROW_FINGERS:
-                tie = x1 + 1.1 if side > 0 else x0 - 1.1
-                d.box(METAL[1], tie, y + 0.3, side * (outer + 1.1), y + 0.7)
-                d.via(side * (outer + 1.1), y + 0.5, 1, 2)
         d.box(METAL[1], -outer, y - 0.9, outer, y - 0.5)
         d.via(0.0, y - 0.7, 1, 2)
     d.box(NWELL, -outer - 3.1, y_var - 1.5, outer + 3.1, top + VARACTOR_W + 0.31)
@@ -575,13 +566,11 @@ def tuning(devices):
 
     # COUPLING AND TRIM CAPACITORS
     # bottom plates face the tank, top plates carry the varactor gates; the trim is the other way round
-    x_section = COUPLING_CAP_TUNING + 2.0 - COUPLING_CAP_SECTION
     for side, net in ((-1, "tp"), (1, "tn")):
         def left_edge(x, size):
             return x if side > 0 else -x - size
         d.place(cap_name(COUPLING_CAP_TUNING), left_edge(2.0, COUPLING_CAP_TUNING), 0.0)
-        d.place(cap_name(COUPLING_CAP_SECTION), left_edge(x_section, COUPLING_CAP_SECTION), y_section)
-        d.place(cap_name(TRIM_CAP), left_edge(2.0, TRIM_CAP), -4.65 - TRIM_CAP)
+        d.place(cap_name(TRIM_CAP), left_edge(2.0, TRIM_CAP), y_trim)
         d.port(net, 5, side * 4.0, -3.5, side * (COUPLING_CAP_TUNING + 2.0), -0.5)
 
         # trim top plate up to the tank plate
@@ -589,35 +578,28 @@ def tuning(devices):
         d.via(side * 7.0, -2.5, 5, 6)
 
         # trim bottom plate down to vss
-        d.box(METAL[5], side * 5.5, -17.0, side * 7.5, -4.65 - TRIM_CAP)
-        d.via(side * 6.5, -16.5, 2, 5)
+        d.box(METAL[5], side * 5.5, y_strap - 0.5, side * 7.5, y_trim)
+        d.via(side * 6.5, y_strap, 2, 5)
 
-        # gate lines onto the top plates
-        for line, y_plate, inner in ((main_line, COUPLING_CAP_TUNING / 2, 2.0 + COUPLING_CAP_TUNING - 3.0),
-                                     (section_line, y_section + COUPLING_CAP_SECTION / 2, COUPLING_CAP_TUNING - 1.0)):
-            d.via(side * line, y_plate, 2, 6)
-            d.box(METAL[6], side * inner, y_plate - 1.0, side * (line + 0.82), y_plate + 1.0)
+        # gate line onto the top plate
+        y_plate = COUPLING_CAP_TUNING / 2
+        d.via(side * line, y_plate, 2, 6)
+        d.box(METAL[6], side * (COUPLING_CAP_TUNING - 1.0), y_plate - 1.0, side * (line + 0.82), y_plate + 1.0)
 
     # GATE RESISTORS
-    y_main_r = COUPLING_CAP_TUNING / 2
-    y_section_r = y_section + COUPLING_CAP_SECTION / 2
     ends = {}
     for side in (-1, 1):
-        gate_end, far_end, y = gate_resistor(d, side, outer + 15.0, y_main_r)
+        gate_end, far_end, y = gate_resistor(d, side, outer + 15.0, COUPLING_CAP_TUNING / 2)
         d.via(gate_end, y, 1, 3)
-        d.box(METAL[3], side * main_line, y - 0.15, gate_end, y + 0.15)
+        d.box(METAL[3], side * line, y - 0.15, gate_end, y + 0.15)
         ends[("vvar", side)] = (far_end, y)
-        gate_end, far_end, y = gate_resistor(d, side, outer + 24.0, y_section_r)
-        d.via(gate_end, y, 1, 3)
-        d.box(METAL[3], side * section_line, y - 0.15, gate_end, y + 0.15)
-        ends[("vsection", side)] = (far_end, y)
 
     # SWITCHES
-    y_n = y_section - 17.5
+    y_n = y_strap - 17.0
     y_p = y_n + 5.45
     rails = {"vss": [y_n - 5.8], "vddd": [y_p + 6.4]}
-    lower = ["vvar", "vsection", "gp", "gp2", "gn", "gn2"]
-    middle = ["clamp", "b3", "b3b", "vsection", "clampb"]
+    lower = ["vvar", "gp", "gn"]
+    middle = ["clamp", "clampb"]
     tracks = {}
     for k, net in enumerate(lower):
         tracks.setdefault(net, {})[y_n - 1.4 - 0.7 * k] = []
@@ -630,10 +612,8 @@ def tuning(devices):
 
     # LONG LINES
     # gate lines, resistor ends and the vss return come down the sides and drop a via on each track they cross
-    main_top = y_var + (len(rows) - 2) * pitch + VARACTOR_W + 0.42
-    section_top = top + VARACTOR_W + 0.42
-    verticals = [("gp", -main_line, main_top), ("gn", main_line, main_top),
-                 ("gp2", -section_line, section_top), ("gn2", section_line, section_top)]
+    line_top = top + VARACTOR_W + 0.42
+    verticals = [("gp", -line, line_top), ("gn", line, line_top)]
     for (net, side), (x, y) in ends.items():
         d.via(x, y, 1, 2)
         verticals.append((net, x, y))
@@ -655,11 +635,11 @@ def tuning(devices):
         d.place("ntap", x, rails["vddd"][0] - 0.5)
     d.box(NWELL, -14.5, y_p - 1.3, 14.5, rails["vddd"][0] + 2.0)
     for side in (-1, 1):
-        d.box(METAL[2], side * 13.5 - 0.2, rails["vss"][0], side * 13.5 + 0.2, -16.3)
+        d.box(METAL[2], side * 13.5 - 0.2, rails["vss"][0], side * 13.5 + 0.2, y_strap + 0.2)
         d.via(side * 13.5, rails["vss"][0], 1, 2)
-    d.box(METAL[2], -13.7, -16.7, 13.7, -16.3)
-    d.box(METAL[2], -0.2, -16.5, 0.2, top - 0.7)
-    for net in ("vvar", "b3", "clamp"):
+    d.box(METAL[2], -13.7, y_strap - 0.2, 13.7, y_strap + 0.2)
+    d.box(METAL[2], -0.2, y_strap, 0.2, top - 0.7)
+    for net in ("vvar", "clamp"):
         y_track, crossings = max(tracks[net].items(), key=lambda item: len(item[1]))
         d.port(net, 3, min(crossings) - 0.2, y_track - 0.15, max(crossings) + 0.2, y_track + 0.15)
     return d.cell
