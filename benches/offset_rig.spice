@@ -26,7 +26,12 @@ Cvt vtune vss 20p
 * CORE WITH BUFFER
 Xcore tp tn vtg vbp vtune vvar b0 b1 b2 b3 clamp vdd vddd vss core
 Xcoil tp tn ct coil
-Xbias iref en clamp vtg vbp vvar ibuf vdd vss bias
+* middle trim
+Rt0 t0 vss 1k
+Rt1 t1 vss 1k
+Rt2 t2 vss 1k
+Rt3 en t3 1k
+Xbias iref en clamp t0 t1 t2 t3 vtg vbp vvar ibuf vdd vss bias
 Xbuf tp tn outp outn ibuf en vdd vddd vss buffer
 * the divider's latches slow every step, so 30 fF stands for its input, as in the start-up probe
 Cdiv outp vss 30f

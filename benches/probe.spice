@@ -24,7 +24,12 @@ Vvt vt_s vss {vt}
 Rvt vt_s vtune 10k
 Cvt vtune vss 20p
 
-Xbias iref en clamp vtg vbp vvar ibuf vdd vss bias
+* middle trim
+Rt0 t0 vss 1k
+Rt1 t1 vss 1k
+Rt2 t2 vss 1k
+Rt3 en t3 1k
+Xbias iref en clamp t0 t1 t2 t3 vtg vbp vvar ibuf vdd vss bias
 
 * PAIR ALONE
 * 1 H holds both sides at one DC level, as the coil does, and is open at f0

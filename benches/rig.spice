@@ -1,4 +1,4 @@
-.subckt rig vss code=7 vt=0.6 dvdd=0 enable=1
+.subckt rig vss code=7 vt=0.6 dvdd=0 enable=1 trim=8 level=0
 
 * SUPPLIES AND REFERENCE
 Vsup vdd vss {vdd + dvdd}
@@ -21,13 +21,23 @@ Rb0 b0_s b0 1k
 Rb1 b1_s b1 1k
 Rb2 b2_s b2 1k
 Rb3 b3_s b3 1k
+Vlv level_s vss {vddd * level}
+Rlv level_s level 1k
+Vt0 t0_s vss {vddd * (trim % 2)}
+Vt1 t1_s vss {vddd * (floor(trim / 2) % 2)}
+Vt2 t2_s vss {vddd * (floor(trim / 4) % 2)}
+Vt3 t3_s vss {vddd * (floor(trim / 8) % 2)}
+Rt0 t0_s t0 1k
+Rt1 t1_s t1 1k
+Rt2 t2_s t2 1k
+Rt3 t3_s t3 1k
 
 * LOOP FILTER
 Vvt vt_s vss {vt}
 Rvt vt_s vtune 10k
 Cvt vtune vss 20p
 
-Xdut vdd vddd vss iref vtune en clamp b0 b1 b2 b3 outp outn div puttank
+Xdut vdd vddd vss iref vtune en clamp level b0 b1 b2 b3 t0 t1 t2 t3 outp outn div puttank
 
 * LOADS
 Cop outp vss 50f

@@ -7,7 +7,12 @@ Ven en_s 0 pwl(0 0 10n 0 10.1n {vddd})
 Ren en_s en 1k
 Rcl en_s clamp 1k
 
-Xbias iref en clamp vtg vbp vvar ibuf vdd 0 bias
+* the trim steps from code 0 to 15 with en, the largest step that calibration can make
+Rt0 en_s t0 1k
+Rt1 en_s t1 1k
+Rt2 en_s t2 1k
+Rt3 en_s t3 1k
+Xbias iref en clamp t0 t1 t2 t3 vtg vbp vvar ibuf vdd 0 bias
 
 * loads: the pair held at its tank common mode, the varactors and the buffer's reference input
 Vtank tank 0 0.5

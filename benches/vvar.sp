@@ -7,8 +7,14 @@ Iref vdd iref 100u
 Iup vup irefup 100u
 Ven en 0 {vddd}
 Vcl clamp 0 0
-Xbias iref en clamp vtg vbp vvar ibuf vdd 0 bias
-Xup irefup en clamp vtgup vbpup vvarup ibufup vup 0 bias
+* TRIM
+* middle code 8 unless stepped below
+Vt0 t0 0 0
+Vt1 t1 0 0
+Vt2 t2 0 0
+Vt3 t3 0 {vddd}
+Xbias iref en clamp t0 t1 t2 t3 vtg vbp vvar ibuf vdd 0 bias
+Xup irefup en clamp t0 t1 t2 t3 vtgup vbpup vvarup ibufup vup 0 bias
 
 * FLAT BAND
 * one varactor instance of the tuning cell, well at 0.6 V, gate driven through 1 Ohm
@@ -52,5 +58,23 @@ echo "vvar_mv_per_v = $&push"
 let offset = (level - flat)*1000
 echo "flat_band_v = $&flat"
 echo "vvar_above_flat_band_mv = $&offset"
+
+* TRIM STEPS
+* the corners hold vddd at vdd
+let high = v(vdd)
+let code = 0
+foreach tag 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
+  alter vt0 dc = high * (code % 2)
+  alter vt1 dc = high * (floor(code / 2) % 2)
+  alter vt2 dc = high * (floor(code / 4) % 2)
+  alter vt3 dc = high * (floor(code / 8) % 2)
+  op
+  let level = v(vvar)
+  let push = (v(vvarup) - v(vvar))/0.05*1000
+  echo "vvar_v_t$tag = $&level"
+  echo "vvar_mv_per_v_t$tag = $&push"
+  destroy
+  let code = code + 1
+end
 .endc
 .end

@@ -1,4 +1,4 @@
-.subckt bias iref en clamp vtg vbp vvar ibuf vdd vss
+.subckt bias iref en clamp t0 t1 t2 t3 vtg vbp vvar ibuf vdd vss
 
 * ENABLE AND CLAMP LOGIC
 Xien_n enb en vss vss sg13_lv_nmos w=0.5u l=0.13u
@@ -44,10 +44,72 @@ Xbbp vbr clampb vbp vdd sg13_lv_pmos w=4u l=0.13u
 * 25 uA into a forward p+/n-well junction, whose voltage has no process corner and falls with
 * temperature, as the varactor's flat band does. The own mirror keeps vvar off the tail's sizes.
 Xnv pv nref vss vss sg13_lv_nmos w=1u l=1u
-Xpvd pv pv vdd vdd sg13_lv_pmos w=5u l=1u
-Xpv vj pv vdd vdd sg13_lv_pmos w=5u l=1u $ L 1 um: 10 to 22 mV of vvar per volt of vdd
-Xjd vj vj vj vss sg13_lv_pmos w=3u l=1u $ source and drain junctions only, gate in accumulation
-* 100 kOhm and 5 pF, bypassed while clamped
+Xpvd pv pv vdd vdd sg13_lv_pmos w=20u l=1u
+Xpv vs15 pv vdd vdd sg13_lv_pmos w=20u l=1u $ wide, so it stays saturated with the top tap 0.13 V under vdd at ss_cold
+Xjd vs0 vs0 vs0 vss sg13_lv_pmos w=24u l=1u $ source and drain junctions only, gate in accumulation; 24 um puts tap 8 15 to 27 mV above the untrimmed vvar
+
+* TRIM LADDER
+* The junction current runs through 15 equal rppd steps, so tap k sits k steps above the junction.
+* The step goes with the sheet resistance, and calibration measures the slope that it gives.
+Xrs1 vs1 vs0 vss rppd w=2u l=3u $ about 370 Ohm, 9 mV at 25 uA: 2.2% of the slope count a step
+Xrs2 vs2 vs1 vss rppd w=2u l=3u
+Xrs3 vs3 vs2 vss rppd w=2u l=3u
+Xrs4 vs4 vs3 vss rppd w=2u l=3u
+Xrs5 vs5 vs4 vss rppd w=2u l=3u
+Xrs6 vs6 vs5 vss rppd w=2u l=3u
+Xrs7 vs7 vs6 vss rppd w=2u l=3u
+Xrs8 vs8 vs7 vss rppd w=2u l=3u
+Xrs9 vs9 vs8 vss rppd w=2u l=3u
+Xrs10 vs10 vs9 vss rppd w=2u l=3u
+Xrs11 vs11 vs10 vss rppd w=2u l=3u
+Xrs12 vs12 vs11 vss rppd w=2u l=3u
+Xrs13 vs13 vs12 vss rppd w=2u l=3u
+Xrs14 vs14 vs13 vss rppd w=2u l=3u
+Xrs15 vs15 vs14 vss rppd w=2u l=3u
+
+* TRIM SELECT
+* A tree of PMOS pass devices picks tap t3..t0. The taps sit 0.6 to 1 V up, where a PMOS with its
+* gate at ground conducts and one with its gate at vdd is off, and the tree carries no DC current.
+Xi0n t0b t0 vss vss sg13_lv_nmos w=0.5u l=0.13u
+Xi0p t0b t0 vdd vdd sg13_lv_pmos w=1u l=0.13u
+Xi1n t1b t1 vss vss sg13_lv_nmos w=0.5u l=0.13u
+Xi1p t1b t1 vdd vdd sg13_lv_pmos w=1u l=0.13u
+Xi2n t2b t2 vss vss sg13_lv_nmos w=0.5u l=0.13u
+Xi2p t2b t2 vdd vdd sg13_lv_pmos w=1u l=0.13u
+Xi3n t3b t3 vss vss sg13_lv_nmos w=0.5u l=0.13u
+Xi3p t3b t3 vdd vdd sg13_lv_pmos w=1u l=0.13u
+Xa0 ma0 t0 vs0 vdd sg13_lv_pmos w=1u l=0.13u
+Xb0 ma0 t0b vs1 vdd sg13_lv_pmos w=1u l=0.13u
+Xa1 ma1 t0 vs2 vdd sg13_lv_pmos w=1u l=0.13u
+Xb1 ma1 t0b vs3 vdd sg13_lv_pmos w=1u l=0.13u
+Xa2 ma2 t0 vs4 vdd sg13_lv_pmos w=1u l=0.13u
+Xb2 ma2 t0b vs5 vdd sg13_lv_pmos w=1u l=0.13u
+Xa3 ma3 t0 vs6 vdd sg13_lv_pmos w=1u l=0.13u
+Xb3 ma3 t0b vs7 vdd sg13_lv_pmos w=1u l=0.13u
+Xa4 ma4 t0 vs8 vdd sg13_lv_pmos w=1u l=0.13u
+Xb4 ma4 t0b vs9 vdd sg13_lv_pmos w=1u l=0.13u
+Xa5 ma5 t0 vs10 vdd sg13_lv_pmos w=1u l=0.13u
+Xb5 ma5 t0b vs11 vdd sg13_lv_pmos w=1u l=0.13u
+Xa6 ma6 t0 vs12 vdd sg13_lv_pmos w=1u l=0.13u
+Xb6 ma6 t0b vs13 vdd sg13_lv_pmos w=1u l=0.13u
+Xa7 ma7 t0 vs14 vdd sg13_lv_pmos w=1u l=0.13u
+Xb7 ma7 t0b vs15 vdd sg13_lv_pmos w=1u l=0.13u
+Xc0 mb0 t1 ma0 vdd sg13_lv_pmos w=1u l=0.13u
+Xd0 mb0 t1b ma1 vdd sg13_lv_pmos w=1u l=0.13u
+Xc1 mb1 t1 ma2 vdd sg13_lv_pmos w=1u l=0.13u
+Xd1 mb1 t1b ma3 vdd sg13_lv_pmos w=1u l=0.13u
+Xc2 mb2 t1 ma4 vdd sg13_lv_pmos w=1u l=0.13u
+Xd2 mb2 t1b ma5 vdd sg13_lv_pmos w=1u l=0.13u
+Xc3 mb3 t1 ma6 vdd sg13_lv_pmos w=1u l=0.13u
+Xd3 mb3 t1b ma7 vdd sg13_lv_pmos w=1u l=0.13u
+Xe0 mc0 t2 mb0 vdd sg13_lv_pmos w=1u l=0.13u
+Xf0 mc0 t2b mb1 vdd sg13_lv_pmos w=1u l=0.13u
+Xe1 mc1 t2 mb2 vdd sg13_lv_pmos w=1u l=0.13u
+Xf1 mc1 t2b mb3 vdd sg13_lv_pmos w=1u l=0.13u
+Xg0 vj t3 mc0 vdd sg13_lv_pmos w=1u l=0.13u
+Xh0 vj t3b mc1 vdd sg13_lv_pmos w=1u l=0.13u
+
+* 100 kOhm and 5 pF, bypassed while clamped, so a new trim settles inside the calibration's 2 us wait
 Xrvf vj vvar vss rppd w=0.5u l=192u
 Xcvf vvar vss cap_cmim w=58u l=58u
 Xbvn vj clamp vvar vss sg13_lv_nmos w=2u l=0.13u
