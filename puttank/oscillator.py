@@ -9,7 +9,7 @@ from puttank.waveform import WaveformError, differential, measure, read_wrdata
 
 INCLUDES = ("spice/core.spice", "spice/puttank.spice", "benches/rig.spice")
 # varactor gate of each side, with the sign of the kick that its tank node gets
-GATES = (("xcore.xtuning.gp", 1), ("xcore.xtuning.gn", -1), ("xcore.xtuning.gp2", 1), ("xcore.xtuning.gn2", -1))
+GATES = (("xcore.xtuning.gp", 1), ("xcore.xtuning.gn", -1))
 KICK_V = 0.05
 STEP_S = 4e-12
 # the swing is within 0.1% of its final peak 2 ns after the kick (code 15, ss_hot)
@@ -77,9 +77,11 @@ def run_settled(name, deck, directory=None, includes=INCLUDES):
     return ngspice.run(name, deck(None), directory, includes)
 
 
-def rig_settings(code, vtune, *rest):
+def rig_settings(code, vtune, dvdd=None, trim=None):
     settings = f"code={code} vt={vtune}"
-    return settings + (f" dvdd={rest[0]}" if rest else "")
+    if dvdd is not None:
+        settings += f" dvdd={dvdd}"
+    return settings + (f" trim={trim}" if trim is not None else "")
 
 
 def settled_run(name, cases, probes, stop=STOP_S, directory=None, rig="rig", path="xdut.", includes=INCLUDES):
@@ -94,7 +96,7 @@ def settled_run(name, cases, probes, stop=STOP_S, directory=None, rig="rig", pat
 
 
 def tank_runs(name, cases, directory=None):
-    """cases maps a label to (code, vtune) or (code, vtune, dvdd); returns label -> Measurement of the tank."""
+    """cases maps a label to the arguments of rig_settings; returns label -> Measurement of the tank."""
     probes = [f"v(x{label}.xdut.{node})" for label in cases for node in ("tp", "tn")]
     _, (time, columns) = settled_run(name, {label: rig_settings(*case) for label, case in cases.items()},
                                      probes, directory=directory)
@@ -103,8 +105,8 @@ def tank_runs(name, cases, directory=None):
             for label in cases}
 
 
-def frequency(name, code, vtune, directory=None):
-    return tank_runs(name, {"osc": (code, vtune)}, directory)["osc"].frequency_hz
+def frequency(name, code, vtune, directory=None, trim=None):
+    return tank_runs(name, {"osc": (code, vtune, None, trim)}, directory)["osc"].frequency_hz
 
 
 def tank_bench(bench, cases, figures):
