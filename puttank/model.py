@@ -14,21 +14,35 @@ from puttank.waveform import WaveformError, complex_amplitude, read_wrdata
 
 # GRIDS
 SWINGS_V = (0.7, 0.95, 1.2, 1.45)  # differential peak at the tank
-VTUNES_V = (0.3, 0.45, 0.6, 0.75, 0.9)
+VTUNE_STEP_V = 0.05  # largest step of the tuning table
+ROW_VTUNES_V = (0.3, 0.9)  # the tuning rows' span, at any trim
 DRIVE_HZ = 2.5e9
 BIT_CODES = (0, 1, 2, 4, 8)
 HARMONIC_CODES = (0, 5, 10, 15)
 HARMONIC_STEPS = 2
+TRIMS = 16
+MIDDLE_TRIM = 8  # the block runs' trim: the band search runs there
+MAX_POINTS = 64  # of one grid, in the model's reader
 
 # DRIVEN TRANSIENTS
-STEP_S = 4e-12
-STOP_S = 3.6e-9
-WINDOW_S = 2e-9  # four periods at least, at 2.2 GHz
 RELTOL = 1e-3  # as the oscillator runs
 WORKERS = 2
 # The tank's common mode is free in the pair's runs, and the rest of the tank holds it as in the oscillator.
 REST_OF_TANK_F = 1.3e-12
 TANK_MEAN_V = 0.5  # the tuning and buffer inputs are AC-coupled, so their drive's mean is immaterial
+
+
+class Timing(NamedTuple):
+    step: float
+    settle: float  # lead-in of the measured run
+    window: float  # four periods at least, at 2.0 GHz
+
+
+# The varactor gates start settled (driven_deck), so the tuning network needs only a short lead-in.
+TUNING_TIMING = Timing(4e-12, 1.6e-9, 2e-9)
+# The pair's PMOS gates settle through their 1.25 kOhm with a time constant near 1.4 ns. They run free
+# from the operating point: the mirrored start of the varactor gates overshoots on so fast a node.
+PAIR_TIMING = Timing(4e-12, 4.4e-9, 2e-9)
 
 MODEL_FILES = ("model/puttank_tank.sv", "model/puttank_divider.sv", "model/puttank_model.sv")
 
@@ -43,17 +57,22 @@ def supplies():
     return ["Vsup vdd 0 {vdd}", "Vsupd vddd 0 {vddd}", "Vlow low 0 0", "Vhigh high 0 {vddd}"]
 
 
-def bias(label):
+def trim_pins(trim):
+    """Nodes on t0 to t3 for a trim code."""
+    return " ".join("high" if trim >> bit & 1 else "low" for bit in range(4))
+
+
+def bias(label, trim=MIDDLE_TRIM):
     """A bias block of its own, enabled and unclamped, with the reference from outside."""
     return [f"Vref{label} vref{label} 0 {{vdd}}", f"Iref{label} vref{label} iref{label} 100u",
-            f"Xbias{label} iref{label} high low vtg{label} vbp{label} vvar{label} ibuf{label} vdd 0 bias"]
+            f"Xbias{label} iref{label} high low {trim_pins(trim)} vtg{label} vbp{label} vvar{label} ibuf{label} "
+            "vdd 0 bias"]
 
 
 class Case(NamedTuple):
     part: str  # pair, tuning or buffer
     swing: float  # differential peak of the fundamental at the tank
     frequency: float
-    section: int = 0  # b3 of the tuning cell
     vtune: float = 0.6
     harmonics: tuple = ()  # (n, differential peak, phase in degrees against the fundamental's cosine)
 
@@ -89,8 +108,7 @@ def probes(label):
 def case_lines(label, case):
     if case.part == "tuning":
         return [*drive(label, case), *probes(label), f"Vvt{label} vt{label} 0 {case.vtune:g}",
-                f"Xt{label} b{label}p b{label}n vt{label} vvar_tuning 0 {'high' if case.section else 'low'} "
-                "vddd low tuning"]
+                f"Xt{label} b{label}p b{label}n vt{label} vvar_tuning 0 vddd low tuning"]
     if case.part == "pair":
         return [*bias(label), *drive(label, case, floating=True), *probes(label),
                 f"Xp{label} b{label}p b{label}n vtg{label} vbp{label} vdd 0 pair"]
@@ -100,46 +118,51 @@ def case_lines(label, case):
             f"Co{label}p o{label}p 0 50f", f"Co{label}n o{label}n 0 50f"]
 
 
-def grid_cases(index):
-    """label -> Case of the sinusoidal drives at the swing of that index."""
-    swing = SWINGS_V[index]
-    table = {f"p{index}": Case("pair", swing, DRIVE_HZ), f"u{index}": Case("buffer", swing, DRIVE_HZ)}
-    for section in (0, 1):
-        for point, vtune in enumerate(VTUNES_V):
-            table[f"t{section}s{index}v{point}"] = Case("tuning", swing, DRIVE_HZ, section, vtune)
+def tuning_cases(index, vtunes):
+    """label -> Case of the tuning network at the swing of that index and every vtune of the grid."""
+    return {f"t{index}v{point}": Case("tuning", SWINGS_V[index], DRIVE_HZ, vtune) for point, vtune in enumerate(vtunes)}
+
+
+def pair_cases():
+    """label -> Case of the pair and the buffer input at every swing of the grid."""
+    table = {}
+    for index, swing in enumerate(SWINGS_V):
+        table.update({f"p{index}": Case("pair", swing, DRIVE_HZ), f"u{index}": Case("buffer", swing, DRIVE_HZ)})
     return table
 
 
-# gates whose bias resistor is slower than the run, started settled
-SLOW_GATES = {"tuning": ("xt{}.gp", "xt{}.gn", "xt{}.gp2", "xt{}.gn2"), "pair": ("xp{}.gp1", "xp{}.gp2"),
-              "buffer": ("xb{}.gatep", "xb{}.gaten")}
+# varactor gates, whose bias resistor is far slower than the run
+SLOW_GATES = {"tuning": ("xt{}.gp", "xt{}.gn")}
 
 
-def driven_deck(table, output):
-    """Transient of every case from a settled gate bias, as the oscillator benches start theirs.
+def driven_deck(table, output, timing):
+    """Transient of every case, with the varactor gates started settled, as the oscillator benches start theirs.
 
-    An operating point gives each slow gate its bias, a first run shows how far the swing moves its mean,
+    An operating point gives each varactor gate its bias, a first run shows how far the swing moves its mean,
     and the measured run starts it that far on the other side.
     """
-    lines = [*supplies(), *bias("_tuning")]
+    gates = [node.format(label) for label, case in table.items() for node in SLOW_GATES.get(case.part, ())]
+    lines = supplies()
+    if gates:
+        lines += [*bias("_tuning"), ".param " + " ".join(f"g{index}=0.8" for index in range(len(gates))),
+                  ".ic " + " ".join(f"v({node})={{g{index}}}" for index, node in enumerate(gates))]
     for label, case in table.items():
         lines += case_lines(label, case)
 
-    gates = [node.format(label) for label, case in table.items() for node in SLOW_GATES[case.part]]
-    parameters = [f"g{index}=0.8" for index in range(len(gates))]
-    initial = [f"v({node})={{g{index}}}" for index, node in enumerate(gates)]
-    operating, first = [], []
-    for index, node in enumerate(gates):
-        operating += [f"let bias = v({node})", f"set g{index} = $&bias", f"alterparam g{index} = $&bias"]
-        first += [f"meas tran mean{index} avg v({node}) from={STOP_S - WINDOW_S:g} to={STOP_S:g}",
-                  f"let start = 2 * $g{index} - mean{index}", f"alterparam g{index} = $&start"]
+    stop = timing.settle + timing.window
+    option = f"option reltol={RELTOL:g}"  # after each reset, which restores the deck's options
+    lines.append(".control")
+    if gates:
+        operating, first = [], []
+        for index, node in enumerate(gates):
+            operating += [f"let bias = v({node})", f"set g{index} = $&bias", f"alterparam g{index} = $&bias"]
+            first += [f"meas tran mean{index} avg v({node}) from={timing.settle:g} to={stop:g}",
+                      f"let start = 2 * $g{index} - mean{index}", f"alterparam g{index} = $&start"]
+        lines += ["op", *operating, "reset", option, f"save {' '.join(gates)}",
+                  f"tran {timing.step:g} {stop:g} 0 {timing.step:g}", *first, "reset"]
     saved = [f"i(vi{label}{side})" for label in table for side in "pn"]
     saved += [f"v(t{label}{side})" for label in table for side in "pn"]
-    option = f"option reltol={RELTOL:g}"  # after each reset, which restores the deck's options
-    lines += [f".param {' '.join(parameters)}", f".ic {' '.join(initial)}", ".control", "op", *operating,
-              "reset", option, f"save {' '.join(gates)}",
-              f"tran {STEP_S:g} {STOP_S:g} 0 {STEP_S:g}", *first, "reset", option,
-              f"save {' '.join(saved)}", f"tran {STEP_S:g} {STOP_S:g} {STOP_S - WINDOW_S:g} {STEP_S:g}",
+    lines += [option, f"save {' '.join(saved)}", f"tran {timing.step:g} {stop:g} {timing.settle:g} {timing.step:g}",
               f"linearize {' '.join(saved)}", "set wr_singlescale", "set wr_vecnames",
               f"wrdata {output} {' '.join(saved)}", ".endc"]
     return "\n".join(lines) + "\n"
@@ -186,16 +209,80 @@ def ac_deck():
     return "\n".join(lines) + "\n"
 
 
+# TRIM AND CLAMP LEVELS
+
+class Levels(NamedTuple):
+    vdd: float
+    taps: tuple  # the clamp's vtune over vdd with level high and with level low
+    shifts: tuple  # vvar at each trim code less vvar at the middle trim
+
+    def tap_vtunes(self):
+        return tuple(ratio * self.vdd for ratio in self.taps)
+
+
+def levels_deck():
+    """Operating point of a bias block at every trim code and of the clamp at both levels, vtune unloaded."""
+    lines = supplies()
+    for trim in range(TRIMS):
+        lines += bias(f"_t{trim}", trim)
+    lines += ["Xclamp_l0 high low tap_l0 vdd vddd 0 clamp", "Xclamp_l1 high high tap_l1 vdd vddd 0 clamp",
+              ".control", "op", "let value = v(vdd)", 'echo "vdd_v = $&value"']
+    for trim in range(TRIMS):
+        lines += [f"let value = v(vvar_t{trim})", f'echo "vvar_v_t{trim} = $&value"']
+    for level in (0, 1):
+        lines += [f"let value = v(tap_l{level})", f'echo "tap_v_l{level} = $&value"']
+    lines += [".endc"]
+    return "\n".join(lines) + "\n"
+
+
+def read_levels(figures):
+    """Levels from the figures of levels_deck."""
+    try:
+        vdd, *values = ngspice.need(figures, "vdd_v", "tap_v_l1", "tap_v_l0", *[f"vvar_v_t{trim}" for trim in range(TRIMS)])
+    except SimulationError as error:
+        raise ModelError(f"levels: {error}") from None
+    taps, vvar = tuple(value / vdd for value in values[:2]), values[2:]
+    if not 0 < taps[0] < taps[1] < 1:
+        raise ModelError(f"levels: clamp taps {taps[0]:.4f} and {taps[1]:.4f} of vdd are not two rising levels")
+    return Levels(vdd, taps, tuple(value - vvar[MIDDLE_TRIM] for value in vvar))
+
+
+def run_levels(directory):
+    return read_levels(run("levels", levels_deck(), directory))
+
+
+def tuning_grid(levels):
+    """vtune points of the tuning table.
+
+    Both clamp taps are points, with equal steps of at most VTUNE_STEP_V between them, and the same step
+    carries on to cover every effective vtune (vtune less the trim's shift) that the rows reach.
+    """
+    low_tap, high_tap = levels.tap_vtunes()
+    step = (high_tap - low_tap) / np.ceil((high_tap - low_tap) / VTUNE_STEP_V - 1e-9)
+    lowest = min(ROW_VTUNES_V[0], low_tap) - max(levels.shifts)
+    highest = max(ROW_VTUNES_V[1], high_tap) - min(levels.shifts)
+    below = int(np.ceil((low_tap - lowest) / step - 1e-9))
+    above = int(np.ceil((highest - low_tap) / step - 1e-9))
+    if below + above + 1 > MAX_POINTS:
+        raise ModelError(f"the tuning table needs {below + above + 1} vtune points, more than {MAX_POINTS}")
+    return tuple(float(low_tap + index * step) for index in range(-below, above + 1))
+
+
 # FUNDAMENTALS
 
 def harmonic(time, values, frequency, n=1):
-    """Complex amplitude at n times frequency, over a whole number of periods ending at the last sample."""
+    """Complex amplitude at n times frequency, over the whole periods that end at the last sample.
+
+    The window starts at an interpolated sample, since a period is rarely a whole number of steps.
+    """
     period = 1 / frequency
     periods = int(np.floor((time[-1] - time[0]) / period * (1 + 1e-9)))
     if periods < 4:
         raise ModelError(f"only {periods} periods of the drive in the record")
-    inside = time >= time[-1] - periods * period - 1e-15
-    return complex_amplitude(time[inside], values[inside], n * frequency)
+    start = time[-1] - periods * period
+    inside = time > start
+    return complex_amplitude(np.concatenate(([start], time[inside])),
+                             np.concatenate(([np.interp(start, time, values)], values[inside])), n * frequency)
 
 
 class Response(NamedTuple):
@@ -225,9 +312,12 @@ def interpolate(grid, values, x):
 
 
 class Parameters:
-    """The model's parameters of one corner, from the driven and small-signal block runs."""
+    """The model's parameters of one corner, from the driven and small-signal block runs.
 
-    def __init__(self, driven, small):
+    vtune here is the effective one of the middle trim, at which the tables are taken.
+    """
+
+    def __init__(self, driven, small, levels, vtunes):
         omega = 2 * np.pi * DRIVE_HZ
         impedance = 1 / complex(small["g_coil"], small["b_coil"])
         self.coil_l, self.coil_r = impedance.imag / omega, impedance.real
@@ -243,12 +333,15 @@ class Parameters:
             found = driven[label]
             return found.conductance, found.capacitance, found.third
 
+        self.levels = levels
+        self.vtunes = tuple(vtunes)
+        self.level_vtunes = levels.tap_vtunes()
         self.pair = np.array([table(f"p{index}") for index in range(len(SWINGS_V))])
         self.buffer = np.array([table(f"u{index}") for index in range(len(SWINGS_V))])
-        self.tuning = np.array([[[table(f"t{section}s{index}v{point}") for point in range(len(VTUNES_V))]
-                                 for index in range(len(SWINGS_V))] for section in (0, 1)])
-        self.harmonic_c = np.zeros(16)
-        self.swing = [self.balance(code) for code in range(16)]
+        self.tuning = np.array([[table(f"t{index}v{point}") for point in range(len(self.vtunes))]
+                                for index in range(len(SWINGS_V))])
+        self.harmonic_c = np.zeros((16, len(self.level_vtunes)))
+        self.swing = np.array([[self.balance(code, vtune) for vtune in self.level_vtunes] for code in range(16)])
 
     def bank_part(self, code, column):
         on = self.unit_g_on if column == 0 else self.unit_on
@@ -258,37 +351,45 @@ class Parameters:
     def at(self, table, swing, column):
         return interpolate(SWINGS_V, table[:, column], swing)
 
-    def tuning_at(self, section, vtune, swing, column):
-        by_swing = [interpolate(VTUNES_V, self.tuning[section, index, :, column], vtune)
-                    for index in range(len(SWINGS_V))]
+    def tuning_at(self, vtune, swing, column):
+        by_swing = [interpolate(self.vtunes, self.tuning[index, :, column], vtune) for index in range(len(SWINGS_V))]
         return interpolate(SWINGS_V, by_swing, swing)
 
-    def nonlinear(self, code, vtune, swing, column):
-        return (self.tuning_at(code >> 3, vtune, swing, column) + self.at(self.pair, swing, column)
-                + self.at(self.buffer, swing, column))
+    def nonlinear(self, vtune, swing, column):
+        return self.tuning_at(vtune, swing, column) + self.at(self.pair, swing, column) + self.at(self.buffer, swing, column)
+
+    def swing_at(self, code, vtune):
+        return float(interpolate(self.level_vtunes, self.swing[code], vtune))
+
+    def harmonic_at(self, code, vtune):
+        return float(interpolate(self.level_vtunes, self.harmonic_c[code], vtune))
 
     def linear_capacitance(self, code):
         return self.fixed_c + self.bank_part(code, 1)
 
     def capacitance(self, code, vtune, swing):
-        return (self.linear_capacitance(code) + self.nonlinear(code, vtune, swing, 1).real
-                + float(np.interp(code, range(16), self.harmonic_c)))
+        return self.linear_capacitance(code) + self.nonlinear(vtune, swing, 1).real + self.harmonic_at(code, vtune)
 
     def frequency(self, code, vtune, swing, k=1.0):
         omega_squared = 1 / (self.coil_l * k * self.capacitance(code, vtune, swing)) - (self.coil_r / self.coil_l) ** 2
         return np.sqrt(omega_squared) / (2 * np.pi)
 
+    def law(self, code, vtune, trim=MIDDLE_TRIM, k=1.0):
+        """The model's frequency, at the effective vtune of the trim and the law's swing there."""
+        effective = vtune - self.levels.shifts[trim]
+        return float(self.frequency(code, effective, self.swing_at(code, effective), k))
+
     def conductance(self, code, vtune, swing):
         """Net conductance per side at the swing: the pair's negative part against every loss."""
         omega = 2 * np.pi * self.frequency(code, vtune, swing)
         coil = self.coil_r / (self.coil_r ** 2 + (omega * self.coil_l) ** 2)
-        return coil + self.fixed_g + self.bank_part(code, 0) + self.nonlinear(code, vtune, swing, 0).real
+        return coil + self.fixed_g + self.bank_part(code, 0) + self.nonlinear(vtune, swing, 0).real
 
-    def balance(self, code, vtune=0.6):
+    def balance(self, code, vtune):
         """Swing at which the pair's conductance cancels the losses, by bisection over the swing grid."""
         low, high = SWINGS_V[0], SWINGS_V[-1]
         if self.conductance(code, vtune, low) > 0:
-            raise ModelError(f"code {code}: the pair does not cancel the losses at {low} V")
+            raise ModelError(f"code {code}, vtune {vtune:.3f} V: the pair does not cancel the losses at {low} V")
         if self.conductance(code, vtune, high) < 0:
             return high
         for _ in range(40):
@@ -306,27 +407,39 @@ class Parameters:
         return -third_current / self.tank_admittance(3 * frequency, capacitance)
 
     def write(self, path):
+        def row(values, digits=9):
+            return " ".join(f"{value:.{digits}e}" for value in values)
+
         lines = [f"coil_l_h {self.coil_l:.9e}", f"coil_r_ohm {self.coil_r:.9e}", f"fixed_f {self.fixed_c:.9e}"]
         lines += [f"unit_f {bit} {self.unit_on[bit]:.9e} {self.unit_off:.9e}" for bit in range(4)]
-        lines += [f"swing_v {code} {swing:.6f}" for code, swing in enumerate(self.swing)]
-        lines += [f"harmonic_f {code} {value:.9e}" for code, value in enumerate(self.harmonic_c)]
         lines += [f"swing_grid_v {len(SWINGS_V)} " + " ".join(f"{swing:g}" for swing in SWINGS_V),
-                  f"vtune_grid_v {len(VTUNES_V)} " + " ".join(f"{vtune:g}" for vtune in VTUNES_V),
-                  "pair_f " + " ".join(f"{value.real:.9e}" for value in self.pair[:, 1]),
-                  "buffer_f " + " ".join(f"{value.real:.9e}" for value in self.buffer[:, 1])]
-        for section in (0, 1):
-            for index in range(len(SWINGS_V)):
-                lines.append(f"tuning_f {section} {index} "
-                             + " ".join(f"{value.real:.9e}" for value in self.tuning[section, index, :, 1]))
+                  f"vtune_grid_v {len(self.vtunes)} " + row(self.vtunes),
+                  f"level_grid_v {len(self.level_vtunes)} " + row(self.level_vtunes),
+                  f"tap_ratio {self.levels.taps[0]:.9e} {self.levels.taps[1]:.9e}"]
+        lines += [f"trim_shift_v {trim} {shift:.9e}" for trim, shift in enumerate(self.levels.shifts)]
+        lines += [f"swing_v {code} " + row(self.swing[code], 6) for code in range(16)]
+        lines += [f"harmonic_f {code} " + row(self.harmonic_c[code]) for code in range(16)]
+        lines += ["pair_f " + row(self.pair[:, 1].real), "buffer_f " + row(self.buffer[:, 1].real)]
+        lines += [f"tuning_f {index} " + row(self.tuning[index, :, 1].real) for index in range(len(SWINGS_V))]
         Path(path).write_text("\n".join(lines) + "\n")
 
 
-def run_cases(name, table, directory):
+CPU_S = []  # of the block decks of this corner
+
+
+def run(name, deck, directory):
+    """One block deck; prints its CPU time and adds it to the corner's total."""
+    figures = ngspice.run(name, deck, directory)
+    print(f"cpu_s_{name} = {figures['cpu_s']:.1f}")
+    CPU_S.append(figures["cpu_s"])
+    return figures
+
+
+def run_cases(name, table, timing, directory):
     """One driven deck; returns label -> Response."""
     output = directory / f"{name}.txt"
     output.unlink(missing_ok=True)
-    figures = ngspice.run(name, driven_deck(table, output.name), directory)
-    print(f"cpu_s_{name} = {figures['cpu_s']:.1f}")
+    run(name, driven_deck(table, output.name, timing), directory)
     try:
         time, columns = read_wrdata(output)
     except WaveformError as error:
@@ -334,58 +447,83 @@ def run_cases(name, table, directory):
     return {label: response(time, columns, label, case) for label, case in table.items()}
 
 
-def harmonic_cases(parameters, code, third, tag):
-    """The nonlinear blocks of one code at its swing and frequency, driven with the tank's third harmonic."""
-    swing = parameters.swing[code]
-    frequency = float(parameters.frequency(code, 0.6, swing))
+def run_decks(decks, directory):
+    """Driven decks {name: (table, timing)}, two at a time; returns label -> Response of them all."""
+    found = {}
+    with ThreadPoolExecutor(WORKERS) as pool:
+        runs = [pool.submit(run_cases, name, table, timing, directory) for name, (table, timing) in decks.items()]
+        for job in runs:
+            found.update(job.result())
+    return found
+
+
+PARTS = ("pair", "tuning", "buffer")
+
+
+def harmonic_cases(parameters, code, level, third, tag):
+    """The nonlinear blocks of one code and clamp level at its swing and frequency, with the tank's third harmonic."""
+    vtune = parameters.level_vtunes[level]
+    swing = parameters.swing[code, level]
+    frequency = float(parameters.frequency(code, vtune, swing))
     harmonics = ((3, abs(third), float(np.degrees(np.angle(third)))),)
-    return {f"{tag}{part[0]}{code}": Case(part, swing, frequency, code >> 3, 0.6, harmonics)
-            for part in ("pair", "tuning", "buffer")}
+    return {f"{tag}{part[0]}{code}l{level}": Case(part, swing, frequency, vtune, harmonics) for part in PARTS}
 
 
 def parameters(directory=None):
     """Run the block decks of this corner and return its Parameters."""
     directory = Path(directory or os.environ["SIGNOFF_DIR"])
-    driven = {}
-    with ThreadPoolExecutor(WORKERS) as pool:
-        for results in pool.map(lambda index: run_cases(f"driven_s{index}", grid_cases(index), directory),
-                                range(len(SWINGS_V))):
-            driven.update(results)
-    small = ngspice.run("small", ac_deck(), directory)
-    print(f"cpu_s_small = {small['cpu_s']:.1f}")
-    found = Parameters(driven, small)
+    CPU_S.clear()
+    levels = run_levels(directory)
+    vtunes = tuning_grid(levels)
+    for trim, shift in enumerate(levels.shifts):
+        print(f"trim_shift_mv_t{trim} = {1000 * shift:.3f}")
+    print(f"tap_ratio_low = {levels.taps[0]:.5f}")
+    print(f"tap_ratio_high = {levels.taps[1]:.5f}")
+    print(f"vtune_points = {len(vtunes)}")
+
+    decks = {"pair": (pair_cases(), PAIR_TIMING)}
+    decks.update({f"tuning_s{index}": (tuning_cases(index, vtunes), TUNING_TIMING) for index in range(len(SWINGS_V))})
+    driven = run_decks(decks, directory)
+    small = run("small", ac_deck(), directory)
+    found = Parameters(driven, small, levels, vtunes)
 
     # THIRD HARMONIC
     # The pair's third-harmonic current meets a tank of low impedance at 3 f, and the third harmonic of the
     # tank voltage that it drives mixes back into the fundamental current of the nonlinear blocks.
+    points = [(code, level) for code in HARMONIC_CODES for level in range(len(found.level_vtunes))]
     thirds = {}
-    for code in HARMONIC_CODES:
-        swing = found.swing[code]
-        frequency = found.frequency(code, 0.6, swing)
-        capacitance = found.capacitance(code, 0.6, swing)
-        current = found.nonlinear(code, 0.6, swing, 2)
-        thirds[code] = found.third_harmonic(frequency, current, capacitance)
+    for code, level in points:
+        vtune = found.level_vtunes[level]
+        swing = found.swing[code, level]
+        current = found.nonlinear(vtune, swing, 2)
+        thirds[code, level] = found.third_harmonic(found.frequency(code, vtune, swing), current,
+                                                   found.capacitance(code, vtune, swing))
     for step in range(HARMONIC_STEPS):
-        table = {}
-        for code in HARMONIC_CODES:
-            table.update(harmonic_cases(found, code, thirds[code], f"h{step}"))
-        results = run_cases(f"harmonic_{step}", table, directory)
-        corrections = []
-        for code in HARMONIC_CODES:
-            labels = [f"h{step}{part[0]}{code}" for part in ("pair", "tuning", "buffer")]
-            swing = found.swing[code]
-            driven_c = sum(results[label].capacitance for label in labels)
-            corrections.append(driven_c - found.nonlinear(code, 0.6, swing, 1).real)
-            current = sum(results[label].third for label in labels)
+        tables = {part: {} for part in PARTS}
+        for code, level in points:
+            for label, case in harmonic_cases(found, code, level, thirds[code, level], f"h{step}").items():
+                tables[case.part][label] = case
+        results = run_decks({f"harmonic_{step}_pair": ({**tables["pair"], **tables["buffer"]}, PAIR_TIMING),
+                             f"harmonic_{step}_tuning": (tables["tuning"], TUNING_TIMING)}, directory)
+        corrections = np.zeros((len(HARMONIC_CODES), len(found.level_vtunes)))
+        for code, level in points:
+            labels = [f"h{step}{part[0]}{code}l{level}" for part in PARTS]
+            vtune = found.level_vtunes[level]
+            swing = found.swing[code, level]
+            correction = sum(results[label].capacitance for label in labels) - found.nonlinear(vtune, swing, 1).real
+            corrections[HARMONIC_CODES.index(code), level] = correction
             # Newton step with the blocks' own capacitance as their admittance at 3 f
-            frequency = found.frequency(code, 0.6, swing)
-            residual = current + found.tank_admittance(3 * frequency, found.linear_capacitance(code)) * thirds[code]
-            total = found.tank_admittance(3 * frequency, found.capacitance(code, 0.6, swing))
-            print(f"third_v_c{code}_{step} = {abs(thirds[code]):.5f}")
-            print(f"third_deg_c{code}_{step} = {np.degrees(np.angle(thirds[code])):.2f}")
-            print(f"harmonic_f_c{code}_{step} = {corrections[-1]:.5e}")
-            thirds[code] = thirds[code] - residual / total
-        found.harmonic_c = np.interp(range(16), HARMONIC_CODES, corrections)
+            current = sum(results[label].third for label in labels)
+            frequency = found.frequency(code, vtune, swing)
+            residual = current + found.tank_admittance(3 * frequency, found.linear_capacitance(code)) * thirds[code, level]
+            total = found.tank_admittance(3 * frequency, found.capacitance(code, vtune, swing))
+            print(f"third_v_c{code}_l{level}_{step} = {abs(thirds[code, level]):.5f}")
+            print(f"third_deg_c{code}_l{level}_{step} = {np.degrees(np.angle(thirds[code, level])):.2f}")
+            print(f"harmonic_f_c{code}_l{level}_{step} = {correction:.5e}")
+            thirds[code, level] = thirds[code, level] - residual / total
+        for level in range(len(found.level_vtunes)):
+            found.harmonic_c[:, level] = np.interp(range(16), HARMONIC_CODES, corrections[:, level])
+    print(f"cpu_s_blocks = {sum(CPU_S):.1f}")
     return found
 
 
@@ -409,17 +547,31 @@ def icarus(name, sources, arguments, directory):
     return ran.stdout.splitlines()
 
 
-def frequencies(path, points, directory):
-    """The model's frequency at each (code, vtune, k) of points, from model_points.sv."""
-    directory = Path(directory)
-    listing = directory / "points.txt"
-    listing.write_text("".join(f"{code} {vtune:.6f} {k:.9f}\n" for code, vtune, k in points))
-    lines = icarus("model_points", (*MODEL_FILES, "benches/model_points.sv"),
-                   [f"+model={path}", f"+points={listing}"], directory)
+def read_points(lines, points):
+    """Frequencies from the 'point CODE VTUNE K TRIM FREQUENCY CAPACITANCE' lines of model_points.sv."""
     found = [line.split() for line in lines if line.startswith("point ")]
     if len(found) != len(points):
         raise ModelError(f"model_points printed {len(found)} points of {len(points)}")
-    return [float(fields[4]) for fields in found]
+    frequencies = []
+    for fields, (code, vtune, k, trim) in zip(found, points):
+        try:
+            if len(fields) != 7 or (int(fields[1]), int(fields[4])) != (code, trim) or abs(float(fields[2]) - vtune) > 1e-6:
+                raise ValueError
+            frequencies.append(float(fields[5]))
+        except ValueError:
+            raise ModelError(f"model_points: line '{' '.join(fields)}' does not answer code {code}, "
+                             f"vtune {vtune}, trim {trim}") from None
+    return frequencies
+
+
+def frequencies(path, points, directory):
+    """The model's frequency at each (code, vtune, k, trim) of points, from model_points.sv."""
+    directory = Path(directory)
+    listing = directory / "points.txt"
+    listing.write_text("".join(f"{code} {vtune:.6f} {k:.9f} {trim}\n" for code, vtune, k, trim in points))
+    lines = icarus("model_points", (*MODEL_FILES, "benches/model_points.sv"),
+                   [f"+model={path}", f"+points={listing}"], directory)
+    return read_points(lines, points)
 
 
 def written(directory):
@@ -431,15 +583,53 @@ def written(directory):
     return found, path
 
 
+class Calibration(NamedTuple):
+    k: float
+    code: int
+    trim: int
+    low_hz: float  # at the final code and trim, vtune 0.35 V
+    high_hz: float  # the same at 0.85 V
+    held: bool
+    cycles: int
+    slope_counts: tuple  # the last slope count's two long windows, as calibration_tb prints them
+
+
+def read_calibrations(lines, draws):
+    """One Calibration for each k of draws, from the 'draw' and 'slope' lines of calibration_tb.sv."""
+    found, slopes = {}, {}
+    for line in lines:
+        fields = line.split()
+        if not fields or fields[0] not in ("draw", "slope"):
+            continue
+        try:
+            index = int(fields[1])
+            if fields[0] == "draw" and len(fields) == 9:
+                found[index] = (float(fields[2]), int(fields[3]), int(fields[4]), float(fields[5]),
+                                float(fields[6]), {"0": False, "1": True}[fields[7]], int(fields[8]))
+            elif fields[0] == "slope" and len(fields) == 4:
+                slopes[index] = (int(fields[2]), int(fields[3]))
+            else:
+                raise ValueError
+        except (ValueError, KeyError):
+            raise ModelError(f"calibration_tb: unreadable line '{line.strip()}'") from None
+    results = []
+    for index, k in enumerate(draws):
+        if index not in found or index not in slopes:
+            raise ModelError(f"calibration_tb printed no draw or slope line for draw {index}")
+        result = Calibration(*found[index], slopes[index])
+        if abs(result.k - k) > 1e-5 or not (0 <= result.code <= 15 and 0 <= result.trim < TRIMS):
+            raise ModelError(f"calibration_tb: draw {index} reads k {result.k}, code {result.code}, trim {result.trim}")
+        results.append(result)
+    if len(found) != len(draws) or len(slopes) != len(draws):
+        raise ModelError(f"calibration_tb printed {len(found)} draws and {len(slopes)} slopes for {len(draws)}")
+    return results
+
+
 def calibrations(path, draws, vdd, directory):
-    """The calibration RTL against the model for each k of draws; returns (k, code, f at 0.35 V, f at 0.85 V, held)."""
+    """The calibration RTL against the model for each k of draws; returns a Calibration for each."""
     directory = Path(directory)
     listing = directory / "draws.txt"
     listing.write_text("".join(f"{k:.9f}\n" for k in draws))
     lines = icarus("calibration_tb", (*MODEL_FILES, "rtl/puttank_cal.sv", "benches/calibration_tb.sv"),
                    [f"+model={path}", f"+draws={listing}", f"+vdd={vdd}"], directory)
-    found = [line.split() for line in lines if line.startswith("draw ")]
-    if len(found) != len(draws):
-        raise ModelError(f"calibration_tb printed {len(found)} draws of {len(draws)}")
-    return [(float(fields[2]), int(fields[3]), float(fields[4]), float(fields[5]), fields[6] == "1")
-            for fields in found]
+    return read_calibrations(lines, draws)
