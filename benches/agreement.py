@@ -18,10 +18,11 @@ WORKERS = 2
 
 
 def transient(code, directory):
-    """Core, coil, bias and buffer on transistors at one code, from a settled bias."""
+    """Core, coil, bias and buffer on transistors at one code and the middle trim, from a settled bias."""
     label = f"c{code}"
     probes = [f"v(x{label}.tp)", f"v(x{label}.tn)"]
-    figures, (time, columns) = oscillator.settled_run(f"core_{label}", {label: f"code={code} vt={VTUNE_V}"}, probes,
+    settings = f"code={code} vt={VTUNE_V} trim={model.MIDDLE_TRIM}"
+    figures, (time, columns) = oscillator.settled_run(f"core_{label}", {label: settings}, probes,
                                                       directory=directory, rig="core_rig", path="", includes=RIG)
     signal = differential(columns, *probes)
     result = measure(time, signal, settle=oscillator.SETTLE_S, min_cycles=20)
@@ -36,7 +37,7 @@ def main():
         parameters, path = model.written(directory)
         transistors = [run.result() for run in runs]
 
-    predicted = model.frequencies(path, [(code, VTUNE_V, 1.0) for code in CODES], directory)
+    predicted = model.frequencies(path, [(code, VTUNE_V, 1.0, model.MIDDLE_TRIM) for code in CODES], directory)
 
     errors = []
     for code, (result, swing, cpu) in zip(CODES, transistors):
@@ -52,12 +53,14 @@ def main():
     swing_errors = []
     for code in SWING_CODES:
         measured = transistors[CODES.index(code)][1]
-        error = 100 * (parameters.swing[code] - measured) / measured
+        law = parameters.swing_at(code, VTUNE_V)
+        error = 100 * (law - measured) / measured
         swing_errors.append(abs(error))
-        print(f"model_swing_v_c{code} = {parameters.swing[code]:.6g}")
+        print(f"model_swing_v_c{code} = {law:.6g}")
         print(f"swing_error_pct_c{code} = {error:.3f}")
     print(f"swing_error_pct = {max(swing_errors):.3f}")
     print(f"transient_cpu_s_max = {max(cpu for _, _, cpu in transistors):.1f}")
+    print(f"transient_cpu_s_total = {sum(cpu for _, _, cpu in transistors):.1f}")
 
 
 if __name__ == "__main__":

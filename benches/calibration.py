@@ -14,23 +14,30 @@ SIGMA = 0.033
 SEED = 1
 
 
+def figures(draws, results):
+    """Yield, code and trim histograms and the missed draws of calibration results."""
+    missed = [result for result in results if not result.held]
+    printed = {f"draws_c{code}": count for code, count in enumerate(np.bincount([r.code for r in results], minlength=16))}
+    printed.update({f"draws_t{trim}": count
+                    for trim, count in enumerate(np.bincount([r.trim for r in results], minlength=model.TRIMS))})
+    printed.update({"k_min": float(np.min(draws)), "k_max": float(np.max(draws)), "missed": len(missed),
+                    "yield_pct": 100 * (len(results) - len(missed)) / len(results)})
+    notes = [f"note: k {r.k:.4f} calibrated to code {r.code} and trim {r.trim}, {r.low_hz / 1e9:.4f} to "
+             f"{r.high_hz / 1e9:.4f} GHz over the window" for r in missed]
+    return printed, notes
+
+
 def main():
     directory = Path(os.environ["SIGNOFF_DIR"])
     _, path = model.written(directory)
 
     draws = 1 + SIGMA * np.random.default_rng(SEED).standard_normal(DRAWS)
     results = model.calibrations(path, draws, float(os.environ["SIGNOFF_VDD"]), directory)
-    held = [result for result in results if result[4]]
-    missed = [result for result in results if not result[4]]
-    for k, code, low, high, _ in missed:
-        print(f"note: k {k:.4f} calibrated to code {code}, {low / 1e9:.4f} to {high / 1e9:.4f} GHz over the window")
-    codes = np.bincount([result[1] for result in results], minlength=16)
-    for code, count in enumerate(codes):
-        print(f"draws_c{code} = {count}")
-    print(f"k_min = {draws.min():.4f}")
-    print(f"k_max = {draws.max():.4f}")
-    print(f"missed = {len(missed)}")
-    print(f"yield_pct = {100 * len(held) / DRAWS:.2f}")
+    printed, notes = figures(draws, results)
+    for note in notes:
+        print(note)
+    for name, value in printed.items():
+        print(f"{name} = {value:.4f}" if isinstance(value, float) else f"{name} = {value}")
 
 
 if __name__ == "__main__":

@@ -11,6 +11,8 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
 from puttank import oscillator  # noqa: E402
+from puttank.model import Calibration  # noqa: E402
+from puttank.tuning import TuningError  # noqa: E402
 from puttank.waveform import Measurement, WaveformError  # noqa: E402
 
 VDD = 1.2
@@ -58,9 +60,55 @@ def test_measured_run_starts_each_gate_mirrored_about_its_bias():
     assert deck[measured].split()[2] == "3e-08"
 
 
-def test_rig_settings_carry_a_supply_step_only_when_given():
+def test_rig_settings_carry_a_supply_step_and_a_trim_only_when_given():
     assert oscillator.rig_settings(7, 0.6) == "code=7 vt=0.6"
     assert oscillator.rig_settings(7, 0.6, 0.05) == "code=7 vt=0.6 dvdd=0.05"
+    assert oscillator.rig_settings(7, 0.6, None, 15) == "code=7 vt=0.6 trim=15"
+
+
+# CALIBRATION
+
+def calibration(k, code, trim, held):
+    return Calibration(k, code, trim, 2.45e9, 2.56e9 if held else 2.49e9, held, 1800, (1150, 2360))
+
+
+def test_calibration_counts_codes_trims_and_missed_draws():
+    results = [calibration(0.97, 5, 9, True), calibration(1.0, 6, 9, True), calibration(1.1, 0, 15, False),
+               calibration(1.02, 6, 7, True)]
+    printed, notes = bench("calibration").figures([0.97, 1.0, 1.1, 1.02], results)
+    assert printed["yield_pct"] == 75
+    assert printed["missed"] == 1
+    assert (printed["draws_t9"], printed["draws_t15"], printed["draws_t7"], printed["draws_t8"]) == (2, 1, 1, 0)
+    assert (printed["draws_c6"], printed["draws_c0"]) == (2, 1)
+    assert sum(printed[f"draws_t{trim}"] for trim in range(16)) == 4
+    assert (printed["k_min"], printed["k_max"]) == (0.97, 1.1)
+    assert notes == ["note: k 1.1000 calibrated to code 0 and trim 15, 2.4500 to 2.4900 GHz over the window"]
+
+
+# TUNING
+
+@pytest.mark.parametrize("frequency", [[2.40e9, 2.44e9, 2.48e9, 2.50e9, 2.52e9],
+                                       [2.40e9, 2.42e9, 2.44e9, 2.48e9, 2.52e9]])
+def test_tuning_kvco_takes_the_least_and_greatest_step_in_either_order(frequency):
+    printed = bench("tuning").kvco_figures([0.4, 0.5, 0.6, 0.7, 0.8], frequency)
+    assert printed["kvco_min_mhz_per_v"] == pytest.approx(200)
+    assert printed["kvco_max_mhz_per_v"] == pytest.approx(400)
+    assert printed["kvco_min_margin_pct"] == pytest.approx(100 * (200 / 70 - 1))
+    assert printed["kvco_max_margin_pct"] == pytest.approx(100 * (1 - 400 / 150))
+
+
+def test_tuning_slope_error_and_long_window_counts():
+    printed = bench("tuning").slope_figures((2.48e9, 2.51e9), (2.481e9, 2.5106e9))
+    assert printed["slope_error_pct"] == pytest.approx(-1.333333, rel=1e-5)
+    assert printed["slope_mhz"] == pytest.approx(30)
+    assert printed["model_slope_mhz"] == pytest.approx(29.6)
+    # 30 MHz over 16, for 204.8 us
+    assert printed["slope_counts"] == pytest.approx(384)
+
+
+def test_tuning_slope_fails_when_the_transistors_do_not_rise():
+    with pytest.raises(TuningError, match="does not rise"):
+        bench("tuning").slope_figures((2.51e9, 2.48e9), (2.48e9, 2.51e9))
 
 
 # AMPLITUDE AND PUSHING
