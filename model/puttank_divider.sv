@@ -6,7 +6,10 @@ module puttank_divider (
   input  logic en,
   output logic div
 );
-  // div is held low while en is low or unknown, and a half period under way when en falls is dropped
+  real half_ns;
+
+  // div is held low while en is low or unknown, and a period under way when en falls is dropped.
+  // The falling edge is scheduled with the rising one, so each period wakes this process once.
   initial div = 1'b0;
 
   always begin
@@ -14,8 +17,12 @@ module puttank_divider (
       div = 1'b0;
       @(en or frequency_hz);
     end else begin
-      #(8.0e9 / frequency_hz);
-      if (en === 1'b1) div = ~div;
+      half_ns = 8.0e9 / frequency_hz;
+      #(2 * half_ns);
+      if (en === 1'b1) begin
+        div = 1'b1;
+        div <= #(half_ns) 1'b0;
+      end
     end
   end
 endmodule
