@@ -2,7 +2,7 @@
 `timescale 1ns / 1fs
 
 module puttank_cal_reset_tb;
-  localparam int TIMEOUT_CYCLES = 1000;
+  localparam int TIMEOUT_CYCLES = 25000;
 
   // STIMULUS
   logic       clk_ref = 1'b0;
@@ -10,16 +10,16 @@ module puttank_cal_reset_tb;
   logic       start = 1'b0;
   real        vtune = 0.3;
   real        vdd = 1.2;
-  real        k = 1.037;
+  real        k = 0.975;  // every count of the sequence at least a count from a decision
 
-  logic [3:0] band;
-  logic       en, clamp, hold, done, div;
+  logic [3:0] band, trim;
+  logic       en, clamp, level, hold, done, div;
   real        frequency_hz;
 
   always #20 clk_ref = ~clk_ref;  // 25 MHz
 
-  puttank_cal dut (.clk_ref, .rst_n, .start, .div, .band, .en, .clamp, .hold, .done);
-  puttank_model macro (.band, .en, .clamp, .vtune, .vdd, .k, .div, .frequency_hz);
+  puttank_cal dut (.clk_ref, .rst_n, .start, .div, .band, .trim, .en, .clamp, .level, .hold, .done);
+  puttank_model macro (.band, .trim, .en, .clamp, .level, .vtune, .vdd, .k, .div, .frequency_hz);
 
   int failures = 0;
   int resets = 0;
@@ -28,14 +28,14 @@ module puttank_cal_reset_tb;
   // UNKNOWN OUTPUTS
   // Icarus 13 gives $isunknown of a concatenation as 1 whatever its bits, so the reduction XOR is used.
   function automatic bit unknown();
-    unknown = ^{band, en, clamp, hold, done} === 1'bx;
+    unknown = ^{band, trim, en, clamp, level, hold, done} === 1'bx;
   endfunction
 
-  always @(band or en or clamp or hold or done)
+  always @(band or trim or en or clamp or level or hold or done)
     if (armed && unknown()) begin
       failures++;
-      $display("FAIL: unknown output at %.1f ns: band %b en %b clamp %b hold %b done %b", $realtime,
-               band, en, clamp, hold, done);
+      $display("FAIL: unknown output at %.1f ns: band %b trim %b en %b clamp %b level %b hold %b done %b",
+               $realtime, band, trim, en, clamp, level, hold, done);
     end
 
   always @(negedge clk_ref)
@@ -45,10 +45,12 @@ module puttank_cal_reset_tb;
     end
 
   // CHECKS
+  // idle is band 0, the middle trim 8 and every control low
   task automatic expect_idle(input string label);
-    if ({band, en, clamp, hold, done} !== 8'b0) begin
+    if ({band, trim, en, clamp, level, hold, done} !== {4'd0, 4'd8, 5'b0}) begin
       failures++;
-      $display("FAIL: %s: band %b en %b clamp %b hold %b done %b, not idle", label, band, en, clamp, hold, done);
+      $display("FAIL: %s: band %b trim %b en %b clamp %b level %b hold %b done %b, not idle", label, band, trim,
+               en, clamp, level, hold, done);
     end
   endtask
 
@@ -57,10 +59,10 @@ module puttank_cal_reset_tb;
     @(negedge clk_ref) start = 1'b1;
     @(negedge clk_ref) start = 1'b0;
     for (cycles = 0; cycles < TIMEOUT_CYCLES && !done; cycles++) @(negedge clk_ref);
-    code = band;
+    code = {band, trim};
     if (!done) begin
       failures++;
-      $display("FAIL: %s: no done within %0d cycles", label, TIMEOUT_CYCLES);
+      $display("FAIL: %s: no done was_in %0d cycles", label, TIMEOUT_CYCLES);
     end
   endtask
 
@@ -77,11 +79,73 @@ module puttank_cal_reset_tb;
     repeat (6) @(negedge clk_ref) expect_idle({label, ", after release"});
   endtask
 
-  // RESET POINTS
+  // RESET POINTS IN THE SEARCH
   // Cycles after the cycle in which start is taken: settling, the first window's opening, middle and
   // closing edge, the two drain cycles and the decision, later search windows, and the neighbour
   // window. A negative point is after done.
   int points[] = '{0, 1, 25, 49, 50, 90, 129, 130, 131, 132, 133, 134, 250, 300, 400, 470, -10};
+
+  // RESET POINTS AFTER THE SEARCH
+  // A point is the given cycle of the n-th entry into a step of the slope counts or the recheck.
+  localparam int LOWER_SETTLE = 0;
+  localparam int LOWER_WINDOW = 1;
+  localparam int UPPER_SETTLE = 2;
+  localparam int UPPER_WINDOW = 3;
+  localparam int UPPER_DRAIN = 4;
+  localparam int TRIM_UPDATE = 5;
+  localparam int RECHECK_SETTLE = 6;
+  localparam int RECHECK_WINDOW = 7;
+  localparam int RECHECK_DECIDE = 8;
+
+  int step_of[] = '{LOWER_SETTLE, LOWER_WINDOW, LOWER_WINDOW, LOWER_WINDOW, UPPER_SETTLE, UPPER_WINDOW, UPPER_DRAIN,
+                    TRIM_UPDATE, RECHECK_SETTLE, RECHECK_WINDOW, RECHECK_WINDOW, RECHECK_WINDOW, RECHECK_DECIDE,
+                    LOWER_WINDOW, UPPER_WINDOW, TRIM_UPDATE};
+  int second_of[] = '{0, 0, 0, 0, 0, 0, 0, 0, 0, 0, 0, 0, 0, 1, 1, 1};
+  int entry_of[] = '{1, 1, 1, 1, 1, 1, 1, 1, 1, 1, 2, 3, 3, 1, 1, 1};
+  int offset_of[] = '{10, 0, 2560, 5119, 0, 2560, 1, 0, 0, 40, 79, 0, 0, 2560, 5119, 0};
+  string step_name[] = '{"lower-level settling", "lower-level window", "upper-level settling", "upper-level window",
+                         "upper-level drain", "trim update", "recheck settling", "recheck window", "recheck decision"};
+
+  function automatic bit in_step(input int step, input bit second);
+    case (step)
+      LOWER_SETTLE: in_step = dut.phase == dut.SLOPE_LOW && dut.state == dut.SETTLE;
+      LOWER_WINDOW: in_step = dut.phase == dut.SLOPE_LOW && dut.state == dut.WINDOW;
+      UPPER_SETTLE: in_step = dut.phase == dut.SLOPE_HIGH && dut.state == dut.SETTLE;
+      UPPER_WINDOW: in_step = dut.phase == dut.SLOPE_HIGH && dut.state == dut.WINDOW;
+      UPPER_DRAIN: in_step = dut.phase == dut.SLOPE_HIGH && dut.state == dut.DRAIN;
+      TRIM_UPDATE: in_step = dut.phase == dut.SLOPE_HIGH && dut.state == dut.DECIDE;
+      RECHECK_SETTLE: in_step = dut.phase == dut.RECHECK && dut.state == dut.SETTLE;
+      RECHECK_WINDOW: in_step = dut.phase == dut.RECHECK && dut.state == dut.WINDOW;
+      default: in_step = dut.phase == dut.RECHECK && dut.state == dut.DECIDE;
+    endcase
+    if (step != RECHECK_SETTLE && step != RECHECK_WINDOW && step != RECHECK_DECIDE) in_step &= dut.second == second;
+  endfunction
+
+  // returns 1 ns after the clock edge that begins the chosen cycle; a step not reached fails
+  task automatic reach(input int point, input string label);
+    int entries, cycles;
+    bit was_in;
+    entries = 0;
+    was_in = 0;
+    for (cycles = 0; cycles < TIMEOUT_CYCLES && entries < entry_of[point]; cycles++) begin
+      @(posedge clk_ref) #1;
+      if (in_step(step_of[point], second_of[point]) && !was_in) entries++;
+      was_in = in_step(step_of[point], second_of[point]);
+    end
+    if (entries < entry_of[point]) begin
+      failures++;
+      $display("FAIL: %s: not reached was_in %0d cycles", label, TIMEOUT_CYCLES);
+    end
+    #(40 * offset_of[point]);
+  endtask
+
+  task automatic check_repeat(input int code, input int reference, input string label);
+    if (code != reference) begin
+      failures++;
+      $display("FAIL: after %s the calibration found band %0d trim %0d, band %0d trim %0d before", label,
+               code / 16, code % 16, reference / 16, reference % 16);
+    end
+  endtask
 
   initial begin
     int reference, code;
@@ -92,7 +156,7 @@ module puttank_cal_reset_tb;
     armed = 1;
     reset_and_check("reset at start");
     run_to_done("first calibration", reference);
-    $display("reference calibration: band %0d", reference);
+    $display("reference calibration: band %0d trim %0d", reference / 16, reference % 16);
 
     foreach (points[i]) begin
       for (int phase = 0; phase < 2; phase++) begin
@@ -113,10 +177,25 @@ module puttank_cal_reset_tb;
         else label = {label, ", between edges"};
         reset_and_check(label);
         run_to_done("calibration after reset", code);
-        if (code != reference) begin
-          failures++;
-          $display("FAIL: after reset %0d the calibration found band %0d, %0d before", points[i], code, reference);
+        check_repeat(code, reference, label);
+      end
+    end
+
+    foreach (step_of[i]) begin
+      for (int phase = 0; phase < 2; phase++) begin
+        label = $sformatf("reset in cycle %0d of %s %0d", offset_of[i], step_name[step_of[i]], entry_of[i]);
+        if (second_of[i]) label = {label, " of the second slope count"};
+        @(negedge clk_ref) start = 1'b1;
+        @(negedge clk_ref) start = 1'b0;
+        reach(i, label);
+        if (phase == 0) label = {label, ", at the edge"};
+        else begin
+          #12;
+          label = {label, ", between edges"};
         end
+        reset_and_check(label);
+        run_to_done("calibration after reset", code);
+        check_repeat(code, reference, label);
       end
     end
 
