@@ -5,7 +5,7 @@ module calibration_tb;
   localparam real TARGET_HZ = 2.5e9;
   localparam real WINDOW_LOW_V = 0.35;
   localparam real WINDOW_HIGH_V = 0.85;
-  localparam int TIMEOUT_CYCLES = 2000;
+  localparam int TIMEOUT_CYCLES = 25000;
 
   logic       clk_ref = 1'b0;
   logic       rst_n = 1'b0;
@@ -14,14 +14,14 @@ module calibration_tb;
   real        vdd = 1.2;
   real        k = 1.0;
 
-  logic [3:0] band;
-  logic       en, clamp, hold, done, div;
+  logic [3:0] band, trim;
+  logic       en, clamp, level, hold, done, div;
   real        frequency_hz;
 
   always #20 clk_ref = ~clk_ref;  // 25 MHz
 
-  puttank_cal dut (.clk_ref, .rst_n, .start, .div, .band, .en, .clamp, .hold, .done);
-  puttank_model macro (.band, .en, .clamp, .vtune, .vdd, .k, .div, .frequency_hz);
+  puttank_cal dut (.clk_ref, .rst_n, .start, .div, .band, .trim, .en, .clamp, .level, .hold, .done);
+  puttank_model macro (.band, .trim, .en, .clamp, .level, .vtune, .vdd, .k, .div, .frequency_hz);
 
   initial begin
     string path;
@@ -49,10 +49,11 @@ module calibration_tb;
       end
       if (!done) $fatal(1, "calibration_tb: draw %0d (k %f) not done after %0d cycles", draw, k, cycles);
 
-      low = macro.tank.frequency(band, WINDOW_LOW_V, k);
-      high = macro.tank.frequency(band, WINDOW_HIGH_V, k);
-      $display("draw %0d %.6f %0d %.6e %.6e %0d %0d", draw, k, band, low, high,
+      low = macro.tank.frequency(band, trim, WINDOW_LOW_V, k);
+      high = macro.tank.frequency(band, trim, WINDOW_HIGH_V, k);
+      $display("draw %0d %.6f %0d %0d %.6e %.6e %0d %0d", draw, k, band, trim, low, high,
                low <= TARGET_HZ && high >= TARGET_HZ, cycles);
+      $display("slope %0d %0d %0d", draw, dut.lower_count, dut.captured);
       draw++;
     end
     $fclose(file);
