@@ -18,8 +18,9 @@ VTUNE_STEP_V = 0.05  # largest step of the tuning table
 ROW_VTUNES_V = (0.3, 0.9)  # the tuning rows' span, at any trim
 DRIVE_HZ = 2.5e9
 BIT_CODES = (0, 1, 2, 4, 8)
-HARMONIC_CODES = (0, 5, 10, 15)
-HARMONIC_STEPS = 2
+HARMONIC_CODES = (0, 15)  # both ends: the term runs nearly straight between them
+HARMONICS = (3,)  # of the tank voltage, found by a balance at each
+HARMONIC_STEPS = 3
 TRIMS = 16
 MIDDLE_TRIM = 8  # the block runs' trim: the band search runs there
 MAX_POINTS = 64  # of one grid, in the model's reader
@@ -36,10 +37,12 @@ class Timing(NamedTuple):
     step: float
     settle: float  # lead-in of the measured run
     window: float  # four periods at least, at 2.0 GHz
+    first_step: float = 0.0  # of the run that finds the varactor gates' shift; 0 for step
 
 
-# The varactor gates start settled (driven_deck), so the tuning network needs only a short lead-in.
-TUNING_TIMING = Timing(4e-12, 1.6e-9, 2e-9)
+# The varactor gates start settled (driven_deck), so the tuning network needs only a short lead-in. Its
+# first run only finds their shift, and a step of 8 ps there moved no capacitance by more than 0.1 fF.
+TUNING_TIMING = Timing(4e-12, 0.8e-9, 2e-9, 8e-12)
 # The pair's PMOS gates settle through their 1.25 kOhm with a time constant near 1.4 ns. They run free
 # from the operating point: the mirrored start of the varactor gates overshoots on so fast a node.
 PAIR_TIMING = Timing(4e-12, 4.4e-9, 2e-9)
@@ -123,12 +126,14 @@ def tuning_cases(index, vtunes):
     return {f"t{index}v{point}": Case("tuning", SWINGS_V[index], DRIVE_HZ, vtune) for point, vtune in enumerate(vtunes)}
 
 
-def pair_cases():
-    """label -> Case of the pair and the buffer input at every swing of the grid."""
-    table = {}
+def grid_decks(vtunes):
+    """name -> (cases, timing) of the sinusoidal drives: a pair and buffer deck and a tuning deck a swing."""
+    decks = {}
     for index, swing in enumerate(SWINGS_V):
-        table.update({f"p{index}": Case("pair", swing, DRIVE_HZ), f"u{index}": Case("buffer", swing, DRIVE_HZ)})
-    return table
+        decks[f"tuning_s{index}"] = (tuning_cases(index, vtunes), TUNING_TIMING)
+        decks[f"pair_s{index}"] = ({f"p{index}": Case("pair", swing, DRIVE_HZ),
+                                    f"u{index}": Case("buffer", swing, DRIVE_HZ)}, PAIR_TIMING)
+    return decks
 
 
 # varactor gates, whose bias resistor is far slower than the run
@@ -153,13 +158,14 @@ def driven_deck(table, output, timing):
     option = f"option reltol={RELTOL:g}"  # after each reset, which restores the deck's options
     lines.append(".control")
     if gates:
+        first_step = timing.first_step or timing.step
         operating, first = [], []
         for index, node in enumerate(gates):
             operating += [f"let bias = v({node})", f"set g{index} = $&bias", f"alterparam g{index} = $&bias"]
             first += [f"meas tran mean{index} avg v({node}) from={timing.settle:g} to={stop:g}",
                       f"let start = 2 * $g{index} - mean{index}", f"alterparam g{index} = $&start"]
         lines += ["op", *operating, "reset", option, f"save {' '.join(gates)}",
-                  f"tran {timing.step:g} {stop:g} 0 {timing.step:g}", *first, "reset"]
+                  f"tran {first_step:g} {stop:g} 0 {first_step:g}", *first, "reset"]
     saved = [f"i(vi{label}{side})" for label in table for side in "pn"]
     saved += [f"v(t{label}{side})" for label in table for side in "pn"]
     lines += [option, f"save {' '.join(saved)}", f"tran {timing.step:g} {stop:g} {timing.settle:g} {timing.step:g}",
@@ -169,15 +175,16 @@ def driven_deck(table, output, timing):
 
 
 def wire_loads():
-    """The core's estimated loads on the tank rails, as spice/core.spice gives them."""
+    """The estimated loads on the tank rails, in the core and on the runs to the buffer in the macro."""
     loads = {"p": [], "n": []}
-    for line in (ROOT / "spice" / "core.spice").read_text().splitlines():
-        fields = line.split()
-        if len(fields) >= 5 and fields[0].lower().startswith("x") and fields[3].lower() == "cparasitic":
-            if fields[1] in ("tp", "tn") and fields[2] == "vss":
-                loads[fields[1][1]].append(fields[4])
+    for level in ("core", "puttank"):
+        for line in (ROOT / "spice" / f"{level}.spice").read_text().splitlines():
+            fields = line.split()
+            if len(fields) >= 5 and fields[0].lower().startswith("x") and fields[3].lower() == "cparasitic":
+                if fields[1] in ("tp", "tn") and fields[2] == "vss":
+                    loads[fields[1][1]].append(fields[4])
     if not loads["p"] or len(loads["p"]) != len(loads["n"]):
-        raise ModelError("spice/core.spice gives no matching wire loads on tp and tn")
+        raise ModelError("spice/core.spice and spice/puttank.spice give no matching wire loads on tp and tn")
     return loads
 
 
@@ -288,7 +295,7 @@ def harmonic(time, values, frequency, n=1):
 class Response(NamedTuple):
     conductance: float  # per side at the fundamental
     capacitance: float
-    third: complex  # per-side current at 3 f, in phase against the fundamental's cosine
+    currents: tuple  # per-side current at each of HARMONICS, in phase against the fundamental's cosine
 
 
 def response(time, columns, label, case):
@@ -302,7 +309,7 @@ def response(time, columns, label, case):
     turn = np.exp(-1j * np.angle(fundamental))
     admittance = harmonic(time, current, case.frequency) / fundamental
     return Response(admittance.real, admittance.imag / (2 * np.pi * case.frequency),
-                    complex(harmonic(time, current, case.frequency, 3) * turn ** 3))
+                    tuple(complex(harmonic(time, current, case.frequency, n) * turn ** n) for n in HARMONICS))
 
 
 # PARAMETERS OF ONE CORNER
@@ -331,7 +338,7 @@ class Parameters:
 
         def table(label):
             found = driven[label]
-            return found.conductance, found.capacitance, found.third
+            return (found.conductance, found.capacitance, *found.currents)
 
         self.levels = levels
         self.vtunes = tuple(vtunes)
@@ -340,7 +347,12 @@ class Parameters:
         self.buffer = np.array([table(f"u{index}") for index in range(len(SWINGS_V))])
         self.tuning = np.array([[table(f"t{index}v{point}") for point in range(len(self.vtunes))]
                                 for index in range(len(SWINGS_V))])
+        # what the tank's harmonics add to the blocks' capacitance and conductance, by code and level
         self.harmonic_c = np.zeros((16, len(self.level_vtunes)))
+        self.harmonic_g = np.zeros((16, len(self.level_vtunes)))
+        self.rebalance()
+
+    def rebalance(self):
         self.swing = np.array([[self.balance(code, vtune) for vtune in self.level_vtunes] for code in range(16)])
 
     def bank_part(self, code, column):
@@ -364,6 +376,9 @@ class Parameters:
     def harmonic_at(self, code, vtune):
         return float(interpolate(self.level_vtunes, self.harmonic_c[code], vtune))
 
+    def harmonic_g_at(self, code, vtune):
+        return float(interpolate(self.level_vtunes, self.harmonic_g[code], vtune))
+
     def linear_capacitance(self, code):
         return self.fixed_c + self.bank_part(code, 1)
 
@@ -383,7 +398,8 @@ class Parameters:
         """Net conductance per side at the swing: the pair's negative part against every loss."""
         omega = 2 * np.pi * self.frequency(code, vtune, swing)
         coil = self.coil_r / (self.coil_r ** 2 + (omega * self.coil_l) ** 2)
-        return coil + self.fixed_g + self.bank_part(code, 0) + self.nonlinear(vtune, swing, 0).real
+        return (coil + self.fixed_g + self.bank_part(code, 0) + self.nonlinear(vtune, swing, 0).real
+                + self.harmonic_g_at(code, vtune))
 
     def balance(self, code, vtune):
         """Swing at which the pair's conductance cancels the losses, by bisection over the swing grid."""
@@ -402,9 +418,9 @@ class Parameters:
         omega = 2 * np.pi * frequency
         return 1 / (self.coil_r + 1j * omega * self.coil_l) + 1j * omega * capacitance
 
-    def third_harmonic(self, frequency, third_current, capacitance):
-        """Third harmonic of the tank voltage that the blocks' third-harmonic current drives into the tank."""
-        return -third_current / self.tank_admittance(3 * frequency, capacitance)
+    def tank_harmonic(self, n, frequency, current, capacitance):
+        """Harmonic n of the tank voltage that the blocks' current at n f drives into the tank."""
+        return -current / self.tank_admittance(n * frequency, capacitance)
 
     def write(self, path):
         def row(values, digits=9):
@@ -460,12 +476,12 @@ def run_decks(decks, directory):
 PARTS = ("pair", "tuning", "buffer")
 
 
-def harmonic_cases(parameters, code, level, third, tag):
-    """The nonlinear blocks of one code and clamp level at its swing and frequency, with the tank's third harmonic."""
+def harmonic_cases(parameters, code, level, voltages, tag):
+    """The nonlinear blocks of one code and clamp level at its swing and frequency, with the tank's harmonics."""
     vtune = parameters.level_vtunes[level]
     swing = parameters.swing[code, level]
     frequency = float(parameters.frequency(code, vtune, swing))
-    harmonics = ((3, abs(third), float(np.degrees(np.angle(third)))),)
+    harmonics = tuple((n, abs(value), float(np.degrees(np.angle(value)))) for n, value in zip(HARMONICS, voltages))
     return {f"{tag}{part[0]}{code}l{level}": Case(part, swing, frequency, vtune, harmonics) for part in PARTS}
 
 
@@ -481,48 +497,57 @@ def parameters(directory=None):
     print(f"tap_ratio_high = {levels.taps[1]:.5f}")
     print(f"vtune_points = {len(vtunes)}")
 
-    decks = {"pair": (pair_cases(), PAIR_TIMING)}
-    decks.update({f"tuning_s{index}": (tuning_cases(index, vtunes), TUNING_TIMING) for index in range(len(SWINGS_V))})
-    driven = run_decks(decks, directory)
+    driven = run_decks(grid_decks(vtunes), directory)
     small = run("small", ac_deck(), directory)
     found = Parameters(driven, small, levels, vtunes)
 
-    # THIRD HARMONIC
-    # The pair's third-harmonic current meets a tank of low impedance at 3 f, and the third harmonic of the
-    # tank voltage that it drives mixes back into the fundamental current of the nonlinear blocks.
+    # HARMONICS
+    # The pair's harmonic currents meet a tank of low impedance, and the harmonics of the tank voltage that
+    # they drive mix back into the fundamental current of the nonlinear blocks.
     points = [(code, level) for code in HARMONIC_CODES for level in range(len(found.level_vtunes))]
-    thirds = {}
+    voltages = {}
     for code, level in points:
         vtune = found.level_vtunes[level]
         swing = found.swing[code, level]
-        current = found.nonlinear(vtune, swing, 2)
-        thirds[code, level] = found.third_harmonic(found.frequency(code, vtune, swing), current,
-                                                   found.capacitance(code, vtune, swing))
+        frequency = found.frequency(code, vtune, swing)
+        capacitance = found.capacitance(code, vtune, swing)
+        voltages[code, level] = [found.tank_harmonic(n, frequency, found.nonlinear(vtune, swing, column), capacitance)
+                                 for column, n in enumerate(HARMONICS, 2)]
     for step in range(HARMONIC_STEPS):
-        tables = {part: {} for part in PARTS}
+        # Pair runs of unlike frequencies share one deck badly: it takes the shortest step of any of them.
+        tuning, decks = {}, {}
         for code, level in points:
-            for label, case in harmonic_cases(found, code, level, thirds[code, level], f"h{step}").items():
-                tables[case.part][label] = case
-        results = run_decks({f"harmonic_{step}_pair": ({**tables["pair"], **tables["buffer"]}, PAIR_TIMING),
-                             f"harmonic_{step}_tuning": (tables["tuning"], TUNING_TIMING)}, directory)
-        corrections = np.zeros((len(HARMONIC_CODES), len(found.level_vtunes)))
+            cases = harmonic_cases(found, code, level, voltages[code, level], f"h{step}")
+            tuning.update({label: case for label, case in cases.items() if case.part == "tuning"})
+            decks[f"harmonic_{step}_c{code}_l{level}"] = ({label: case for label, case in cases.items()
+                                                           if case.part != "tuning"}, PAIR_TIMING)
+        results = run_decks({f"harmonic_{step}_tuning": (tuning, TUNING_TIMING), **decks}, directory)
+        corrections = np.zeros((2, len(HARMONIC_CODES), len(found.level_vtunes)))  # conductance, capacitance
         for code, level in points:
             labels = [f"h{step}{part[0]}{code}l{level}" for part in PARTS]
             vtune = found.level_vtunes[level]
             swing = found.swing[code, level]
-            correction = sum(results[label].capacitance for label in labels) - found.nonlinear(vtune, swing, 1).real
-            corrections[HARMONIC_CODES.index(code), level] = correction
-            # Newton step with the blocks' own capacitance as their admittance at 3 f
-            current = sum(results[label].third for label in labels)
+            for column, name in enumerate(("conductance", "capacitance")):
+                driven_value = sum(getattr(results[label], name) for label in labels)
+                corrections[column, HARMONIC_CODES.index(code), level] = driven_value - found.nonlinear(vtune, swing, column).real
+            print(f"harmonic_f_c{code}_l{level}_{step} = {corrections[1, HARMONIC_CODES.index(code), level]:.5e}")
+            print(f"harmonic_s_c{code}_l{level}_{step} = {corrections[0, HARMONIC_CODES.index(code), level]:.5e}")
+
+            # Newton step on each harmonic, with the blocks' own capacitance as their admittance there
             frequency = found.frequency(code, vtune, swing)
-            residual = current + found.tank_admittance(3 * frequency, found.linear_capacitance(code)) * thirds[code, level]
-            total = found.tank_admittance(3 * frequency, found.capacitance(code, vtune, swing))
-            print(f"third_v_c{code}_l{level}_{step} = {abs(thirds[code, level]):.5f}")
-            print(f"third_deg_c{code}_l{level}_{step} = {np.degrees(np.angle(thirds[code, level])):.2f}")
-            print(f"harmonic_f_c{code}_l{level}_{step} = {correction:.5e}")
-            thirds[code, level] = thirds[code, level] - residual / total
+            for index, n in enumerate(HARMONICS):
+                value = voltages[code, level][index]
+                print(f"v{n}_v_c{code}_l{level}_{step} = {abs(value):.5f}")
+                print(f"v{n}_deg_c{code}_l{level}_{step} = {np.degrees(np.angle(value)):.2f}")
+                current = sum(results[label].currents[index] for label in labels)
+                residual = current + found.tank_admittance(n * frequency, found.linear_capacitance(code)) * value
+                total = found.tank_admittance(n * frequency, found.capacitance(code, vtune, swing))
+                voltages[code, level][index] = value - residual / total
         for level in range(len(found.level_vtunes)):
-            found.harmonic_c[:, level] = np.interp(range(16), HARMONIC_CODES, corrections[:, level])
+            found.harmonic_g[:, level] = np.interp(range(16), HARMONIC_CODES, corrections[0, :, level])
+            found.harmonic_c[:, level] = np.interp(range(16), HARMONIC_CODES, corrections[1, :, level])
+        # the harmonics add gain to the pair, so the swing law moves with them
+        found.rebalance()
     print(f"cpu_s_blocks = {sum(CPU_S):.1f}")
     return found
 
@@ -531,7 +556,7 @@ def parameters(directory=None):
 
 def icarus(name, sources, arguments, directory):
     """Compile sources with iverilog, name being the top module, and run them under vvp; returns the printed lines."""
-    directory = Path(directory)
+    directory = Path(directory).resolve()
     program = directory / f"{name}.vvp"
     compiled = subprocess.run(["iverilog", "-g2012", "-s", name, "-o", str(program),
                                *[str(ROOT / source) for source in sources]],
@@ -591,7 +616,7 @@ class Calibration(NamedTuple):
     high_hz: float  # the same at 0.85 V
     held: bool
     cycles: int
-    slope_counts: tuple  # the last slope count's two long windows, as calibration_tb prints them
+    slope_counts: tuple  # the last slope count: long windows at the lower and the upper tap
 
 
 def read_calibrations(lines, draws):

@@ -73,7 +73,8 @@ def test_grid_of_more_points_than_the_reader_holds_fails(monkeypatch):
 # DECKS
 
 def test_pair_deck_runs_free_from_the_operating_point():
-    deck = model.driven_deck(model.pair_cases(), "pair.txt", model.PAIR_TIMING).splitlines()
+    table, timing = model.grid_decks((0.36, 0.6))["pair_s1"]
+    deck = model.driven_deck(table, "pair.txt", timing).splitlines()
     assert [line for line in deck if line.startswith("tran ")] == ["tran 4e-12 6.4e-09 4.4e-09 4e-12"]
     assert not any(line.startswith(".ic") for line in deck)
 
@@ -110,10 +111,10 @@ def synthetic():
     grid = model.tuning_grid(found)
     driven = {}
     for index, swing in enumerate(model.SWINGS_V):
-        driven[f"p{index}"] = Response(-4e-3 + 8e-3 * (swing - 0.7), 600e-15, 0j)
-        driven[f"u{index}"] = Response(0.0, 20e-15, 0j)
+        driven[f"p{index}"] = Response(-4e-3 + 8e-3 * (swing - 0.7), 600e-15, (0j, 0j))
+        driven[f"u{index}"] = Response(0.0, 20e-15, (0j, 0j))
         for point, vtune in enumerate(grid):
-            driven[f"t{index}v{point}"] = Response(1e-3 * (1 - vtune), 700e-15 - 100e-15 * vtune, 0j)
+            driven[f"t{index}v{point}"] = Response(1e-3 * (1 - vtune), 700e-15 - 100e-15 * vtune, (0j, 0j))
     return model.Parameters(driven, small, found, grid)
 
 
