@@ -15,7 +15,12 @@ Vdd vdd 0 {vdd}
 Iref vdd iref 100u
 Ven en 0 {vddd}
 Vcl clamp 0 0
-Xbias iref en clamp vtg vbp vvar ibuf vdd 0 bias
+* middle trim code 8
+Vt0 t0 0 0
+Vt1 t1 0 0
+Vt2 t2 0 0
+Vt3 t3 0 {vddd}
+Xbias iref en clamp t0 t1 t2 t3 vtg vbp vvar ibuf vdd 0 bias
 Vddd vddd 0 {vddd}
 Vtune vtunesrc 0 dc 0
 Rtune vtunesrc vtune 1k
