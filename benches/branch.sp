@@ -73,13 +73,17 @@ while index < 17
   let index = index + 1
 end
 let sratio = smax/smin
+let s040 = (cap_p[7] - cap_p[9])/0.1
 let s060 = (cap_p[11] - cap_p[13])/0.1
+let s080 = (cap_p[15] - cap_p[17])/0.1
 let q060 = cap_p[12]*1e-15*omega/(loss_p[12]*1e-6)
 let sidediff = vecmax(abs(cap_p - cap_n))
 echo "slope_min_ff_per_v = $&smin"
 echo "slope_max_ff_per_v = $&smax"
 echo "slope_ratio = $&sratio"
+echo "slope_ff_per_v_vt0p40 = $&s040"
 echo "slope_ff_per_v_vt0p60 = $&s060"
+echo "slope_ff_per_v_vt0p80 = $&s080"
 echo "q_vt0p60 = $&q060"
 echo "side_difference_ff = $&sidediff"
 
