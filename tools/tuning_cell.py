@@ -7,7 +7,7 @@ VARACTORS = 28             # single-finger instances per side
 VARACTOR_W = "8u"
 VARACTOR_L = "1u"
 COUPLING = "28u"           # Cc, square cap_cmim side
-TRIM = "10.4u"             # fixed trim, square cap_cmim side
+TRIM = "12.5u"             # fixed trim, square cap_cmim side
 GATE_RESISTOR_L = "202u"   # rhigh, 0.5 um wide
 
 OUTPUT = Path(__file__).resolve().parent.parent / "spice" / "tuning.spice"
@@ -49,7 +49,7 @@ def netlist(varactors, coupling, trim):
                   + (" $ passes vvar, 0.8 to 0.9 V" if gate == "gp" else "")]
     lines += ["",
               "* FIXED TRIM",
-              f"XTp tp vss cap_cmim w={trim} l={trim} $ centres the band: coverage at every corner and at ff, 85 C, 1.08 V",
+              f"XTp tp vss cap_cmim w={trim} l={trim} $ about 236 fF: coverage holds at every corner and at ff, 85 C, 1.08 V",
               f"XTn tn vss cap_cmim w={trim} l={trim}",
               ".ends tuning"]
     return "\n".join(lines) + "\n"
