@@ -1,4 +1,4 @@
-puttank varactor gate swing: the lowest point and mean shift of each gate node, code 5, vtune 0.6 V
+puttank varactor gate swing: the lowest point of each gate node, code 5, vtune 0.6 V
 .include spice/core.spice
 .include benches/core_rig.spice
 
@@ -45,20 +45,14 @@ meas tran peak max diff from=16n to=26n
 meas tran gp_min min v(xr.xcore.xtuning.gp) from=16n to=26n
 meas tran gn_min min v(xr.xcore.xtuning.gn) from=16n to=26n
 meas tran gp_max max v(xr.xcore.xtuning.gp) from=16n to=26n
-meas tran gp_mean avg v(xr.xcore.xtuning.gp) from=16n to=26n
-meas tran gn_mean avg v(xr.xcore.xtuning.gn) from=16n to=26n
 meas tran crossing_a when diff=0 rise=10
 meas tran crossing_b when diff=0 rise=30
 let frequency_ghz = 20 / (crossing_b - crossing_a) / 1e9
 let gp_swing_v = (gp_max - gp_min) / 2
-let gp_shift_mv = (gp_mean - $dc_gp) * 1000
-let gn_shift_mv = (gn_mean - $dc_gn) * 1000
 echo "vdiff_peak_v = $&peak"
 echo "frequency_ghz = $&frequency_ghz"
 echo "gp_min_v = $&gp_min"
 echo "gn_min_v = $&gn_min"
 echo "gp_swing_v = $&gp_swing_v"
-echo "gp_shift_mv = $&gp_shift_mv"
-echo "gn_shift_mv = $&gn_shift_mv"
 .endc
 .end
