@@ -4,10 +4,12 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from puttank import oscillator
 
-# both ends of the calibrated window
+# both ends of the calibrated window at the middle trim, and the lower end at the top trim, where the
+# varactors sit nearest accumulation and lose most
 CASES = {
     "c0_v850": (0, 0.85),
     "c15_v350": (15, 0.35),
+    "c15_v350_t15": (15, 0.35, 0, 15),
 }
 
 

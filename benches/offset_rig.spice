@@ -1,4 +1,4 @@
-.subckt offset_rig vss code=7 vt=0.6 itp=0 itail=0 ivbp=0 ivvar=0
+.subckt offset_rig vss code=7 vt=0.6 trim=8 itp=0 itail=0 ivbp=0 ivvar=0
 
 * SUPPLIES AND REFERENCE
 Vsup vdd vss {vdd}
@@ -26,13 +26,20 @@ Cvt vtune vss 20p
 * CORE WITH BUFFER
 Xcore tp tn vtg vbp vtune vvar b0 b1 b2 b3 clamp vdd vddd vss core
 Xcoil tp tn ct coil
-* middle trim
-Rt0 t0 vss 1k
-Rt1 t1 vss 1k
-Rt2 t2 vss 1k
-Rt3 en t3 1k
+* TRIM
+Vt0 t0_s vss {vddd * (trim % 2)}
+Vt1 t1_s vss {vddd * (floor(trim / 2) % 2)}
+Vt2 t2_s vss {vddd * (floor(trim / 4) % 2)}
+Vt3 t3_s vss {vddd * (floor(trim / 8) % 2)}
+Rt0 t0_s t0 1k
+Rt1 t1_s t1 1k
+Rt2 t2_s t2 1k
+Rt3 t3_s t3 1k
 Xbias iref en clamp t0 t1 t2 t3 vtg vbp vvar ibuf vdd vss bias
 Xbuf tp tn outp outn ibuf en vdd vddd vss buffer
+* the run to the buffer's input, as in the macro
+Xwbp tp vss cparasitic c=11f
+Xwbn tn vss cparasitic c=11f
 * the divider's latches slow every step, so 30 fF stands for its input, as in the start-up probe
 Cdiv outp vss 30f
 Cop outp vss 50f

@@ -1,4 +1,4 @@
-.subckt probe vss code=15 vt=0
+.subckt probe vss code=15 vt=0 trim=8
 
 * SUPPLIES AND REFERENCE
 Vsup vdd vss {vdd}
@@ -24,11 +24,15 @@ Vvt vt_s vss {vt}
 Rvt vt_s vtune 10k
 Cvt vtune vss 20p
 
-* middle trim
-Rt0 t0 vss 1k
-Rt1 t1 vss 1k
-Rt2 t2 vss 1k
-Rt3 en t3 1k
+* TRIM
+Vt0 t0_s vss {vddd * (trim % 2)}
+Vt1 t1_s vss {vddd * (floor(trim / 2) % 2)}
+Vt2 t2_s vss {vddd * (floor(trim / 4) % 2)}
+Vt3 t3_s vss {vddd * (floor(trim / 8) % 2)}
+Rt0 t0_s t0 1k
+Rt1 t1_s t1 1k
+Rt2 t2_s t2 1k
+Rt3 t3_s t3 1k
 Xbias iref en clamp t0 t1 t2 t3 vtg vbp vvar ibuf vdd vss bias
 
 * PAIR ALONE
@@ -55,6 +59,9 @@ Cnc snc tnca 1
 Xcore tp tn vtg vbp vtune vvar b0 b1 b2 b3 clamp vdd vddd vss core
 Xcoil tp tn ct coil
 Xbuf tp tn outp outn ibuf en vdd vddd vss buffer
+* the run to the buffer's input, as in the macro
+Xwbp tp vss cparasitic c=11f
+Xwbn tn vss cparasitic c=11f
 * the divider's latches have no DC operating point, so 30 fF stands for its input here
 * (its 150 fF coupling MIM in series with the input inverter's gates)
 Cdiv outp vss 30f

@@ -190,6 +190,91 @@ Each names the run that covers it.
      - ``signoff run`` of both configurations in CI: DRC and LVS in core.toml, every row on the
        extracted cells.
 
+Rows from the review of the second and third landings (prefix M) and of the plan for the Kvco trim
+(prefix K):
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 9 30 25
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - test or run
+   * - M1
+     - The whole Kvco window sits on one falling flank of the C-V, so every corner's window ratio is
+       1.84 to 1.93 and the low ends spread 1.18 across the corners, and kvco_min read 65.4 MHz/V
+       at ff_cold.
+     - blocking
+     - The calibration counts the divided clock at two clamp taps and trims vvar in 16 steps of
+       about 9 mV, which scales the slope (tuning note, trim study and budget).
+     - kvco_min and kvco_max at four corners at the code and trim that the model's calibration
+       picks, with their margins printed; the tuning bench at the four crossings (crossings note).
+   * - M2
+     - The agreement margin was 0.06% at ss_cold, largest at codes 5 to 8, where the harmonic term
+       was interpolated across the b3 section's boundary.
+     - major
+     - The b3 section is gone (M4), so the tuning network has no boundary, and the harmonic runs
+       are placed as the model note gives.
+     - agreement at four corners.
+   * - M3
+     - The buffer's input MIMs hang on tp and tn outside the drawn core with no wire load on that
+       run, so the band sat higher in the benches than in silicon.
+     - major
+     - 11 fF per side beside the buffer in the macro's netlist and in every rig that builds core and
+       buffer, from the run's planned length and metal (layout note).
+     - coverage rows and amplitude at four corners.
+   * - M4
+     - The b3 section's gates, parked at vss for codes 0 to 7, swing below ground at ff_cold, so the
+       parking path conducts on each negative peak.
+     - major
+     - The section is removed from the tuning cell; the measured trim carries the corner spread that
+       it was added for. The figures of the parked node before removal are in the tuning note.
+     - the gate swing run of the tuning note at ff_cold; signoff run of core.toml on the new cell.
+   * - M5
+     - The phase-noise estimate left out the noise of the b3 section's gate resistors.
+     - minor
+     - With the section gone every gate resistor of the tuning cell sits on the two gate nodes that
+       the estimate reads, and the trim ladder and select tree are part of the bias block in the same
+       .noise run, so the varactor gate term holds them.
+     - phase_noise at four corners.
+   * - M6
+     - CI took 24 to 28 of its 30 minutes, and the model's block runs are made by three benches at
+       every corner and again by the coil fault.
+     - major
+     - Cheaper block runs (model note), and the CPU time of every run printed.
+     - the whole of .ci/run on a clean clone; the README's budgets table.
+   * - K1
+     - Steps of 6% and a slope read to ±2.7% do not fit the 150/70 budget.
+     - blocking
+     - Steps of 2.2% of the count difference, windows of 204.8 us with a 16-bit counter, and a trim
+       range that covers the four corners with room for the crossings.
+     - kvco rows at four corners; the count difference printed against the transistors.
+   * - K2
+     - A fixed voltage step about vdd/2 misreads Kvco by 12 to 15% over the supply range.
+     - blocking
+     - Both levels are taps of the clamp's own ladder, at 0.3 and 0.5 of vdd, and the logic reads
+       their count difference, whose ratio to kvco_min moved +0.4% and -1.5% with vdd at tt.
+     - clamp_error at both taps; slope_error and the kvco rows at four corners; crossings at 1.08
+       and 1.32 V.
+   * - K3
+     - An inversion-mode section cannot put its C-V peak at the top of the window at ss.
+     - blocking
+     - Not built; the trim of vvar carries the corner spread.
+     - none needed.
+   * - K4
+     - Nothing compared the model's two-level difference with the transistors, and its 0.15 V grid
+       read it 1 to 3.7% high.
+     - major
+     - Grid points at each corner's tap voltages, swing law and harmonic term at both taps.
+     - row slope_error (within ±1%) at four corners.
+   * - K5
+     - Tabulating each trim state would overrun CI.
+     - major
+     - A trim state is a shift of the tuning table's vtune axis by the bias block's own step.
+     - row trim_error (trim 15 against transistors, within ±0.4%) at four corners; CI time.
+
 Self-biased blocks
 ------------------
 

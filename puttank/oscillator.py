@@ -77,9 +77,9 @@ def run_settled(name, deck, directory=None, includes=INCLUDES):
     return ngspice.run(name, deck(None), directory, includes)
 
 
-def rig_settings(code, vtune, *rest):
-    settings = f"code={code} vt={vtune}"
-    return settings + (f" dvdd={rest[0]}" if rest else "")
+def rig_settings(code, vtune, dvdd=0, trim=None):
+    settings = f"code={code} vt={vtune}" + (f" dvdd={dvdd}" if dvdd else "")
+    return settings + (f" trim={trim}" if trim is not None else "")
 
 
 def settled_run(name, cases, probes, stop=STOP_S, directory=None, rig="rig", path="xdut.", includes=INCLUDES):
@@ -94,7 +94,7 @@ def settled_run(name, cases, probes, stop=STOP_S, directory=None, rig="rig", pat
 
 
 def tank_runs(name, cases, directory=None):
-    """cases maps a label to (code, vtune) or (code, vtune, dvdd); returns label -> Measurement of the tank."""
+    """cases maps a label to (code, vtune), (code, vtune, dvdd) or (code, vtune, dvdd, trim); returns label -> Measurement."""
     probes = [f"v(x{label}.xdut.{node})" for label in cases for node in ("tp", "tn")]
     _, (time, columns) = settled_run(name, {label: rig_settings(*case) for label, case in cases.items()},
                                      probes, directory=directory)

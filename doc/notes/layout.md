@@ -144,8 +144,19 @@ one side's merged shapes from `core.gds`:
 The sum is 17.5 fF per side, written as `cparasitic` so that it follows the capacitance corner.
 The Metal5 strap crosses the tuning cell, and its coupling to the nets below is counted as if it
 were to substrate. The vtg and vbp loads of 10 fF stand for the runs from the bias block, which is
-not drawn. The run from the tank to the buffer input lies outside the drawn core and carries no
-estimate here.
+not drawn.
+
+## Run to the buffer
+
+The buffer's input MIMs hang on tp and tn outside the drawn core. The buffer is planned beside the
+core's pair end, so each side's run leaves the tank rail and crosses about 80 um of TopMetal1, 2 um
+wide, to the buffer's input MIMs. The drawn rails above give 17.5 fF for 126.1 um with their straps,
+0.139 fF/um, so the run is taken as 11 fF per side. On TopMetal1 alone, 80 um by 2 um gives
+0.90 + 6.13 = 7.0 fF by the table above, so the per-length figure of the drawn rails leaves room for
+a strap at the buffer end. `spice/puttank.spice` carries it as `cparasitic` beside the buffer, and
+the benches that build the core and buffer without the macro (`benches/core_rig.spice`,
+`benches/probe.spice`, `benches/offset_rig.spice`) carry the same two loads. The model reads them
+with the core's own loads.
 
 ## Planted fault
 

@@ -247,3 +247,73 @@ Every figure above is on the schematic. For these runs the four pair transistors
 Xmp2) carried rfmode=1 as a change of the working copy that is not committed, since the pair moves
 to the RF card separately. Design runs used `-j 1 --samples 0` so that each bench ran one ngspice
 process at a time.
+
+## Kvco trim: study
+
+Before the cells changed, we ran the macro at the code that the model's calibration had picked at
+each corner (6, 7, 6 and 5) with an offset source added in series with the junction of the bias
+block in a scratch copy, so that vvar moved by d and nothing else did. Each point is one transient
+of the whole macro from a settled bias (`signoff sim tools/blocks.toml study_trim --corner CORNER
+--samples 0 -j 1`, a command bench of the scratch copy, on the drawn cells; the scratch bench is not
+kept). kvco is over vtune 0.4 to 0.8 V in 0.1 V steps, as the rows read it. D is the count
+difference that the calibration would read between the clamp's two taps in one window of 204.8 us,
+(f(0.5 vdd) - f(0.3 vdd)) x 12.8 us.
+
+| corner | d (mV) | kvco_min (MHz/V) | kvco_max (MHz/V) | window ratio | D (counts) | D / kvco_min | D / kvco_max |
+|---|---|---|---|---|---|---|---|
+| tt | -24 | 67.2 | 126.0 | 1.874 | 365.8 | 5.44 | 2.903 |
+| tt | 0 | 70.2 | 133.5 | 1.902 | 387.2 | 5.52 | 2.900 |
+| tt | +48 | 76.7 | 150.2 | 1.958 | 434.0 | 5.66 | 2.889 |
+| tt | +96 | 84.2 | 168.6 | 2.002 | 485.5 | 5.77 | 2.880 |
+| ss_hot | -24 | 69.1 | 125.3 | 1.813 | 365.0 | 5.28 | 2.913 |
+| ss_hot | 0 | 71.9 | 132.3 | 1.840 | 385.9 | 5.37 | 2.917 |
+| ss_hot | +48 | 78.1 | 148.0 | 1.896 | 432.0 | 5.53 | 2.919 |
+| ss_hot | +96 | 85.1 | 165.8 | 1.948 | 483.0 | 5.68 | 2.913 |
+| ss_cold | -24 | 73.8 | 139.7 | 1.893 | 409.7 | 5.55 | 2.933 |
+| ss_cold | 0 | 77.0 | 148.2 | 1.925 | 434.9 | 5.65 | 2.935 |
+| ss_cold | +48 | 83.9 | 167.0 | 1.989 | 489.7 | 5.84 | 2.932 |
+| ss_cold | +96 | 91.6 | 187.6 | 2.048 | 547.8 | 5.98 | 2.920 |
+| ff_cold | -24 | 62.6 | 117.7 | 1.880 | 336.9 | 5.38 | 2.862 |
+| ff_cold | 0 | 65.4 | 124.8 | 1.909 | 355.9 | 5.44 | 2.852 |
+| ff_cold | +48 | 71.5 | 139.9 | 1.956 | 397.9 | 5.57 | 2.844 |
+| ff_cold | +96 | 78.6 | 155.9 | 1.983 | 444.3 | 5.65 | 2.850 |
+
+What it shows:
+- A step of vvar scales the slope, but not as one exponential. kvco_min grows as about exp(d / 0.53 V)
+  and kvco_max as about exp(d / 0.40 V), so the window ratio grows by about 5% over +96 mV, because the
+  bottom of the window moves toward the flat band. D grows as exp(d / 0.42 V), 2.2% for a 9.3 mV step.
+- The slope between the two taps is a poor reading by itself (MHz/V, it spreads 27% against kvco_min
+  across the corners), but the count difference D is a good one, because the span and the local slope
+  move opposite ways with vdd. At d = 0, D / kvco_max lies within 2.85 to 2.94 and D / kvco_min within
+  5.37 to 5.65 at the four corners.
+- With vdd alone moved at tt (same command with `--at vdd=1.08,1.32`, vddd left at 1.2 V), D / kvco_min
+  reads 5.54, 5.52 and 5.45 and D / kvco_max 2.930, 2.900 and 2.856 at 1.08, 1.2 and 1.32 V, so the
+  supply term is +0.4% and -1.5% against kvco_min, close to the +1% and -1.7% that the plan expected.
+
+## Kvco trim: budget
+
+The logic sets the trim so that D lands on a fixed target D*. Both rows then hold when
+
+    70 x max(D / kvco_min) <= D* <= 150 x min(D / kvco_max)
+
+with the ratios taken where each corner lands. Interpolating the table to the vvar that brings each
+corner to D* = 410 (tt +15 mV, ss_hot +15 mV, ss_cold -14 mV, ff_cold +70 mV against the untrimmed
+bias), D / kvco_min lies within 5.42 to 5.61 and D / kvco_max within 2.848 to 2.93, so D* must lie in
+392.7 to 427.2 counts, a window of 1.088. Inside it the landing moves by:
+- half a trim step, ±1.1% of D,
+- one count in each of the two windows, ±2 counts of 410, ±0.5%,
+- the model's error on D, since the tuning bench runs at the trim that the model's calibration picks,
+  up to ±1% where the two-level check (row slope_error) holds.
+
+That is ±2.6% against ±4.2%, so the budget closes with about 1.6% left on each row, short of the 2%
+aim of the plan. We took D* = 410 counts (32.0 MHz between the taps) and thresholds 2.2% apart:
+
+    THRESHOLD[j] = round(410 x 1.022^(7.5 - j)),  j = 0 .. 14
+                 = 483 472 462 452 442 433 424 414 406 397 388 380 372 364 356
+
+and the trim correction is -8 plus the number of thresholds that D lies below. With the middle
+trim 15 to 27 mV above the untrimmed vvar, the corners land near trims 7 (tt), 8 (ss_hot), 4
+(ss_cold) and 13 (ff_cold), inside 0 to 15 with room for the passive crossings.
+
+A wider budget would need a flatter C-V across the window, which no sizing of one flank gives
+(attempts 1 to 6 above).
