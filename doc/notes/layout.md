@@ -36,24 +36,27 @@ remakes the picture.
 
 ## Tuning network
 
-- Each side holds 32 varactors of 8 um by 1 um, one finger each, in rows mirrored about the axis:
-  two rows of 14 on the main gate node (gp, gn) and one row of 4 on the section gate node (gp2,
-  gn2). Every source and drain is on vss, so neighbouring fingers of a row share a diffusion, and
-  Magic extracts 64 one-finger devices. All rows are in one well on vtune, with ties at both ends
-  of every row.
-- Each side's 28 um coupling MIM is below its varactors, with the 12 um section MIM and the 10.4 um
-  trim MIM below it. The bottom plates of the two coupling MIMs and the top plate of the trim MIM
-  meet on one Metal5 plate, which is the tank port. The trim's bottom plate goes down to vss.
-- The main and section gate nodes each come down the outer edge on their own Metal2 line, which
-  lands on its MIM's top plate through a stack of vias.
+- Each side holds 28 varactors of 8 um by 1 um, one finger each, in two rows of 14 on its gate node
+  (gp, gn), and the rows of the two sides mirror each other about the axis. Every source and drain
+  is on vss, so neighbouring fingers of a row share a diffusion, and Magic extracts 56 one-finger
+  devices. All rows are in one well on vtune, with ties at both ends of every row.
+- Each side's 28 um coupling MIM is below its varactors, with the 12.5 um trim MIM below it. The
+  bottom plate of the coupling MIM and the top plate of the trim MIM meet on one Metal5 plate, which
+  is the tank port. The trim's bottom plate goes down to a Metal2 vss strap, whose height follows the
+  trim size.
+- Each gate node comes down the outer edge on its own Metal2 line, which lands on its MIM's top plate
+  through a stack of vias.
 - Each 202 um rhigh gate resistor is four straight 50.5 um segments in series, joined on Metal1
   at alternate ends. The kit's PCell with bends draws each segment at the full l, so it cannot draw
   the netlist's length. LVS merges the series segments.
-- The b3 and clamp inverters, the vsection switch pair and the four bypass gates sit in one
-  strip of seven columns below the capacitors, NMOS below and PMOS above in a vddd well. Gates meet
-  on Metal3 tracks between the two rows, and drains and sources on tracks below and above them.
-  The gate lines and the resistor ends come down the outer edges and drop a via on each track of
-  their net.
+- The clamp inverter and the two bypass gates sit in one strip of three columns below the
+  capacitors, the inverter on the axis and the gp and gn bypass gates on either side, NMOS below and
+  PMOS above in a vddd well. Gates meet on Metal3 tracks between the two rows, and drains and sources
+  on tracks below and above them. The gate lines and the resistor ends come down the outer edges and
+  drop a via on each track of their net. Three substrate ties on the vss rail and three well ties on
+  the vddd rail keep every switch finger within 20 um of a tie.
+- Before the removal of the b3 section (tuning note), the cell also held a switched row of four
+  varactors per side with its own MIM and gate resistor, and four more switch columns.
 
 ## Band bank
 
@@ -68,24 +71,28 @@ remakes the picture.
 
 ## Results
 
-The rows come from `signoff run signoff/core.toml` in the CI run of 2026-12-25 on a clean clone,
-which ends `SIGNOFF PASS core`. The start-up figures are the least of four points, band codes 0 and
-15 at vtune 0 and 1.2 V, on the folded view below.
+The rows come from `signoff run -j 2 signoff/core.toml` in the tuning-cell worktree, after
+`make views`, on the cell without the b3 section and with the 12.5 um trim MIM. It ends
+`SIGNOFF PASS core`. The start-up figures are the least of twelve points, band codes 0 and 15 at
+vtune 0 and 1.2 V at trims 0, 8 and 15, on the folded view below.
 
 | cell | DRC | LVS | area |
 |---|---|---|---|
-| pair | clean | matched | 9841.3 um2 |
-| tuning | clean | matched | 11086 um2 |
-| bank | clean | matched | 4363.7 um2 |
+| pair | clean | matched, 14 devices | 9841.3 um2 |
+| tuning | clean | matched, 68 devices | 9381.0 um2 |
+| bank | clean | matched, 121 devices | 4363.7 um2 |
 
 Start-up safety factor on the extracted cells (limit at least 2):
 
-| corner | safety factor |
-|---|---|
-| tt | 3.038 |
-| ss_hot | 2.382 |
-| ss_cold | 2.720 |
-| ff_cold | 3.521 |
+| corner | trim 0 | trim 8 | trim 15 |
+|---|---|---|---|
+| tt | 3.228 | 3.107 | 3.022 |
+| ss_hot | 2.521 | 2.430 | 2.355 |
+| ss_cold | 2.880 | 2.780 | 2.708 |
+| ff_cold | 3.745 | 3.609 | 3.519 |
+
+The CI run of 2026-12-25, with the b3 section and trim code 8 only, read a tuning cell of
+11086 um2 and a worst safety factor of 2.382 at ss_hot.
 
 The pair and the tuning network are drawn from the final netlists, and the extracted pair carries
 rfmode=1 on its cross-coupled devices as the schematic does.
@@ -104,7 +111,7 @@ holds it to the schematic and to Magic's capacitance.
 | cell | MOS fingers extracted | instances after folding |
 |---|---|---|
 | pair | 104 | 10 |
-| tuning | 78 | 23 |
+| tuning | 62 | 11 |
 | bank | 136 | 106 |
 
 The bank folds little, since each unit's plates are nets of their own.
