@@ -4,9 +4,9 @@ Each side of the tank drives a cap_cmim coupling capacitor Cc into a gate node t
 single-finger sg13_lv_pmos varactors on the kit's RF card (rfmode=1). Every varactor has its n-well
 on vtune and its source and drain on vss, and an rhigh resistor holds its gate node at vvar. The gate
 sees Vgb = vvar - vtune, so C falls and frequency rises as vtune rises, and the gate never falls
-below source and drain, so the channel never inverts. A second, smaller section per side is biased at
-vvar for band codes 8 to 15 and parked at vss for codes 0 to 7. The cell also holds the tank's fixed
-trim MIM, so the band centre is set inside the drawn cell.
+below source and drain, so the channel never inverts. vvar comes from the trim ladder of the bias
+block, which the calibration sets. The cell also holds the tank's fixed trim MIM, so the band centre
+is set inside the drawn cell.
 
 `spice/tuning.spice` is typed out by `tools/tuning_cell.py`. Edit the script's sizes and run it
 again to change the cell.
@@ -17,8 +17,8 @@ again to change the cell.
 | vtune | loop filter voltage, on every varactor well |
 | vvar | gate bias from the bias block |
 | vss | source and drain of the varactors, resistor bodies, trim bottom plates |
-| b3 | band MSB, switches the second section |
-| vddd | supply of the b3 inverter and the section switch |
+| vddd | supply of the clamp inverter and the bypass gates |
+| clamp | high while calibration runs, shorts the gate resistors |
 
 ## Devices
 
@@ -26,18 +26,14 @@ The list is per side, and the N side mirrors the P side.
 
 | device | count per side | size | reason |
 |---|---|---|---|
-| main varactor | 28 | sg13_lv_pmos 8 um by 1 um, ng=1, rfmode=1 | Q 9.0 to 9.7 at Vgb 0.25 V over the corners, 30 fF each |
-| main Cc | 1 | cap_cmim 28 by 28 um, about 1.18 pF | about 1.4 Cv at vtune 0.6 V, sets Kvco |
-| main gate resistor | 1 | rhigh 0.5 by 202 um, about 550 kOhm | gate bias corner 143 kHz at tt with Cc + Cv |
-| section varactor | 4 | as the main varactor | slope at the codes where the MIM corner puts a bcs tank |
-| section Cc | 1 | cap_cmim 12 by 12 um | |
-| section gate resistor | 1 | as the main one | |
-| fixed trim | 1 | cap_cmim 10.4 by 10.4 um, about 164 fF | centres the band (coverage at four corners and at ff, 85 C, 1.08 V; crossings note) |
+| varactor | 28 | sg13_lv_pmos 8 um by 1 um, ng=1, rfmode=1 | Q 9.0 to 9.7 at Vgb 0.25 V over the corners, 30 fF each |
+| Cc | 1 | cap_cmim 28 by 28 um, about 1.18 pF | about 1.4 Cv at vtune 0.6 V, sets Kvco |
+| gate resistor | 1 | rhigh 0.5 by 202 um, about 550 kOhm | gate bias corner 143 kHz at tt with Cc + Cv |
+| gate bypass | 1 | sg13_lv_nmos 0.5 by 0.13 um and sg13_lv_pmos 1 by 0.13 um | shorts the gate resistor while clamp is high, passes vvar at 0.8 to 0.9 V |
+| fixed trim | 1 | cap_cmim 12.5 by 12.5 um, about 236 fF | centres the band (coverage at four corners and at ff, 85 C, 1.08 V, see Removal of the b3 section) |
 
-Shared by both sides are the b3 inverter (NMOS 0.5 um and PMOS 1 um, both 0.13 um long), the PMOS
-pass switch that puts vvar on the section's resistor node (1 um by 0.13 um, 0.7 V or more of gate
-drive) and the NMOS that parks that node at vss (0.5 um by 0.13 um). The cell holds 64 varactor
-instances in all, each with rfmode=1.
+Shared by both sides is the clamp inverter (NMOS 0.5 um and PMOS 1 um, both 0.13 um long), which
+drives the bypass gates only. The cell holds 56 varactor instances in all, each with rfmode=1.
 
 ## Varactor on the RF card
 
@@ -60,14 +56,29 @@ An earlier sweep of the same bench gave Q 24.9 for 4 um by 0.5 um (slope ratio 4
 4 um by 2 um (ratio 3.13). Beyond 8 um the gate resistance takes Q down, and a longer channel
 lowers Q faster than it flattens the curve. We took 8 um by 1 um, the widest instance that keeps Q
 near 9 at every corner (9.41 at tt, 9.00 at ss_hot, 9.69 at ss_cold and 9.55 at ff_cold), so the
-layout draws 28 plus 4 instances per side rather than about 60 at 4 um. The RF card also reads about
+layout draws 28 instances per side rather than about 56 at 4 um. The RF card also reads about
 13% more C than the default card for the same drawn width.
 
 ## Branch at four corners
 
-`signoff sim tools/blocks.toml branch --corner CORNER` drives tp and tn in antiphase and takes vvar
-from the bias block. C includes the fixed trim, so Q is that of the whole cell. The section is
-parked (b3 low).
+`signoff sim tools/blocks.toml branch --corner CORNER --samples 0 -j 1` drives tp and tn in
+antiphase and takes vvar from the bias block at the middle trim code 8. C includes the fixed trim,
+so Q is that of the whole cell. The slope is over 0.1 V about each point, signed so that a falling C
+is positive. On the present cell (extracted view, trim MIM 12.5 um):
+
+| corner | vvar (V) | C at 0.4 V (fF) | C at 0.6 V (fF) | C at 0.8 V (fF) | slope at 0.4 V (fF/V) | slope at 0.6 V (fF/V) | slope at 0.8 V (fF/V) | Q at 0.6 V | gate noise at 1 MHz (nV/rtHz) |
+|---|---|---|---|---|---|---|---|---|---|
+| tt | 0.861 | 766.7 | 728.4 | 703.9 | 245.8 | 151.1 | 97.8 | 24.4 | 12.5 |
+| ss_hot | 0.759 | 798.0 | 761.4 | 738.1 | 231.8 | 144.8 | 94.2 | 25.0 | 12.6 |
+| ss_cold | 0.891 | 809.5 | 767.8 | 741.1 | 268.7 | 164.0 | 107.0 | 24.0 | 9.9 |
+| ff_cold | 0.902 | 725.4 | 688.8 | 665.3 | 235.7 | 144.0 | 94.5 | 24.5 | 14.0 |
+
+Within each corner the slope falls by a factor of about 2.5 from 0.4 to 0.8 V. Across the corners
+the slope at 0.6 V spreads by 14%, and ss_cold is the steepest. Q is about 24 against 21 before,
+because the trim MIM, which adds C without loss, grew and the section's varactors are gone.
+
+The earlier cell, on the schematic with the b3 section parked, the trim MIM at 10.4 um and vvar
+from the untrimmed bias, read:
 
 | corner | vvar (V) | C at 0.4 V (fF) | C at 0.6 V (fF) | C at 0.8 V (fF) | slope at 0.6 V (fF/V) | slope ratio, 0.40 to 0.85 V | Q at 0.6 V | gate noise at 1 MHz (nV/rtHz) |
 |---|---|---|---|---|---|---|---|---|
@@ -124,7 +135,7 @@ short, and 103 mV short at ss_hot, so the gates were not settled when calibratio
 section's gates moved between vss and vvar with the same 1.1 us time constant whenever the search
 set or cleared b3.
 
-Each of the four gate resistors is now bypassed by a transmission gate (NMOS 0.5/0.13 um, PMOS
+Each gate resistor is now bypassed by a transmission gate (NMOS 0.5/0.13 um, PMOS
 1/0.13 um) while clamp is high, as the bias block does for its filters, so clamp and vddd are ports
 of the tuning cell and clamp a port of the core. With the bypass the settle bench reads the gate
 at 2 us within 0.1 mV of its value at 6 us at tt (row settle_gate).
@@ -317,3 +328,112 @@ trim 15 to 27 mV above the untrimmed vvar, the corners land near trims 7 (tt), 8
 
 A wider budget would need a flatter C-V across the window, which no sizing of one flank gives
 (attempts 1 to 6 above).
+
+## Removal of the b3 section
+
+The cell used to hold a second section per side, four varactors behind a 12 um coupling MIM with
+their own gate resistor, biased at vvar for band codes 8 to 15 and parked at vss for codes 0 to 7.
+It was there to add slope where the MIM corner had taken it away. The measured trim of vvar now does
+that job (Kvco trim sections above), so we removed the section. Its parked gate also swung below vss
+at ff_cold (design review finding M4), and its switch at code 8 put a boundary in the model's tuning
+table.
+
+### Parked gate at ff_cold (finding M4)
+
+We measured M4 on the cell with the section, before any other change, with the gate swing deck as
+committed in 297ee40 (`signoff sim tools/blocks.toml gate_swing --corner ff_cold --samples 0 -j 1`).
+The deck runs one core with the buffer, bias, clamp and coil at code 5, the code that calibration
+found at ff_cold, and vtune 0.6 V, on the extracted view of the drawn cells. A 6 ns first run places
+the main gates where they settle, and the measured run of 26 ns is read from 16 to 26 ns at
+reltol 1e-3. The bypass NMOS of gp2 has its gate on clamp, which is low, and its other side on the
+parked resistor node.
+
+| figure | value |
+|---|---|
+| tank swing, differential peak | 1.174 V at 2.508 GHz |
+| gp2 at the operating point | 0.0 V |
+| gp2 swing, amplitude | 0.382 V |
+| gp2 lowest point | -0.343 V |
+| gn2 lowest point | -0.370 V |
+| gp2 mean against its operating point | +31.3 mV |
+| change of that mean from 10 to 16 ns to 16 to 26 ns | 0.25 mV |
+| bypass NMOS at gp2, channel current, peak | 0.54 uA |
+| bypass NMOS at gp2, channel current, mean | 66 nA |
+| bypass NMOS at gp2, drain junction current | below 0.03 fA |
+| gate resistor (523 kOhm at ff_cold), current back at that mean | 60 nA |
+
+What it shows:
+- The parked gates go 0.34 to 0.37 V below vss on every negative peak.
+- The current flows in the channel of the bypass NMOS and not in its drain junction. gp2 becomes the
+  source of that device, so its gate at vss sees 0.34 V. The junction, 0.37 V forward at 0 C, carries
+  less than 0.03 fA in the kit's model.
+- The rectified current lifts the gate's mean by 31 mV, where the resistor returns 60 nA against the
+  channel's 66 nA. The 6 nA left charges the gate by the 0.25 mV seen between the two windows, so the
+  gate is close to its steady state within the run.
+
+### The new cell
+
+Per side, the section's varactors, its MIM and its gate resistor are gone, and with them the b3
+inverter, the pass and park switches of the section's resistor node and the bypass gates of gp2 and
+gn2. The port list is now `.subckt tuning tp tn vtune vvar vss vddd clamp`, and the core's tuning
+instance follows. The bank keeps b3. The drawn cell is 9381 um2 against 11086 um2, DRC clean and
+matched by LVS (layout note).
+
+The gate swing deck now reads the main gates on the new cell. At ff_cold, code 5, vtune 0.6 V and
+the 12.5 um trim, gp falls to 0.556 V and gn to 0.583 V, with a swing of 0.335 V, so no node of the
+cell goes below vss (same command, commit 9a727cf).
+
+### Band centre without the section
+
+At tt the parked section had added about 72 fF per side at vtune 0.6 V (branch bench with the
+10.4 um trim and the untrimmed bias, 723.6 fF with the section and 652.0 fF without). The middle trim
+raises vvar by 15 to 27 mV, and the run to the buffer adds 11 fF per side, and both were in before
+we sized the trim MIM again.
+
+The figures below are the amplitude bench's cases run through `tools/coverage.py`, which differs only
+in the list of gates that the oscillator runs start (see Open items): `signoff sim tools/blocks.toml
+coverage --corner CORNER --samples 0 -j 1` for the sign-off corners, the same through
+`tools/crossings.toml` for ff_hot_low (ff, 85 C, 1.08 V on vdd and vddd, bcs), and
+`--corner ff_cold --at temp=85 --at vdd=1.08` for the point of the row coverage_bottom_hot_low.
+All are at trim 8.
+
+| trim MIM | corner | code 0 at vtune 0.85 V (GHz) | code 15 at vtune 0.35 V (GHz) | amplitude, lower peak (V) |
+|---|---|---|---|---|
+| 10.4 um | ff_cold | 2.6671 | 2.3425 | 1.139 |
+| 10.4 um | ff_hot_low | 2.7816 | 2.4195 | 0.910 |
+| 12.5 um | tt | 2.6587 | 2.2981 | 1.019 |
+| 12.5 um | ss_hot | 2.7104 | 2.2950 | 0.866 |
+| 12.5 um | ss_cold | 2.6811 | 2.2746 | 0.909 |
+| 12.5 um | ff_cold | 2.6195 | 2.3100 | 1.133 |
+| 12.5 um | ff_hot_low | 2.7267 | 2.3826 | 0.905 |
+| 12.5 um | ff_cold at 85 C, 1.08 V | 2.7280 | 2.3817 | 0.907 |
+
+With the 10.4 um trim, code 15 at ff, 85 C and 1.08 V sat 29.5 MHz above 2.39 GHz and code 0 at
+ff_cold 57 MHz above 2.61 GHz. Taking f = 1/(2 pi sqrt(2 nH x C)) per side, the two limits ask for 54
+to 79 fF more per side at the bcs MIM (1.35 fF/um2), a side of 12.16 to 12.89 um. We took 12.5 um,
+about 236 fF at tt. The estimate gave 2.6195 and 2.3838 GHz, and the runs read 2.6195 and 2.3826 GHz.
+
+With 12.5 um:
+- coverage_top holds with 9.5 MHz at ff_cold, its worst corner, and with 48.7 MHz at tt.
+- coverage_bottom holds with 80 MHz at ff_cold.
+- coverage_bottom_hot_low holds with 8.3 MHz at its own point and 7.4 MHz at ff_hot_low.
+- The two margins add up to about 17 MHz, and the trim moves both ends together, so a smaller or
+  larger side only trades one for the other (about 1 MHz for each 0.05 um).
+
+The rows coverage_top and coverage_bottom now read at the trim that the model's calibration picks,
+which is near 13 at ff_cold. A higher trim lowers the band, which only helps coverage_bottom, so we
+also ran code 0 at the top trims at ff_cold (the same coverage command, whose cases include them;
+this run lost the step at reltol 1e-3 and ran again at the sign-off options). Code 0 at 0.85 V read
+2.6195, 2.6169 and 2.6158 GHz at trims 8, 13 and 15, so coverage_top holds at every trim with at
+least 5.8 MHz. Code 15 at 0.35 V and trim 15 read 2.3012 GHz. The lower trims that ss_cold and tt
+pick raise code 15, and were not run.
+
+### Open items
+
+- `puttank/oscillator.py` still starts the gates gp2 and gn2, so every oscillator bench of
+  `signoff/puttank.toml` (amplitude, whole, tuning, pushing, phase noise, agreement) stops at the .ic
+  line on this cell. `puttank/model.py` still instantiates the cell with b3 and reads gp2 and gn2,
+  and its tuning table keeps a section axis. Both belong to the model, and neither was changed here.
+  `tools/coverage.py` stands in for the amplitude bench until then.
+- kvco_min, kvco_max, vtune_at_target, slope_error and trim_error come from the tuning bench, which
+  needs the model, so none of them was run on the new cell.
