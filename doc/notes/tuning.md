@@ -437,3 +437,11 @@ pick raise code 15, and were not run.
   `tools/coverage.py` stands in for the amplitude bench until then.
 - kvco_min, kvco_max, vtune_at_target, slope_error and trim_error come from the tuning bench, which
   needs the model, so none of them was run on the new cell.
+- The kvco_ac bench at ff_cold (`signoff sim tools/blocks.toml kvco_ac --corner ff_cold --samples 0
+  -j 1`) finds a false resonance at 2.116 GHz for codes 8 and 9 at vtune 0.85 V and for code 13 at
+  0.5 V, so its code and Kvco figures there are void. In a copy of that run's deck, Im(Y) of the
+  whole tank scatters by about half its value from one frequency point to the next at code 8 and
+  vtune 0.85 V. It is smooth with the schematic tuning cell, and also with the view once the one
+  varactor finger that carries the whole shared source area (as 130 pm2, ps 1.26 mm from Magic) has
+  its as and ps left to the model. The view is written by `layout/fold.py`, which was not changed.
+  Whether the old view did the same was not run.
