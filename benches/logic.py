@@ -84,7 +84,8 @@ def cosimulation(folder):
     if errors:
         raise BenchError(f"ngspice reported {errors[0].strip()!r}, see {folder / 'cosim.log'}")
     values = figures(text, ["cosim_band", "cosim_trim", "cosim_expected_band", "cosim_expected_trim", "cosim_found",
-                            "cosim_first_trim", "cosim_done", "cosim_failures"], "cosim.log")
+                            "cosim_first_slope_code", "cosim_second_slope_code", "cosim_first_trim", "cosim_done",
+                            "cosim_failures"], "cosim.log")
 
     # the deck's own search against the project's, on the law's counts that it printed
     counts = figures(text, [f"law_count_{code}" for code in range(16)], "cosim.log", float)

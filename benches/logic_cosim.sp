@@ -71,6 +71,22 @@ let finished = done[last] gt half
 let enabled = en[last] gt half
 let released = (clamp[last] lt half) * (hold[last] lt half) * (level[last] lt half)
 
+* the codes of the two slope counts, 1 us after level rises for each
+meas tran first_slope when v(level)=$&half rise=1
+meas tran second_slope when v(level)=$&half rise=2
+let probe = first_slope + 1u
+meas tran first_b3 find v(b3) at=$&probe
+meas tran first_b2 find v(b2) at=$&probe
+meas tran first_b1 find v(b1) at=$&probe
+meas tran first_b0 find v(b0) at=$&probe
+let probe = second_slope + 1u
+meas tran second_b3 find v(b3) at=$&probe
+meas tran second_b2 find v(b2) at=$&probe
+meas tran second_b1 find v(b1) at=$&probe
+meas tran second_b0 find v(b0) at=$&probe
+let first_code = 8 * (first_b3 gt half) + 4 * (first_b2 gt half) + 2 * (first_b1 gt half) + (first_b0 gt half)
+let second_code = 8 * (second_b3 gt half) + 4 * (second_b2 gt half) + 2 * (second_b1 gt half) + (second_b0 gt half)
+
 * THE LAW'S SEQUENCE
 * frequency in Hz for a code, a trim and vtune
 define law(code, state, volts) sqrt(1 / (coil_l * k * (tank_c + unit_c * code + tuning_amplitude * tuning_length * (exp((0.6 - volts + trim_step * (state - 8)) / tuning_length) - 1))) - (coil_r / coil_l) ^ 2) / (2 * pi)
@@ -161,9 +177,12 @@ end
 echo law_slope_second = $&slope
 
 let failures = (band ne best) + (trimmed ne second) + (finished eq 0) + (enabled eq 0) + (released eq 0)
+let failures = failures + (first_code ne found) + (second_code ne best)
 echo cosim_band = $&band
 echo cosim_trim = $&trimmed
 echo cosim_found = $&found
+echo cosim_first_slope_code = $&first_code
+echo cosim_second_slope_code = $&second_code
 echo cosim_first_trim = $&first
 echo cosim_expected_band = $&best
 echo cosim_expected_trim = $&second

@@ -389,7 +389,7 @@ module puttank_cal_tb;
     real factor;
     int code, reach_low, reach_high;
     bit reached;
-    #1 vdd = 1.2;  // after time zero, so the model's clamp level is computed
+    #1;  // the model reads its parameters at time zero
     thresholds = dut.THRESHOLDS;
     for (int j = 1; j < 15; j++)
       if (threshold(j) >= threshold(j - 1)) fail($sformatf("threshold %0d does not fall from the one before", j));
