@@ -27,6 +27,7 @@ module calibration_tb;
     string path;
     int file, draw, cycles;
     real factor, low, high;
+    realtime begun;
     if (!$value$plusargs("draws=%s", path)) $fatal(1, "calibration_tb: no +draws=FILE");
     if (!$value$plusargs("vdd=%g", vdd)) $fatal(1, "calibration_tb: no +vdd=VOLTS");
     file = $fopen(path, "r");
@@ -42,11 +43,14 @@ module calibration_tb;
       start = 1'b1;
       @(negedge clk_ref) start = 1'b0;
 
-      cycles = 0;
-      while (!done && cycles < TIMEOUT_CYCLES) begin
-        @(negedge clk_ref);
-        cycles++;
-      end
+      begun = $realtime;
+      fork : wait_done  // done, or the cycle limit
+        wait (done);
+        #(40.0 * TIMEOUT_CYCLES);
+      join_any
+      disable wait_done;
+      @(negedge clk_ref);
+      cycles = $rtoi(($realtime - begun) / 40.0 + 0.5);
       if (!done) $fatal(1, "calibration_tb: draw %0d (k %f) not done after %0d cycles", draw, k, cycles);
 
       low = macro.tank.frequency(band, trim, WINDOW_LOW_V, k);
