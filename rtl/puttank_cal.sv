@@ -45,7 +45,7 @@ module puttank_cal (
   state_t                  state, next_state;
   phase_t                  phase, next_phase;
   logic                    second, next_second;            // the second slope count is under way
-  logic [TIMER_BITS - 1:0] timer, load;                  // load is taken while reload is high
+  logic [TIMER_BITS - 1:0] timer, load;                    // load is taken while reload is high
   logic                    reload, expired;
   logic [3:0]              trial_bit, next_trial_bit;      // one-hot, zero once the search is over
   logic [3:0]              found, next_found;
