@@ -54,12 +54,13 @@ module puttank_cal_reset_tb;
     end
   endtask
 
-  task automatic run_to_done(input string label, output int code);
+  // the band and trim at done, as band * 16 + trim
+  task automatic run_to_done(input string label, output int setting);
     int cycles;
     @(negedge clk_ref) start = 1'b1;
     @(negedge clk_ref) start = 1'b0;
     for (cycles = 0; cycles < TIMEOUT_CYCLES && !done; cycles++) @(negedge clk_ref);
-    code = {band, trim};
+    setting = {band, trim};
     if (!done) begin
       failures++;
       $display("FAIL: %s: no done was_in %0d cycles", label, TIMEOUT_CYCLES);
@@ -139,16 +140,16 @@ module puttank_cal_reset_tb;
     #(40 * offset_of[point]);
   endtask
 
-  task automatic check_repeat(input int code, input int reference, input string label);
-    if (code != reference) begin
+  task automatic check_repeat(input int setting, input int reference, input string label);
+    if (setting != reference) begin
       failures++;
       $display("FAIL: after %s the calibration found band %0d trim %0d, band %0d trim %0d before", label,
-               code / 16, code % 16, reference / 16, reference % 16);
+               setting / 16, setting % 16, reference / 16, reference % 16);
     end
   endtask
 
   initial begin
-    int reference, code;
+    int reference, setting;
     string label;
 
     // at start: reset asserted with start high, before any edge of clk_ref
@@ -176,8 +177,8 @@ module puttank_cal_reset_tb;
         if (phase == 0) label = {label, ", at the edge"};
         else label = {label, ", between edges"};
         reset_and_check(label);
-        run_to_done("calibration after reset", code);
-        check_repeat(code, reference, label);
+        run_to_done("calibration after reset", setting);
+        check_repeat(setting, reference, label);
       end
     end
 
@@ -194,8 +195,8 @@ module puttank_cal_reset_tb;
           label = {label, ", between edges"};
         end
         reset_and_check(label);
-        run_to_done("calibration after reset", code);
-        check_repeat(code, reference, label);
+        run_to_done("calibration after reset", setting);
+        check_repeat(setting, reference, label);
       end
     end
 
