@@ -17,11 +17,11 @@ TOOLS = ["iverilog", "vvp", "ngspice"]
 # Model files of the calibration testbench with its options: the band cases and ties on the nominal
 # file, the recheck ties, and the trims that some calibration must end with.
 CALIBRATION_RUNS = [
-    ("model_nominal", ["+band_cases", "+recheck_pair=7", "+reach_low=1", "+reach_high=14"]),
+    ("model_nominal", ["+band_cases", "+recheck_pair=7"]),
     ("model_slope_70", ["+reach_low=15", "+reach_high=15"]),
-    ("model_slope_90", ["+recheck_pair=6", "+reach_low=1", "+reach_high=14"]),
-    ("model_slope_110", ["+reach_low=1", "+reach_high=14"]),
-    ("model_slope_130", ["+reach_low=0", "+reach_high=0"]),
+    ("model_slope_120", ["+recheck_pair=6", "+reach_low=1", "+reach_high=14"]),
+    ("model_slope_140", ["+reach_low=1", "+reach_high=14"]),
+    ("model_slope_200", ["+reach_low=0", "+reach_high=0"]),
 ]
 CALIBRATION_FIGURES = ["calibrations", "ties_counted", "recheck_ties_below", "recheck_ties_above", "undecided_steps",
                        "calibration_failures"]

@@ -95,7 +95,7 @@ let lower = tap_low * vdd
 
 * RTL's slope thresholds in counts of one long window, j = 0 first
 let thresholds = vector(15)
-compose thresholds values 331 326 321 317 312 307 303 298 294 289 285 281 277 273 269
+compose thresholds values 483 472 462 452 442 433 424 414 406 397 388 380 372 364 356
 let index = 0
 repeat 15
   let value = thresholds[index]

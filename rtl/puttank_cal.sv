@@ -21,11 +21,11 @@ module puttank_cal (
   localparam logic [COUNT_BITS - 1:0] TARGET = 16'd500;  // 2.5 GHz
   localparam logic [3:0] MIDDLE_TRIM = 4'd8;
 
-  // Slope thresholds in counts of one long window, j = 0 first: round(296 * 1.015 ** (7.5 - j))
+  // Slope thresholds in counts of one long window, j = 0 first: round(410 * 1.022 ** (7.5 - j))
   localparam int STEPS = 15;
   localparam logic [STEPS * COUNT_BITS - 1:0] THRESHOLDS = {
-    16'd331, 16'd326, 16'd321, 16'd317, 16'd312, 16'd307, 16'd303, 16'd298,
-    16'd294, 16'd289, 16'd285, 16'd281, 16'd277, 16'd273, 16'd269
+    16'd483, 16'd472, 16'd462, 16'd452, 16'd442, 16'd433, 16'd424, 16'd414,
+    16'd406, 16'd397, 16'd388, 16'd380, 16'd372, 16'd364, 16'd356
   };
 
   typedef enum logic [2:0] {IDLE, SETTLE, WINDOW, DRAIN, DECIDE, FINISHED} state_t;

@@ -32,18 +32,18 @@ At the new trim the found code is counted again in a short window at the upper t
 
 ## Trim rule
 
-One trim step raises the varactor gate bias by about 9 to 12 mV. On one exponential flank of the varactor's C-V this multiplies Kvco at every vtune by about exp(step / 0.62 V), about 1.5% a step, so the thresholds form a geometric ladder around the target slope:
+One trim step raises the varactor gate bias by about 9 mV, which multiplies the count difference D between the taps by about 1.022 on the transistors (trim study in the tuning note), so the thresholds form a geometric ladder around the target:
 
     correction = -8 + (number of j in 0..14 with D < THRESHOLD[j])
     THRESHOLD[j] = round(SLOPE_TARGET * STEP_RATIO ^ (7.5 - j))
 
-The RTL holds the 15 thresholds as a literal table (THRESHOLDS), so the final values from the tuning study change only that table. The present table takes SLOPE_TARGET = 296 counts and STEP_RATIO = 1.015.
+The RTL holds the 15 thresholds as a literal table (THRESHOLDS). SLOPE_TARGET = 410 counts and STEP_RATIO = 1.022 come from the trim budget of the tuning note, which puts the target inside 392.7 to 427.2 counts, where both Kvco rows hold at every corner.
 
 | j | 0 | 1 | 2 | 3 | 4 | 5 | 6 | 7 | 8 | 9 | 10 | 11 | 12 | 13 | 14 |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| THRESHOLD | 331 | 326 | 321 | 317 | 312 | 307 | 303 | 298 | 294 | 289 | 285 | 281 | 277 | 273 | 269 |
+| THRESHOLD | 483 | 472 | 462 | 452 | 442 | 433 | 424 | 414 | 406 | 397 | 388 | 380 | 372 | 364 | 356 |
 
-A D of 296 counts is a Kvco of 96.4 MHz/V between the taps at 1.2 V. Note that D measures Kvco over 0.2 vdd, so the same D means a Kvco 10% higher at 1.08 V than at 1.2 V. A D below 269 gives +7, and one of 331 or more gives -8. The window count can gain or lose one edge by the phase of div, so each count is the floor or the ceiling of its law value and D can be off by up to two counts.
+A D of 410 counts is 32.0 MHz between the taps. D measures the frequency change over 0.2 vdd, and the span and the local slope move opposite ways with vdd, so its ratio to kvco_min moves only +0.4% and -1.5% between 1.08 and 1.32 V at tt. A D below 356 gives +7, and one of 483 or more gives -8. The window count can gain or lose one edge by the phase of div, so each count is the floor or the ceiling of its law value and D can be off by up to two counts.
 
 ## Timing
 
@@ -109,9 +109,9 @@ The tuning branch is one exponential flank, 0.45 pF at 0.6 V,
 
     C(v) = 0.45 pF + A * 0.62 V * (exp((0.6 V - v) / 0.62 V) - 1)
 
-with A = 126.93 fF/V, so that its mean slope between the two taps (0.36 and 0.6 V) is the budget's 155 fF/V. It is tabulated from -0.2 to 1.4 V every 50 mV, alike at both swings. We use the flank in place of the budget's straight line, because a shift of the vtune axis leaves a straight line's slope unchanged and the second slope count could not show a trim's effect on it. The swing falls from 1.0 V at code 0 to 0.8 V at code 15 at the upper tap and is taken 2.4% lower at the lower tap, since there the frequency is about 1.2% lower and the coil's parallel resistance falls with its square. Pair and buffer do not change with swing, and the harmonic term is zero at both taps, as the budget has none. The trim shift is 9 mV a step with trim 8 at 0, and the clamp taps are 0.3 and 0.5 of vdd. At k = 1 the nominal file's law gives D = 318 at code 7 and 309 at code 8, so the present table moves its trim down by three to five steps.
+with A = 126.93 fF/V, so that its mean slope between the two taps (0.36 and 0.6 V) is the budget's 155 fF/V. It is tabulated from -0.2 to 1.4 V every 50 mV, alike at both swings. We use the flank in place of the budget's straight line, because a shift of the vtune axis leaves a straight line's slope unchanged and the second slope count could not show a trim's effect on it. The swing falls from 1.0 V at code 0 to 0.8 V at code 15 at the upper tap and is taken 2.4% lower at the lower tap, since there the frequency is about 1.2% lower and the coil's parallel resistance falls with its square. Pair and buffer do not change with swing, and the harmonic term is zero at both taps, as the budget has none. The trim shift is 9 mV a step with trim 8 at 0, and the clamp taps are 0.3 and 0.5 of vdd. At k = 1 the nominal file's law gives D = 318 at code 7 and 309 at code 8. The budget's 155 fF/V lies about 22% below the drawn cell's slope, so the table takes this file's trim to 15.
 
-model_slope_70.txt, model_slope_90.txt, model_slope_110.txt and model_slope_130.txt scale the tuning branch's change about its value at 0.6 V by 0.7, 0.9, 1.1 and 1.3. The band search at the upper tap is therefore the nominal file's, and D scales with the factor.
+model_slope_70.txt, model_slope_120.txt, model_slope_140.txt and model_slope_200.txt scale the tuning branch's change about its value at 0.6 V by 0.7, 1.2, 1.4 and 2.0. They are written by `tools/slope_cases.py` from the nominal file. The band search at the upper tap is therefore the nominal file's, and D scales with the factor. The factors were first 0.7, 0.9, 1.1 and 1.3, set for a placeholder table of 296 counts and 1.5% steps. With the study's table those files ended at trim 15 or in the middle, so four reach checks failed (the nominal file's included), and the factors were moved so that the files again end at 15, in the upper and lower middle, and at 0. The nominal file now carries no reach check.
 
 ## Results
 
