@@ -115,28 +115,28 @@ model_slope_70.txt, model_slope_120.txt, model_slope_140.txt and model_slope_200
 
 ## Results
 
-From `signoff sim signoff/puttank.toml logic --corner tt --samples 0 -j 1` on commit d438539 (101 s of wall time):
+From `signoff sim signoff/puttank.toml logic --corner tt --samples 0 -j 1` with the study's threshold table (about 100 s of wall time):
 
 | figure | value |
 |---|---|
 | calibrations | 70 |
-| ties_counted (search) | 9 |
-| recheck_ties_below, recheck_ties_above | 4, 6 |
-| undecided_steps | 63 |
+| ties_counted (search) | 8 |
+| recheck_ties_below, recheck_ties_above | 8, 0 |
+| undecided_steps | 41 |
 | calibration_failures | 0 |
-| trims at done, model_nominal.txt | 0 to 8, 11, 13 and 14 |
+| trims at done, model_nominal.txt | 15 |
 | trims at done, model_slope_70.txt | 15 |
-| trims at done, model_slope_90.txt | 6, 7, 9, 11 to 13 and 15 |
-| trims at done, model_slope_110.txt | 0 and 1 |
-| trims at done, model_slope_130.txt | 0 |
+| trims at done, model_slope_120.txt | 9 and 11 to 15 |
+| trims at done, model_slope_140.txt | 1, 2 and 4 to 8 |
+| trims at done, model_slope_200.txt | 0 |
 | resets | 67 |
 | reset_failures | 0 |
-| cosim band and trim, and the law's (k = 1.0151) | 7 and 3, 7 and 3 |
-| cosim first trim, codes of both slope counts | 4, 7 and 7 |
+| cosim band and trim, and the law's (k = 1.0151) | 7 and 15, 7 and 15 |
+| cosim first trim, codes of both slope counts | 15, 7 and 7 |
 | cosim_failures | 0 |
 | failures | 0 |
 
-With tests/faults/neighbour_compare_reversed.patch applied to a copy of the project, the same command read calibration_failures 74, reset_failures 0 and cosim_failures 1 (the first slope count ran at code 6 against the law's 7), failures 75, and the row logic_bench missed. Note that the recheck mends the reversed neighbour compare in most calibrations, so the final band alone would not show it. 68 of the testbench's failures are windows out of the replay's order (the first slope count runs at the wrong code), and six are runs that then reached no trim of their set (four) or counted no tie in the recheck (two).
+With tests/faults/neighbour_compare_reversed.patch applied to a copy of the project, the same command read calibration_failures 74, reset_failures 0 and cosim_failures 3 (both slope counts ran at code 6 against the law's 7, and the band ended at 6), failures 77, and the row logic_bench missed. Note that the recheck mends the reversed neighbour compare in most calibrations, so the final band alone would not show it.
 
 The calibration bench (benches/calibration_tb.sv) took 161.3 s of CPU time for 500 draws of k (3.3% sigma, numpy's default_rng with seed 1, as benches/calibration.py draws them) on model_nominal.txt at vdd 1.2 V, with `vvp -n` of the bench, the model and the RTL while other workers' jobs shared the machine (load average about 2.6). All 500 draws held 2.5 GHz between vtune 0.35 and 0.85 V, and the trims at done ranged from 0 to 11. About 95% of each calibration is the four long windows, and nearly all of the time goes into the div periods (about 135,000 a draw) through the model's divider and the RTL's counter. On 20 draws, three changes took 0.42 s a draw down to 0.32 s: the divider schedules the falling edge of div with the rising one, so its process wakes once a period, the timer has a process of its own, so the sequence logic does not run on every count of the timer, and the bench waits for done in one fork in place of a loop over cycles. Scheduling 16 periods at a time in the divider was slower (0.36 s a draw).
 
