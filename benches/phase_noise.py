@@ -5,11 +5,11 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
-from puttank import leeson, ngspice, oscillator
+from puttank import leeson, model, ngspice, oscillator
+from puttank.model import ModelError
 from puttank.ngspice import SimulationError, need
 from puttank.waveform import WaveformError, column, differential, measure, read_wrdata
 
-TARGET_HZ = 2.5e9
 OFFSET_HZ = 1e6
 FLICKER_HZ = 1e4
 VTUNE_V = 0.6
@@ -27,8 +27,8 @@ PMOS_GATE = "xcore.xpair.gp1"
 VARACTOR_GATE = "xcore.xtuning.gp"
 
 
-def probe_deck(code, control):
-    return f"""Xp 0 probe code={code} vt={VTUNE_V}
+def probe_deck(code, trim, control):
+    return f"""Xp 0 probe code={code} vt={VTUNE_V} trim={trim}
 Vin in 0 dc 0 ac 1
 Rin in 0 1k
 .csparam hi = {{vddd}}
@@ -49,17 +49,7 @@ echo "f0_{tag} = $&f0_{tag}"
 """
 
 
-def pick_code():
-    """The code whose f0 at vtune 0.6 V lies nearest 2.5 GHz, from AC runs."""
-    control = "".join(f"alter v.xp.vb0 dc = {code % 2} * hi\nalter v.xp.vb1 dc = {code // 2 % 2} * hi\n"
-                      f"alter v.xp.vb2 dc = {code // 4 % 2} * hi\nalter v.xp.vb3 dc = {code // 8 % 2} * hi\n"
-                      + ac_lines(f"c{code}", 101, 1.8e9, 3.4e9) for code in range(16))
-    figures = ngspice.run("codes", probe_deck(0, control), includes=INCLUDES)
-    frequencies = {code: need(figures, f"f0_c{code}")[0] for code in range(16)}
-    return min(frequencies, key=lambda code: abs(frequencies[code] - TARGET_HZ))
-
-
-def tank(code):
+def tank(code, trim):
     """Tank loss and loaded Q at the code, from an AC run."""
     control = (ac_lines("mid", 1601, 1.8e9, 3.4e9)
                + """meas ac gtk find gtl_mid at=f0_mid
@@ -70,11 +60,11 @@ let q = abs(bl) / gtk
 echo "gtank = $&gtk"
 echo "qloaded = $&q"
 """)
-    figures = ngspice.run("tank", probe_deck(code, control), includes=INCLUDES)
+    figures = ngspice.run("tank", probe_deck(code, trim, control), includes=INCLUDES)
     return need(figures, "f0_mid", "gtank", "qloaded")
 
 
-def device_noise(code, f0):
+def device_noise(code, trim, f0):
     """Differential short-circuit noise of the pair at f0 and at 10 kHz."""
     control = f"""noise v(xp.nsense) vin lin 1 {f0} {f0}
 let s_f0 = onoise_spectrum ^ 2
@@ -84,18 +74,18 @@ noise v(xp.nsense) vin lin 1 {FLICKER_HZ} {FLICKER_HZ}
 let s_low = onoise_spectrum ^ 2
 echo "s_active_low = $&s_low"
 """
-    figures = ngspice.run("noise", probe_deck(code, control), includes=INCLUDES)
+    figures = ngspice.run("noise", probe_deck(code, trim, control), includes=INCLUDES)
     return need(figures, "s_active_f0", "s_active_low")
 
 
-def offsets(code):
+def offsets(code, trim):
     """Frequency, amplitude and mean node voltages of the core with buffer, without and with each offset."""
     directory = Path(os.environ["SIGNOFF_DIR"])
     cases = {"base": ""} | {name: f"{parameter}={step:.6g}" for name, (parameter, step) in STEPS.items()}
     probes = []
     for name in cases:
         probes += [f"v(x{name}.tp)", f"v(x{name}.tn)", f"v(x{name}.vbp)", f"v(x{name}.vvar)"]
-    settings = {name: f"code={code} vt={VTUNE_V} {values}".strip() for name, values in cases.items()}
+    settings = {name: f"code={code} vt={VTUNE_V} trim={trim} {values}".strip() for name, values in cases.items()}
     output = directory / "offsets.txt"
     output.unlink(missing_ok=True)
     figures = oscillator.run_settled(
@@ -135,7 +125,7 @@ def short(instance, node, tag):
     return f"Cs{tag} {instance}.{node} ss{tag} 1\nVs{tag} ss{tag} 0 0\n"
 
 
-def low_frequency_noise(code, found):
+def low_frequency_noise(code, trim, found):
     """Densities at the offset of every slow source, from .noise runs of the core with buffer.
 
     In xs the tank, tail and PMOS gate nodes are held still, and the sum of the short-circuit currents
@@ -144,7 +134,7 @@ def low_frequency_noise(code, found):
     In xg only the tank and tail nodes are held, and the density at one PMOS gate and one varactor gate
     is read, bias and gate resistor together.
     """
-    body = "\n".join(f"X{name} 0 offset_rig code={code} vt={VTUNE_V}" for name in ("s", "g"))
+    body = "\n".join(f"X{name} 0 offset_rig code={code} vt={VTUNE_V} trim={trim}" for name in ("s", "g"))
     body += "\nVin in 0 dc 0 ac 1\nRin in 0 1k\n"
 
     # WEIGHTED CURRENTS
@@ -172,12 +162,16 @@ destroy all
 
 def main():
     temperature = float(os.environ["SIGNOFF_TEMP"]) + 273.15
-    code = pick_code()
-    f0, gtank, q = tank(code)
-    s_active, s_low = device_noise(code, f0)
-    results = offsets(code)
+    # the code and trim that the calibration logic picks on the model of this corner (k = 1)
+    directory = Path(os.environ["SIGNOFF_DIR"])
+    _, path = model.written(directory)
+    picked = model.calibrations(path, [1.0], float(os.environ["SIGNOFF_VDD"]), directory)[0]
+    code, trim = picked.code, picked.trim
+    f0, gtank, q = tank(code, trim)
+    s_active, s_low = device_noise(code, trim, f0)
+    results = offsets(code, trim)
     found = slopes(results)
-    density = low_frequency_noise(code, found)
+    density = low_frequency_noise(code, trim, found)
     amplitude = results["base"][1]
 
     # WHITE PART
@@ -200,6 +194,7 @@ def main():
     bound = leeson.leeson(OFFSET_HZ, f0, q, factor, power, corner, temperature) + varactor_gates
 
     print(f"code = {code}")
+    print(f"trim = {trim}")
     print(f"f0_hz = {f0:.9g}")
     print(f"gtank_ms = {gtank * 1e3:.6g}")
     print(f"q_loaded = {q:.6g}")
@@ -225,5 +220,5 @@ def main():
 if __name__ == "__main__":
     try:
         main()
-    except (SimulationError, WaveformError, KeyError, ValueError) as error:
+    except (SimulationError, WaveformError, ModelError, KeyError, ValueError) as error:
         sys.exit(f"phase_noise: {error}")

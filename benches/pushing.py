@@ -1,14 +1,15 @@
+import os
 import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
-from puttank import oscillator
+from puttank import model, oscillator
+from puttank.model import ModelError
+from puttank.ngspice import SimulationError
+from puttank.waveform import WaveformError
 
 STEP_V = 0.05
-CASES = {
-    "nominal": (7, 0.6),
-    "raised": (7, 0.6, STEP_V),
-}
+VTUNE_V = 0.6
 
 
 def figures(measured):
@@ -22,5 +23,20 @@ def figures(measured):
     return printed
 
 
+def main():
+    # the code and trim that the calibration logic picks on the model of this corner (k = 1)
+    directory = Path(os.environ["SIGNOFF_DIR"])
+    _, path = model.written(directory)
+    picked = model.calibrations(path, [1.0], float(os.environ["SIGNOFF_VDD"]), directory)[0]
+    print(f"code = {picked.code}")
+    print(f"trim = {picked.trim}")
+    cases = {"nominal": (picked.code, VTUNE_V, 0, picked.trim), "raised": (picked.code, VTUNE_V, STEP_V, picked.trim)}
+    for name, value in figures(oscillator.tank_runs("tank", cases)).items():
+        print(f"{name} = {value:.9g}")
+
+
 if __name__ == "__main__":
-    oscillator.tank_bench("pushing", CASES, figures)
+    try:
+        main()
+    except (SimulationError, WaveformError, ModelError) as error:
+        sys.exit(f"pushing: {error}")
