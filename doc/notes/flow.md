@@ -40,25 +40,27 @@ The SDC is passed to the post-CTS step as CALIBRATION_SDC, because SDC_FILE is u
 
 The bench reads the final layout in one OpenROAD session with both corners loaded, the project's SDC sourced with the tree built, and the parasitics that the flow extracts once with RCX, which serve both corners. The CTS dummy loads (clkload0 to clkload7) are the only drivers left without parasitics, since their outputs are unconnected. It prints the worst setup and hold slack at each corner, their minimum as `worst_slack_ns`, the count of Liberty slew, capacitance and fanout violations, and the violations left by detailed routing as `route_violations`. A missing tool, a failed step or a report that can't be read stops the script with a non-zero exit.
 
-The calibration RTL with its slope counts and trim (`rtl/puttank_cal.sv`, 293 lines, commit 788b586) gave these figures with `signoff sim signoff/puttank.toml flow --corner tt --samples 0 -j 1`, with the flow's settings unchanged:
+The calibration RTL with its slope counts, trim and the study's threshold table (`rtl/puttank_cal.sv`) gave these figures with `signoff sim signoff/puttank.toml flow --corner tt --samples 0 -j 1`, with the flow's settings unchanged:
 
 | figure | slow | fast |
 |---|---|---|
-| setup slack | 1.491 ns | 3.625 ns |
-| hold slack | 0.260 ns | 0.098 ns |
+| setup slack | 1.704 ns | 3.696 ns |
+| hold slack | 0.256 ns | 0.103 ns |
 
-| figure | value | first cut (188 lines) |
-|---|---|---|
-| worst slack | 0.098 ns (hold, fast) | 0.105 ns (hold, fast) |
-| violations after detailed routing | 0 | 0 |
-| slew, capacitance and fanout violations | 0 | 0 |
-| cells, filler left out | 1309 (124 registers) | 531 (70 registers) |
-| cell area | 18585 um^2, 37% of the core | 8640 um^2, 39% of the core |
-| die | 262 by 262 um (68812 um^2) | 185 by 185 um (34312 um^2) |
-| CPU time of the flow | 213.2 s (detailed routing 155.4 s, global routing 26.8 s) | 95.9 s |
-| wall time | 157 s | 95 s |
+| figure | value | placeholder table | first cut (188 lines) |
+|---|---|---|---|
+| worst slack | 0.103 ns (hold, fast) | 0.098 ns (hold, fast) | 0.105 ns (hold, fast) |
+| violations after detailed routing | 0 | 0 | 0 |
+| slew, capacitance and fanout violations | 0 | 0 | 0 |
+| cells, filler left out | 1276 | 1309 (124 registers) | 531 (70 registers) |
+| cell area | 18296 um^2 | 18585 um^2, 37% of the core | 8640 um^2, 39% of the core |
+| die | 67003 um^2 | 262 by 262 um (68812 um^2) | 185 by 185 um (34312 um^2) |
+| CPU time of the flow | 204.9 s | 213.2 s (detailed routing 155.4 s, global routing 26.8 s) | 95.9 s |
+| wall time | 153 s | 157 s | 95 s |
 
-The worst setup path is the carry of the 16-bit div counter at the slow corner (count[1] to count[10], 1.49 ns of slack in the 5 ns period), found with report_checks on the bench's final layout. In the first cut the same carry, then 10 bits wide, had 2.342 ns. Repair after the tree and after global routing found no setup or hold violation, and detailed routing reached zero violations in its fifth iteration (417, 157, 120, 3, then 0).
+The placeholder column is the same RTL with a threshold table of 296 counts and 1.5% steps, set before the trim study.
+
+With the placeholder table the worst setup path was the carry of the 16-bit div counter at the slow corner (count[1] to count[10], 1.49 ns of slack in the 5 ns period), found with report_checks on the bench's final layout. In the first cut the same carry, then 10 bits wide, had 2.342 ns. Repair after the tree and after global routing found no setup or hold violation, and detailed routing reached zero violations in its fifth iteration (417, 157, 120, 3, then 0).
 
 ## Clock tree fanout
 
