@@ -227,11 +227,13 @@ Rows from the review of the second and third landings (prefix M) and of the plan
      - coverage rows and amplitude at four corners.
    * - M4
      - The b3 section's gates, parked at vss for codes 0 to 7, swing below ground at ff_cold, so the
-       parking path conducts on each negative peak.
+       parking path conducts on each negative peak. Measured before the change at code 5: lowest
+       point -0.343 V, mean shift +31 mV, and the off bypass NMOS conducting in its channel (0.54 uA
+       peak, 66 nA mean), while its drain junction does not.
      - major
      - The section is removed from the tuning cell; the measured trim carries the corner spread that
-       it was added for. The figures of the parked node before removal are in the tuning note.
-     - the gate swing run of the tuning note at ff_cold; signoff run of core.toml on the new cell.
+       it was added for. On the new cell the lowest varactor gate point at ff_cold is 0.556 V.
+     - the gate_swing run of the tuning note at ff_cold; signoff run of core.toml on the new cell.
    * - M5
      - The phase-noise estimate left out the noise of the b3 section's gate resistors.
      - minor

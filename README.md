@@ -5,8 +5,9 @@ IHP SG13G2. It runs from 1.2 V (1.08 to 1.32 V, 0 to 85 C) on sg13_lv devices on
 cross-coupled pair drives a tank made of an off-core 2 nH-per-side coil, a 4-bit switched MIM band
 bank and the tuning network, in which each accumulation-mode MOS varactor sits behind a cap_cmim
 coupling capacitor that narrows the range and lowers Kvco. A CML buffer carries the clock to the
-serializer, and a TSPC divide-by-16 feeds the calibration counter, which picks the band code at
-start-up.
+serializer, and a TSPC divide-by-16 feeds the calibration logic. At start-up the logic picks the band
+code, then counts the divided clock at two clamp levels of vtune and trims the varactor gate bias
+vvar, which scales Kvco, so that Kvco stays inside 70 to 150 MHz/V at every corner.
 
 ```
                  vdd                                          vddd
@@ -14,14 +15,14 @@ start-up.
    iref --> [bias] --vtg/vbp--> [pair] ---+--- tp/tn ---+--> [buffer] --> outp, outn
     en  -->   |   --vvar------> [tuning] -+             |        |
   clamp -->   +---------------> (gate bypass)           |        +--> [divider] --> div
-                                [bank] ---+  [coil]     |
-  band[3:0] ------------------> bank, b3 to tuning      |  (off core)
-  vtune <---------- [clamp] (vdd/2 while clamp is high) +--- varactor wells
+  trim[3:0] -> (vvar ladder)    [bank] ---+  [coil]     |
+  band[3:0] ------------------> bank                    |  (off core)
+  vtune <---------- [clamp] (0.5 or 0.3 vdd while clamp is high, by level) +--- varactor wells
 ```
 
 The core is three drawn cells: the pair, the tuning network and the band bank. The tank devices (the
 cross-coupled pair and the varactors) are simulated on the kit's RF card (rfmode=1), the varactors as
-64 single-finger instances. Every block is a SPICE subcircuit under `spice/`, one block a file;
+56 single-finger instances. Every block is a SPICE subcircuit under `spice/`, one block a file;
 `spice/tuning.spice` is typed out by `tools/tuning_cell.py`, and the others are hand-written.
 `layout/core.py` draws the core.
 
@@ -154,8 +155,10 @@ column. `doc/core.png` shows the core, and `doc/notes/layout.md` the rail estima
 | iref | input | 100 uA | reference current; the pin sits 0.25 V above the reference diode's Vgs, 0.88 V at tt and 0.98 V at ss_hot, so the source needs 0.1 V of headroom there |
 | vtune | input | 0 to 1.2 V | from the loop filter, released while clamp is high |
 | en | input | vddd logic | enables bias and divider; with en low only leakage flows and div is static |
-| clamp | input | vddd logic | holds vtune at vdd/2 and bypasses the bias filters and the varactor gate resistors |
+| clamp | input | vddd logic | holds vtune at a tap of the clamp's ladder and bypasses the bias filters and the varactor gate resistors |
+| level | input | vddd logic | tap of the clamp: vdd/2 when low, 0.3 vdd when high |
 | b0 to b3 | input | vddd logic | band code, b3 is the MSB; frequency falls as the code rises |
+| t0 to t3 | input | vddd logic | trim code of vvar, t3 is the MSB; each step raises vvar by about 9 mV and the slope by about 2%, and code 8 is the middle |
 | outp, outn | output | CML | at least 0.3 V peak-to-peak each, common mode 0.75 to 1.15 V, duty cycle 47 to 53% into 50 fF |
 | div | output | vddd CMOS | output frequency divided by 16, into 20 fF |
 
