@@ -15,7 +15,12 @@ Vdd vdd 0 {vdd}
 Iref vdd iref 100u
 Ven en 0 {vddd}
 Vcl clamp 0 0
-Xbias iref en clamp vtg vbp vvar ibuf vdd 0 bias
+* middle trim code 8
+Vt0 t0 0 0
+Vt1 t1 0 0
+Vt2 t2 0 0
+Vt3 t3 0 {vddd}
+Xbias iref en clamp t0 t1 t2 t3 vtg vbp vvar ibuf vdd 0 bias
 Vddd vddd 0 {vddd}
 Vtune vtunesrc 0 dc 0
 Rtune vtunesrc vtune 1k
@@ -68,13 +73,17 @@ while index < 17
   let index = index + 1
 end
 let sratio = smax/smin
+let s040 = (cap_p[7] - cap_p[9])/0.1
 let s060 = (cap_p[11] - cap_p[13])/0.1
+let s080 = (cap_p[15] - cap_p[17])/0.1
 let q060 = cap_p[12]*1e-15*omega/(loss_p[12]*1e-6)
 let sidediff = vecmax(abs(cap_p - cap_n))
 echo "slope_min_ff_per_v = $&smin"
 echo "slope_max_ff_per_v = $&smax"
 echo "slope_ratio = $&sratio"
+echo "slope_ff_per_v_vt0p40 = $&s040"
 echo "slope_ff_per_v_vt0p60 = $&s060"
+echo "slope_ff_per_v_vt0p80 = $&s080"
 echo "q_vt0p60 = $&q060"
 echo "side_difference_ff = $&sidediff"
 

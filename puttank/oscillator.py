@@ -77,10 +77,8 @@ def run_settled(name, deck, directory=None, includes=INCLUDES):
     return ngspice.run(name, deck(None), directory, includes)
 
 
-def rig_settings(code, vtune, dvdd=None, trim=None):
-    settings = f"code={code} vt={vtune}"
-    if dvdd is not None:
-        settings += f" dvdd={dvdd}"
+def rig_settings(code, vtune, dvdd=0, trim=None):
+    settings = f"code={code} vt={vtune}" + (f" dvdd={dvdd}" if dvdd else "")
     return settings + (f" trim={trim}" if trim is not None else "")
 
 
@@ -96,7 +94,7 @@ def settled_run(name, cases, probes, stop=STOP_S, directory=None, rig="rig", pat
 
 
 def tank_runs(name, cases, directory=None):
-    """cases maps a label to the arguments of rig_settings; returns label -> Measurement of the tank."""
+    """cases maps a label to (code, vtune), (code, vtune, dvdd) or (code, vtune, dvdd, trim); returns label -> Measurement."""
     probes = [f"v(x{label}.xdut.{node})" for label in cases for node in ("tp", "tn")]
     _, (time, columns) = settled_run(name, {label: rig_settings(*case) for label, case in cases.items()},
                                      probes, directory=directory)
@@ -106,7 +104,7 @@ def tank_runs(name, cases, directory=None):
 
 
 def frequency(name, code, vtune, directory=None, trim=None):
-    return tank_runs(name, {"osc": (code, vtune, None, trim)}, directory)["osc"].frequency_hz
+    return tank_runs(name, {"osc": (code, vtune, 0, trim)}, directory)["osc"].frequency_hz
 
 
 def tank_bench(bench, cases, figures):
