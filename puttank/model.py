@@ -41,7 +41,7 @@ class Timing(NamedTuple):
 
 
 # The varactor gates start settled (driven_deck), so the tuning network needs only a short lead-in. Its
-# first run only finds their shift, and a step of 8 ps there moved no capacitance by more than 0.1 fF.
+# first run only finds their shift: a step of 10 ps there moved no capacitance by more than 0.15 fF.
 TUNING_TIMING = Timing(4e-12, 0.8e-9, 2e-9, 8e-12)
 # The pair's PMOS gates settle through their 1.25 kOhm with a time constant near 1.4 ns. They run free
 # from the operating point: the mirrored start of the varactor gates overshoots on so fast a node.
@@ -86,8 +86,11 @@ def drive(label, case, floating=False):
     Each side takes half of the differential drive. The pair's drive floats, so that the pair sets the
     tank's common mode, as in the oscillator.
     """
+    # Each term runs as cos(n w (t - T/4) + phase), so the drive starts at its mean. Started at its peak, the
+    # drive charged the coupling capacitors far from their mean, and the varactor gates ended up to 40 mV
+    # above their bias after the mirrored start.
     terms = [(1, case.swing, 0.0), *case.harmonics]
-    sources = [(n * case.frequency, amplitude, 90 + phase) for n, amplitude, phase in terms]
+    sources = [(n * case.frequency, amplitude, 90 + phase - 90 * n) for n, amplitude, phase in terms]
     if floating:
         nodes = [f"t{label}p", *[f"h{label}x{index}" for index in range(len(sources) - 1)], f"t{label}n"]
         lines = [f"Vd{label}x{index} {nodes[index]} {nodes[index + 1]} sin(0 {amplitude:g} {frequency:g} 0 0 {phase:g})"
