@@ -7,7 +7,7 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
-from puttank.tuning import TuningError, rtl_thresholds, search  # noqa: E402
+from puttank.tuning import search  # noqa: E402
 
 RTL = [ROOT / "rtl/puttank_cal.sv"]
 MODEL = sorted((ROOT / "model").glob("*.sv"))
@@ -60,6 +60,18 @@ def build(folder, source, log):
 def testbench(folder, image, log, names):
     text = run(["vvp", "-n", image, f"+model={NOMINAL}"], f"{log}.log", folder)
     return figures(text, names, f"{log}.log")
+
+
+def rtl_thresholds():
+    """The slope thresholds of the RTL's table, j = 0 first."""
+    text = (ROOT / "rtl/puttank_cal.sv").read_text()
+    table = re.search(r"THRESHOLDS = \{([^}]*)\}", text)
+    if table is None:
+        raise BenchError("no THRESHOLDS table in rtl/puttank_cal.sv")
+    values = [int(value) for value in re.findall(r"16'd(\d+)", table.group(1))]
+    if len(values) != 15:
+        raise BenchError(f"the RTL's THRESHOLDS table holds {len(values)} values, not 15")
+    return values
 
 
 def cosimulation(folder):
@@ -126,5 +138,5 @@ def main():
 if __name__ == "__main__":
     try:
         main()
-    except (BenchError, TuningError) as error:
+    except BenchError as error:
         sys.exit(f"logic: {error}")

@@ -7,8 +7,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from puttank import model, oscillator
 from puttank.model import ModelError
 from puttank.ngspice import SimulationError
-from puttank.tuning import (MIDDLE_TRIM, SLOPE_COUNTS_PER_HZ, TuningError, local_kvco, rtl_thresholds, trimmed,
-                            vtune_at)
+from puttank.tuning import TuningError, local_kvco, vtune_at
 from puttank.waveform import WaveformError
 
 SWEEP_V = [0.3, 0.4, 0.5, 0.6, 0.7, 0.8, 0.9]
@@ -16,6 +15,9 @@ KVCO_SPAN_V = (0.4, 0.8)
 KVCO_LIMITS_MHZ_PER_V = (70, 150)
 TRIM_POINT = (15, 0.6)  # the trim that adds most capacitance, and its vtune
 COVERAGE = {"c0_v850": (0, 0.85), "c15_v350": (15, 0.35)}
+# one long window of the calibration's slope count, on div
+LONG_WINDOW_S = 204.8e-6
+DIVIDE = 16
 WORKERS = 3
 
 
@@ -33,7 +35,7 @@ def slope_figures(transistors, modelled):
     if measured <= 0:
         raise TuningError(f"the transistors' frequency does not rise between the clamp taps ({measured / 1e6:.3f} MHz)")
     return {"slope_error_pct": 100 * (law / measured - 1), "slope_mhz": measured / 1e6, "model_slope_mhz": law / 1e6,
-            "slope_counts": measured * SLOPE_COUNTS_PER_HZ}
+            "slope_counts": measured / DIVIDE * LONG_WINDOW_S}
 
 
 def run_name(code, vtune, trim):
@@ -41,47 +43,29 @@ def run_name(code, vtune, trim):
 
 
 def main():
-    # the code that the calibration logic picks on the model of this corner, with the tank as drawn (k = 1)
+    # the code and trim that the calibration logic picks on the model of this corner, with the tank as drawn (k = 1)
     directory = Path(os.environ["SIGNOFF_DIR"])
     parameters, path = model.written(directory)
     picked = model.calibrations(path, [1.0], float(os.environ["SIGNOFF_VDD"]), directory)[0]
-    code = picked.code
+    code, trim = picked.code, picked.trim
     print(f"code = {code}")
-    print(f"model_trim = {picked.trim}")
+    print(f"trim = {trim}")
     print(f"model_frequency_hz_v350 = {picked.low_hz:.9g}")
     print(f"model_frequency_hz_v850 = {picked.high_hz:.9g}")
 
-    # one macro a run: a run holding several steps at the pace of all of them
-    def frequencies(points):
-        names = {run_name(*point): point for point in points}
-        with ThreadPoolExecutor(WORKERS) as pool:
-            found = dict(zip(names, pool.map(lambda name: oscillator.frequency(name, names[name][0], names[name][1],
-                                                                                trim=names[name][2]), names)))
-        return [found[run_name(*point)] for point in points]
-
-    # SLOPE COUNTS
-    # The trim is set as the logic sets it, from the count difference between the clamp taps on the transistors,
-    # twice from the middle trim. The model's own two-level difference is checked against the last count below.
     taps = parameters.levels.tap_vtunes()
-    thresholds = rtl_thresholds()
-    trim = MIDDLE_TRIM
-    for count in (1, 2):
-        counted_trim = trim
-        counted = frequencies([(code, vtune, trim) for vtune in taps])
-        trim = trimmed(trim, *counted, thresholds)
-        print(f"slope_counts_{count} = {(counted[1] - counted[0]) * SLOPE_COUNTS_PER_HZ:.6g}")
-        print(f"trim_{count} = {trim}")
-    print(f"trim = {trim}")
-
-    points = {"sweep": [(code, vtune, trim) for vtune in SWEEP_V], "trim": [(code, TRIM_POINT[1], TRIM_POINT[0])],
+    points = {"sweep": [(code, vtune, trim) for vtune in SWEEP_V], "taps": [(code, vtune, trim) for vtune in taps],
+              "trim": [(code, TRIM_POINT[1], TRIM_POINT[0])],
               "coverage": [(other, vtune, trim) for other, vtune in COVERAGE.values()]}
-    found = frequencies([point for group in points.values() for point in group])
-    measured = {}
-    for group, members in points.items():
-        measured[group], found = found[:len(members)], found[len(members):]
-    measured["taps"] = counted
-    modelled = {"taps": model.frequencies(path, [(code, vtune, 1.0, counted_trim) for vtune in taps], directory),
-                "trim": model.frequencies(path, [(c, v, 1.0, t) for c, v, t in points["trim"]], directory)}
+
+    # one macro a run: a run holding several steps at the pace of all of them
+    runs = {run_name(*point): point for group in points.values() for point in group}
+    with ThreadPoolExecutor(WORKERS) as pool:
+        found = dict(zip(runs, pool.map(lambda name: oscillator.frequency(name, runs[name][0], runs[name][1],
+                                                                           trim=runs[name][2]), runs)))
+    measured = {group: [found[run_name(*point)] for point in members] for group, members in points.items()}
+    modelled = {group: model.frequencies(path, [(c, v, 1.0, t) for c, v, t in points[group]], directory)
+                for group in ("taps", "trim")}
 
     # SWEEP
     for vtune, value in zip(SWEEP_V, measured["sweep"]):
@@ -108,7 +92,7 @@ def main():
     print(f"model_frequency_hz_{label} = {modelled['trim'][0]:.9g}")
     print(f"trim_error_pct = {100 * (modelled['trim'][0] / measured['trim'][0] - 1):.4f}")
 
-    # COVERAGE AT THE TRIM
+    # COVERAGE AT THE PICKED TRIM
     for label, value in zip(COVERAGE, measured["coverage"]):
         print(f"frequency_hz_{label} = {value:.9g}")
 

@@ -1,14 +1,7 @@
-"""Band search, the calibration's trim rule and tuning-curve figures, shared by the benches and the tests."""
-import re
-from pathlib import Path
-
+"""Band search and tuning-curve figures, shared by the tuning bench and the tests."""
 import numpy as np
 
 TARGET_HZ = 2.5e9
-ROOT = Path(__file__).resolve().parent.parent
-# div counts per Hz of the VCO in one long window of the slope count (204.8 us over the divide by 16)
-SLOPE_COUNTS_PER_HZ = 204.8e-6 / 16
-MIDDLE_TRIM = 8
 
 
 class TuningError(ValueError):
@@ -60,21 +53,3 @@ def vtune_at(volts, frequency, target=TARGET_HZ):
     high = low + 1
     crossing = volts[low] + (target - frequency[low]) * (volts[high] - volts[low]) / (frequency[high] - frequency[low])
     return float(crossing), extended
-
-
-def rtl_thresholds(source=ROOT / "rtl/puttank_cal.sv"):
-    """The slope thresholds of the RTL's table, j = 0 first."""
-    table = re.search(r"THRESHOLDS = \{([^}]*)\}", Path(source).read_text())
-    if table is None:
-        raise TuningError(f"no THRESHOLDS table in {source}")
-    values = [int(value) for value in re.findall(r"16'd(\d+)", table.group(1))]
-    if len(values) != 15:
-        raise TuningError(f"the THRESHOLDS table of {source} holds {len(values)} values, not 15")
-    return values
-
-
-def trimmed(trim, low_hz, high_hz, thresholds):
-    """The calibration's trim after one slope count: -8 plus the thresholds that the count difference lies below."""
-    difference = (high_hz - low_hz) * SLOPE_COUNTS_PER_HZ
-    correction = -MIDDLE_TRIM + sum(difference < threshold for threshold in thresholds)
-    return min(max(trim + correction, 0), 15)

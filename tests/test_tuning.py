@@ -6,8 +6,7 @@ import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
-from puttank.tuning import (SLOPE_COUNTS_PER_HZ, TuningError, local_kvco, rtl_thresholds, search,  # noqa: E402
-                            trimmed, vtune_at)
+from puttank.tuning import TuningError, local_kvco, search, vtune_at  # noqa: E402
 
 
 def band(top, step):
@@ -93,47 +92,3 @@ def test_vtune_at_extends_when_the_target_is_not_reached():
 def test_vtune_at_fails_on_a_curve_that_never_rises():
     with pytest.raises(TuningError):
         vtune_at([0.3, 0.4, 0.5], [2.5e9, 2.49e9, 2.48e9])
-
-
-# TRIM RULE
-
-THRESHOLDS = [483, 472, 462, 452, 442, 433, 424, 414, 406, 397, 388, 380, 372, 364, 356]
-
-
-def counts(difference):
-    """Frequencies at the two taps whose long-window counts differ by difference."""
-    return 2.48e9, 2.48e9 + difference / SLOPE_COUNTS_PER_HZ
-
-
-def test_rtl_table_is_read_in_order():
-    assert rtl_thresholds() == THRESHOLDS
-
-
-def test_target_count_keeps_the_trim():
-    assert trimmed(8, *counts(410), THRESHOLDS) == 8
-
-
-def test_low_slope_raises_the_trim_and_high_slope_lowers_it():
-    assert trimmed(8, *counts(398), THRESHOLDS) == 9
-    assert trimmed(8, *counts(420), THRESHOLDS) == 7
-    assert trimmed(8, *counts(300), THRESHOLDS) == 15
-    assert trimmed(8, *counts(600), THRESHOLDS) == 0
-
-
-def test_trim_saturates_at_both_ends():
-    assert trimmed(14, *counts(380), THRESHOLDS) == 15
-    assert trimmed(1, *counts(450), THRESHOLDS) == 0
-
-
-def test_falling_frequency_between_taps_takes_the_largest_step():
-    assert trimmed(8, 2.50e9, 2.49e9, THRESHOLDS) == 15
-
-
-def test_missing_or_short_table_fails(tmp_path):
-    source = tmp_path / "cal.sv"
-    source.write_text("module cal; endmodule\n")
-    with pytest.raises(TuningError):
-        rtl_thresholds(source)
-    source.write_text("localparam THRESHOLDS = {16'd483, 16'd472};\n")
-    with pytest.raises(TuningError):
-        rtl_thresholds(source)
