@@ -445,3 +445,35 @@ pick raise code 15, and were not run.
   varactor finger that carries the whole shared source area (as 130 pm2, ps 1.26 mm from Magic) has
   its as and ps left to the model. The view is written by `layout/fold.py`, which was not changed.
   Whether the old view did the same was not run.
+
+## Kvco trim: attempts
+
+Each attempt below ran `signoff sim signoff/puttank.toml tuning --corner CORNER --samples 0 -j 1` at the four
+corners on the drawn cells without the b3 section, with the 12.5 um trim MIM and the wire load to the
+buffer. Figures are kvco_min to kvco_max in MHz/V, with the trim in parentheses; D is the
+transistors' count difference between the taps at the code and trim of the row, and slope_error is the
+model's two-level difference against it.
+
+| attempt | change | tt | ss_hot | ss_cold | ff_cold | slope_error |
+|---|---|---|---|---|---|---|
+| 7 | trim and code from the model's calibration; model block runs with the drive started at its peak | 63.6 to 122.1 (code 6) | not run | 65.6 to 124.1 (0) | 64.2 to 127.2 (8) | 16.4, 17.4 and 12.1% (tt, ss_cold, ff_cold) |
+| 8 | as 7, with the block runs' drive started at its mean, so the varactor gates start at their bias | 69.5 to 137.6 (9) | 70.6 to 135.1 (10) | 71.0 to 138.4 (5) | 66.1 to 133.5 (11) | 1.7, 3.2, 2.2 and 2.7% |
+| 9 | as 8, with the trim set by the logic's own rule from two slope counts on the transistors at the model's code | 72.2 to 144.3 (11) | 73.3 to 141.9 (12) | 72.4 to 141.5 (6) | 71.3 to 145.1 (15) | 3.9, 4.2, 1.9 and 7.9% |
+
+Attempt 8's D was 394, 391, 404 and 376 counts against the target of 410: the model reads the two-level
+difference 1.7 to 3.2% high, so its calibration stops one to four trim steps short. In attempt 9 the
+transistors' own counts took every corner to D = 410 to 413, and both Kvco rows held at every corner,
+with margins of 1.9% (kvco_min, ff_cold) and 3.2% (kvco_max, ff_cold). The D / kvco ratios of the cell
+without the section were 5.54 to 5.69 against kvco_min and 2.81 to 2.92 against kvco_max, so the
+target window is 398 to 422 counts. Attempt 9 was not kept, for two reasons:
+- ff_cold needed the top trim, 15, so the ladder has no step left there and none for the crossings.
+- The code came from the model's calibration at its own trim (11 at ff_cold). At trim 15 that code
+  crosses 2.5 GHz at vtune 0.926 V, outside vtune_at_target's 0.3 to 0.9 V, where the logic in silicon
+  would have moved to the next code in its recheck.
+
+So kvco_min stays missed after three recorded attempts on the trimmed structure, with attempt 8 as the
+kept state (66.1 MHz/V at ff_cold). Closing it needs two things that this analysis shows:
+- the model's two-level difference within about ±0.8% of the transistors, the room that the budget
+  leaves after the step and the counts (row slope_error),
+- the ladder centred about three steps higher (a junction about a third as wide), so that ff_cold lands
+  near trim 12 and the crossings keep a step in hand.
