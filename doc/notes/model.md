@@ -15,21 +15,20 @@ The frequency is the one of a parallel C on the coil's series L and R,
     omega^2 = 1 / (L k C) - (R / L)^2
 
 with C per side the sum of
-- the fixed capacitance, the core's wire estimates on the tank rails (AC run),
+- the fixed capacitance, the core's wire estimates on the tank rails and the run to the buffer (AC run),
 - each band unit on or off (AC runs of the bank at codes 0, 1, 2, 4 and 8; the off units share code 0's
   capacitance, and each bit's on unit is the step from code 0 over its unit count),
-- the tuning network at vtune and the code's swing, with the b3 section on for codes 8 to 15,
+- the tuning network at vtune less the trim's shift and the code's swing,
 - the pair and the buffer input at the code's swing,
 - the capacitance that the tank's third harmonic adds at the code (below).
 
 The tuning network, the pair and the buffer input are large-signal values. Each is driven by a
 differential sinusoid at 2.5 GHz at four swings (0.7, 0.95, 1.2 and 1.45 V peak), and C is the
-fundamental of the current over the voltage. The tuning network is tabulated at five vtune points
-(0.3 to 0.9 V) for each b3 state. Its gates, the pair's PMOS gates and the buffer's gates start from the
-settled bias, as in the oscillator benches. The pair's drive floats, with 1.3 pF on each side to hold
+fundamental of the current over the voltage. The tuning network is tabulated over vtune (see Trim and
+clamp levels below), and its gates start from the settled bias, as in the oscillator benches. The pair's drive floats, with 1.3 pF on each side to hold
 the common mode as the rest of the tank does, so the pair sets its own common mode.
 
-The swing law gives each code its swing at vtune 0.6 V and k = 1: the swing at which the pair's
+The swing law gives each code its swing at both clamp taps and k = 1: the swing at which the pair's
 negative conductance cancels the coil's loss at the law's frequency and the other blocks' losses. It
 uses only the block runs.
 
@@ -86,9 +85,43 @@ Development steps on the agreement row at tt:
    code 15 (2.7%).
 3. The third harmonic, two Newton steps at four codes: largest error 0.29% (code 0).
 
+## Trim and clamp levels
+
+The tuning cell has lost its b3 section, so the tuning network is one table over swing and vtune.
+The block decks run the bias block at the middle trim (8), and a trim state is a shift of the
+table's vtune axis: the tank reads the tuning table, the swing law and the harmonic term at
+vtune - shift[trim]. The shifts come from one DC deck of the bias block at the 16 trim codes, and
+the clamp's two levels (about 0.30 and 0.50 of vdd) from a DC run of the clamp at both levels, both
+of the corner. The vtune grid is 0.05 V or finer from 0.3 vdd less the largest shift to 0.9 V plus
+the largest negative shift, and holds the corner's two tap voltages as points. The swing law and
+the harmonic term are given at both taps (records level_grid_v, swing_v and harmonic_f) and
+interpolated in vtune between them.
+
+The harmonic runs sit at codes 0 and 15, with three Newton steps each at both taps, since there is
+no section boundary between them now. The pair's decks run free from the operating point, and the
+tuning and buffer decks start from a settled varactor bias, with shorter records than before
+(0.8 ns of lead-in and 2 ns measured for the tuning network).
+
+The first version of these decks started each sinusoid at its peak. The mirrored start then left
+the varactor gates up to 40 mV above their bias, which read the two-level difference 12 to 17% high
+against the transistors (tuning note, attempt 7). The drive now starts at its mean, and the
+difference reads 1.7 to 3.2% high (attempt 8). That is still outside the ±1% of row slope_error.
+The same change moved the agreement at ff_cold from 0.29% to 0.66% at code 0 (0.11% at code 15),
+while tt, ss_hot and ss_cold read 0.26%, 0.11% and 0.12%. Neither residue is traced yet, and both
+rows are on the pending list.
+
+| figure | before this change | now |
+|---|---|---|
+| block decks of one corner, CPU | 188 to 340 s | 148 s at ff_cold |
+| agreement, worst of 16 codes | 0.281% tt, 0.285% ss_hot, 0.340% ss_cold, 0.336% ff_cold | 0.26% tt, 0.11% ss_hot, 0.12% ss_cold, 0.66% ff_cold |
+| swing law | 0.80 to 1.64% | 0.27 to 0.60% |
+
+The now column is from `signoff sim signoff/puttank.toml agreement --corner CORNER --samples 0 -j 1`
+(and the tuning bench's cpu_s_blocks for the CPU time) on the drawn cells without the b3 section.
+
 ## Limits of the model
 
-- The swing law and the harmonic term are taken at vtune 0.6 V and k = 1 and held for other vtune and k.
+- The swing law and the harmonic term are taken at the two clamp taps and k = 1, and held for other k.
 - The tuning network and the buffer are driven with their sides in antiphase about a fixed mean, so the
   tank's common-mode ripple at 2 f is left out for them.
 - The block decks run at 2.5 GHz; the harmonic decks at each code's own frequency.
