@@ -136,3 +136,23 @@ hand). It was not kept.
 The stretch row (-114 dBc/Hz) stays missed, with its worst figure of -108.56 dBc/Hz at ff_cold. The
 white part alone is -114.4 to -116.3 dBc/Hz, so the stretch row needs a larger swing or a higher Q as
 well as less flicker and a quieter varactor bias.
+
+## Gate resistors and the trim
+
+The b3 section is gone, so every gate resistor of the tuning cell sits on one of the two gate nodes
+gp and gn, and the estimate's varactor gate term reads the density at gp from the same .noise run of
+the core with buffer and bias. That run holds the trim ladder and its select tree, since they are
+part of the bias block, so their noise reaches the gate term with the resistors'. Both gates are
+still taken as one, moving together.
+
+The bench now takes the code and trim that the model's calibration picks. From
+`signoff sim signoff/puttank.toml phase_noise --corner CORNER --samples 0 -j 1`:
+
+| corner | code | trim | white (dBc/Hz) | pair and tail (dBc/Hz) | PMOS gates (dBc/Hz) | varactor gates (dBc/Hz) | estimate (dBc/Hz) |
+|---|---|---|---|---|---|---|---|
+| tt | 6 | 9 | | | | | -110.32 |
+| ff_cold | 6 | 11 | -115.95 | -110.37 | -114.62 | -120.49 | -107.94 |
+
+At ff_cold the estimate misses -108 by 0.06 dB, where the previous landing read -109.33 at trim 8
+with the b3 section. The pair and tail flicker term dominates, and it is weighted by frequency
+slopes that rise with vvar, so the trim that brings Kvco up at ff_cold costs phase noise there.

@@ -60,3 +60,28 @@ of those sections.
 - The mirror output has 0.2 V across it at ss_cold, so vvar moves 6 to 29 mV per volt of vdd. At the
   pushing bench's 50 mV step that is under 1.5 mV of vvar, small against the amplitude effect that
   dominates pushing. The pushing bench was not run on this version.
+
+## Trim ladder
+
+The calibration trims vvar in 16 steps. The junction current runs through a ladder of 15 equal rppd
+resistors (2 um by 3 um, about 370 Ohm) above the junction, and a tree of PMOS pass devices picks tap
+t3..t0 as vvar. The taps sit 0.6 to 1 V up, where a PMOS with its gate at ground conducts and one with
+its gate at vdd is off, and the tree carries no DC current, so its on-resistance sets no error. The
+junction grew from 3 to 24 um, which put tap 8 15 to 27 mV above the untrimmed vvar, and the mirror
+pair grew to 20 um by 1 um so that it stays saturated with the top tap 0.13 V under vdd at ss_cold.
+The filter and its clamp bypass follow the tree as before, so a new trim settles within the
+calibration's 2 us wait (settle bench, with the trim stepped from 0 to 15 as en rises).
+
+From `signoff sim tools/blocks.toml vvar --corner CORNER --samples 0 -j 1`, which now also steps the trim:
+
+| corner | vvar at trim 0 (V) | at trim 8 (V) | at trim 15 (V) | step (mV) | vvar per volt of vdd, trim 0 and 15 (mV/V) |
+|---|---|---|---|---|---|
+| tt | 0.787 | 0.861 | 0.927 | 9.3 | 7.9, 50.4 |
+| ss_hot | 0.681 | 0.760 | 0.828 | 9.8 | |
+| ss_cold | 0.824 | 0.892 | 0.951 | 8.5 | 29.4, 192.4 |
+| ff_cold | 0.830 | 0.903 | 0.966 | 9.1 | |
+
+The ladder turns the supply dependence of the 25 uA leg into vvar: at ss_cold the top trim moves
+192 mV per volt of vdd against 29 mV at trim 0, so the leg's current moves about 27 uA per volt. A
+40 um by 2 um mirror pair changed nothing (192.4 against 189.3 mV/V), so the dependence does not come
+from the PMOS mirror's output, and it was not traced further. It adds to the pushing stretch row.
