@@ -154,5 +154,6 @@ The bench now takes the code and trim that the model's calibration picks. From
 | ff_cold | 6 | 11 | -115.95 | -110.37 | -114.62 | -120.49 | -107.94 |
 
 At ff_cold the estimate misses -108 by 0.06 dB, where the previous landing read -109.33 at trim 8
-with the b3 section. The pair and tail flicker term dominates, and it is weighted by frequency
-slopes that rise with vvar, so the trim that brings Kvco up at ff_cold costs phase noise there.
+with the b3 section and the AC-picked code 5. The pair and tail flicker term dominates. Which of the
+changes (trim 11, code 6, the section removed, the wire load to the buffer) moved it was not traced,
+and the row is on the pending list.
