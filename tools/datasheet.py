@@ -20,6 +20,8 @@ SOURCES = {
     "calibration_yield": "model",
     "agreement": "model against extracted core",
     "swing_law": "model against extracted core",
+    "slope_error": "model against extracted core",
+    "trim_error": "model against extracted core",
     "logic_bench": "RTL in Icarus and d_cosim",
     "logic_slack": "routed logic (ORFS)",
     "logic_route": "routed logic (ORFS)",
