@@ -101,7 +101,8 @@ def tuning_plot(folder, output):
         figures = printed(folder / "puttank" / "spec" / "tuning" / corner / "command.log")
         volts = [mv / 1000 for mv in SWEEP_MV]
         hertz = [figures[f"frequency_hz_v{mv}"] / 1e9 for mv in SWEEP_MV]
-        axes.plot(volts, hertz, marker="o", markersize=3, label=f"{corner}, code {int(figures['code'])}, trim {int(figures['trim'])}")
+        label = f"{corner}, code {int(figures['code'])}, trim {int(figures['trim'])}"
+        axes.plot(volts, hertz, marker="o", markersize=3, label=label)
     axes.axhline(2.5, color="grey", linewidth=0.8)
     axes.set_xlabel("vtune (V)")
     axes.set_ylabel("frequency (GHz)")
