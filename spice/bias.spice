@@ -78,36 +78,36 @@ Xi2n t2b t2 vss vss sg13_lv_nmos w=0.5u l=0.13u
 Xi2p t2b t2 vdd vdd sg13_lv_pmos w=1u l=0.13u
 Xi3n t3b t3 vss vss sg13_lv_nmos w=0.5u l=0.13u
 Xi3p t3b t3 vdd vdd sg13_lv_pmos w=1u l=0.13u
-Xa0 ma0 t0 vs0 vdd sg13_lv_pmos w=1u l=0.13u
-Xb0 ma0 t0b vs1 vdd sg13_lv_pmos w=1u l=0.13u
-Xa1 ma1 t0 vs2 vdd sg13_lv_pmos w=1u l=0.13u
-Xb1 ma1 t0b vs3 vdd sg13_lv_pmos w=1u l=0.13u
-Xa2 ma2 t0 vs4 vdd sg13_lv_pmos w=1u l=0.13u
-Xb2 ma2 t0b vs5 vdd sg13_lv_pmos w=1u l=0.13u
-Xa3 ma3 t0 vs6 vdd sg13_lv_pmos w=1u l=0.13u
-Xb3 ma3 t0b vs7 vdd sg13_lv_pmos w=1u l=0.13u
-Xa4 ma4 t0 vs8 vdd sg13_lv_pmos w=1u l=0.13u
-Xb4 ma4 t0b vs9 vdd sg13_lv_pmos w=1u l=0.13u
-Xa5 ma5 t0 vs10 vdd sg13_lv_pmos w=1u l=0.13u
-Xb5 ma5 t0b vs11 vdd sg13_lv_pmos w=1u l=0.13u
-Xa6 ma6 t0 vs12 vdd sg13_lv_pmos w=1u l=0.13u
-Xb6 ma6 t0b vs13 vdd sg13_lv_pmos w=1u l=0.13u
-Xa7 ma7 t0 vs14 vdd sg13_lv_pmos w=1u l=0.13u
-Xb7 ma7 t0b vs15 vdd sg13_lv_pmos w=1u l=0.13u
-Xc0 mb0 t1 ma0 vdd sg13_lv_pmos w=1u l=0.13u
-Xd0 mb0 t1b ma1 vdd sg13_lv_pmos w=1u l=0.13u
-Xc1 mb1 t1 ma2 vdd sg13_lv_pmos w=1u l=0.13u
-Xd1 mb1 t1b ma3 vdd sg13_lv_pmos w=1u l=0.13u
-Xc2 mb2 t1 ma4 vdd sg13_lv_pmos w=1u l=0.13u
-Xd2 mb2 t1b ma5 vdd sg13_lv_pmos w=1u l=0.13u
-Xc3 mb3 t1 ma6 vdd sg13_lv_pmos w=1u l=0.13u
-Xd3 mb3 t1b ma7 vdd sg13_lv_pmos w=1u l=0.13u
-Xe0 mc0 t2 mb0 vdd sg13_lv_pmos w=1u l=0.13u
-Xf0 mc0 t2b mb1 vdd sg13_lv_pmos w=1u l=0.13u
-Xe1 mc1 t2 mb2 vdd sg13_lv_pmos w=1u l=0.13u
-Xf1 mc1 t2b mb3 vdd sg13_lv_pmos w=1u l=0.13u
-Xg0 vj t3 mc0 vdd sg13_lv_pmos w=1u l=0.13u
-Xh0 vj t3b mc1 vdd sg13_lv_pmos w=1u l=0.13u
+Xa0 ma0 t0 vs0 vdd sg13_lv_pmos w=4u l=0.13u $ 4 um: at 1 um the tree, with its body effect, charged vvar 15 mV short of a full step in 2 us at ss_hot
+Xb0 ma0 t0b vs1 vdd sg13_lv_pmos w=4u l=0.13u
+Xa1 ma1 t0 vs2 vdd sg13_lv_pmos w=4u l=0.13u
+Xb1 ma1 t0b vs3 vdd sg13_lv_pmos w=4u l=0.13u
+Xa2 ma2 t0 vs4 vdd sg13_lv_pmos w=4u l=0.13u
+Xb2 ma2 t0b vs5 vdd sg13_lv_pmos w=4u l=0.13u
+Xa3 ma3 t0 vs6 vdd sg13_lv_pmos w=4u l=0.13u
+Xb3 ma3 t0b vs7 vdd sg13_lv_pmos w=4u l=0.13u
+Xa4 ma4 t0 vs8 vdd sg13_lv_pmos w=4u l=0.13u
+Xb4 ma4 t0b vs9 vdd sg13_lv_pmos w=4u l=0.13u
+Xa5 ma5 t0 vs10 vdd sg13_lv_pmos w=4u l=0.13u
+Xb5 ma5 t0b vs11 vdd sg13_lv_pmos w=4u l=0.13u
+Xa6 ma6 t0 vs12 vdd sg13_lv_pmos w=4u l=0.13u
+Xb6 ma6 t0b vs13 vdd sg13_lv_pmos w=4u l=0.13u
+Xa7 ma7 t0 vs14 vdd sg13_lv_pmos w=4u l=0.13u
+Xb7 ma7 t0b vs15 vdd sg13_lv_pmos w=4u l=0.13u
+Xc0 mb0 t1 ma0 vdd sg13_lv_pmos w=4u l=0.13u
+Xd0 mb0 t1b ma1 vdd sg13_lv_pmos w=4u l=0.13u
+Xc1 mb1 t1 ma2 vdd sg13_lv_pmos w=4u l=0.13u
+Xd1 mb1 t1b ma3 vdd sg13_lv_pmos w=4u l=0.13u
+Xc2 mb2 t1 ma4 vdd sg13_lv_pmos w=4u l=0.13u
+Xd2 mb2 t1b ma5 vdd sg13_lv_pmos w=4u l=0.13u
+Xc3 mb3 t1 ma6 vdd sg13_lv_pmos w=4u l=0.13u
+Xd3 mb3 t1b ma7 vdd sg13_lv_pmos w=4u l=0.13u
+Xe0 mc0 t2 mb0 vdd sg13_lv_pmos w=4u l=0.13u
+Xf0 mc0 t2b mb1 vdd sg13_lv_pmos w=4u l=0.13u
+Xe1 mc1 t2 mb2 vdd sg13_lv_pmos w=4u l=0.13u
+Xf1 mc1 t2b mb3 vdd sg13_lv_pmos w=4u l=0.13u
+Xg0 vj t3 mc0 vdd sg13_lv_pmos w=4u l=0.13u
+Xh0 vj t3b mc1 vdd sg13_lv_pmos w=4u l=0.13u
 
 * 100 kOhm and 5 pF, bypassed while clamped, so a new trim settles inside the calibration's 2 us wait
 Xrvf vj vvar vss rppd w=0.5u l=192u

@@ -85,3 +85,14 @@ The ladder turns the supply dependence of the 25 uA leg into vvar: at ss_cold th
 192 mV per volt of vdd against 29 mV at trim 0, so the leg's current moves about 27 uA per volt. A
 40 um by 2 um mirror pair changed nothing (192.4 against 189.3 mV/V), so the dependence does not come
 from the PMOS mirror's output, and it was not traced further. It adds to the pushing stretch row.
+
+### Trim settling at ss_hot
+
+The first CI run with the ladder read settle_vvar 14.6 mV and settle_gate 15.1 mV at ss_hot, against
+10 mV. The settle bench steps the trim from 0 to 15 as en rises, and with 1 um pass devices vvar
+ramped at about 0.55 V/us: the tree's four PMOS in series, with their sources about 0.3 V under their
+wells, passed only about 5 uA into the 5 pF filter capacitor and the gate nodes. The top of the
+ladder sat at its final level within 0.1 us, so the ladder was not the limit. At 4 um the same run
+reads 0.006 mV at ss_hot and under 0.001 mV at the other corners (`signoff sim signoff/puttank.toml
+settle --corner CORNER --samples 0 -j 1`). The tree carries no DC current, so its width moves no
+settled level.
