@@ -210,14 +210,18 @@ Rows from the review of the second and third landings (prefix M) and of the plan
      - The calibration counts the divided clock at two clamp taps and trims vvar in 16 steps of
        about 9 mV, which scales the slope (tuning note, trim study and budget).
      - kvco_min and kvco_max at four corners at the code and trim that the model's calibration
-       picks, with their margins printed; the tuning bench at the four crossings (crossings note).
+       picks, with their margins printed. kvco_max holds; kvco_min misses at tt and ff_cold because
+       the model's trim stops short (K4), and it held at every corner with the trim from the
+       transistors' own counts (tuning note, attempts 7 to 9). The crossings are not run yet
+       (pending rows kvco_min and crossings_tuning).
    * - M2
      - The agreement margin was 0.06% at ss_cold, largest at codes 5 to 8, where the harmonic term
        was interpolated across the b3 section's boundary.
      - major
      - The b3 section is gone (M4), so the tuning network has no boundary, and the harmonic runs
        are placed as the model note gives.
-     - agreement at four corners.
+     - agreement at four corners: 0.26, 0.11 and 0.12% at tt, ss_hot and ss_cold, 0.66% at ff_cold
+       after the block runs' drive start was mended (pending row agreement).
    * - M3
      - The buffer's input MIMs hang on tp and tn outside the drawn core with no wire load on that
        run, so the band sat higher in the benches than in silicon.
@@ -269,13 +273,15 @@ Rows from the review of the second and third landings (prefix M) and of the plan
      - Nothing compared the model's two-level difference with the transistors, and its 0.15 V grid
        read it 1 to 3.7% high.
      - major
-     - Grid points at each corner's tap voltages, swing law and harmonic term at both taps.
-     - row slope_error (within ±1%) at four corners.
+     - Grid points at each corner's tap voltages, swing law and harmonic term at both taps, and the
+       block runs' drive started at its mean, which took the error from 12 to 17% down.
+     - row slope_error (within ±1%) at four corners: +1.7 to +3.2%, pending.
    * - K5
      - Tabulating each trim state would overrun CI.
      - major
      - A trim state is a shift of the tuning table's vtune axis by the bias block's own step.
-     - row trim_error (trim 15 against transistors, within ±0.4%) at four corners; CI time.
+     - row trim_error (trim 15 against transistors, within ±0.4%) at four corners: 0.48% at
+       ff_cold, pending; CI time.
 
 Self-biased blocks
 ------------------

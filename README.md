@@ -28,60 +28,67 @@ cross-coupled pair and the varactors) are simulated on the kit's RF card (rfmode
 
 ## Results
 
-Figures come from the `signoff run` of both configurations in one `.ci/run` on a clean clone with an
-empty HOME on 2026-12-25, of commit 945b753 (28 minutes on 8 cores; `SIGNOFF PASS core`,
-`SIGNOFF OPEN puttank` with kvco_min the one row missed). `doc/datasheet.md` carries the same run's
-figures with their margins, the tuning curves, the phase-noise estimate and power by block. Each
-row holds its worst over the corners tt, ss_hot, ss_cold and ff_cold, or over 10 fixed-seed mismatch
-samples where the row says so. Every bench simulates the drawn pair, tuning network and bank through
-their extracted view, with the bias, buffer, divider, clamp and coil from their schematics, since
-those are not drawn; signoff's table calls such rows "on the schematic" because not every cell is
-drawn. The source column says extracted core for such rows. The phase noise is an estimate by
-Leeson's form with the slow sources weighted by measured frequency slopes, since ngspice has no
-periodic noise analysis (phase noise note).
+Figures come from the `signoff run` of both configurations in the `.ci/run` of commit 6e5f88e on a clean
+clone with an empty HOME on 2026-12-26 (`SIGNOFF PASS core`, `SIGNOFF OPEN puttank`). The settle rows
+read on that commit are those of its own run; the run before it, of commit 68cc364, differed only in the
+width of the trim select tree and missed settle_vvar and settle_gate at ss_hot (varactor bias note).
+`doc/datasheet.md` carries the same figures with their margins, the tuning curves, the phase-noise
+estimate and power by block. Each row holds its worst over the corners tt, ss_hot, ss_cold and ff_cold,
+or over 10 fixed-seed mismatch samples where the row says so. Every bench simulates the drawn pair,
+tuning network and bank through their extracted view, with the bias, buffer, divider, clamp and coil
+from their schematics, since those are not drawn; signoff's table calls such rows "on the schematic"
+because not every cell is drawn. The source column says extracted core for such rows. The phase noise
+is an estimate by Leeson's form with the slow sources weighted by measured frequency slopes, since
+ngspice has no periodic noise analysis (phase noise note). The Kvco, vtune, phase-noise and pushing
+rows run at the band code and trim that the model's calibration picks at each corner: codes 6, 7, 6
+and 6 and trims 9, 10, 5 and 11 at tt, ss_hot, ss_cold and ff_cold.
 
 | row | limit | worst | where | source | status |
 |---|---|---|---|---|---|
 | function_typical: divide ratio, whole macro | 15.99 to 16.01 | 16.000 | tt | extracted core | met |
-| function: margin of 2.5 GHz inside the range | at least 0 MHz | 144.4 MHz | ff_cold | extracted core | met |
-| startup: safety factor (both configurations) | at least 2 | 2.382 | ss_hot | extracted core | met |
-| startup_mismatch | at least 2 | 2.969 | tt, 10 samples | extracted core | met |
-| amplitude: differential peak at the buffer input | at least 0.6 V | 0.863 V | ss_hot | extracted core | met |
-| amplitude_mismatch | at least 0.6 V | 1.007 V | tt, 10 samples | extracted core | met |
-| kvco_min, at the model's calibrated code | at least 70 MHz/V | 65.4 MHz/V | ff_cold (70.2 at tt, 71.9 at ss_hot, 77.0 at ss_cold) | extracted core | missed, pending |
-| kvco_max | at most 150 MHz/V | 148.2 MHz/V | ss_cold | extracted core | met |
-| vtune_at_target | 0.3 to 0.9 V | 0.506 to 0.534 V | ss_cold, tt | extracted core | met |
-| phase_noise (estimate) | at most -108 dBc/Hz | -109.33 dBc/Hz | ff_cold | extracted core | met |
-| power | at most 8.5 mW | 7.34 mW | tt | extracted core | met |
-| calibration_yield: 500 draws of k, 3.3% sigma | at least 99% | 99.8% | ff_cold (100% elsewhere) | model | met |
-| agreement: 16 codes at vtune 0.6 V | at most 0.4% | 0.340% | ss_cold (0.281 tt, 0.285 ss_hot, 0.336 ff_cold) | model against extracted core | met |
+| function: margin of 2.5 GHz inside the range | at least 0 MHz | 135.3 MHz | ff_cold | extracted core | met |
+| startup: safety factor, trims 0, 8 and 15 | at least 2 | 2.355 | ss_hot, trim 15 | extracted core | met |
+| startup_mismatch | at least 2 | 2.955 | tt, 10 samples | extracted core | met |
+| amplitude: differential peak at the buffer input, trims 8 and 15 | at least 0.6 V | 0.861 V | ss_hot | extracted core | met |
+| amplitude_mismatch | at least 0.6 V | 1.011 V | tt, 10 samples | extracted core | met |
+| kvco_min, at the model's code and trim | at least 70 MHz/V | 66.1 MHz/V | ff_cold (69.5 at tt, 70.6 at ss_hot, 71.0 at ss_cold) | extracted core | missed, pending |
+| kvco_max | at most 150 MHz/V | 138.4 MHz/V | ss_cold | extracted core | met |
+| vtune_at_target | 0.3 to 0.9 V | 0.621 to 0.897 V | ss_cold, ff_cold | extracted core | met |
+| phase_noise (estimate) | at most -108 dBc/Hz | -107.94 dBc/Hz | ff_cold (-110.3 at tt, -112.2 at ss_hot and ss_cold) | extracted core | missed, pending |
+| power | at most 8.5 mW | 7.32 mW | tt | extracted core | met |
+| calibration_yield: 500 draws of k, 3.3% sigma | at least 99% | 100% | every corner | model | met |
+| agreement: 16 codes at vtune 0.6 V | at most 0.4% | 0.663% | ff_cold (0.260 tt, 0.115 ss_hot, 0.122 ss_cold) | model against extracted core | missed, pending |
 | logic_bench: calibration testbench, reset test, d_cosim run | no failure | 0 | one corner | RTL | met |
-| logic_slack: setup and hold, slow and fast, 5% derate | at least 0 ns | 0.105 ns | fast, hold | routed logic | met |
+| logic_slack: setup and hold, slow and fast, 5% derate | at least 0 ns | 0.103 ns | fast, hold | routed logic | met |
 | logic_route: violations after detailed routing | none | 0 | | routed logic | met |
-| phase_noise_stretch (stretch) | at most -114 dBc/Hz | -109.33 dBc/Hz | ff_cold | extracted core | missed |
-| pushing (stretch) | at most 30 MHz/V | 270.7 MHz/V | ss_cold | extracted core | missed |
+| phase_noise_stretch (stretch) | at most -114 dBc/Hz | -107.94 dBc/Hz | ff_cold | extracted core | missed |
+| pushing (stretch) | at most 30 MHz/V | 282.1 MHz/V | ss_cold | extracted core | missed |
 
 Rows of the project's own configuration, from the design review:
 
 | row | limit | worst | where | source | status |
 |---|---|---|---|---|---|
-| coverage_top: code 0 at vtune 0.85 V | at least 2.61 GHz | 2.628 GHz | ff_cold | extracted core | met |
-| swing_law: model swing against transistors at codes 0, 7, 15 | at most 5% | 1.64% | ss_hot | model against extracted core | met |
-| coverage_bottom: code 15 at vtune 0.35 V | at most 2.39 GHz | 2.309 GHz | ff_cold | extracted core | met |
-| coverage_bottom_hot_low: the same at ff, 85 C, vdd 1.08 V | at most 2.39 GHz | 2.379 GHz | ff_cold at 85 C, 1.08 V | extracted core | met |
-| clamp_error after 2 us | at most 10 mV | 3.67 mV | ss_cold | extracted core | met |
+| coverage_top: code 0 at vtune 0.85 V, at the picked trim | at least 2.61 GHz | 2.618 GHz | ff_cold | extracted core | met |
+| coverage_bottom: code 15 at vtune 0.35 V, at the picked trim | at most 2.39 GHz | 2.306 GHz | ff_cold | extracted core | met |
+| coverage_bottom_hot_low: the same at ff, 85 C, vdd 1.08 V, trim 8 | at most 2.39 GHz | 2.382 GHz | ff_cold at 85 C, 1.08 V | extracted core | met |
+| slope_error: model's difference between the clamp taps against the transistors | within ±1% | +3.17% | ss_hot (+1.72 tt, +2.15 ss_cold, +2.66 ff_cold) | model against extracted core | missed, pending |
+| trim_error: model at trim 15 against the transistors | within ±0.4% | +0.476% | ff_cold (0.01 to 0.20% elsewhere) | model against extracted core | missed, pending |
+| swing_law: model swing against transistors at codes 0, 7, 15 | at most 5% | 0.60% | ss_hot | model against extracted core | met |
+| clamp_error after 2 us, both taps | at most 10 mV | 2.29 mV | ss_cold | extracted core | met |
 | settle_tail, 2 us after en | at most 1% | 0.001% | tt | extracted core | met |
-| settle_vvar, 2 us after en | at most 10 mV | 0.0 mV | all | extracted core | met |
-| settle_gate, 2 us after en | at most 10 mV | 0.0 mV | all | extracted core | met |
-| idle_current, en low | at most 5 uA | 0.54 uA | ss_hot | extracted core | met |
+| settle_vvar, 2 us after en, trim stepped 0 to 15 | at most 10 mV | 0.006 mV | ss_hot | extracted core | met |
+| settle_gate, 2 us after en, trim stepped 0 to 15 | at most 10 mV | 0.007 mV | ss_hot | extracted core | met |
+| idle_current, en low | at most 5 uA | 0.55 uA | ss_hot | extracted core | met |
 | idle_divider, en low | no toggle | 0 | all | extracted core | met |
-| output_swing, each of outp and outn | at least 0.3 V pp | 0.382 V | ss_hot | extracted core | met |
+| output_swing, each of outp and outn | at least 0.3 V pp | 0.383 V | ss_hot | extracted core | met |
 | output common mode | 0.75 to 1.15 V | 0.840 to 1.067 V | ss_hot, ff_cold | extracted core | met |
-| output duty cycle | 47 to 53% | 49.97 to 50.06% | ss_hot, ff_cold | extracted core | met |
+| output duty cycle | 47 to 53% | 49.96 to 50.06% | ss_hot, ff_cold | extracted core | met |
 
-With the drawn cells, code 0 sits about 1.3% lower than on the schematic (layout note). Against the
-CI run on the schematic cells, coverage_top fell from 2.658 to 2.628 GHz at ff_cold, and kvco_min at
-tt rose from 66.2 to 70.2 MHz/V.
+The trim works as planned where the model is right. With the trim set from the transistors' own
+counts between the clamp taps, both Kvco rows held at every corner (71.3 to 145.1 MHz/V, tuning note,
+attempt 9). The model reads that count difference 1.7 to 3.2% high, so its calibration stops one to four
+trim steps short, and kvco_min misses at tt and ff_cold at the model's pick. The tuning note gives the
+study, the budget and the attempts, and the pending list the open rows.
 
 The crossings (ss with 1.32 V at 0 C, ff with 1.08 V at 85 C, and the passives against the
 transistors) are recorded in `doc/notes/crossings.md`.
@@ -103,9 +110,9 @@ passed all four (faults check of each configuration).
 | `tests/faults/coil_half_mistyped.patch` | puttank | one half of the coil entered as 2.2 nH, which moves the model's L | calibration_yield |
 | `tests/faults/neighbour_compare_reversed.patch` | puttank | the neighbour compare of the calibration logic taken the wrong way | logic_bench |
 
-The coil fault's faulted run read a calibration yield of 93.2% at ff_cold (`signoff sim
-signoff/puttank.toml calibration --corner ff_cold` on a patched copy), and the logic fault's 26
-failures. A fifth patch, `tests/faults/law_without_r.patch`, drops the coil's series R from the model's
+The coil fault's faulted run read a calibration yield of 95.4% at ff_cold (`signoff sim
+signoff/puttank.toml calibration --corner ff_cold --samples 0 -j 1` on a patched copy), and the logic
+fault's 77 failures. A fifth patch, `tests/faults/law_without_r.patch`, drops the coil's series R from the model's
 law, and the unit test of the law (`tests/test_model.py`, a Q 5 tank of 2 nH, 2.0 pF and 6.28 Ohm at
 2.466 GHz) must fail on it.
 
@@ -134,11 +141,11 @@ signoff makes. The pending list keeps this as its own row.
 | cell | area | DRC | LVS |
 |---|---|---|---|
 | pair | 9841.3 um2 | clean | matched |
-| tuning | 11086 um2 | clean | matched |
+| tuning | 9381.0 um2 | clean | matched |
 | bank | 4363.7 um2 | clean | matched |
 
-The areas are signoff's CELL.area_um2 from `signoff run -j 2 signoff/core.toml` on a clean clone of
-the final drawing, which ended SIGNOFF PASS core. The pair halves are interdigitated in
+The areas are signoff's CELL.area_um2 from the `signoff run signoff/core.toml` of the CI run above,
+which ended SIGNOFF PASS core. The tuning cell lost its b3 section in this landing (tuning note). The pair halves are interdigitated in
 common centroid with end dummies, the two sides of the tuning network mirror each other about the
 tank axis, and each bit of the bank has its units in mirror pairs about the centre of a 16-slot
 column. `doc/core.png` shows the core, and `doc/notes/layout.md` the rail estimate.
