@@ -244,7 +244,7 @@ Rows from the review of the second and third landings (prefix M) and of the plan
      - With the section gone every gate resistor of the tuning cell sits on the two gate nodes that
        the estimate reads, and the trim ladder and select tree are part of the bias block in the same
        .noise run, so the varactor gate term holds them.
-     - phase_noise at four corners.
+     - phase_noise at four corners: -107.94 dBc/Hz at ff_cold, pending.
    * - M6
      - CI took 24 to 28 of its 30 minutes, and the model's block runs are made by three benches at
        every corner and again by the coil fault.

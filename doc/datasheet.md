@@ -5,9 +5,10 @@ SG13G2, on sg13_lv devices only, from 1.2 V (1.08 to 1.32 V, 0 to 85 C). A compl
 cross-coupled pair drives a tank of an off-core coil (2 nH and 6.28 Ohm per side), a 4-bit switched
 MIM bank and a tuning network of accumulation-mode MOS varactors behind MIM coupling capacitors. A CML
 buffer drives the serializer clock, and a divide-by-16 feeds the calibration logic, which picks the band
-code at start-up and then hands vtune to the PLL.
+code at start-up, trims the varactor gate bias from the slope that it counts, and then hands vtune to the
+PLL.
 
-Every figure below comes from the CI run of commit 945b753 on 2026-12-25 (`.ci/run` on a clean clone with an empty HOME, 28 minutes on 8 cores, `SIGNOFF PASS core` and `SIGNOFF OPEN puttank` with kvco_min the one row missed), unless its line names another run. The tables of rows and the plots were made from that run's `build/signoff` by `tools/datasheet.py` (`make datasheet`).
+Every figure below comes from the CI run of commit 6e5f88e on 2026-12-26 (`.ci/run` on a clean clone with an empty HOME, `SIGNOFF PASS core` and `SIGNOFF OPEN puttank`, with the rows of the pending list open), unless its line names another run. The tables of rows and the plots were made from that run's `build/signoff` by `tools/datasheet.py` (`make datasheet`).
 
 ## Ports
 
@@ -19,8 +20,10 @@ Every figure below comes from the CI run of commit 945b753 on 2026-12-25 (`.ci/r
 | iref | input | 100 uA | reference current; the pin sits 0.25 V above the reference diode's Vgs |
 | vtune | input | 0 to 1.2 V | from the loop filter; released by the PLL while hold is high |
 | en | input | vddd logic | enables bias and divider; with en low only leakage flows and div is static |
-| clamp | input | vddd logic | holds vtune at vdd/2 and bypasses the bias filters and the varactor gate resistors |
+| clamp | input | vddd logic | holds vtune at a tap of the clamp's ladder and bypasses the bias filters and the varactor gate resistors |
+| level | input | vddd logic | clamp tap: vdd/2 when low, 0.3 vdd when high |
 | b0 to b3 | input | vddd logic | band code, b3 the MSB; frequency falls as the code rises |
+| t0 to t3 | input | vddd logic | trim of vvar, t3 the MSB; about 9 mV and 2.2% of the slope count a step, code 8 the middle |
 | outp, outn | output | CML | into 50 fF each and the serializer's clock input |
 | div | output | vddd CMOS | output frequency over 16, into 20 fF |
 
@@ -32,7 +35,7 @@ The calibration logic (`rtl/puttank_cal.sv`) sits beside the macro in the digita
 | rst_n | input | asynchronous assert, synchronous release |
 | start | input | starts one calibration |
 | div | input | from the macro |
-| band[3:0], en, clamp | output | to the macro |
+| band[3:0], trim[3:0], en, clamp, level | output | to the macro |
 | hold | output | asks the PLL to keep its charge pump off while clamp is high |
 | done | output | calibration finished, vtune handed to the PLL |
 
@@ -43,12 +46,17 @@ The calibration logic (`rtl/puttank_cal.sv`) sits beside the macro in the digita
 - Calibration. The band is set by successive approximation from the MSB. Each trial counts div over
   80 cycles of clk_ref (3.2 us), where 500 counts is 2.5 GHz and one count is 5 MHz, and a count above
   500 keeps the bit. The neighbour code on the other side of 2.5 GHz is then counted and the closer of
-  the two is kept. A calibration takes 15 to 22 us.
+  the two is kept. All of this runs at the middle trim, 8.
+- Slope and trim. At the found code, div is counted over 5120 cycles (204.8 us) with vtune at 0.3 vdd
+  (level high) and again at 0.5 vdd. The difference D of the two counts sets a trim correction from
+  -8 to +7 against fixed thresholds 2.2% apart around 410 counts. The found code and both neighbours
+  are counted again at the new trim and the closest to 500 is kept, and a second slope count at that
+  code sets the trim again. A calibration takes about 21,300 to 21,700 cycles (0.86 ms).
 - Hold and release. clamp and hold fall and done rises. en stays high, and vtune belongs to the PLL,
   whose loop then settles within the window of 0.35 to 0.85 V that the calibration leaves.
 
-A reset during calibration returns every output of the logic to idle (en, clamp, hold and done low,
-band 0).
+A reset during calibration returns every output of the logic to idle (en, clamp, level, hold and done
+low, band 0, trim 8).
 
 ## Specification
 
@@ -105,18 +113,21 @@ schematics, since those are not drawn. The phase noise is an estimate (below).
 
 ![tuning curves](datasheet/tuning.png)
 
-The curves are the tuning bench's transistor runs at the code that the model's calibration picks with
-k = 1 at each corner, on the whole macro at vtune 0.3 to 0.9 V.
+The curves are the tuning bench's transistor runs at the code and trim that the model's calibration
+picks with k = 1 at each corner, on the whole macro at vtune 0.3 to 0.9 V.
 
-| corner | code | vtune at 2.5 GHz | Kvco over 0.4 to 0.8 V | model at 0.35 and 0.85 V |
-|---|---|---|---|---|
-| tt | 6 | 0.534 V | 70.2 to 133.5 MHz/V | 2.4635 and 2.5319 GHz |
-| ss_hot | 7 | 0.516 V | 71.9 to 132.3 MHz/V | 2.4754 and 2.5378 GHz |
-| ss_cold | 6 | 0.506 V | 77.0 to 148.2 MHz/V | 2.4708 and 2.5439 GHz |
-| ff_cold | 5 | 0.518 V | 65.4 to 124.8 MHz/V | 2.4576 and 2.5250 GHz |
+| corner | code | trim | vtune at 2.5 GHz | Kvco over 0.4 to 0.8 V | count difference between the clamp taps |
+|---|---|---|---|---|---|
+| tt | 6 | 9 | 0.654 V | 69.5 to 137.6 MHz/V | 394 |
+| ss_hot | 7 | 10 | 0.681 V | 70.6 to 135.1 MHz/V | 391 |
+| ss_cold | 6 | 5 | 0.621 V | 71.0 to 138.4 MHz/V | 404 |
+| ff_cold | 6 | 11 | 0.897 V | 66.1 to 133.5 MHz/V | 376 |
 
 Kvco falls with vtune at every corner, because the varactors work on the depletion flank of their C-V
-curve, and its lowest value at ff_cold misses the 70 MHz/V of kvco_min (tuning note).
+curve. The calibration trims the varactor gate bias so that the count difference between the clamp
+taps lands on 410 counts, where both Kvco rows hold on the transistors (tuning note). The model reads
+that difference 1.7 to 3.2% high, so at its pick the counts land at 376 to 404 and kvco_min misses at
+tt and ff_cold.
 
 ## Phase noise
 
@@ -130,21 +141,22 @@ vvar), its density from .noise weighted by the frequency slope that a transient 
 that source shows. The plot extends the printed 1 MHz terms, the white part at 20 dB a decade and the
 slow part at 30 dB a decade.
 
-At 1 MHz the worst corner is ff_cold, -109.3 dBc/Hz against -108. There the white part reads
--116.9 dBc/Hz (loaded Q 4.46, differential peak 1.14 V, F 7.8), and the slow sources add -111.8 dBc/Hz
-from the pair and tail, -116.3 from the PMOS gates and -122.1 from the varactor gates, so the
-phase noise's 1/f^3 corner sits at 4.7 MHz. The device's own flicker corner, 23 MHz, taken as Leeson's
-corner would give -103.1 dBc/Hz, which the bench prints as a bound.
+At 1 MHz the worst corner is ff_cold, -107.94 dBc/Hz against -108, at code 6 and trim 11. There the
+white part reads -116.0 dBc/Hz (loaded Q 4.70, differential peak 1.17 V, F 8.6), and the slow sources
+add -110.4 dBc/Hz from the pair and tail, -114.6 from the PMOS gates and -120.5 from the varactor gates
+with their bias and trim ladder, so the phase noise's 1/f^3 corner sits at 5.3 MHz. The device's own
+flicker corner, 23 MHz, taken as Leeson's corner would give -102.1 dBc/Hz, which the bench prints as a
+bound. The other corners read -110.3 (tt) and -112.2 dBc/Hz (ss_hot and ss_cold).
 
 ## Power
 
-Total power at tt is 7.34 mW against 8.5 mW, read from a transient of the whole macro at code 15
+Total power at tt is 7.32 mW against 8.5 mW, read from a transient of the whole macro at code 15
 and vtune 0 V (the higher of the whole bench's two cases). It splits by supply and block as follows.
 
 | part | supply | power at tt |
 |---|---|---|
 | core tail, 3.95 mA (startup bench) | vdd | 4.74 mW |
-| bias, buffer, clamp and the buffer's dummy load | vdd | 1.80 mW |
+| bias, buffer, clamp and the buffer's dummy load | vdd | 1.78 mW |
 | divider and bank drivers | vddd | 0.71 mW |
 | reference current into iref | iref | 0.09 mW |
 
@@ -158,7 +170,7 @@ clamp share one supply in the macro.
 | cell | area | wiring capacitance (Magic) |
 |---|---|---|
 | pair | 9841 um2 | 356 fF |
-| tuning | 11086 um2 | 405 fF |
+| tuning | 9381 um2 | |
 | bank | 4364 um2 | 386 fF |
 
 The areas are signoff's figures for the three drawn cells, which pass the kit's DRC deck and LVS in
@@ -170,24 +182,25 @@ not drawn.
 ## Model
 
 `model/puttank_model.sv` is a real-number model of the macro for system simulation. For a band code,
-vtune, vdd and a tank-capacitance factor k it gives div; its frequency follows
+vtune, vdd, a trim code and a tank-capacitance factor k it gives div; its frequency follows
 omega^2 = 1/(L k C) - (R/L)^2 with C per side built from the fixed, bank, tuning, pair and buffer
 capacitances of the corner, the last three at the code's swing, and the capacitance that the tank's
-third harmonic adds at that code. While clamp is high the tank sees vdd/2. Its parameters are a text
-file given by the plusarg `+model=FILE`, written for one corner from block runs by `puttank/model.py`
-(the agreement, calibration and tuning benches each write `model.txt` in their run folder). The model
+third harmonic adds at that code. A trim state shifts the tuning table's vtune axis by the bias block's
+own step. While clamp is high the tank sees the clamp's tap, 0.5 vdd or 0.3 vdd. Its parameters are a
+text file given by the plusarg `+model=FILE`, written for one corner from block runs by
+`puttank/model.py` (every bench that uses the model writes `model.txt` in its run folder). The model
 note describes the law and its parameters.
 
-| corner | largest error against the transistors, 16 codes at vtune 0.6 V | swing law error, codes 0, 7 and 15 | calibration yield |
-|---|---|---|---|
-| tt | 0.281% | 0.80% | 100% |
-| ss_hot | 0.285% | 1.64% | 100% |
-| ss_cold | 0.340% | 1.43% | 100% |
-| ff_cold | 0.336% | 0.92% | 99.8% |
+| corner | largest error against the transistors, 16 codes at vtune 0.6 V | swing law error, codes 0, 7 and 15 | model's difference between the clamp taps against the transistors | calibration yield |
+|---|---|---|---|---|
+| tt | 0.260% | 0.29% | +1.72% | 100% |
+| ss_hot | 0.115% | 0.60% | +3.17% | 100% |
+| ss_cold | 0.122% | 0.52% | +2.15% | 100% |
+| ff_cold | 0.663% | 0.27% | +2.66% | 100% |
 
 The transistor runs are the core, coil, bias, buffer and clamp at each code, started from a settled
-bias; the model was not fitted to them. The swing law and the third-harmonic term are taken at vtune
-0.6 V and k = 1, so the model is least exact far from the calibrated window.
+bias; the model was not fitted to them. The agreement at ff_cold and the difference between the taps
+miss their limits (0.4% and ±1%) and stand on the pending list.
 
 ## Risks
 
@@ -198,27 +211,27 @@ bias; the model was not fitted to them. The swing law and the third-harmonic ter
   ff_cold), from `signoff sim signoff/puttank.toml startup --corner ss_hot` and `amplitude` at ss_hot and
   ff_cold on a scratch copy with rfmode=1 removed from the schematics and the view. The RF card is the
   pessimistic one for start-up and swing, and the rows are judged on it.
-- Supply pushing. The stretch row pushing reads 126 (ff_cold) to 271 MHz/V (ss_cold) against 30 MHz/V. A PLL must hold vdd clean in its
-  loop bandwidth, or carry it in its noise budget.
-- Kvco. kvco_min is missed at ff_cold (65.4 MHz/V); Kvco spans 65.4 to 148.2 MHz/V over the window and
-  the corners, 2.3 to 1, which the loop's gain margin must carry.
+- Supply pushing. The stretch row pushing reads 134 (ff_cold) to 282 MHz/V (ss_cold) against 30 MHz/V,
+  and the trim ladder adds to it at high trims. A PLL must hold vdd clean in its loop bandwidth, or
+  carry it in its noise budget.
+- Kvco. kvco_min is missed at tt and ff_cold at the model's pick (66.1 MHz/V at ff_cold); Kvco spans
+  66.1 to 138.4 MHz/V over the window and the corners, which the loop's gain margin must carry. In
+  silicon the logic counts the real VCO, where the same rule held both rows at every corner.
+- Trim range. With the transistors' own counts ff_cold needed the top trim, 15, so the ladder has no
+  step in hand at that corner.
 - Third harmonic. The tank voltage carries a third harmonic of about 10%, which lowers the frequency by
   about 8% of C against a sinusoidal reading. The model takes it from block runs; a change of the pair
   or the coil's Q moves it.
 
 ## Not done
 
-- kvco_min misses 70 MHz/V at ff_cold after three recorded attempts on this varactor structure (tuning
-  note). It stays on the pending list with its best figure.
-- The stretch rows phase_noise_stretch (-109.3 dBc/Hz against -114) and pushing are missed.
-- The coil, bias, buffer, divider and clamp are not drawn, so their rows are on their schematics, and
-  the run from the tank to the buffer input has no wire-load estimate.
+- kvco_min misses 70 MHz/V at tt and ff_cold at the model's pick after three recorded attempts on the
+  trimmed structure (tuning note). slope_error, trim_error, agreement (ff_cold) and phase_noise
+  (ff_cold) are also missed. Each stays on the pending list with its figure.
+- The stretch rows phase_noise_stretch and pushing are missed.
+- The coil, bias, buffer, divider and clamp are not drawn, so their rows are on their schematics.
 - The specification's two rule scripts of the project's own (LU.b and the wide-line spacing) are not
   written, because signoff's DRC runs the kit's deck, which holds those rules.
-- Several transients exceed their CPU budgets: the amplitude deck of two macros, the whole-macro run of
-  code 0 at ff_cold, and the agreement bench's core-and-buffer runs under the load of CI (the largest
-  of each corner 35 to 52 s against 30 s; 23 to 25 s at tt run alone). Codes 0 to 2 at ff_cold lose
-  the step at reltol 1e-3 and run again at the sign-off options.
-- The phase-noise estimate leaves out the noise of the b3 section's gate resistors.
-- The tuning curves above are at each corner's calibrated code only; `make curves` draws every code at
-  tt alone.
+- The tuning bench has not run at the four crossings.
+- The tuning curves above are at each corner's calibrated code and trim only; `make curves` draws every
+  code at tt alone, on the drawn cells of the previous landing.
