@@ -40,8 +40,8 @@ from their schematics, since those are not drawn; signoff's table calls such row
 because not every cell is drawn. The source column says extracted core for such rows. The phase noise
 is an estimate by Leeson's form with the slow sources weighted by measured frequency slopes, since
 ngspice has no periodic noise analysis (phase noise note). The Kvco, vtune, phase-noise and pushing
-rows run at the band code and trim that the model's calibration picks at each corner: codes 6, 7, 6
-and 6 and trims 9, 10, 5 and 11 at tt, ss_hot, ss_cold and ff_cold.
+rows run at the band code and trim that the model's calibration picks at each corner: code 6 at every
+corner and trims 9, 9, 5 and 11 at tt, ss_hot, ss_cold and ff_cold.
 
 | row | limit | worst | where | source | status |
 |---|---|---|---|---|---|
@@ -51,18 +51,18 @@ and 6 and trims 9, 10, 5 and 11 at tt, ss_hot, ss_cold and ff_cold.
 | startup_mismatch | at least 2 | 2.955 | tt, 10 samples | extracted core | met |
 | amplitude: differential peak at the buffer input, trims 8 and 15 | at least 0.6 V | 0.861 V | ss_hot | extracted core | met |
 | amplitude_mismatch | at least 0.6 V | 1.011 V | tt, 10 samples | extracted core | met |
-| kvco_min, at the model's code and trim | at least 70 MHz/V | 66.1 MHz/V | ff_cold (69.5 at tt, 70.6 at ss_hot, 71.0 at ss_cold) | extracted core | missed, pending |
+| kvco_min, at the model's code and trim | at least 70 MHz/V | 66.1 MHz/V | ff_cold (69.5 at tt, 71.2 at ss_hot, 71.0 at ss_cold) | extracted core | missed, pending |
 | kvco_max | at most 150 MHz/V | 138.4 MHz/V | ss_cold | extracted core | met |
-| vtune_at_target | 0.3 to 0.9 V | 0.621 to 0.897 V | ss_cold, ff_cold | extracted core | met |
-| phase_noise (estimate) | at most -108 dBc/Hz | -107.94 dBc/Hz | ff_cold (-110.3 at tt, -112.2 at ss_hot and ss_cold) | extracted core | missed, pending |
+| vtune_at_target | 0.3 to 0.9 V | 0.438 to 0.897 V | ss_hot, ff_cold | extracted core | met |
+| phase_noise (estimate) | at most -108 dBc/Hz | -107.94 dBc/Hz | ff_cold (-110.3 at tt, -112.0 at ss_hot, -112.2 at ss_cold) | extracted core | missed, pending |
 | power | at most 8.5 mW | 7.32 mW | tt | extracted core | met |
 | calibration_yield: 500 draws of k, 3.3% sigma | at least 99% | 100% | every corner | model | met |
-| agreement: 16 codes at vtune 0.6 V | at most 0.4% | 0.663% | ff_cold (0.260 tt, 0.115 ss_hot, 0.122 ss_cold) | model against extracted core | missed, pending |
+| agreement: 16 codes at vtune 0.6 V | at most 0.4% | 0.665% | ff_cold (0.259 tt, 0.114 ss_hot, 0.122 ss_cold) | model against extracted core | missed, pending |
 | logic_bench: calibration testbench, reset test, d_cosim run | no failure | 0 | one corner | RTL | met |
 | logic_slack: setup and hold, slow and fast, 5% derate | at least 0 ns | 0.103 ns | fast, hold | routed logic | met |
 | logic_route: violations after detailed routing | none | 0 | | routed logic | met |
 | phase_noise_stretch (stretch) | at most -114 dBc/Hz | -107.94 dBc/Hz | ff_cold | extracted core | missed |
-| pushing (stretch) | at most 30 MHz/V | 282.1 MHz/V | ss_cold | extracted core | missed |
+| pushing (stretch) | at most 30 MHz/V | 282.2 MHz/V | ss_cold | extracted core | missed |
 
 Rows of the project's own configuration, from the design review:
 
@@ -71,8 +71,8 @@ Rows of the project's own configuration, from the design review:
 | coverage_top: code 0 at vtune 0.85 V, at the picked trim | at least 2.61 GHz | 2.618 GHz | ff_cold | extracted core | met |
 | coverage_bottom: code 15 at vtune 0.35 V, at the picked trim | at most 2.39 GHz | 2.306 GHz | ff_cold | extracted core | met |
 | coverage_bottom_hot_low: the same at ff, 85 C, vdd 1.08 V, trim 8 | at most 2.39 GHz | 2.382 GHz | ff_cold at 85 C, 1.08 V | extracted core | met |
-| slope_error: model's difference between the clamp taps against the transistors | within ±1% | +3.17% | ss_hot (+1.72 tt, +2.15 ss_cold, +2.66 ff_cold) | model against extracted core | missed, pending |
-| trim_error: model at trim 15 against the transistors | within ±0.4% | +0.476% | ff_cold (0.01 to 0.20% elsewhere) | model against extracted core | missed, pending |
+| slope_error: model's difference between the clamp taps against the transistors | within ±1% | +2.65% | ff_cold (+1.75 tt, +2.36 ss_hot, +2.19 ss_cold) | model against extracted core | missed, pending |
+| trim_error: model at trim 15 against the transistors | within ±0.4% | +0.477% | ff_cold (0.01 to 0.20% elsewhere) | model against extracted core | missed, pending |
 | swing_law: model swing against transistors at codes 0, 7, 15 | at most 5% | 0.60% | ss_hot | model against extracted core | met |
 | clamp_error after 2 us, both taps | at most 10 mV | 2.29 mV | ss_cold | extracted core | met |
 | settle_tail, 2 us after en | at most 1% | 0.001% | tt | extracted core | met |
@@ -86,7 +86,7 @@ Rows of the project's own configuration, from the design review:
 
 The trim works as planned where the model is right. With the trim set from the transistors' own
 counts between the clamp taps, both Kvco rows held at every corner (71.3 to 145.1 MHz/V, tuning note,
-attempt 9). The model reads that count difference 1.7 to 3.2% high, so its calibration stops one to four
+attempt 9). The model reads that count difference 1.7 to 2.7% high, so its calibration stops one to four
 trim steps short, and kvco_min misses at tt and ff_cold at the model's pick. The tuning note gives the
 study, the budget and the attempts, and the pending list the open rows.
 
@@ -121,10 +121,12 @@ law, and the unit test of the law (`tests/test_model.py`, a Q 5 tank of 2 nH, 2.
 `model/` is a real-number SystemVerilog model of the macro (law, divider, clamp), with its parameters for
 one corner written by `puttank/model.py` from block runs of the drawn and schematic cells: AC runs of the
 bank, coil and wire loads, and transients of the tuning network, pair and buffer input driven at four
-swings, with the tank's third harmonic found by a balance at 3 f on the same blocks (model note). The
-agreement bench holds the model to 16 core-and-buffer transients a corner, the calibration bench runs
-the calibration logic in Icarus against the model over 500 draws of k, and the tuning bench takes its
-code from that calibration with k = 1.
+swings, with the tank's third harmonic found by a balance at 3 f on the same blocks (model note). A trim
+state is a shift of the tuning table's vtune axis by the bias block's own step, and the clamp's two taps
+come from a DC run of the clamp. The agreement bench holds the model to 16 core-and-buffer transients a
+corner, the calibration bench runs the calibration logic in Icarus against the model over 500 draws of
+k, and the tuning, phase-noise and pushing benches take their code and trim from that calibration with
+k = 1.
 
 `rtl/puttank_cal.sv` is the calibration logic (logic note). The logic bench runs its self-checking
 testbench and reset test in Icarus, and one d_cosim run in ngspice against an XSPICE VCO and divider.
@@ -183,7 +185,8 @@ the core under `build/gds`, `make views` extracts the drawn cells into the view 
 that the benches simulate, `make png` remakes `doc/core.png`, `make tables` remakes the gm/ID and
 delay tables under `tables/`, and `make curves` remakes the tuning curves under `doc/curves/` (208
 transients, not part of CI). The curves at tt in `doc/curves/tuning_tt.png` and
-`doc/curves/tuning_tt.csv` come from `make curves` on 2026-12-25, on the drawn core. That run wrote
+`doc/curves/tuning_tt.csv` come from `make curves` on 2026-12-25, on the drawn core of the previous
+landing, which still had the b3 section and no trim; they are not remade for this one. That run wrote
 the CSV and stopped at the plot, since matplotlib was not installed, so the PNG was drawn from the
 CSV by the plot function of `tools/curves.py` once it was. Curves at the other corners are not made.
 
@@ -214,28 +217,27 @@ everything that failed is on the pending list.
 
 ## Budgets
 
-Power at tt from the whole bench is 7.34 mW (limit 8.5 mW): 4.74 mW in the core's tail (3.95 mA,
-start-up bench), 1.80 mW in the bias, buffer, clamp and the buffer's dummy load, 0.71 mW on vddd in the
+Power at tt from the whole bench is 7.32 mW (limit 8.5 mW): 4.74 mW in the core's tail (3.95 mA,
+start-up bench), 1.78 mW in the bias, buffer, clamp and the buffer's dummy load, 0.71 mW on vddd in the
 divider and bank drivers, and 0.09 mW in the reference (datasheet, power).
 
 CPU time of each ngspice run, as the benches print it (`cpu_s_NAME`), least to greatest over the four
-corners, from the CI run above, with many runs sharing the cores. The alone column is from
-`signoff sim ... -j 1 --samples 0` with no other run on the machine (transient bench and model notes).
-A run repeated at the sign-off options after a lost step prints the CPU time of its second run only.
+corners, from the CI run of commit 6e5f88e, with many runs sharing the cores. A run repeated at the
+sign-off options after a lost step prints the CPU time of its second run only.
 
-| run | CI | alone | budget |
-|---|---|---|---|
-| amplitude bench, one deck of two macros (6 ns first run, 16 ns measured run) | 79 to 169 s | 82.6 s at tt | 30 s a core-and-buffer transient: missed |
-| pushing bench, one deck of two macros | 81 to 99 s | | |
-| whole bench, one macro (6 ns first run, 80 ns measured run) | 89 to 233 s a run, two runs a corner | 104.5 and 118.2 s at ss_cold, 124.0 and 250.1 s at ff_cold | 120 s a whole-macro transient: missed |
-| agreement bench, one core-and-buffer transient a code (16 a corner) | 20 to 52 s; the largest of each corner 34 to 52 s | 23 to 25 s at tt | 30 s a core-and-buffer transient: missed under load and at ff_cold codes 0 to 2 |
-| model block runs (four driven decks, the AC deck and two harmonic decks), in each of the agreement, calibration and tuning benches | 188 to 340 s a corner | 189 s at tt, beside one other bench | |
-| tuning bench, seven runs of one macro after the model's runs | 29 to 53 s a run | | |
-| phase noise bench, the offset deck of five cores with buffer | 155 to 246 s | 184 s at tt, trial configuration | |
-| flow bench, ORFS | 105 s of CPU, 219 s of wall time | 98 s | |
-| the whole `.ci/run` | 28 minutes of wall time, 189 minutes of CPU time | | 30 minutes on 8 cores: met |
+| run | CI | budget |
+|---|---|---|
+| amplitude bench, one deck of three macros | 129 to 165 s (177 s in the mismatch samples) | 30 s a core-and-buffer transient: missed |
+| pushing bench, one deck of two macros | 92 to 104 s | |
+| whole bench, one macro (6 ns first run, 80 ns measured run) | 95 to 233 s a run, two runs a corner | 120 s a whole-macro transient: missed at every corner's code 0 run |
+| agreement bench, one core-and-buffer transient a code (16 a corner) | the largest of each corner 30.1 to 59.6 s | 30 s a core-and-buffer transient: missed |
+| model block runs (DC, AC, driven and harmonic decks), in each of the agreement, calibration, tuning, phase-noise and pushing benches | 136 to 177 s a corner | |
+| tuning bench, twelve runs of one macro after the model's runs | 30.5 to 69.9 s a run | |
+| phase noise bench, the offset deck of five cores with buffer | 164 to 216 s | |
+| flow bench, ORFS | 227 s of CPU, 312 s of wall time | |
+| the whole `.ci/run` | 38 minutes of wall time | 30 minutes on 8 cores: missed |
 
 The oscillator runs take reltol 1e-3 and the folded view of the drawn cells. The code 0 runs at
-ff_cold lose the step at that tolerance and run again at the sign-off options. Run alone, the whole
-bench holds its budget at ss_cold and misses it at ff_cold, by 4 s for code 15 and by the rerun for
-code 0; under the load of CI every corner's code 0 run passes 120 s. The pending list keeps the missed budgets as the row cpu_budget.
+ff_cold lose the step at that tolerance and run again at the sign-off options. The first five minutes of
+the CI run above overlapped the end of the run before it. The pending list keeps the missed budgets as
+the row cpu_budget.

@@ -70,36 +70,38 @@ low, band 0, trim 8).
 | row | limit | worst | margin | where | source |
 |---|---|---|---|---|---|
 | function_typical | 15.99 to 16.01 | 16 | 0.0095 | tt | extracted core |
-| function | at least 0 MHz | 144.4 | 144 | ff_cold | extracted core |
-| startup | at least 2 | 2.381 | 0.381 | ss_hot | extracted core |
-| startup_mismatch | at least 2 | 2.969 | 0.969 | tt sample 7 | extracted core |
-| amplitude | at least 0.6 V | 0.8631 | 0.263 | ss_hot | extracted core |
-| amplitude_mismatch | at least 0.6 V | 1.007 | 0.407 | tt sample 6 | extracted core |
-| kvco_min | at least 70 MHz/V | 65.38 | -4.62 | ff_cold | extracted core |
-| kvco_max | at most 150 MHz/V | 148.2 | 1.8 | ss_cold | extracted core |
-| vtune_at_target | 0.3 to 0.9 V | 0.5063 | 0.206 | ss_cold | extracted core |
-| phase_noise | at most -108 dBc/Hz | -109.3 | 1.33 | ff_cold | extracted core |
-| power | at most 8.5 mW | 7.341 | 1.16 | tt | extracted core |
-| calibration_yield | at least 99 % | 99.8 | 0.8 | ff_cold | model |
-| agreement | at most 0.4 % | 0.3399 | 0.0601 | ss_cold | model against extracted core |
+| function | at least 0 MHz | 135.3 | 135 | ff_cold | extracted core |
+| startup | at least 2 | 2.355 | 0.355 | ss_hot | extracted core |
+| startup_mismatch | at least 2 | 2.955 | 0.955 | tt sample 9 | extracted core |
+| amplitude | at least 0.6 V | 0.8609 | 0.261 | ss_hot | extracted core |
+| amplitude_mismatch | at least 0.6 V | 1.011 | 0.411 | tt sample 4 | extracted core |
+| kvco_min | at least 70 MHz/V | 66.13 | -3.87 | ff_cold | extracted core |
+| kvco_max | at most 150 MHz/V | 138.4 | 11.6 | ss_cold | extracted core |
+| vtune_at_target | 0.3 to 0.9 V | 0.8966 | 0.00343 | ff_cold | extracted core |
+| phase_noise | at most -108 dBc/Hz | -107.9 | -0.064 | ff_cold | extracted core |
+| power | at most 8.5 mW | 7.318 | 1.18 | tt | extracted core |
+| calibration_yield | at least 99 % | 100 | 1 | tt | model |
+| agreement | at most 0.4 % | 0.6646 | -0.265 | ff_cold | model against extracted core |
 | logic_bench | at most 0 | 0 | 0 | tt | RTL in Icarus and d_cosim |
-| logic_slack | at least 0 ns | 0.1052 | 0.105 | tt | routed logic (ORFS) |
+| logic_slack | at least 0 ns | 0.1033 | 0.103 | tt | routed logic (ORFS) |
 | logic_route | at most 0 | 0 | 0 | tt | routed logic (ORFS) |
-| phase_noise_stretch (stretch) | at most -114 dBc/Hz | -109.3 | -4.67 | ff_cold | extracted core |
-| pushing (stretch) | at most 30 MHz/V | 270.7 | -241 | ss_cold | extracted core |
-| coverage_top | at least 2.61e+09 Hz | 2.628e+09 | 1.8e+07 | ff_cold | extracted core |
-| coverage_bottom | at most 2.39e+09 Hz | 2.309e+09 | 8.06e+07 | ff_cold | extracted core |
-| coverage_bottom_hot_low | at most 2.39e+09 Hz | 2.379e+09 | 1.11e+07 | ff_cold temp=85 vdd=1.08 | extracted core |
-| clamp_error | at most 10 mV | 3.672 | 6.33 | ss_cold | extracted core |
+| phase_noise_stretch (stretch) | at most -114 dBc/Hz | -107.9 | -6.06 | ff_cold | extracted core |
+| pushing (stretch) | at most 30 MHz/V | 282.2 | -252 | ss_cold | extracted core |
+| coverage_top | at least 2.61e+09 Hz | 2.618e+09 | 8.03e+06 | ff_cold | extracted core |
+| coverage_bottom | at most 2.39e+09 Hz | 2.306e+09 | 8.41e+07 | ff_cold | extracted core |
+| coverage_bottom_hot_low | at most 2.39e+09 Hz | 2.382e+09 | 8.27e+06 | ff_cold temp=85 vdd=1.08 | extracted core |
+| clamp_error | at most 10 mV | 2.288 | 7.71 | ss_cold | extracted core |
 | settle_tail | at most 1 % | 0.0009171 | 0.999 | tt | extracted core |
-| settle_vvar | at most 10 mV | 0 | 10 | tt | extracted core |
-| settle_gate | at most 10 mV | 0 | 10 | tt | extracted core |
-| swing_law | at most 5 % | 1.64 | 3.36 | ss_hot | model against extracted core |
-| idle_current | at most 5 uA | 0.5426 | 4.46 | ss_hot | extracted core |
+| settle_vvar | at most 10 mV | 0.0062 | 9.99 | ss_hot | extracted core |
+| settle_gate | at most 10 mV | 0.0066 | 9.99 | ss_hot | extracted core |
+| slope_error | -1 to 1 % | 2.646 | -1.65 | ff_cold | model against extracted core |
+| trim_error | -0.4 to 0.4 % | 0.4772 | -0.0772 | ff_cold | model against extracted core |
+| swing_law | at most 5 % | 0.604 | 4.4 | ss_hot | model against extracted core |
+| idle_current | at most 5 uA | 0.5466 | 4.45 | ss_hot | extracted core |
 | idle_divider | at most 0 | 0 | 0 | tt | extracted core |
-| output_swing | at least 0.3 V | 0.382 | 0.082 | ss_hot | extracted core |
-| output_cm_low | at least 0.75 V | 0.8397 | 0.0897 | ss_hot | extracted core |
-| output_cm_high | at most 1.15 V | 1.067 | 0.0833 | ff_cold | extracted core |
+| output_swing | at least 0.3 V | 0.3831 | 0.0831 | ss_hot | extracted core |
+| output_cm_low | at least 0.75 V | 0.8398 | 0.0898 | ss_hot | extracted core |
+| output_cm_high | at most 1.15 V | 1.066 | 0.0835 | ff_cold | extracted core |
 | output_duty_low | at least 47 % | 49.96 | 2.96 | ss_hot | extracted core |
 | output_duty_high | at most 53 % | 50.06 | 2.94 | ff_cold | extracted core |
 
@@ -119,14 +121,14 @@ picks with k = 1 at each corner, on the whole macro at vtune 0.3 to 0.9 V.
 | corner | code | trim | vtune at 2.5 GHz | Kvco over 0.4 to 0.8 V | count difference between the clamp taps |
 |---|---|---|---|---|---|
 | tt | 6 | 9 | 0.654 V | 69.5 to 137.6 MHz/V | 394 |
-| ss_hot | 7 | 10 | 0.681 V | 70.6 to 135.1 MHz/V | 391 |
+| ss_hot | 6 | 9 | 0.438 V | 71.2 to 136.0 MHz/V | 393 |
 | ss_cold | 6 | 5 | 0.621 V | 71.0 to 138.4 MHz/V | 404 |
 | ff_cold | 6 | 11 | 0.897 V | 66.1 to 133.5 MHz/V | 376 |
 
 Kvco falls with vtune at every corner, because the varactors work on the depletion flank of their C-V
 curve. The calibration trims the varactor gate bias so that the count difference between the clamp
 taps lands on 410 counts, where both Kvco rows hold on the transistors (tuning note). The model reads
-that difference 1.7 to 3.2% high, so at its pick the counts land at 376 to 404 and kvco_min misses at
+that difference 1.7 to 2.7% high, so at its pick the counts land at 376 to 404 and kvco_min misses at
 tt and ff_cold.
 
 ## Phase noise
@@ -146,7 +148,7 @@ white part reads -116.0 dBc/Hz (loaded Q 4.70, differential peak 1.17 V, F 8.6),
 add -110.4 dBc/Hz from the pair and tail, -114.6 from the PMOS gates and -120.5 from the varactor gates
 with their bias and trim ladder, so the phase noise's 1/f^3 corner sits at 5.3 MHz. The device's own
 flicker corner, 23 MHz, taken as Leeson's corner would give -102.1 dBc/Hz, which the bench prints as a
-bound. The other corners read -110.3 (tt) and -112.2 dBc/Hz (ss_hot and ss_cold).
+bound. The other corners read -110.3 (tt), -112.0 (ss_hot) and -112.2 dBc/Hz (ss_cold).
 
 ## Power
 
@@ -193,10 +195,10 @@ note describes the law and its parameters.
 
 | corner | largest error against the transistors, 16 codes at vtune 0.6 V | swing law error, codes 0, 7 and 15 | model's difference between the clamp taps against the transistors | calibration yield |
 |---|---|---|---|---|
-| tt | 0.260% | 0.29% | +1.72% | 100% |
-| ss_hot | 0.115% | 0.60% | +3.17% | 100% |
-| ss_cold | 0.122% | 0.52% | +2.15% | 100% |
-| ff_cold | 0.663% | 0.27% | +2.66% | 100% |
+| tt | 0.259% | 0.29% | +1.75% | 100% |
+| ss_hot | 0.114% | 0.60% | +2.36% | 100% |
+| ss_cold | 0.122% | 0.52% | +2.19% | 100% |
+| ff_cold | 0.665% | 0.25% | +2.65% | 100% |
 
 The transistor runs are the core, coil, bias, buffer and clamp at each code, started from a settled
 bias; the model was not fitted to them. The agreement at ff_cold and the difference between the taps
