@@ -472,7 +472,9 @@ target window is 398 to 422 counts. Attempt 9 was not kept, for two reasons:
   would have moved to the next code in its recheck.
 
 So kvco_min stays missed after three recorded attempts on the trimmed structure, with attempt 8 as the
-kept state (66.1 MHz/V at ff_cold). Closing it needs two things that this analysis shows:
+kept state (66.1 MHz/V at ff_cold). In the final CI run (commit 6e5f88e, with 4 um devices in the trim
+select tree) ss_hot picked code 6 and trim 9 in place of code 7 and trim 10 and read 71.2 to
+136.0 MHz/V, since its model lies near a code boundary; the other corners read as in attempt 8. Closing it needs two things that this analysis shows:
 - the model's two-level difference within about ±0.8% of the transistors, the room that the budget
   leaves after the step and the counts (row slope_error),
 - the ladder centred about three steps higher (a junction about a third as wide), so that ff_cold lands
