@@ -250,7 +250,8 @@ Rows from the review of the second and third landings (prefix M) and of the plan
        every corner and again by the coil fault.
      - major
      - Cheaper block runs (model note), and the CPU time of every run printed.
-     - the whole of .ci/run on a clean clone; the README's budgets table.
+     - the whole of .ci/run on a clean clone: 38 minutes against 30, missed (pending row
+       cpu_budget); the README's budgets table.
    * - K1
      - Steps of 6% and a slope read to ±2.7% do not fit the 150/70 budget.
      - blocking
