@@ -164,8 +164,7 @@ def main():
     temperature = float(os.environ["SIGNOFF_TEMP"]) + 273.15
     # the code and trim that the calibration logic picks on the model of this corner (k = 1)
     directory = Path(os.environ["SIGNOFF_DIR"])
-    _, path = model.written(directory)
-    picked = model.calibrations(path, [1.0], float(os.environ["SIGNOFF_VDD"]), directory)[0]
+    _, _, picked = model.picked(directory, float(os.environ["SIGNOFF_VDD"]))
     code, trim = picked.code, picked.trim
     f0, gtank, q = tank(code, trim)
     s_active, s_low = device_noise(code, trim, f0)

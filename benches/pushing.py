@@ -26,8 +26,7 @@ def figures(measured):
 def main():
     # the code and trim that the calibration logic picks on the model of this corner (k = 1)
     directory = Path(os.environ["SIGNOFF_DIR"])
-    _, path = model.written(directory)
-    picked = model.calibrations(path, [1.0], float(os.environ["SIGNOFF_VDD"]), directory)[0]
+    _, _, picked = model.picked(directory, float(os.environ["SIGNOFF_VDD"]))
     print(f"code = {picked.code}")
     print(f"trim = {picked.trim}")
     cases = {"nominal": (picked.code, VTUNE_V, 0, picked.trim), "raised": (picked.code, VTUNE_V, STEP_V, picked.trim)}

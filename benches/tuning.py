@@ -45,8 +45,7 @@ def run_name(code, vtune, trim):
 def main():
     # the code and trim that the calibration logic picks on the model of this corner, with the tank as drawn (k = 1)
     directory = Path(os.environ["SIGNOFF_DIR"])
-    parameters, path = model.written(directory)
-    picked = model.calibrations(path, [1.0], float(os.environ["SIGNOFF_VDD"]), directory)[0]
+    parameters, path, picked = model.picked(directory, float(os.environ["SIGNOFF_VDD"]))
     code, trim = picked.code, picked.trim
     print(f"code = {code}")
     print(f"trim = {trim}")

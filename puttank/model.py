@@ -661,3 +661,9 @@ def calibrations(path, draws, vdd, directory):
     lines = icarus("calibration_tb", (*MODEL_FILES, "rtl/puttank_cal.sv", "benches/calibration_tb.sv"),
                    [f"+model={path}", f"+draws={listing}", f"+vdd={vdd}"], directory)
     return read_calibrations(lines, draws)
+
+
+def picked(directory, vdd):
+    """Parameters and model file of this corner, and the calibration that the logic makes on them with k = 1."""
+    found, path = written(directory)
+    return found, path, calibrations(path, [1.0], vdd, directory)[0]
