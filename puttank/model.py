@@ -19,8 +19,8 @@ ROW_VTUNES_V = (0.3, 0.9)  # the tuning rows' span, at any trim
 DRIVE_HZ = 2.5e9
 BIT_CODES = (0, 1, 2, 4, 8)
 HARMONIC_CODES = (0, 15)  # both ends: the term runs nearly straight between them
-HARMONICS = (3,)  # of the tank voltage, found by a balance at each
-HARMONIC_STEPS = 3
+HARMONICS = (3, 5)  # of the tank voltage, found by a balance at each
+HARMONIC_STEPS = 4
 TRIMS = 16
 MIDDLE_TRIM = 8  # the block runs' trim: the band search runs there
 MAX_POINTS = 64  # of one grid, in the model's reader
@@ -508,14 +508,15 @@ def parameters(directory=None):
     # The pair's harmonic currents meet a tank of low impedance, and the harmonics of the tank voltage that
     # they drive mix back into the fundamental current of the nonlinear blocks.
     points = [(code, level) for code in HARMONIC_CODES for level in range(len(found.level_vtunes))]
-    voltages = {}
+    voltages, jacobians, previous = {}, {}, {}
     for code, level in points:
         vtune = found.level_vtunes[level]
         swing = found.swing[code, level]
         frequency = found.frequency(code, vtune, swing)
         capacitance = found.capacitance(code, vtune, swing)
-        voltages[code, level] = [found.tank_harmonic(n, frequency, found.nonlinear(vtune, swing, column), capacitance)
-                                 for column, n in enumerate(HARMONICS, 2)]
+        voltages[code, level] = np.array([found.tank_harmonic(n, frequency, found.nonlinear(vtune, swing, column),
+                                                              capacitance) for column, n in enumerate(HARMONICS, 2)])
+        jacobians[code, level] = np.diag([found.tank_admittance(n * frequency, capacitance) for n in HARMONICS])
     for step in range(HARMONIC_STEPS):
         # Pair runs of unlike frequencies share one deck badly: it takes the shortest step of any of them.
         tuning, decks = {}, {}
@@ -536,16 +537,22 @@ def parameters(directory=None):
             print(f"harmonic_f_c{code}_l{level}_{step} = {corrections[1, HARMONIC_CODES.index(code), level]:.5e}")
             print(f"harmonic_s_c{code}_l{level}_{step} = {corrections[0, HARMONIC_CODES.index(code), level]:.5e}")
 
-            # Newton step on each harmonic, with the blocks' own capacitance as their admittance there
+            # Broyden step on the harmonics. The Jacobian starts as the tank with the blocks' own capacitance,
+            # and learns from the steps taken how the pair couples one harmonic to another.
             frequency = found.frequency(code, vtune, swing)
-            for index, n in enumerate(HARMONICS):
-                value = voltages[code, level][index]
-                print(f"v{n}_v_c{code}_l{level}_{step} = {abs(value):.5f}")
-                print(f"v{n}_deg_c{code}_l{level}_{step} = {np.degrees(np.angle(value)):.2f}")
-                current = sum(results[label].currents[index] for label in labels)
-                residual = current + found.tank_admittance(n * frequency, found.linear_capacitance(code)) * value
-                total = found.tank_admittance(n * frequency, found.capacitance(code, vtune, swing))
-                voltages[code, level][index] = value - residual / total
+            value = voltages[code, level]
+            linear = np.array([found.tank_admittance(n * frequency, found.linear_capacitance(code)) for n in HARMONICS])
+            residual = linear * value + [sum(results[label].currents[index] for label in labels)
+                                         for index in range(len(HARMONICS))]
+            if (code, level) in previous:
+                change = value - previous[code, level][0]
+                surprise = residual - previous[code, level][1] - jacobians[code, level] @ change
+                jacobians[code, level] += np.outer(surprise, change.conj()) / np.vdot(change, change).real
+            previous[code, level] = value, residual
+            for n, harmonic_v in zip(HARMONICS, value):
+                print(f"v{n}_v_c{code}_l{level}_{step} = {abs(harmonic_v):.5f}")
+                print(f"v{n}_deg_c{code}_l{level}_{step} = {np.degrees(np.angle(harmonic_v)):.2f}")
+            voltages[code, level] = value - np.linalg.solve(jacobians[code, level], residual)
         for level in range(len(found.level_vtunes)):
             found.harmonic_g[:, level] = np.interp(range(16), HARMONIC_CODES, corrections[0, :, level])
             found.harmonic_c[:, level] = np.interp(range(16), HARMONIC_CODES, corrections[1, :, level])
