@@ -479,6 +479,12 @@ def run_decks(decks, directory):
 PARTS = ("pair", "tuning", "buffer")
 
 
+def broyden(jacobian, change, residual_change):
+    """The Jacobian corrected so that it maps the last step onto the residual's change (Broyden's update)."""
+    surprise = residual_change - jacobian @ change
+    return jacobian + np.outer(surprise, change.conj()) / np.vdot(change, change).real
+
+
 def harmonic_cases(parameters, code, level, voltages, tag):
     """The nonlinear blocks of one code and clamp level at its swing and frequency, with the tank's harmonics."""
     vtune = parameters.level_vtunes[level]
@@ -545,9 +551,8 @@ def parameters(directory=None):
             residual = linear * value + [sum(results[label].currents[index] for label in labels)
                                          for index in range(len(HARMONICS))]
             if (code, level) in previous:
-                change = value - previous[code, level][0]
-                surprise = residual - previous[code, level][1] - jacobians[code, level] @ change
-                jacobians[code, level] += np.outer(surprise, change.conj()) / np.vdot(change, change).real
+                jacobians[code, level] = broyden(jacobians[code, level], value - previous[code, level][0],
+                                                 residual - previous[code, level][1])
             previous[code, level] = value, residual
             for n, harmonic_v in zip(HARMONICS, value):
                 print(f"v{n}_v_c{code}_l{level}_{step} = {abs(harmonic_v):.5f}")

@@ -100,6 +100,28 @@ def test_harmonic_reads_a_period_that_is_not_a_whole_number_of_steps():
     assert np.angle(found) == pytest.approx(0.3, abs=1e-5)
 
 
+# HARMONIC BALANCE
+
+def test_broyden_maps_the_last_step_onto_the_change_of_the_residual():
+    jacobian = np.diag([1 + 2j, 3 - 1j])
+    change, residual_change = np.array([0.1 + 0.2j, -0.05j]), np.array([0.3 - 0.1j, 0.2 + 0.4j])
+    assert model.broyden(jacobian, change, residual_change) @ change == pytest.approx(residual_change)
+
+
+def test_broyden_steps_solve_a_coupled_linear_balance():
+    # a strong coupling between the harmonics, which the diagonal start leaves out
+    system = np.array([[2 + 1j, 0.8 - 0.3j], [0.6 + 0.5j, 3 - 2j]])
+    target = np.array([0.1 + 0.05j, -0.02 + 0.03j])
+    value, jacobian, previous = np.zeros(2, complex), np.diag(np.diag(system)), None
+    for _ in range(6):
+        residual = system @ value - target
+        if previous is not None:
+            jacobian = model.broyden(jacobian, value - previous[0], residual - previous[1])
+        previous = value, residual
+        value = value - np.linalg.solve(jacobian, residual)
+    assert value == pytest.approx(np.linalg.solve(system, target), abs=1e-9)
+
+
 # PARAMETERS
 
 def synthetic():
