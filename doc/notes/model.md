@@ -1,12 +1,12 @@
 # Real-number model
 
-The model (`model/`) gives the divided clock of the macro for a band code, vtune, vdd and a
+The model (`model/`) gives the divided clock of the macro for a band code, a trim code, vtune, vdd and a
 tank-capacitance factor k. `puttank_tank.sv` holds the tank law, `puttank_divider.sv` turns the tank
-frequency into div, and `puttank_model.sv` adds the clamp, which holds the tank's vtune at vdd/2 while
-clamp is high. Its parameters are written for one corner by `puttank/model.py` from block runs of that
-corner, on the same cells and device cards as the rows (the drawn pair, tuning network and bank through
-their extracted view). No bench keeps them: the agreement, calibration and tuning benches each run the
-block decks again.
+frequency into div, and `puttank_model.sv` adds the clamp, which holds the tank's vtune at one of its two
+taps while clamp is high. Its parameters are written for one corner by `puttank/model.py` from block runs
+of that corner at the middle trim (8), on the same cells and device cards as the rows (the drawn pair,
+tuning network and bank through their extracted view). No bench keeps them: the agreement, calibration,
+tuning, phase noise and pushing benches each run the block decks again.
 
 ## Law
 
@@ -15,115 +15,213 @@ The frequency is the one of a parallel C on the coil's series L and R,
     omega^2 = 1 / (L k C) - (R / L)^2
 
 with C per side the sum of
-- the fixed capacitance, the core's wire estimates on the tank rails and the run to the buffer (AC run),
+- the fixed capacitance, the wire estimates on the tank rails in the core and on the runs to the buffer
+  input in the macro (AC run),
 - each band unit on or off (AC runs of the bank at codes 0, 1, 2, 4 and 8; the off units share code 0's
   capacitance, and each bit's on unit is the step from code 0 over its unit count),
-- the tuning network at vtune less the trim's shift and the code's swing,
+- the tuning network at the effective vtune and the code's swing,
 - the pair and the buffer input at the code's swing,
-- the capacitance that the tank's third harmonic adds at the code (below).
+- the capacitance that the tank's third and fifth harmonics add at the code and effective vtune (below).
 
-The tuning network, the pair and the buffer input are large-signal values. Each is driven by a
-differential sinusoid at 2.5 GHz at four swings (0.7, 0.95, 1.2 and 1.45 V peak), and C is the
-fundamental of the current over the voltage. The tuning network is tabulated over vtune (see Trim and
-clamp levels below), and its gates start from the settled bias, as in the oscillator benches. The pair's drive floats, with 1.3 pF on each side to hold
-the common mode as the rest of the tank does, so the pair sets its own common mode.
+A trim code moves vvar, and the varactor sees vvar - vtune, so a trim state is a shift of the vtune
+axis. The tank evaluates the tuning table, the swing law and the harmonic term at the effective vtune,
+vtune - shift(trim), where shift is vvar at that trim less vvar at trim 8.
 
-The swing law gives each code its swing at both clamp taps and k = 1: the swing at which the pair's
-negative conductance cancels the coil's loss at the law's frequency and the other blocks' losses. It
-uses only the block runs.
+## Parameter file
 
-## Third harmonic
+One text record a line, for one corner:
 
-With the large-signal capacitances alone, the model read 2.7% (code 15) to 4.4% (code 0) above the
-core-and-buffer transients at tt. The tank voltage of those transients carries a third harmonic of
-9 to 11% of the fundamental (0.117 V against 1.105 V at code 0). Driving the whole core with the
-transient's own first, third and fifth harmonics at its frequency gave 1.733 pF per side at the
-fundamental, against 1.595 pF for the sinusoid alone and 1.741 pF that the coil needs at that
-frequency. So the harmonic mixes back into the fundamental current of the nonlinear blocks, mostly the
-pair, and adds about 8% to C.
+| record | values | from |
+|---|---|---|
+| coil_l_h, coil_r_ohm | L and R per side | AC run of the coil at 2.5 GHz |
+| fixed_f | C per side | AC run of the wire loads |
+| unit_f | bit, C on, C off of one unit | AC runs of the bank |
+| swing_grid_v | N, swings | the driven runs' grid |
+| vtune_grid_v | N, vtunes | both clamp taps and every effective vtune that the rows reach |
+| level_grid_v | N, vtunes | the corner's two clamp taps |
+| tap_ratio | low, high | DC run of the clamp at level high and level low |
+| trim_shift_v | trim, volts | DC run of the bias block at each of the 16 trim codes |
+| swing_v | code, swing at each level point | swing law |
+| harmonic_f | code, C at each level point | harmonic balance |
+| pair_f, buffer_f | C at each swing | driven runs |
+| tuning_f | swing index, C at each vtune | driven runs |
 
-The model bench finds that harmonic from the blocks. At codes 0, 5, 10 and 15 it starts from the
-blocks' third-harmonic current under the sinusoid, drives the tank's admittance at 3 f (coil, linear
-parts and the blocks' own capacitance) to find the tank's third harmonic, drives the pair, the tuning
-network and the buffer with the fundamental and that harmonic, and corrects the harmonic by a Newton
-step on the current balance at 3 f. Two such steps are run. The change of the blocks' fundamental
-capacitance is the harmonic term of the code, interpolated between the four codes. At tt the
-harmonic settled at 0.118 V and 121 degrees at code 0, against 0.117 V and 119 degrees in the
-transient.
-
-Every input of the model comes from driven or small-signal runs of the blocks. The agreement bench's
-transients only judge it, and no parameter was fitted to them.
-
-## Agreement
-
-The agreement bench runs the core, coil, bias, buffer and clamp at each of the 16 codes at vtune 0.6 V
-(`benches/core_rig.spice`, the divider's input stage standing in for the divider), each from a settled
-bias, and compares the model's frequency with each.
-
-| corner | largest error | at code | swing law error (codes 0, 7, 15) | calibration yield |
-|---|---|---|---|---|
-| tt | 0.281% | 0 | 0.80% | 100% |
-| ss_hot | 0.285% | 7 | 1.64% | 100% |
-| ss_cold | 0.340% | 7 | 1.43% | 100% |
-| ff_cold | 0.336% | 0 | 0.92% | 99.8% (one draw at k = 1.102, 3.1 sigma heavy, tops out at 2.496 GHz) |
-
-The table is from the CI run of commit 945b753 on 2026-12-25. The model's frequency is below the
-transistors' at ff_cold at every code (-0.21 to -0.34%), and above them at ss_hot and ss_cold, most at
-codes 5 to 8 (up to +0.34% at code 7 at ss_cold). Those codes lie between the harmonic runs at codes 5
-and 10, across the b3 boundary, where the harmonic term is interpolated. The ss_cold margin to 0.4% is
-0.06%; harmonic runs at codes 7 and 8 would be the next step if it shrinks.
-
-Before that run, the same bench alone (`signoff sim signoff/puttank.toml agreement --corner C --samples 0
--j 1`) gave 0.284% at tt with 2 ps steps and 4 ns records for the block decks, and 0.285% at ss_hot,
-0.340% at ss_cold and 0.336% at ff_cold with the present 4 ps steps and 3.6 ns records. At tt the two settings gave frequencies within 0.02%, and the second
-halves the CPU time of the block decks (about 190 s a corner on one thread for both decks).
-
-Development steps on the agreement row at tt:
-1. Small-signal capacitances (AC of the same blocks): 2.820 GHz at code 0 against 2.650 GHz in the
-   transient (6.4%).
-2. Large-signal capacitances from sinusoidal drives: 2.767 GHz at code 0 (4.4%) and 2.391 GHz at
-   code 15 (2.7%).
-3. The third harmonic, two Newton steps at four codes: largest error 0.29% (code 0).
+Swing and harmonic are interpolated linearly in vtune between the level points and hold their end
+values outside them.
 
 ## Trim and clamp levels
 
-The tuning cell has lost its b3 section, so the tuning network is one table over swing and vtune.
-The block decks run the bias block at the middle trim (8), and a trim state is a shift of the
-table's vtune axis: the tank reads the tuning table, the swing law and the harmonic term at
-vtune - shift[trim]. The shifts come from one DC deck of the bias block at the 16 trim codes, and
-the clamp's two levels (about 0.30 and 0.50 of vdd) from a DC run of the clamp at both levels, both
-of the corner. The vtune grid is 0.05 V or finer from 0.3 vdd less the largest shift to 0.9 V plus
-the largest negative shift, and holds the corner's two tap voltages as points. The swing law and
-the harmonic term are given at both taps (records level_grid_v, swing_v and harmonic_f) and
-interpolated in vtune between them.
+One DC deck holds a bias block at each trim code and the clamp at both levels with vtune unloaded. The
+trim step is even across the codes:
 
-The harmonic runs sit at codes 0 and 15, with three Newton steps each at both taps, since there is
-no section boundary between them now. The pair's decks run free from the operating point, and the
-tuning and buffer decks start from a settled varactor bias, with shorter records than before
-(0.8 ns of lead-in and 2 ns measured for the tuning network).
+| corner | step (mV) | shift at trim 0 and 15 (mV) | taps (of vdd) | vtune points |
+|---|---|---|---|---|
+| tt | 9.34 | -74.7, +65.4 | 0.30122, 0.50054 | 17 |
+| ss_cold | 8.50 | -68.0, +59.5 | 0.30108, 0.49997 | 18 |
+| ff_cold | 9.11 | -72.9, +63.8 | 0.30157, 0.50141 | 19 |
 
-The first version of these decks started each sinusoid at its peak. The mirrored start then left
-the varactor gates up to 40 mV above their bias, which read the two-level difference 12 to 17% high
-against the transistors (tuning note, attempt 7). The drive now starts at its mean, and the
-difference reads 1.7 to 3.2% high (attempt 8). That is still outside the ±1% of row slope_error.
-The same change moved the agreement at ff_cold from 0.29% to 0.66% at code 0 (0.11% at code 15),
-while tt, ss_hot and ss_cold read 0.26%, 0.11% and 0.12%. Neither residue is traced yet, and both
-rows are on the pending list.
+The vtune grid holds both taps, with equal steps of at most 50 mV between them, and the same step carries
+on from 0.3 V (or the lower tap, if lower) less the largest shift up to 0.9 V less the smallest, about
+0.2 to 1.0 V. The step matters for the slope between the taps. At tt, trim 9, the linear interpolation
+reads the table 0.15 fF high at the lower tap and 0.07 fF high at the upper one, against a quadratic
+through the nearest points, which makes 0.2% of the tap-to-tap difference.
 
-| figure | before this change | now |
-|---|---|---|
-| block decks of one corner, CPU | 188 to 340 s | 148 s at ff_cold |
-| agreement, worst of 16 codes | 0.281% tt, 0.285% ss_hot, 0.340% ss_cold, 0.336% ff_cold | 0.26% tt, 0.11% ss_hot, 0.12% ss_cold, 0.66% ff_cold |
-| swing law | 0.80 to 1.64% | 0.27 to 0.60% |
+## Driven runs
 
-The now column is from `signoff sim signoff/puttank.toml agreement --corner CORNER --samples 0 -j 1`
-(and the tuning bench's cpu_s_blocks for the CPU time) on the drawn cells without the b3 section.
+The tuning network, the pair and the buffer input are large-signal values. Each is driven by a
+differential sinusoid at 2.5 GHz at four swings (0.7, 0.95, 1.2 and 1.45 V peak), and C is the
+fundamental of the current over the voltage, taken over exactly the whole periods at the end of the
+record.
+
+- The drive starts at its mean. Started at its peak, as it was before, the drive charged each
+  coupling capacitor far from its mean, and after the mirrored start the varactor gates sat 37 to 40 mV
+  above their bias at the lower tap and 19 to 24 mV above at the upper one. The tuning network then read
+  12.7 fF too much at the lower tap and 3.6 fF at the upper one, and the tuning bench read the model's
+  slope between the taps 16.4% high at tt. Started at the mean, the gates sit within 1 mV of their bias.
+- The varactor gates start settled, as in the oscillator benches: an operating point, a first run at a
+  step of 8 ps that shows how far the swing moves each gate's mean, and a measured run that starts it
+  that far on the other side.
+- The pair runs free from its operating point for 4.4 ns before the 2 ns window. Its PMOS gates settle
+  through 1.25 kOhm with a time constant near 1.4 ns, too fast for the mirrored start, which left the
+  pair's C 10.5 fF low at a 1.2 V swing (633.1 fF against 643.6 fF settled). After 4.4 ns it reads
+  643.2 fF, and 643.7 fF after 8.4 ns. The pair's drive floats, with 1.3 pF on each side to hold the
+  common mode as the rest of the tank does.
+
+## Swing law
+
+The swing law gives each code its swing at both taps and k = 1: the swing at which the pair's negative
+conductance cancels the coil's loss at the law's frequency and the other blocks' losses. The harmonics
+add gain to the pair (0.6 to 1.0 mS per side), so after each harmonic step the swing law is solved again
+with their conductance added. Without that term the law's swing was 0.26 to 1.15% low (run 5 in the table
+below).
+
+## Harmonics
+
+The tank voltage of the core-and-buffer transients carries a third harmonic of 8 to 13% of the
+fundamental and a fifth of 1.2 to 2.8%. They mix back into the fundamental current of the nonlinear
+blocks, mostly the pair's, and add 57 to 192 fF per side.
+
+At codes 0 and 15 and at both taps, the model starts from the blocks' harmonic currents under the
+sinusoid, drives the tank's admittance at 3 f and 5 f (coil, linear parts and the blocks' own
+capacitance) to find the tank's harmonics, drives the pair, the tuning network and the buffer with the
+fundamental and those harmonics at the code's own frequency, and corrects the harmonics by a Broyden
+step on the current balance at 3 f and 5 f. Four runs are made. The Jacobian starts as the tank with the
+blocks' own capacitance and learns the coupling between the harmonics from the steps taken, since the
+pair's fifth-harmonic current comes mostly from the third harmonic. The change of the blocks'
+fundamental capacitance and conductance in the last run is the harmonic term of the code and level,
+interpolated between codes 0 and 15.
+
+At ff_cold, code 0, the upper tap, the last run's harmonics were 0.154 V at 123.3 degrees and 0.036 V at
+-116.3 degrees against 0.156 V at 124.0 degrees and 0.034 V at -115.8 degrees in the transient at 0.6 V.
+
+Driving the blocks with a transient's own harmonics shows what the decomposition can reach. At code 6,
+trim 8, tt, with the transient's fundamental and third harmonic, the blocks gave 3.0 fF less than the
+coil needs at the lower tap and 3.8 fF less at the upper one. With its fifth harmonic too, 1.3 and
+1.7 fF less, so the tap-to-tap difference came within 0.4 fF (0.9%) of the transistors'. At codes 0, 8
+and 15 at 0.6 V the blocks came within -1.5 to +4.9 fF at ff_cold and -1.9 to +4.4 fF at tt with the
+fifth harmonic, and within -9.3 to +3.3 fF without it.
+
+Every input of the model comes from driven or small-signal runs of the blocks. The agreement and tuning
+benches' transients only judge it, and no parameter was fitted to them.
+
+## Block runs
+
+The decks of one corner, with their CPU time in the agreement run at tt below:
+
+| deck | cases | timing | CPU (s) |
+|---|---|---|---|
+| levels | 16 bias blocks and 2 clamps, DC | | 2.9 |
+| small | bank at 5 codes, coil, wires, AC | | 1.2 |
+| tuning_s0 to tuning_s3 | the tuning network at every vtune point, one swing a deck | 4 ps, 0.8 ns lead-in, 2 ns window, first run at 8 ps | 9.5 to 10.7 each |
+| pair_s0 to pair_s3 | the pair and the buffer at one swing | 4 ps, free for 4.4 ns, 2 ns window | 4.2 to 6.2 each |
+| harmonic_N_tuning, four runs | the tuning network at codes 0 and 15, both taps | as tuning_s | 3.0 to 3.2 each |
+| harmonic_N_cC_lL, four runs | the pair and the buffer at one code and tap | as pair_s | 5.0 to 5.7 each |
+| all | | | 163.4 |
+
+Each deck prints its CPU time (cpu_s_NAME) and the total (cpu_s_blocks). Pair runs of unlike frequencies
+share a deck badly, since the deck takes the shortest step of any of them: one deck of 16 pairs and 16
+buffers at eight frequencies took 233 s, against 5 to 6 s for each pair and buffer at one frequency.
+
+The settings we tried, in order. Agreement is the largest error over the 16 codes at vtune 0.6 V. Where
+it says offline, the model's law was evaluated in Python (which matches the SystemVerilog model within
+4e-8) from the saved block results against the core-and-buffer transients of the same cells, run
+separately with the agreement bench's transient; the scratch configuration of those design runs is not
+kept. The CPU time is that of the block decks of one corner, run beside other workers' benches.
+
+| # | setting | blocks CPU (s) | agreement (%) |
+|---|---|---|---|
+| 1 | before this change (commit fa067af, cell with the b3 section): one deck a swing of 12 cases, 3.6 ns records, mirrored start of every slow gate, third harmonic at codes 0, 5, 10 and 15, two runs | 176.9 at tt | 0.281 at tt |
+| 2 | new cell, trim 8: pairs and buffers in one deck run free, tuning decks of 17 points with a 1.6 ns lead-in, harmonics at 8 codes and both taps in one deck a run | 567.9 at tt | 0.104 at tt, offline |
+| 3 | as 2, one pair and buffer deck a swing and a code and tap, 0.8 ns lead-in and 8 ps first run for the tuning network, codes 0, 5, 8, 10 and 15 | 203.5 at ss_cold, 195.3 at ff_cold | 0.306 and 0.340, offline |
+| 4 | as 2 and 3 with the 11 fF wire load of each run to the buffer, which the model had left out | as 2 and 3 | 0.427 at tt, 0.182 at ss_cold, 0.649 at ff_cold, offline |
+| 5 | as 4, third harmonic to four runs at codes 0, 8 and 15 | 206.3 at tt, 217.2 at ff_cold | 0.117 at tt, 0.538 at ff_cold, offline |
+| 6 | as 4, third and fifth harmonics, four runs, each corrected alone, codes 0, 5, 10 and 15 | 257 to 280 | 0.181, 0.116 and 0.522, offline; not converged |
+| 7 | as 4, third harmonic, three runs, harmonic conductance in the swing law, codes 0, 5, 10 and 15 | 207 to 229 | 0.154, 0.079 and 0.407, offline; 0.154, 0.087 and 0.407 with codes 0 and 15 |
+| 8 | as 7 with codes 0 and 15 and a third level point at 0.6 V | 179.3 at ff_cold | 0.371 at ff_cold, offline |
+| 9 | as 7 with codes 0 and 15, bench runs on the 12.5 um trim capacitor | 139.5, 171.2 and 146.2 | 0.151, 0.112 and 0.291 |
+| 10 | as 9 with the drive started at its mean (the model of attempt 8 in the tuning note) | 142.8 at tt | 0.260 at tt, 0.122 at ss_cold, 0.663 at ff_cold |
+| 11 | as 10 with the fifth harmonic and Broyden steps, four runs (kept) | 163.4, 179.9 and 175.6 | 0.099, 0.125 and 0.133 |
+
+Rows 2 to 9 carried two errors of opposite sign that partly cancelled: the peak-started drive added
+tuning capacitance, and the third harmonic alone left some out. Rows 2 to 8 are on the cell with the
+10.4 um trim capacitor, rows 9 to 11 on the 12.5 um one. The tuning network's timing was tried on 17 points at tt: a 4 ps step with a 1.6 ns lead-in
+took 14.2 s, and a 5 ps step with a 0.8 ns lead-in took 10.3 s but read 0.45 to 0.8 fF higher. A
+lead-in from 0.4 to 3.6 ns moved no point by more than 0.05 fF, and a first run at 10 ps by no more than
+0.15 fF.
+
+## Agreement
+
+The agreement bench runs the core, coil, bias, buffer and clamp at trim 8 at each of the 16 codes at
+vtune 0.6 V (`benches/core_rig.spice`, the divider's input stage standing in for the divider), each from
+a settled bias, and compares the model's frequency with each. Figures from `signoff sim
+signoff/puttank.toml agreement --corner CORNER --samples 0 -j 1` on the kept setting:
+
+| corner | largest error | at code | swing law error (codes 0, 7, 15) | blocks CPU (s) | transients CPU (s) |
+|---|---|---|---|---|---|
+| tt | 0.099% | 6 | 0.164% | 163.4 | 414.2 |
+| ss_cold | 0.125% | 15 | 0.444% | 179.9 | 449.2 |
+| ff_cold | 0.133% | 0 | 0.386% | 175.6 | 506.5 |
+
+The model runs above the transistors at the low codes and below them at the top three to five codes at
+every corner.
+
+## Calibration and tuning
+
+The calibration bench runs the calibration logic in Icarus against the model over 500 draws of k (3.3%
+sigma), and the tuning bench runs the macro on transistors at the code and trim that the logic picks
+with k = 1. The tuning bench also reads the macro at both clamp taps and at trim 15, vtune 0.6 V, for the
+rows slope_error and trim_error. Figures from `signoff sim signoff/puttank.toml calibration --corner
+CORNER --samples 0 -j 1` and the same for tuning:
+
+| corner | yield | trims of the 500 draws | code, trim at k = 1 | kvco_min (MHz/V) | kvco_max (MHz/V) | vtune_at_target (V) |
+|---|---|---|---|---|---|---|
+| tt | 100% | 6 to 11, 266 at 9 | 6, 9 | 69.49 | 137.61 | 0.654 |
+| ss_cold | 100% | 0 to 8, 143 at 4 (5 at trim 0) | 6, 5 | 71.00 | 138.37 | 0.621 |
+| ff_cold | 99.8% | 9 to 15, 141 at 11 (10 at trim 15) | 5, 11 | 67.48 | 135.92 | 0.618 |
+
+| corner | tap difference, transistors (MHz) | model (MHz) | slope_error | counts in one long window | trim_error |
+|---|---|---|---|---|---|
+| tt | 30.80 | 31.27 | +1.51% | 394.3 | +0.095% |
+| ss_cold | 31.57 | 32.18 | +1.93% | 404.1 | -0.004% |
+| ff_cold | 29.92 | 30.38 | +1.56% | 382.9 | +0.121% |
+
+The one draw missed at ff_cold has k = 1.102 (3.1 sigma heavy) and tops out at 2.495 GHz at code 0,
+trim 9.
+
+slope_error misses its 1% at all three corners, each time with the model high, so the logic reads the
+slope count about 1.7% high and can land up to one trim step low on the transistors (its thresholds are
+2.2% apart). A step raises kvco_min by about 1.8% (tuning note, trim study), which would cover the 0.7%
+that tt misses by, but not the 3.6% at ff_cold. The block runs of the tuning bench took 169.3, 177.5 and
+188.8 s, and each of its 12 macro runs 32 to 44 s (69 s for code 0 at ff_cold).
 
 ## Limits of the model
 
-- The swing law and the harmonic term are taken at the two clamp taps and k = 1, and held for other k.
+- The tap-to-tap difference that the slope count reads is about 1.2% of the frequency, so the row's 1%
+  asks for the two taps to agree to about 0.012% of the frequency, or 0.5 fF. The block decomposition
+  itself reaches 0.4 fF when driven with a transient's own harmonics, and the model's own harmonics and
+  the interpolation of the vtune table add to that.
+- The harmonic term is taken at codes 0 and 15 and interpolated between them.
 - The tuning network and the buffer are driven with their sides in antiphase about a fixed mean, so the
-  tank's common-mode ripple at 2 f is left out for them.
-- The block decks run at 2.5 GHz; the harmonic decks at each code's own frequency.
+  tank's common-mode ripple at 2 f (4 to 6 mV at tt, 33 mV at ff_cold) is left out for them.
 - At ff_cold the core-and-buffer transients of codes 0 to 2 lose the step at reltol 1e-3 and run again at
-  the sign-off options, as the whole macro did (transient bench note), so they take 40 to 50 s.
+  the sign-off options, as the whole macro did (transient bench note).
