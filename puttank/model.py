@@ -1,7 +1,13 @@
 """Parameters of the real-number model from block runs of one corner, and the model's own runs in Icarus."""
+import contextlib
+import fcntl
+import hashlib
+import io
 import os
+import pickle
 import re
 import subprocess
+import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 from typing import NamedTuple
@@ -614,10 +620,67 @@ def frequencies(path, points, directory):
     return read_points(lines, points)
 
 
+# SHARED BLOCK RUNS
+# Five benches of a corner need the same parameters. The first to ask runs the block decks and
+# stores them under a key of everything that the decks read; the others wait on its lock and
+# load them, so a corner's blocks run once in a sign-off run.
+SHARED = ROOT / "build" / "model"
+KEYED = ("puttank/*.py", "spice/*.spice", "benches/*.spice")
+
+
+def blocks_key():
+    """A digest of the corner's header and cells (less comments), the model's code and its included netlists."""
+    digest = hashlib.sha256()
+    for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST"):
+        text = Path(os.environ[name]).read_text()
+        digest.update("\n".join(line for line in text.splitlines() if not line.startswith("*")).encode())
+    for pattern in KEYED:
+        for path in sorted(ROOT.glob(pattern)):
+            digest.update(path.name.encode() + b"\0" + path.read_bytes())
+    for name in sorted(os.environ):
+        if name.startswith("SIGNOFF_") and name not in ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST"):
+            digest.update(f"{name}={os.environ[name]}".encode())
+    return digest.hexdigest()[:24]
+
+
+class Tee(io.TextIOBase):
+    def __init__(self, *streams):
+        self.streams = streams
+
+    def write(self, text):
+        for stream in self.streams:
+            stream.write(text)
+        return len(text)
+
+
+def shared_parameters(directory):
+    """This corner's parameters, from the block runs of this or an earlier bench with the same key."""
+    store = SHARED / blocks_key()
+    store.mkdir(parents=True, exist_ok=True)
+    saved, printed = store / "parameters.pickle", store / "blocks.txt"
+    with open(store / "lock", "w") as lock:
+        fcntl.flock(lock, fcntl.LOCK_EX)
+        if saved.exists() and printed.exists():
+            for line in printed.read_text().splitlines():
+                if not line.startswith("cpu_s_"):
+                    print(line)
+            print("cpu_s_blocks = 0.0")
+            print(f"note: block runs shared from another bench of this corner (key {store.name})")
+            return pickle.loads(saved.read_bytes())
+        record = io.StringIO()
+        with contextlib.redirect_stdout(Tee(sys.stdout, record)):
+            found = parameters(directory)
+        part = saved.with_suffix(".part")
+        part.write_bytes(pickle.dumps(found))
+        printed.write_text(record.getvalue())
+        part.replace(saved)
+        return found
+
+
 def written(directory):
     """Parameters of this corner from its block runs, and the file that the model reads them from."""
     directory = Path(directory)
-    found = parameters(directory)
+    found = shared_parameters(directory)
     path = directory / "model.txt"
     found.write(path)
     return found, path
