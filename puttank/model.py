@@ -575,22 +575,31 @@ def parameters(directory=None):
 
 # THE MODEL IN ICARUS
 
-def icarus(name, sources, arguments, directory):
-    """Compile sources with iverilog, name being the top module, and run them under vvp; returns the printed lines."""
-    directory = Path(directory).resolve()
-    program = directory / f"{name}.vvp"
+def compiled(name, sources, directory):
+    """sources compiled with iverilog, name being the top module; returns the program."""
+    program = Path(directory).resolve() / f"{name}.vvp"
     compiled = subprocess.run(["iverilog", "-g2012", "-s", name, "-o", str(program),
                                *[str(ROOT / source) for source in sources]],
                               capture_output=True, text=True)
     if compiled.returncode != 0:
         raise ModelError(f"iverilog {name}: {compiled.stderr.strip()[:400]}")
-    ran = subprocess.run(["vvp", "-n", str(program), *arguments], capture_output=True, text=True, cwd=directory)
-    (directory / f"{name}.log").write_text(ran.stdout + ran.stderr)
+    return program
+
+
+def simulated(program, arguments, log):
+    """One run of a compiled program under vvp; returns the printed lines."""
+    ran = subprocess.run(["vvp", "-n", str(program), *arguments], capture_output=True, text=True, cwd=program.parent)
+    (program.parent / log).write_text(ran.stdout + ran.stderr)
     problems = [line for line in (ran.stdout + ran.stderr).splitlines()
                 if re.match(r"\s*(FATAL|ERROR|VVP ERROR|.*warning)", line, re.IGNORECASE)]
     if ran.returncode != 0 or problems:
-        raise ModelError(f"vvp {name}: exit {ran.returncode}; " + "; ".join(problems[:3]))
+        raise ModelError(f"vvp {program.stem}: exit {ran.returncode}; " + "; ".join(problems[:3]))
     return ran.stdout.splitlines()
+
+
+def icarus(name, sources, arguments, directory):
+    """Compile sources with iverilog, name being the top module, and run them under vvp; returns the printed lines."""
+    return simulated(compiled(name, sources, directory), arguments, f"{name}.log")
 
 
 def read_points(lines, points):
@@ -728,14 +737,23 @@ def read_calibrations(lines, draws):
     return results
 
 
+CALIBRATION_RUNS = 4  # vvp processes, each with its share of the draws
+
+
 def calibrations(path, draws, vdd, directory):
     """The calibration RTL against the model for each k of draws; returns a Calibration for each."""
     directory = Path(directory)
-    listing = directory / "draws.txt"
-    listing.write_text("".join(f"{k:.9f}\n" for k in draws))
-    lines = icarus("calibration_tb", (*MODEL_FILES, "rtl/puttank_cal.sv", "benches/calibration_tb.sv"),
-                   [f"+model={path}", f"+draws={listing}", f"+vdd={vdd}"], directory)
-    return read_calibrations(lines, draws)
+    program = compiled("calibration_tb", (*MODEL_FILES, "rtl/puttank_cal.sv", "benches/calibration_tb.sv"), directory)
+
+    def share(index, part):
+        listing = directory / f"draws_{index}.txt"
+        listing.write_text("".join(f"{k:.9f}\n" for k in part))
+        lines = simulated(program, [f"+model={path}", f"+draws={listing}", f"+vdd={vdd}"], f"calibration_tb_{index}.log")
+        return read_calibrations(lines, part)
+
+    parts = [part for part in np.array_split(np.asarray(draws, dtype=float), CALIBRATION_RUNS) if len(part)]
+    with ThreadPoolExecutor(len(parts)) as pool:
+        return [result for found in pool.map(share, range(len(parts)), parts) for result in found]
 
 
 def picked(directory, vdd):
