@@ -71,10 +71,11 @@ remakes the picture.
 
 ## Results
 
-The rows come from `signoff run -j 2 signoff/core.toml` in the tuning-cell worktree, after
-`make views`, on the cell without the b3 section and with the 12.5 um trim MIM. It ends
+The rows come from `signoff run signoff/core.toml` after `make views`, on the cell without the b3
+section, with the 12.5 um trim MIM and with the diffusion shared out (Simulated view). It ends
 `SIGNOFF PASS core`. The start-up figures are the least of twelve points, band codes 0 and 15 at
-vtune 0 and 1.2 V at trims 0, 8 and 15, on the folded view below.
+vtune 0 and 1.2 V at trims 0, 8 and 15, on the folded view below. The same run on the view as
+Magic wrote it read within 0.0014 of these at each of the 48 points (2.3547 at ss_hot and trim 15).
 
 | cell | DRC | LVS | area |
 |---|---|---|---|
@@ -86,10 +87,10 @@ Start-up safety factor on the extracted cells (limit at least 2):
 
 | corner | trim 0 | trim 8 | trim 15 |
 |---|---|---|---|
-| tt | 3.228 | 3.107 | 3.022 |
-| ss_hot | 2.521 | 2.430 | 2.355 |
-| ss_cold | 2.880 | 2.780 | 2.708 |
-| ff_cold | 3.745 | 3.609 | 3.519 |
+| tt | 3.227 | 3.106 | 3.022 |
+| ss_hot | 2.520 | 2.430 | 2.354 |
+| ss_cold | 2.880 | 2.779 | 2.708 |
+| ff_cold | 3.743 | 3.608 | 3.519 |
 
 The CI run of 2026-12-25, with the b3 section and trim code 8 only, read a tuning cell of
 11086 um2 and a worst safety factor of 2.382 at ss_hot.
@@ -101,12 +102,13 @@ rfmode=1 on its cross-coupled devices as the schematic does.
 
 Both configurations simulate the drawn cells through the view that `make views` writes to
 `build/views/`: signoff extracts each cell with Magic (`signoff extract signoff/core.toml -D view=`,
-which leaves the project's view out), and `layout/fold.py` folds the parallel fingers of each
-device into one instance with m. Fingers fold when model, gate, bulk, length, width, junction areas
-and rfmode agree and drain and source are the same two nets in either order, which the kit's
-symmetric MOS card allows. All else is Magic's as it is: every wiring capacitor, the MIMs and the
-resistors. `signoff/core.toml` and `signoff/cells.toml` name the view with `extracted`, so signoff
-holds it to the schematic and to Magic's capacitance.
+which leaves the project's view out), and `layout/fold.py` shares out the diffusion that Magic
+lumps on one finger (below) and then folds the parallel fingers of each device into one instance
+with m. Fingers fold when model, gate, bulk, length, width, junction areas and rfmode agree and
+drain and source are the same two nets in either order, which the kit's symmetric MOS card allows.
+All else is Magic's as it is: every wiring capacitor, the MIMs and the resistors.
+`signoff/core.toml` and `signoff/cells.toml` name the view with `extracted`, so signoff holds it to
+the schematic and to Magic's capacitance.
 
 | cell | MOS fingers extracted | instances after folding |
 |---|---|---|
@@ -121,8 +123,8 @@ as a device of m times the area, where Magic's netlist draws each finger on its 
 of the pair and of the tuning network are separate instances, so their mismatch against each other
 is drawn as before.
 
-The amplitude bench at tt, two macros in one deck, on the three netlists (`signoff sim` with
-`-j 1 --samples 0`, reltol 1e-4 as signed off then):
+The amplitude bench at tt, two macros in one deck, on the three netlists before the diffusion was
+shared out (`signoff sim` with `-j 1 --samples 0`, reltol 1e-4 as signed off then):
 
 | cells | CPU time | code 0 at 0.85 V | code 15 at 0.35 V | peak at code 15 |
 |---|---|---|---|---|
@@ -133,6 +135,38 @@ The amplitude bench at tt, two macros in one deck, on the three netlists (`signo
 The folded view reads within 0.02% in frequency and 0.1% in swing of Magic's own netlist, in a third
 of its time. The drawn cells lower code 0 by 1.3% against the schematic and raise code 15 by 0.1%; which
 of the wiring capacitors does it was not separated.
+
+### Shared diffusion
+
+Magic gives each source and drain the area and perimeter of its own diffusion where it can. Where
+it does not, it writes the diffusion of the net on the first such terminal and 0 on every later
+one. The kit's MOS card reads as = 0 as not given and computes as, ad, ps and pd from w and ng in
+its place, so Magic's drain figure of that finger is lost too. Before folding, `layout/fold.py`
+shares each lump equally over its own terminal and the zero terminals of the same model and net.
+Every finger then has a figure of its own, and the totals stay exactly as Magic wrote them (the
+rounding remainder stays on the lump's finger). fold.py stops on a value it cannot read, on an area
+without its perimeter, and on a net with zeros but no single largest terminal ahead of them, because
+the card would fill those in without a word.
+
+What Magic wrote for the three cells, from `make views`:
+
+| cell | net | devices | lump, area and perimeter | on | terminals at 0 | each after sharing |
+|---|---|---|---|---|---|---|
+| pair | vss | NMOS | 31.47 um2, 268.0 um | an end dummy | the other end dummy | 15.73 um2, 134.0 um |
+| pair | vt | PMOS | 178.35 um2, 1461.5 um | an end dummy | the other end dummy | 89.18 um2, 730.7 um |
+| tuning | vss | varactors | 129.79 um2, 1261.7 um | the source of one varactor on gp | the sources of the other 55 | 2.318 um2, 22.53 um |
+| bank | | | none | | | |
+
+In the pair, the lump and the zero sit on end dummies, whose four terminals are on one net, so no
+junction that matters moves. In the tuning cell the card gave each of the 55 varactors 2.72 um2 and
+16.68 um on both sides, so the junction from vss to vtune was simulated as about 430 um2 and 3.1 mm,
+with 130 um2 and 1.26 mm on one finger. It is now Magic's own 219.7 um2 and 1.76 mm. The drawn
+diffusion of the four varactor rows is 179.8 um2 (per row, 8 um strips of 0.34 um at the two ends
+and 0.38 um between the fingers), so Magic's total is 22% above it. That difference was not traced,
+and the view keeps Magic's figure as it keeps every other figure of the extraction.
+
+The one large finger made the small-signal solution of the tank scatter, which the kvco_ac bench
+read as a false resonance at ff_cold (tuning note, False resonance on the extracted view).
 
 ## Tank rail estimate
 

@@ -438,13 +438,8 @@ pick raise code 15, and were not run.
 - kvco_min, kvco_max, vtune_at_target, slope_error and trim_error come from the tuning bench, which
   needs the model, so none of them was run on the new cell.
 - The kvco_ac bench at ff_cold (`signoff sim tools/blocks.toml kvco_ac --corner ff_cold --samples 0
-  -j 1`) finds a false resonance at 2.116 GHz for codes 8 and 9 at vtune 0.85 V and for code 13 at
-  0.5 V, so its code and Kvco figures there are void. In a copy of that run's deck, Im(Y) of the
-  whole tank scatters by about half its value from one frequency point to the next at code 8 and
-  vtune 0.85 V. It is smooth with the schematic tuning cell, and also with the view once the one
-  varactor finger that carries the whole shared source area (as 130 pm2, ps 1.26 mm from Magic) has
-  its as and ps left to the model. The view is written by `layout/fold.py`, which was not changed.
-  Whether the old view did the same was not run.
+  -j 1`) found a false resonance at 2.116 GHz for codes 8 and 9 at vtune 0.85 V and for code 13 at
+  0.5 V. It came from the view and is closed (False resonance on the extracted view).
 
 ## Kvco trim: attempts
 
@@ -479,3 +474,65 @@ select tree) ss_hot picked code 6 and trim 9 in place of code 7 and trim 10 and 
   leaves after the step and the counts (row slope_error),
 - the ladder centred about three steps higher (a junction about a third as wide), so that ff_cold lands
   near trim 12 and the crossings keep a step in hand.
+
+## False resonance on the extracted view
+
+The kvco_ac bench at ff_cold read f0 from a false crossing of Im(Y) at 2.116 GHz for codes 8 and 9
+at vtune 0.85 V and for code 13 at 0.5 V (Open items above). The fault was in the view, not in the
+tank. Magic wrote the shared vss diffusion of the varactor rows on the source of one finger
+of gp (as 129.79 um2, ps 1261.7 um) and 0 on the sources of the other 55, which the kit's MOS card
+then filled in with its own default. `layout/fold.py` now shares such a lump equally over the finger
+that carries it and the fingers left at 0, with the totals kept (layout note, Shared diffusion).
+
+We scanned Im(Y) of the whole tank in copies of the kvco_ac run deck at ff_cold, with the control
+section replaced by one AC sweep of 801 points from 1.8 to 3.4 GHz at each of the 16 codes and at
+vtune 0.35, 0.5, 0.6 and 0.85 V, 64 sweeps a case. The figure below is the largest second
+difference of Im(Y) between neighbouring points over its median magnitude. A smooth sweep reads
+about 0.006, and we count a sweep as rough above 0.1 or when Im(Y) rises through zero more than
+once. The earlier bias block is the one before commit 6e5f88e (1 um trim select devices), as at the
+finding. Its subcircuit was put in place of the present one in the copied decks.
+
+| view | bias block | rough sweeps | worst figure |
+|---|---|---|---|
+| as Magic wrote it | earlier | 6: codes 8, 9, 12 and 13 at 0.5 V, codes 8 and 9 at 0.85 V | 8.35 |
+| as Magic wrote it, the lumped finger's as and ps set to 0 | earlier | 0 | 0.006 |
+| as Magic wrote it, the lumped finger's ps set to 16.68 um | earlier | 10 | 9.21 |
+| as Magic wrote it, the lumped finger's as set to 2.72 um2 | earlier | 6 | 6.59 |
+| as Magic wrote it | present | 0 | 0.006 |
+| shared out | earlier | 0 | 0.006 |
+| shared out | present | 0 | 0.006 |
+
+What it shows:
+- On the view as Magic wrote it, a rough sweep scatters from point to point and rises through zero
+  109 to 150 times, first between 1.91 and 2.12 GHz, so the crossing that the bench reads is noise in
+  the AC solution and not a resonance. Codes that differ only in b0 give the same crossings.
+- The large area alone and the large perimeter alone each bring the scatter back.
+- The fault depends on the operating point. With the present bias block the old view reads smooth
+  at ff_cold too, so a clean kvco_ac run alone would not have shown it.
+- Shared out, all 128 sweeps are smooth, and the crossings of codes 0 and 15 are unchanged at the
+  2 MHz spacing of the points.
+
+The bench itself before and after the change, on the present bias block (`signoff sim
+tools/blocks.toml kvco_ac --corner ff_cold --samples 0 -j 1`):
+
+| view | code | kvco_min (MHz/V) | kvco_max (MHz/V) | smallest code step at 0.35, 0.6 and 0.85 V (MHz) | f0 over all codes (GHz) |
+|---|---|---|---|---|---|
+| as Magic wrote it | 13 | 69.23 | 135.27 | 19.19, 19.84, 19.88 | 2.4578 to 2.8771 |
+| shared out | 13 | 68.90 | 135.88 | 19.07, 19.62, 19.74 | 2.4579 to 2.8773 |
+
+Note that this AC estimate sits well above the transient at ff_cold (code 0 at 0.85 V reads
+2.877 GHz here at trim 8 against 2.618 GHz in the tuning bench at trim 11), so its code is not the
+one that the model's calibration picks. That was not traced.
+
+The tuning bench at ff_cold (`signoff sim signoff/puttank.toml tuning --corner ff_cold --samples 0
+-j 1`), before on the view as Magic wrote it and after on the shared one, both at the code and trim
+that the model's calibration picks (code 5, trim 11):
+
+| view | kvco_min (MHz/V) | kvco_max (MHz/V) | vtune_at_target (V) | slope_error | trim_error | code 0 at 0.85 V (GHz) | code 15 at 0.35 V (GHz) | D (counts) |
+|---|---|---|---|---|---|---|---|---|
+| as Magic wrote it | 67.55 | 136.01 | 0.6182 | 1.778% | 0.120% | 2.618027 | 2.305903 | 383.0 |
+| shared out | 67.48 | 136.07 | 0.6181 | 1.794% | 0.121% | 2.618036 | 2.305908 | 382.9 |
+
+The oscillator frequencies moved by a few parts in a million and D by 0.04%, so the sharing changes
+none of the rows of the tuning bench. kvco_min stays missed at ff_cold (Kvco trim: attempts), and
+`signoff run signoff/core.toml` still ends `SIGNOFF PASS core` (layout note, Results).
