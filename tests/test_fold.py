@@ -103,3 +103,9 @@ def test_garbled_diffusion_stops(old, new):
     assert text != LUMP
     with pytest.raises(SystemExit):
         fold(text)
+
+
+def test_a_dummy_at_zero_without_a_lump_stops():
+    # the form of fold_fingers.spice before the diffusion was shared out; it folded silently then
+    with pytest.raises(SystemExit):
+        fold((CASES / "fold_fingers_zero_dummy.spice").read_text())
