@@ -67,24 +67,31 @@ The calibration trims vvar in 16 steps. The junction current runs through a ladd
 resistors (2 um by 3 um, about 370 Ohm) above the junction, and a tree of PMOS pass devices picks tap
 t3..t0 as vvar. The taps sit 0.6 to 1 V up, where a PMOS with its gate at ground conducts and one with
 its gate at vdd is off, and the tree carries no DC current, so its on-resistance sets no error. The
-junction grew from 3 to 24 um, which put tap 8 15 to 27 mV above the untrimmed vvar, and the mirror
-pair grew to 20 um by 1 um so that it stays saturated with the top tap 0.13 V under vdd at ss_cold.
-The filter and its clamp bypass follow the tree as before, so a new trim settles within the
-calibration's 2 us wait (settle bench, with the trim stepped from 0 to 15 as en rises).
+mirror pair is 20 um by 1 um. The filter and its clamp bypass follow the tree as before, so a new trim
+settles within the calibration's 2 us wait (settle bench, with the trim stepped from 0 to 15 as en
+rises).
 
-From `signoff sim tools/blocks.toml vvar --corner CORNER --samples 0 -j 1`, which now also steps the trim:
+The junction sets where the ladder sits. At 24 um it put tap 8 15 to 27 mV above the untrimmed vvar,
+and the transistors' own slope counts then took ff_cold to the top trim (tuning note, attempt 9). At
+8 um every tap rises by 21 to 33 mV, about three steps, so the corners land three or more steps from
+either end. The mirror output sits at the top of the ladder at every trim, so at ss_cold (1.08 V) it
+has 0.11 V left, against 0.13 V before.
+
+From `signoff sim tools/blocks.toml vvar --corner CORNER --samples 0 -j 1`, which also steps the trim:
 
 | corner | vvar at trim 0 (V) | at trim 8 (V) | at trim 15 (V) | step (mV) | vvar per volt of vdd, trim 0 and 15 (mV/V) |
 |---|---|---|---|---|---|
-| tt | 0.787 | 0.861 | 0.927 | 9.3 | 7.9, 50.4 |
-| ss_hot | 0.681 | 0.760 | 0.828 | 9.8 | |
-| ss_cold | 0.824 | 0.892 | 0.951 | 8.5 | 29.4, 192.4 |
-| ff_cold | 0.830 | 0.903 | 0.966 | 9.1 | |
+| tt | 0.815 | 0.889 | 0.954 | 9.3 | 9.8, 63.0 |
+| ss_hot | 0.716 | 0.793 | 0.861 | 9.7 | 15.4, 87.2 |
+| ss_cold | 0.848 | 0.913 | 0.970 | 8.1 | 41.5, 265.0 |
+| ff_cold | 0.855 | 0.928 | 0.991 | 9.1 | 6.8, 46.3 |
 
-The ladder turns the supply dependence of the 25 uA leg into vvar: at ss_cold the top trim moves
-192 mV per volt of vdd against 29 mV at trim 0, so the leg's current moves about 27 uA per volt. A
-40 um by 2 um mirror pair changed nothing (192.4 against 189.3 mV/V), so the dependence does not come
-from the PMOS mirror's output, and it was not traced further. It adds to the pushing stretch row.
+The ladder turns the supply dependence of the 25 uA leg into vvar, and the figure per volt grows with
+the trim, so the leg's current itself moves with vdd: about 38% per volt at tt and more at ss_cold,
+where the mirror output is close to vdd. With the 24 um junction a 40 um by 2 um mirror pair (the
+same W/L) changed nothing (192.4 against 189.3 mV/V at the top trim at ss_cold), and the cause was not
+traced further. At the trims that the corners take (about 2 at ss_cold) vvar moves under 80 mV per
+volt, a few MHz/V of pushing against the swing's share. It adds to the pushing stretch row.
 
 ### Trim settling at ss_hot
 
