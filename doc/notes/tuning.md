@@ -430,13 +430,8 @@ pick raise code 15, and were not run.
 
 ### Open items
 
-- `puttank/oscillator.py` still starts the gates gp2 and gn2, so every oscillator bench of
-  `signoff/puttank.toml` (amplitude, whole, tuning, pushing, phase noise, agreement) stops at the .ic
-  line on this cell. `puttank/model.py` still instantiates the cell with b3 and reads gp2 and gn2,
-  and its tuning table keeps a section axis. Both belong to the model, and neither was changed here.
-  `tools/coverage.py` stands in for the amplitude bench until then.
-- kvco_min, kvco_max, vtune_at_target, slope_error and trim_error come from the tuning bench, which
-  needs the model, so none of them was run on the new cell.
+- The oscillator runs and the model's block decks were moved to the new cell afterwards (model note),
+  and the Kvco rows on it are in the attempts below.
 - The kvco_ac bench at ff_cold (`signoff sim tools/blocks.toml kvco_ac --corner ff_cold --samples 0
   -j 1`) found a false resonance at 2.116 GHz for codes 8 and 9 at vtune 0.85 V and for code 13 at
   0.5 V. It came from the view and is closed (False resonance on the extracted view).
