@@ -235,6 +235,15 @@ class Levels(NamedTuple):
     def tap_vtunes(self):
         return tuple(ratio * self.vdd for ratio in self.taps)
 
+    def level_vtunes(self):
+        """Where the swing law and the harmonic term are taken: both taps, and beyond them as far as a trim reaches.
+
+        A trim moves each tap's effective vtune by its shift, so a term held at its end value past the
+        taps would put a kink at the middle trim into the slope that the calibration counts.
+        """
+        low_tap, high_tap = self.tap_vtunes()
+        return (low_tap - max(self.shifts), low_tap, high_tap, high_tap - min(self.shifts))
+
 
 def levels_deck():
     """Operating point of a bias block at every trim code and of the clamp at both levels, vtune unloaded."""
@@ -351,7 +360,7 @@ class Parameters:
 
         self.levels = levels
         self.vtunes = tuple(vtunes)
-        self.level_vtunes = levels.tap_vtunes()
+        self.level_vtunes = levels.level_vtunes()
         self.pair = np.array([table(f"p{index}") for index in range(len(SWINGS_V))])
         self.buffer = np.array([table(f"u{index}") for index in range(len(SWINGS_V))])
         self.tuning = np.array([[table(f"t{index}v{point}") for point in range(len(self.vtunes))]

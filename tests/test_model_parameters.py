@@ -140,6 +140,15 @@ def synthetic():
     return model.Parameters(driven, small, found, grid)
 
 
+def test_the_level_terms_reach_every_trim_at_both_taps():
+    found = synthetic()
+    low, high = found.levels.tap_vtunes()
+    reached = [tap - shift for tap in (low, high) for shift in found.levels.shifts]
+    assert min(found.level_vtunes) == pytest.approx(min(reached))
+    assert max(found.level_vtunes) == pytest.approx(max(reached))
+    assert low in found.level_vtunes and high in found.level_vtunes
+
+
 def test_a_trim_is_a_shift_of_the_vtune_axis():
     found = synthetic()
     assert found.law(5, 0.6, trim=15) == pytest.approx(found.law(5, 0.6 - 7 * STEP_V))
@@ -154,12 +163,13 @@ def test_written_records_carry_both_clamp_levels_and_every_trim(tmp_path):
     for line in (tmp_path / "model.txt").read_text().splitlines():
         name, *values = line.split()
         records.setdefault(name, []).append(values)
-    assert records["level_grid_v"] == [["2", "3.600000000e-01", "6.000000000e-01"]]
+    # both taps, and each tap moved by the largest shift of either sign
+    assert records["level_grid_v"] == [["4", "2.935000000e-01", "3.600000000e-01", "6.000000000e-01", "6.760000000e-01"]]
     assert [float(value) for value in records["tap_ratio"][0]] == [0.3, 0.5]
     assert [int(row[0]) for row in records["trim_shift_v"]] == list(range(16))
     assert float(records["trim_shift_v"][15][1]) == pytest.approx(7 * STEP_V)
-    assert all(len(row) == 3 for row in records["swing_v"] + records["harmonic_f"])
-    assert [float(value) for value in records["harmonic_f"][3][1:]] == [0.0, 1e-15]
+    assert all(len(row) == 5 for row in records["swing_v"] + records["harmonic_f"])
+    assert [float(value) for value in records["harmonic_f"][3][1:]] == [0.0, 1e-15, 0.0, 0.0]
     points = int(records["vtune_grid_v"][0][0])
     assert [len(row) for row in records["tuning_f"]] == [points + 1] * len(model.SWINGS_V)
 
