@@ -470,6 +470,35 @@ select tree) ss_hot picked code 6 and trim 9 in place of code 7 and trim 10 and 
 - the ladder centred about three steps higher (a junction about a third as wide), so that ff_cold lands
   near trim 12 and the crossings keep a step in hand.
 
+### Attempt 10: the ladder re-centred and the model's level terms past the taps
+
+Both changes that attempt 9 called for went in, each as its own commit:
+- The junction went from 24 to 8 um, which raised every tap by 21 to 33 mV, about three steps
+  (varactor bias note, Trim ladder).
+- The model held the swing law and the harmonic term at their end values past the two taps, so a trim
+  that moved the taps' effective vtune outside them put a kink into the model's count difference at
+  the middle trim. At ff_cold, code 5, the model's D rose 1.9% a step below trim 8 and 3.9% a step above
+  it, against 2.2% a step on the transistors (trim study). The model now also takes both terms at each
+  tap moved by the largest shift of either sign (four level points), and its D rises 2.4 to 2.6% a step
+  on both sides. The harmonic runs at the two new points add about 100 s of block CPU a corner.
+
+With the new ladder and the old model, ff_cold read 68.5 MHz/V at code 5 and trim 9: the kink made the
+second slope count step back four trims. With both changes, from `signoff sim signoff/puttank.toml
+tuning --corner CORNER --samples 0 -j 1` (commit 1731518):
+
+| corner | code, trim | kvco_min (MHz/V) | kvco_max (MHz/V) | margins (%) | vtune_at_target (V) | D | slope_error (%) | trim_error (%) |
+|---|---|---|---|---|---|---|---|---|
+| tt | 6, 8 | 72.15 | 144.22 | 3.1, 3.9 | 0.671 | 412.9 | +0.27 | +0.10 |
+| ss_hot | 7, 8 | 72.63 | 139.98 | 3.8, 6.7 | 0.693 | 405.4 | +1.37 | -0.00 |
+| ss_cold | 6, 3 | 72.10 | 140.69 | 3.0, 6.2 | 0.628 | 410.9 | +0.22 | +0.00 |
+| ff_cold | 5, 12 | 72.51 | 147.33 | 3.6, 1.8 | 0.652 | 415.7 | -2.50 | +0.13 |
+
+Both Kvco rows hold at the four corners at the code and trim that the model's calibration picks, with
+the trims 3 to 12 leaving three steps at each end. kvco_max at ff_cold keeps 1.8%, short of the 2% aim.
+slope_error still misses at ss_hot and ff_cold, now with opposite signs, so the model's error on D is
+not one offset. The runs of ss_hot and tt used main's tree and the others a second worktree of the
+same commit, one bench a run folder.
+
 ## False resonance on the extracted view
 
 The kvco_ac bench at ff_cold read f0 from a false crossing of Im(Y) at 2.116 GHz for codes 8 and 9
