@@ -38,3 +38,38 @@ The first landing read 2.3848 GHz for code 15 at vtune 0.35 V at this crossing, 
 | 10.4 um | 2.7703 GHz | 2.3793 GHz, 10.7 MHz to spare | 0.895 V | same command |
 
 The varactor bias falls with temperature, as the flat band does, so at 85 C the window sits lower on the C-V and the small MIMs of bcs move the whole band up. We grew the fixed trim from 9.35 to 10.4 um per side (about 31 fF), which lowered code 15 by 18.6 MHz there. The lowest coverage_top figure among the sign-off corners was 2.684 GHz at ff_cold, so it keeps more than 50 MHz. The case is kept as the row coverage_bottom_hot_low of `signoff/puttank.toml`, which runs the amplitude bench at ff_cold with 85 C and vdd at 1.08 V.
+
+## Kvco at the crossings
+
+The tuning bench ran at the four crossings once the trim ladder had been re-centred and the model's
+level terms taken past the taps (tuning note, attempt 10), with `signoff sim tools/crossings.toml tuning
+--corner CORNER --samples 0 -j 1` at commit b659349 on the drawn cells. As at the sign-off corners, the
+bench takes the code and trim that the model's calibration picks with k = 1. D is the transistors'
+count difference between the clamp taps in one long window, against the calibration's target of 410.
+
+| crossing | code, trim | kvco_min (MHz/V) | kvco_max (MHz/V) | vtune_at_target (V) | D | slope_error (%) | trim_error (%) | code 0 at 0.85 V (GHz) | code 15 at 0.35 V (GHz) |
+|---|---|---|---|---|---|---|---|---|---|
+| ss_cold_high | 4, 4 | 73.86 | 147.25 | 0.727 | 414.7 | -1.14 | +0.13 | 2.6128 | 2.2366 |
+| ff_hot_low | 9, 15 | 68.81 | 135.86 | 0.556 | 392.3 | +1.68 | +0.08 | 2.7211 | 2.3696 |
+| ss_passives_bcs | 13, 15 | 67.78 | 132.68 | 0.647 | 383.1 | +0.50 | -0.07 | 2.8114 | 2.4289 |
+| ff_passives_wcs | 0, 6 | 75.96 | 154.58 | 0.651 | 434.5 | -1.84 | +0.18 | 2.5155 | 2.1755 |
+
+Only ss_cold_high holds both Kvco rows. What the others show:
+- The two hot crossings with bcs passives run out of trim. Both end at trim 15 with D 383 and 392 counts,
+  two to three steps short of the target. The sign-off corner ss_hot, also at 85 C and 1.08 V but with
+  wcs passives, lands at trim 8. The ladder's step goes with the rppd sheet resistance, so bcs makes it
+  smaller, and the varactor bias is lowest at 85 C. The ladder spans 15 steps, and the corners and
+  crossings together need about 14 (ss_cold at trim 3 up to about 17 at ff_hot_low), so no centring of
+  the present ladder holds all of them with a step to spare.
+- At ff_passives_wcs the model's calibration over-trims. There the model's D rises about 3.3% a trim
+  step at code 0 against about 2.2% on the transistors, so the second slope count's correction
+  overshoots, and the transistors read D = 434.5, which takes kvco_max over 150 MHz/V. The band also
+  sits low there: code 0 reaches only 2.5155 GHz at 0.85 V, so the calibration has no code above it.
+- At ss_passives_bcs the band sits high: code 15 reads 2.4289 GHz at 0.35 V, above the 2.39 GHz that
+  coverage_bottom allows at the sign-off corners.
+
+None of these crossings is a sign-off corner, and no row of the specification is judged at them. They
+stay on the pending list (crossings_tuning) with this analysis. Holding Kvco at every crossing needs a
+wider trim range (a larger step or a fifth bit, with the calibration's thresholds and the model's
+trim records to match), and the model's step of D per trim within a few tenths of a percent of the
+transistors' at the band's ends.
