@@ -58,7 +58,9 @@ Only ss_cold_high holds both Kvco rows. What the others show:
 - The two hot crossings with bcs passives run out of trim. Both end at trim 15 with D 383 and 392 counts,
   two to three steps short of the target. The sign-off corner ss_hot, also at 85 C and 1.08 V but with
   wcs passives, lands at trim 8. The ladder's step goes with the rppd sheet resistance, so bcs makes it
-  smaller, and the varactor bias is lowest at 85 C. The ladder spans 15 steps, and the corners and
+  smaller: 8.85 mV at ff_hot_low and 8.12 mV at ss_passives_bcs against 9.69 mV at ss_hot, and trim 15
+  reaches 0.851 and 0.838 V against 0.861 V (`signoff sim tools/crossings.toml vvar --corner CORNER
+  --samples 0 -j 1`). The ladder spans 15 steps, and the corners and
   crossings together need about 14 (ss_cold at trim 3 up to about 17 at ff_hot_low), so no centring of
   the present ladder holds all of them with a step to spare.
 - At ff_passives_wcs the model's calibration over-trims. There the model's D rises about 3.3% a trim
