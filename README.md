@@ -185,10 +185,9 @@ the core under `build/gds`, `make views` extracts the drawn cells into the view 
 that the benches simulate, `make png` remakes `doc/core.png`, `make tables` remakes the gm/ID and
 delay tables under `tables/`, and `make curves` remakes the tuning curves under `doc/curves/` (208
 transients, not part of CI). The curves at tt in `doc/curves/tuning_tt.png` and
-`doc/curves/tuning_tt.csv` come from `make curves` on 2026-12-25, on the drawn core of the previous
-landing, which still had the b3 section and no trim; they are not remade for this one. That run wrote
-the CSV and stopped at the plot, since matplotlib was not installed, so the PNG was drawn from the
-CSV by the plot function of `tools/curves.py` once it was. Curves at the other corners are not made.
+`doc/curves/tuning_tt.csv` come from `make curves` on 2026-12-26 (commit 1731518's cells, the 8 um
+ladder junction and the drawn view with its shared diffusion), at the middle trim (8), the rig's default.
+Curves at the other corners are not made.
 
 The project needs `signoff`, the sign-off command installed on the design machines, with ngspice 45
 (with its XSPICE d_cosim and the ivlng library), the IHP SG13G2 kit under `$PDK_ROOT`, Icarus Verilog 13,
