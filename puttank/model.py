@@ -20,6 +20,7 @@ DRIVE_HZ = 2.5e9
 BIT_CODES = (0, 1, 2, 4, 8)
 HARMONIC_CODES = (0, 15)  # both ends: the term runs nearly straight between them
 HARMONICS = (3, 5)  # of the tank voltage, found by a balance at each
+COMMON_HARMONICS = (2, 4)  # of the tank's common mode
 HARMONIC_STEPS = 4
 TRIMS = 16
 MIDDLE_TRIM = 8  # the block runs' trim: the band search runs there
@@ -78,31 +79,35 @@ class Case(NamedTuple):
     frequency: float
     vtune: float = 0.6
     harmonics: tuple = ()  # (n, differential peak, phase in degrees against the fundamental's cosine)
+    common: tuple = ()  # (n, peak, phase) of the common mode on both sides
 
 
 def drive(label, case, floating=False):
     """Sources of one case that set the tank nodes t{label}p and t{label}n.
 
-    Each side takes half of the differential drive. The pair's drive floats, so that the pair sets the
-    tank's common mode, as in the oscillator.
+    Each side takes half of the differential drive and the whole of the common mode. The pair's drive
+    floats, so that the pair sets the tank's common mode, as in the oscillator.
     """
     # Each term runs as cos(n w (t - T/4) + phase), so the drive starts at its mean. Started at its peak, the
     # drive charged the coupling capacitors far from their mean, and the varactor gates ended up to 40 mV
     # above their bias after the mirrored start.
+    def source(n, amplitude, phase):
+        return f"sin(0 {amplitude:g} {n * case.frequency:g} 0 0 {90 + phase - 90 * n:g})"
+
     terms = [(1, case.swing, 0.0), *case.harmonics]
-    sources = [(n * case.frequency, amplitude, 90 + phase - 90 * n) for n, amplitude, phase in terms]
     if floating:
-        nodes = [f"t{label}p", *[f"h{label}x{index}" for index in range(len(sources) - 1)], f"t{label}n"]
-        lines = [f"Vd{label}x{index} {nodes[index]} {nodes[index + 1]} sin(0 {amplitude:g} {frequency:g} 0 0 {phase:g})"
-                 for index, (frequency, amplitude, phase) in enumerate(sources)]
+        nodes = [f"t{label}p", *[f"h{label}x{index}" for index in range(len(terms) - 1)], f"t{label}n"]
+        lines = [f"Vd{label}x{index} {nodes[index]} {nodes[index + 1]} {source(*term)}" for index, term in enumerate(terms)]
         return lines + [f"Cm{label}p t{label}p 0 {REST_OF_TANK_F:g}", f"Cm{label}n t{label}n 0 {REST_OF_TANK_F:g}"]
     lines = []
     for side, sign in (("p", 1), ("n", -1)):
-        nodes = ["0", *[f"h{label}{side}{index}" for index in range(len(sources) - 1)], f"t{label}{side}"]
-        for index, (frequency, amplitude, phase) in enumerate(sources):
-            mean = TANK_MEAN_V if index == 0 else 0
-            lines.append(f"Vd{label}{side}{index} {nodes[index + 1]} {nodes[index]} "
-                         f"sin({mean} {sign * amplitude / 2:g} {frequency:g} 0 0 {phase:g})")
+        chain = [(n, sign * amplitude / 2, phase) for n, amplitude, phase in terms] + list(case.common)
+        nodes = ["0", *[f"h{label}{side}{index}" for index in range(len(chain) - 1)], f"t{label}{side}"]
+        for index, term in enumerate(chain):
+            text = source(*term)
+            if index == 0:
+                text = text.replace("sin(0 ", f"sin({TANK_MEAN_V} ", 1)
+            lines.append(f"Vd{label}{side}{index} {nodes[index + 1]} {nodes[index]} {text}")
     return lines
 
 
@@ -261,6 +266,17 @@ def run_levels(directory):
     return read_levels(run("levels", levels_deck(), directory))
 
 
+def level_grid(levels):
+    """vtune points of the swing law and the harmonic term: both taps, and each tap moved by the trim shift
+    that takes it furthest out.
+
+    The harmonic term runs at the taps and goes on straight out to the outer points. Held at its tap value
+    instead, it read the slope between the taps 0.6 to 3% high at the trims that the logic picks.
+    """
+    low_tap, high_tap = levels.tap_vtunes()
+    return (low_tap - max(levels.shifts), low_tap, high_tap, high_tap - min(levels.shifts))
+
+
 def tuning_grid(levels):
     """vtune points of the tuning table.
 
@@ -273,9 +289,30 @@ def tuning_grid(levels):
     highest = max(ROW_VTUNES_V[1], high_tap) - min(levels.shifts)
     below = int(np.ceil((low_tap - lowest) / step - 1e-9))
     above = int(np.ceil((highest - low_tap) / step - 1e-9))
-    if below + above + 1 > MAX_POINTS:
-        raise ModelError(f"the tuning table needs {below + above + 1} vtune points, more than {MAX_POINTS}")
+    if 2 * (below + above) + 1 > MAX_POINTS:
+        raise ModelError(f"the tuning table needs {2 * (below + above) + 1} vtune points, more than {MAX_POINTS}")
     return tuple(float(low_tap + index * step) for index in range(-below, above + 1))
+
+
+def refined(grid, table):
+    """The grid with its midpoints added, and the table (axis 1 on the grid) there by a cubic through the nearest
+    four points.
+
+    The model interpolates the table linearly, which on the run grid read the tap-to-tap difference of the
+    tuning network 0.15% high against the cubic.
+    """
+    grid = np.asarray(grid)
+    middles = (grid[:-1] + grid[1:]) / 2
+    points = np.empty(2 * len(grid) - 1)
+    points[0::2], points[1::2] = grid, middles
+    values = np.empty((table.shape[0], len(points), *table.shape[2:]), table.dtype)
+    values[:, 0::2] = table
+    for index, middle in enumerate(middles):
+        first = min(max(index - 1, 0), len(grid) - 4)
+        nearest = grid[first:first + 4]
+        weights = [np.prod([(middle - other) / (point - other) for other in nearest if other != point]) for point in nearest]
+        values[:, 2 * index + 1] = np.tensordot(weights, table[:, first:first + 4], axes=([0], [1]))
+    return tuple(float(point) for point in points), values
 
 
 # FUNDAMENTALS
@@ -299,6 +336,7 @@ class Response(NamedTuple):
     conductance: float  # per side at the fundamental
     capacitance: float
     currents: tuple  # per-side current at each of HARMONICS, in phase against the fundamental's cosine
+    common_voltages: tuple = ()  # the common mode at each of COMMON_HARMONICS
 
 
 def response(time, columns, label, case):
@@ -308,11 +346,17 @@ def response(time, columns, label, case):
         voltage = columns[f"v(t{label}p)"] - columns[f"v(t{label}n)"]
     except KeyError as missing:
         raise ModelError(f"the driven run wrote no {missing}") from None
+    common_voltage = (columns[f"v(t{label}p)"] + columns[f"v(t{label}n)"]) / 2
     fundamental = harmonic(time, voltage, case.frequency)
     turn = np.exp(-1j * np.angle(fundamental))
+
+    def turned(values, n):
+        return complex(harmonic(time, values, case.frequency, n) * turn ** n)
+
     admittance = harmonic(time, current, case.frequency) / fundamental
     return Response(admittance.real, admittance.imag / (2 * np.pi * case.frequency),
-                    tuple(complex(harmonic(time, current, case.frequency, n) * turn ** n) for n in HARMONICS))
+                    tuple(turned(current, n) for n in HARMONICS),
+                    tuple(turned(common_voltage, n) for n in COMMON_HARMONICS))
 
 
 # PARAMETERS OF ONE CORNER
@@ -344,12 +388,12 @@ class Parameters:
             return (found.conductance, found.capacitance, *found.currents)
 
         self.levels = levels
-        self.vtunes = tuple(vtunes)
-        self.level_vtunes = levels.tap_vtunes()
+        self.tap_vtunes = levels.tap_vtunes()
+        self.level_vtunes = level_grid(levels)
         self.pair = np.array([table(f"p{index}") for index in range(len(SWINGS_V))])
         self.buffer = np.array([table(f"u{index}") for index in range(len(SWINGS_V))])
-        self.tuning = np.array([[table(f"t{index}v{point}") for point in range(len(self.vtunes))]
-                                for index in range(len(SWINGS_V))])
+        self.vtunes, self.tuning = refined(vtunes, np.array([[table(f"t{index}v{point}") for point in range(len(vtunes))]
+                                                             for index in range(len(SWINGS_V))]))
         # what the tank's harmonics add to the blocks' capacitance and conductance, by code and level
         self.harmonic_c = np.zeros((16, len(self.level_vtunes)))
         self.harmonic_g = np.zeros((16, len(self.level_vtunes)))
@@ -357,6 +401,13 @@ class Parameters:
 
     def rebalance(self):
         self.swing = np.array([[self.balance(code, vtune) for vtune in self.level_vtunes] for code in range(16)])
+
+    def set_harmonic(self, conductance, capacitance):
+        """The harmonic term from its values at HARMONIC_CODES (rows) and at both taps (columns)."""
+        for column, values in ((self.harmonic_g, conductance), (self.harmonic_c, capacitance)):
+            by_code = np.array([np.interp(range(16), HARMONIC_CODES, values[:, tap]) for tap in range(2)]).T
+            slope = (by_code[:, 1] - by_code[:, 0]) / (self.tap_vtunes[1] - self.tap_vtunes[0])
+            column[:] = by_code[:, :1] + np.outer(slope, np.array(self.level_vtunes) - self.tap_vtunes[0])
 
     def bank_part(self, code, column):
         on = self.unit_g_on if column == 0 else self.unit_on
@@ -485,13 +536,22 @@ def broyden(jacobian, change, residual_change):
     return jacobian + np.outer(surprise, change.conj()) / np.vdot(change, change).real
 
 
-def harmonic_cases(parameters, code, level, voltages, tag):
-    """The nonlinear blocks of one code and clamp level at its swing and frequency, with the tank's harmonics."""
-    vtune = parameters.level_vtunes[level]
-    swing = parameters.swing[code, level]
+def terms(orders, values):
+    return tuple((n, abs(value), float(np.degrees(np.angle(value)))) for n, value in zip(orders, values))
+
+
+def harmonic_cases(parameters, code, level, voltages, common, tag):
+    """The nonlinear blocks of one code and clamp level at its swing and frequency, with the tank's harmonics.
+
+    The tuning network and the buffer also take the common mode of the pair's last run.
+    """
+    vtune = parameters.tap_vtunes[level]
+    swing = parameters.swing_at(code, vtune)
     frequency = float(parameters.frequency(code, vtune, swing))
-    harmonics = tuple((n, abs(value), float(np.degrees(np.angle(value)))) for n, value in zip(HARMONICS, voltages))
-    return {f"{tag}{part[0]}{code}l{level}": Case(part, swing, frequency, vtune, harmonics) for part in PARTS}
+    harmonics = terms(HARMONICS, voltages)
+    return {f"{tag}{part[0]}{code}l{level}": Case(part, swing, frequency, vtune, harmonics,
+                                                terms(COMMON_HARMONICS, common) if part != "pair" else ())
+            for part in PARTS}
 
 
 def parameters(directory=None):
@@ -513,11 +573,12 @@ def parameters(directory=None):
     # HARMONICS
     # The pair's harmonic currents meet a tank of low impedance, and the harmonics of the tank voltage that
     # they drive mix back into the fundamental current of the nonlinear blocks.
-    points = [(code, level) for code in HARMONIC_CODES for level in range(len(found.level_vtunes))]
+    points = [(code, level) for code in HARMONIC_CODES for level in range(2)]
     voltages, jacobians, previous = {}, {}, {}
+    common = {point: np.zeros(len(COMMON_HARMONICS), complex) for point in points}
     for code, level in points:
-        vtune = found.level_vtunes[level]
-        swing = found.swing[code, level]
+        vtune = found.tap_vtunes[level]
+        swing = found.swing_at(code, vtune)
         frequency = found.frequency(code, vtune, swing)
         capacitance = found.capacitance(code, vtune, swing)
         voltages[code, level] = np.array([found.tank_harmonic(n, frequency, found.nonlinear(vtune, swing, column),
@@ -527,16 +588,16 @@ def parameters(directory=None):
         # Pair runs of unlike frequencies share one deck badly: it takes the shortest step of any of them.
         tuning, decks = {}, {}
         for code, level in points:
-            cases = harmonic_cases(found, code, level, voltages[code, level], f"h{step}")
+            cases = harmonic_cases(found, code, level, voltages[code, level], common[code, level], f"h{step}")
             tuning.update({label: case for label, case in cases.items() if case.part == "tuning"})
             decks[f"harmonic_{step}_c{code}_l{level}"] = ({label: case for label, case in cases.items()
                                                            if case.part != "tuning"}, PAIR_TIMING)
         results = run_decks({f"harmonic_{step}_tuning": (tuning, TUNING_TIMING), **decks}, directory)
-        corrections = np.zeros((2, len(HARMONIC_CODES), len(found.level_vtunes)))  # conductance, capacitance
+        corrections = np.zeros((2, len(HARMONIC_CODES), 2))  # conductance, capacitance
         for code, level in points:
             labels = [f"h{step}{part[0]}{code}l{level}" for part in PARTS]
-            vtune = found.level_vtunes[level]
-            swing = found.swing[code, level]
+            vtune = found.tap_vtunes[level]
+            swing = found.swing_at(code, vtune)
             for column, name in enumerate(("conductance", "capacitance")):
                 driven_value = sum(getattr(results[label], name) for label in labels)
                 corrections[column, HARMONIC_CODES.index(code), level] = driven_value - found.nonlinear(vtune, swing, column).real
@@ -558,9 +619,14 @@ def parameters(directory=None):
                 print(f"v{n}_v_c{code}_l{level}_{step} = {abs(harmonic_v):.5f}")
                 print(f"v{n}_deg_c{code}_l{level}_{step} = {np.degrees(np.angle(harmonic_v)):.2f}")
             voltages[code, level] = value - np.linalg.solve(jacobians[code, level], residual)
-        for level in range(len(found.level_vtunes)):
-            found.harmonic_g[:, level] = np.interp(range(16), HARMONIC_CODES, corrections[0, :, level])
-            found.harmonic_c[:, level] = np.interp(range(16), HARMONIC_CODES, corrections[1, :, level])
+
+            # The tank's common mode at 2 f and 4 f mixes with the fundamental through the varactors' C-V
+            # slope, which differs between the taps, so the tuning network takes it in the next run.
+            common[code, level] = np.array(results[f"h{step}p{code}l{level}"].common_voltages)
+            for n, common_v in zip(COMMON_HARMONICS, common[code, level]):
+                print(f"c{n}_v_c{code}_l{level}_{step} = {abs(common_v):.5f}")
+                print(f"c{n}_deg_c{code}_l{level}_{step} = {np.degrees(np.angle(common_v)):.2f}")
+        found.set_harmonic(corrections[0], corrections[1])
         # the harmonics add gain to the pair, so the swing law moves with them
         found.rebalance()
     print(f"cpu_s_blocks = {sum(CPU_S):.1f}")

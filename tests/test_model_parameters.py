@@ -79,6 +79,15 @@ def test_pair_deck_runs_free_from_the_operating_point():
     assert not any(line.startswith(".ic") for line in deck)
 
 
+def test_common_terms_sit_on_both_sides_at_full_amplitude():
+    case = model.Case("tuning", 1.2, 2.5e9, 0.4, ((3, 0.1, 120.0),), ((2, 0.006, -145.0),))
+    lines = model.drive("a", case)
+    common = [line for line in lines if " 5e+09 " in line]
+    assert len(common) == 2 and all(" 0.006 " in line for line in common)
+    assert [line.split()[2] for line in common] == ["hap1", "han1"]
+    assert model.drive("a", case._replace(common=()))[0] == lines[0]
+
+
 def test_tuning_deck_starts_its_gates_mirrored_about_their_bias():
     deck = model.driven_deck(model.tuning_cases(0, (0.36, 0.6)), "tuning.txt", model.TUNING_TIMING).splitlines()
     first, measured = [index for index, line in enumerate(deck) if line.startswith("tran ")]
@@ -140,6 +149,33 @@ def synthetic():
     return model.Parameters(driven, small, found, grid)
 
 
+def test_refined_table_adds_midpoints_that_a_cubic_meets():
+    grid = np.linspace(0.2, 1.0, 9)
+    table = np.stack([np.stack([grid ** 3 - grid, 2 * grid], axis=1)] * 2)
+    points, values = model.refined(grid, table)
+    assert len(points) == 17 and points[::2] == pytest.approx(grid)
+    points = np.array(points)
+    assert values[1, :, 0] == pytest.approx(points ** 3 - points)
+    assert values[0, :, 1] == pytest.approx(2 * points)
+
+
+def test_tuning_table_holds_the_run_points_and_their_midpoints():
+    found = synthetic()
+    runs = model.tuning_grid(found.levels)
+    assert len(found.vtunes) == 2 * len(runs) - 1
+    assert found.vtunes[::2] == pytest.approx(runs)
+
+
+def test_harmonic_term_runs_on_straight_beyond_the_taps():
+    found = synthetic()
+    found.set_harmonic(np.zeros((2, 2)), np.array([[10e-15, 12e-15], [4e-15, 5e-15]]))
+    low, high = found.tap_vtunes
+    assert found.harmonic_at(0, low) == pytest.approx(10e-15)
+    assert found.harmonic_at(0, low - 0.05) == pytest.approx(10e-15 - 0.05 * 2e-15 / (high - low))
+    assert found.harmonic_at(15, high + 0.05) == pytest.approx(5e-15 + 0.05 * 1e-15 / (high - low))
+    assert found.harmonic_at(15, 2.0) == found.harmonic_at(15, found.level_vtunes[-1])
+
+
 def test_a_trim_is_a_shift_of_the_vtune_axis():
     found = synthetic()
     assert found.law(5, 0.6, trim=15) == pytest.approx(found.law(5, 0.6 - 7 * STEP_V))
@@ -148,18 +184,19 @@ def test_a_trim_is_a_shift_of_the_vtune_axis():
 
 def test_written_records_carry_both_clamp_levels_and_every_trim(tmp_path):
     found = synthetic()
-    found.harmonic_c[:, 1] = 1e-15
+    found.set_harmonic(np.zeros((2, 2)), np.array([[0.0, 1e-15], [0.0, 1e-15]]))
     found.write(tmp_path / "model.txt")
     records = {}
     for line in (tmp_path / "model.txt").read_text().splitlines():
         name, *values = line.split()
         records.setdefault(name, []).append(values)
-    assert records["level_grid_v"] == [["2", "3.600000000e-01", "6.000000000e-01"]]
+    assert records["level_grid_v"][0][0] == "4"
+    assert [float(value) for value in records["level_grid_v"][0][1:]] == pytest.approx([0.36 - 7 * STEP_V, 0.36, 0.6, 0.6 + 8 * STEP_V])
     assert [float(value) for value in records["tap_ratio"][0]] == [0.3, 0.5]
     assert [int(row[0]) for row in records["trim_shift_v"]] == list(range(16))
     assert float(records["trim_shift_v"][15][1]) == pytest.approx(7 * STEP_V)
-    assert all(len(row) == 3 for row in records["swing_v"] + records["harmonic_f"])
-    assert [float(value) for value in records["harmonic_f"][3][1:]] == [0.0, 1e-15]
+    assert all(len(row) == 5 for row in records["swing_v"] + records["harmonic_f"])
+    assert [float(value) for value in records["harmonic_f"][3][2:4]] == [0.0, 1e-15]
     points = int(records["vtune_grid_v"][0][0])
     assert [len(row) for row in records["tuning_f"]] == [points + 1] * len(model.SWINGS_V)
 
