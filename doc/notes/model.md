@@ -21,7 +21,8 @@ with C per side the sum of
   capacitance, and each bit's on unit is the step from code 0 over its unit count),
 - the tuning network at the effective vtune and the code's swing,
 - the pair and the buffer input at the code's swing,
-- the capacitance that the tank's third and fifth harmonics add at the code and effective vtune (below).
+- the capacitance that the tank's third and fifth harmonics and its common mode at 2 f and 4 f add at the
+  code and effective vtune (below).
 
 A trim code moves vvar, and the varactor sees vvar - vtune, so a trim state is a shift of the vtune
 axis. The tank evaluates the tuning table, the swing law and the harmonic term at the effective vtune,
@@ -37,8 +38,8 @@ One text record a line, for one corner:
 | fixed_f | C per side | AC run of the wire loads |
 | unit_f | bit, C on, C off of one unit | AC runs of the bank |
 | swing_grid_v | N, swings | the driven runs' grid |
-| vtune_grid_v | N, vtunes | both clamp taps and every effective vtune that the rows reach |
-| level_grid_v | N, vtunes | the corner's two clamp taps |
+| vtune_grid_v | N, vtunes | both clamp taps, every effective vtune that the rows reach, and the midpoints |
+| level_grid_v | N, vtunes | the corner's two clamp taps, and each moved out by the largest trim shift |
 | tap_ratio | low, high | DC run of the clamp at level high and level low |
 | trim_shift_v | trim, volts | DC run of the bias block at each of the 16 trim codes |
 | swing_v | code, swing at each level point | swing law |
@@ -47,7 +48,9 @@ One text record a line, for one corner:
 | tuning_f | swing index, C at each vtune | driven runs |
 
 Swing and harmonic are interpolated linearly in vtune between the level points and hold their end
-values outside them.
+values outside them. The harmonic runs are made at the two taps, and the harmonic term runs on straight
+from them to the two outer points, where the swing law is solved again. The outer points are the taps
+moved by the largest trim shift each way, so every trim's effective taps lie inside the grid.
 
 ## Trim and clamp levels
 
@@ -60,11 +63,13 @@ trim step is even across the codes:
 | ss_cold | 8.50 | -68.0, +59.5 | 0.30108, 0.49997 | 18 |
 | ff_cold | 9.11 | -72.9, +63.8 | 0.30157, 0.50141 | 19 |
 
-The vtune grid holds both taps, with equal steps of at most 50 mV between them, and the same step carries
-on from 0.3 V (or the lower tap, if lower) less the largest shift up to 0.9 V less the smallest, about
-0.2 to 1.0 V. The step matters for the slope between the taps. At tt, trim 9, the linear interpolation
-reads the table 0.15 fF high at the lower tap and 0.07 fF high at the upper one, against a quadratic
-through the nearest points, which makes 0.2% of the tap-to-tap difference.
+The tuning network runs on a vtune grid that holds both taps, with equal steps of at most 50 mV between
+them, and the same step carries on from 0.3 V (or the lower tap, if lower) less the largest shift up to
+0.9 V less the smallest, about 0.2 to 1.0 V. The step matters for the slope between the taps. At
+ss_hot, trims 5, 9 and 11, the linear interpolation read the table 0.14 to 0.18 fF high at the lower
+tap and 0.07 to 0.09 fF high at the upper one against a cubic through the nearest four points, which
+made 0.14 to 0.17% of the tap-to-tap difference. The table that the model reads therefore also holds
+the midpoints, each from a cubic through the four nearest run points (35 to 39 points in all).
 
 ## Driven runs
 
@@ -111,6 +116,21 @@ pair's fifth-harmonic current comes mostly from the third harmonic. The change o
 fundamental capacitance and conductance in the last run is the harmonic term of the code and level,
 interpolated between codes 0 and 15.
 
+The tank's common mode carries 2 f and 4 f, 4 to 8 mV at tt and 23 to 33 mV at 2 f at the other
+corners (the tuning bench's tap runs). Each varactor sees it in phase on both sides, and it mixes with
+the fundamental through the C-V slope, which is steeper at the lower tap. Driven with a transient's own
+waveform, the blocks read the tap-to-tap difference 0.94% high at tt without the common mode and 0.08%
+high with it, and at ff_cold 1.11% low and 0.16% high (the macro at the tuning bench's taps, code 6,
+trim 9 at tt and code 5, trim 11 at ff_cold). From the second run on, the tuning network and the buffer
+take the common mode at 2 f and 4 f of the pair's run of the same code and tap before, on top of the
+differential drive. The pair's run sets its own common mode against 1.3 pF a side, which leaves out
+what the tuning network's own even-order current adds. At 2 f it comes within 2 mV and 6 degrees of
+the transients' at ff_cold, but is 13 to 26% low and 12 to 18 degrees off at ss_hot and ss_cold, and
+1 to 2.5 mV against 4 to 6 mV at tt (codes 0 and 15 in the model against codes 5 and 6 in the
+transients). The pair's run can also take the current that the rest of the tank drew in its own runs,
+which brought the common mode within 0.7 mV and 5 degrees of the transients' at every corner, but it
+read the slope worse (attempt 1 under "Slope between the clamp taps").
+
 At ff_cold, code 0, the upper tap, the last run's harmonics were 0.154 V at 123.3 degrees and 0.036 V at
 -116.3 degrees against 0.156 V at 124.0 degrees and 0.034 V at -115.8 degrees in the transient at 0.6 V.
 
@@ -130,13 +150,13 @@ The decks of one corner, with their CPU time in the agreement run at tt below:
 
 | deck | cases | timing | CPU (s) |
 |---|---|---|---|
-| levels | 16 bias blocks and 2 clamps, DC | | 2.9 |
-| small | bank at 5 codes, coil, wires, AC | | 1.2 |
-| tuning_s0 to tuning_s3 | the tuning network at every vtune point, one swing a deck | 4 ps, 0.8 ns lead-in, 2 ns window, first run at 8 ps | 9.5 to 10.7 each |
-| pair_s0 to pair_s3 | the pair and the buffer at one swing | 4 ps, free for 4.4 ns, 2 ns window | 4.2 to 6.2 each |
-| harmonic_N_tuning, four runs | the tuning network at codes 0 and 15, both taps | as tuning_s | 3.0 to 3.2 each |
-| harmonic_N_cC_lL, four runs | the pair and the buffer at one code and tap | as pair_s | 5.0 to 5.7 each |
-| all | | | 163.4 |
+| levels | 16 bias blocks and 2 clamps, DC | | 2.8 |
+| small | bank at 5 codes, coil, wires, AC | | 1.1 |
+| tuning_s0 to tuning_s3 | the tuning network at every vtune point, one swing a deck | 4 ps, 0.8 ns lead-in, 2 ns window, first run at 8 ps | 9.4 to 10.0 each |
+| pair_s0 to pair_s3 | the pair and the buffer at one swing | 4 ps, free for 4.4 ns, 2 ns window | 4.2 to 5.7 each |
+| harmonic_N_tuning, four runs | the tuning network at codes 0 and 15, both taps | as tuning_s | 3.0 to 3.4 each |
+| harmonic_N_cC_lL, four runs | the pair and the buffer at one code and tap | as pair_s | 5.0 to 5.9 each |
+| all | | | 162.5 |
 
 Each deck prints its CPU time (cpu_s_NAME) and the total (cpu_s_blocks). Pair runs of unlike frequencies
 share a deck badly, since the deck takes the shortest step of any of them: one deck of 16 pairs and 16
@@ -160,7 +180,8 @@ kept. The CPU time is that of the block decks of one corner, run beside other wo
 | 8 | as 7 with codes 0 and 15 and a third level point at 0.6 V | 179.3 at ff_cold | 0.371 at ff_cold, offline |
 | 9 | as 7 with codes 0 and 15, bench runs on the 12.5 um trim capacitor | 139.5, 171.2 and 146.2 | 0.151, 0.112 and 0.291 |
 | 10 | as 9 with the drive started at its mean (the model of attempt 8 in the tuning note) | 142.8 at tt | 0.260 at tt, 0.122 at ss_cold, 0.663 at ff_cold |
-| 11 | as 10 with the fifth harmonic and Broyden steps, four runs (kept) | 163.4, 179.9 and 175.6 | 0.099, 0.125 and 0.133 |
+| 11 | as 10 with the fifth harmonic and Broyden steps, four runs | 163.4, 179.9 and 175.6 | 0.099, 0.125 and 0.133 |
+| 12 | as 11 with the tank's common mode, the vtune table's midpoints and the outer level points (kept, Slope between the clamp taps) | 162.5, 171.4, 185.3 and 173.8 (tt, ss_hot, ss_cold, ff_cold) | 0.093, 0.119, 0.131 and 0.090 |
 
 Rows 2 to 9 carried two errors of opposite sign that partly cancelled: the peak-started drive added
 tuning capacitance, and the third harmonic alone left some out. Rows 2 to 8 are on the cell with the
@@ -178,12 +199,14 @@ signoff/puttank.toml agreement --corner CORNER --samples 0 -j 1` on the kept set
 
 | corner | largest error | at code | swing law error (codes 0, 7, 15) | blocks CPU (s) | transients CPU (s) |
 |---|---|---|---|---|---|
-| tt | 0.099% | 6 | 0.164% | 163.4 | 414.2 |
-| ss_cold | 0.125% | 15 | 0.444% | 179.9 | 449.2 |
-| ff_cold | 0.133% | 0 | 0.386% | 175.6 | 506.5 |
+| tt | 0.093% | 6 | 0.168% | 162.5 | 416.5 |
+| ss_hot | 0.119% | 15 | 0.310% | 171.4 | 392.0 |
+| ss_cold | 0.131% | 15 | 0.206% | 185.3 | 459.3 |
+| ff_cold | 0.090% | 15 | 0.435% | 173.8 | 529.8 |
 
 The model runs above the transistors at the low codes and below them at the top three to five codes at
-every corner.
+every corner. The machine ran up to 17 other ngspice runs beside these, so the CPU times carry some
+spread (the same block decks took 164.7 to 188.2 s in the design runs of the same setting).
 
 ## Calibration and tuning
 
@@ -191,37 +214,97 @@ The calibration bench runs the calibration logic in Icarus against the model ove
 sigma), and the tuning bench runs the macro on transistors at the code and trim that the logic picks
 with k = 1. The tuning bench also reads the macro at both clamp taps and at trim 15, vtune 0.6 V, for the
 rows slope_error and trim_error. Figures from `signoff sim signoff/puttank.toml calibration --corner
-CORNER --samples 0 -j 1` and the same for tuning:
+CORNER --samples 0 -j 1` and the same for tuning, on the kept setting (commit 7eb0771 on main c4ac3eb):
 
 | corner | yield | trims of the 500 draws | code, trim at k = 1 | kvco_min (MHz/V) | kvco_max (MHz/V) | vtune_at_target (V) |
 |---|---|---|---|---|---|---|
-| tt | 100% | 6 to 11, 266 at 9 | 6, 9 | 69.49 | 137.61 | 0.654 |
-| ss_cold | 100% | 0 to 8, 143 at 4 (5 at trim 0) | 6, 5 | 71.00 | 138.37 | 0.621 |
-| ff_cold | 99.8% | 9 to 15, 141 at 11 (10 at trim 15) | 5, 11 | 67.48 | 135.92 | 0.618 |
+| tt | 100% | 7 to 13, 153 at 10 | 6, 10 | 70.83 | 140.93 | 0.662 |
+| ss_hot | 100% | 8 to 14, 180 at 10 | 6, 10 | 72.48 | 139.40 | 0.448 |
+| ss_cold | 100% | 2 to 9, 151 at 6 | 6, 6 | 72.43 | 141.53 | 0.630 |
+| ff_cold | 99.8% | 10 to 15, 166 at 13 (112 at trim 15) | 5, 13 | 70.19 | 142.22 | 0.636 |
 
 | corner | tap difference, transistors (MHz) | model (MHz) | slope_error | counts in one long window | trim_error |
 |---|---|---|---|---|---|
-| tt | 30.80 | 31.27 | +1.51% | 394.3 | +0.095% |
-| ss_cold | 31.57 | 32.18 | +1.93% | 404.1 | -0.004% |
-| ff_cold | 29.92 | 30.38 | +1.56% | 382.9 | +0.121% |
+| tt | 31.54 | 31.85 | +1.01% | 403.6 | +0.092% |
+| ss_hot | 31.50 | 31.79 | +0.92% | 403.2 | +0.015% |
+| ss_cold | 32.29 | 32.03 | -0.83% | 413.4 | +0.023% |
+| ff_cold | 31.28 | 31.73 | +1.46% | 400.3 | +0.070% |
 
-The one draw missed at ff_cold has k = 1.102 (3.1 sigma heavy) and tops out at 2.495 GHz at code 0,
-trim 9.
+The one draw missed at ff_cold has k = 1.102 (3.1 sigma heavy) and ends at code 0, trim 11, at 2.436 to
+2.491 GHz. At ff_cold 112 of the 500 draws end at trim 15, where the ladder has no step left.
 
-slope_error misses its 1% at all three corners, each time with the model high, so the logic reads the
-slope count about 1.7% high and can land up to one trim step low on the transistors (its thresholds are
-2.2% apart). A step raises kvco_min by about 1.8% (tuning note, trim study), which would cover the 0.7%
-that tt misses by, but not the 3.6% at ff_cold. The block runs of the tuning bench took 169.3, 177.5 and
-188.8 s, and each of its 12 macro runs 32 to 44 s (69 s for code 0 at ff_cold).
+Before this change the model read the slope 1.5 to 2.3% high at every corner (attempt 0 below), and
+kvco_min missed at tt and ff_cold. Every corner now lands within 10 counts of the target of 410 and
+meets both Kvco rows, kvco_min by 0.3% at ff_cold and 1.2% at tt. slope_error still misses its 1% at tt
+(by 0.007%) and ff_cold, and the 0.8% that the budget leaves at tt, ss_hot, ss_cold and ff_cold. The block
+runs of the tuning bench took 169.8, 169.0, 199.4 and 174.9 s at tt, ss_hot, ss_cold and ff_cold,
+beside up to 17 other ngspice runs on the machine, and each of its 12 macro runs 28 to 41 s (67 s for
+code 0 at ff_cold).
+
+## Slope between the clamp taps
+
+The calibration logic trims vvar until the count difference between the clamp taps meets a fixed target,
+so a model that reads this slope high stops short by a trim step or more (tuning note, "Kvco trim:
+budget", which leaves about 0.8% for the model). The difference is about 1.2% of the frequency, so 0.8%
+of it is about 0.4 fF per side between the taps.
+
+We split the model's error offline: the model's law in Python from a run's saved block results, the
+coil's need at each tap from the tuning bench's macro run there, and the blocks driven with that run's
+own waveform (harmonics and common mode). The macro runs only judge the model, and nothing was fitted
+to them. What we found:
+- The common mode at 2 f and 4 f moves the tap-to-tap difference by 0.9% at tt and 1.3% at ff_cold
+  (Harmonics).
+- Outside the taps, the old two-point level grid held the harmonic term and the swing at their tap
+  values. The picked trims put the effective taps 9 to 27 mV from trim 8's, and there the hold read the
+  slope 0.6 to 3% high. The level grid now carries the term straight on to the outer points.
+- Linear interpolation of the vtune table read it 0.14 to 0.17% high (Trim and clamp levels).
+- The harmonic term's interpolation in code moves both taps alike: at ff_cold, a harmonic run at code 5
+  read 0.98 fF above the interpolation between codes 0 and 15 at both taps, which leaves the slope.
+- The parts are steep. At ff_cold the harmonic term moves by about 1.4 fF per mV of third harmonic, and
+  the tables by about 0.5 fF per mV of swing, so the swing law must hold its tap-to-tap change to about
+  0.05%. With the kept setting, the swing law's share of the error is +0.42% at tt, 0 at ss_hot,
+  +0.35% at ss_cold and +1.15% at ff_cold.
+
+Attempts, with slope_error in % and the code and trim where the model picked them. "Offline" evaluates
+the law against the saved macro runs at the trims shown, from block runs of the same setting.
+
+| # | setting | tt | ss_hot | ss_cold | ff_cold | run |
+|---|---|---|---|---|---|---|
+| 0 | before (row 11 of Block runs, merged with main at c4ac3eb) | +1.51 (6, 9), before the merge | +2.31 (6, 9) | +1.93 (6, 5), before the merge | +1.78 (5, 11) | tuning bench at ss_hot; at ff_cold, the model's block runs and pick and the macro at both taps in a scratch configuration |
+| 1 | common mode in the harmonic runs, the pair's runs also drawing what the rest of the tank drew in its own; vtune table with midpoints | +1.81 (6, 9) | +0.60 (6, 9) | -0.56 (6, 6) | +4.93 (5, 10) | as 0, scratch configuration |
+| 2 | as 1, harmonic term straight on beyond the taps | +1.00 | -0.02 | -1.66 | +3.22 | offline from 1 |
+| 3 | midpoints and the straight harmonic term, no common mode | +0.58 | +1.68 | +0.56 | -1.83 (trim 10), -1.43 (trim 11) | offline from block runs of row 11 |
+| 4 | as 3, the tuning network and the buffer with the common mode of the pair's own runs (kept) | +0.69 | +0.80 | -0.83 | +0.42 (trim 10), +0.76 (trim 11) | offline |
+| 4 | the same, tuning bench | +1.01 (6, 10) | +0.92 (6, 10) | -0.83 (6, 6) | +1.46 (5, 13) | `signoff sim signoff/puttank.toml tuning --corner CORNER --samples 0 -j 1` |
+
+Attempt 1 brought the model's common mode within 0.7 mV and 5 degrees of the transients' at every
+corner, but read ff_cold 4.9% high. At ff_cold, code 5, trim 8, the pair's run read 1.06 fF more
+with the drawn current than without it at the lower tap and the same at the upper one, while the blocks
+driven with the transient's waveform and no drawn current came within 0.33 fF of the coil's need at
+both taps. We did not find why. Seven harmonic runs in place of four did not settle it either: with
+attempt 1's setting at ff_cold, the slope at trim 8 moved between +1.7 and +2.45% from one run to the
+next from the fifth run on.
+
+The kept setting leaves out part of the common mode at tt, ss_hot and ss_cold, and does better than
+attempt 2, which has it all, so some of its agreement is cancellation between parts that each err by
+more. The error also grows with the trim, by about 0.33% a step above trim 8. At tt it rose from
++0.69% at trim 9 to +1.01% at trim 10, as the model's tuning network gained 1.41 fF of tap-to-tap difference on
+the 9.3 mV step against 1.17 fF for the coil's need. At ff_cold it read +0.42, +0.76 and +1.46% at trims
+10, 11 and 13: the model's difference grows with the shift about 1.17 times as fast as the transistors'.
+Whether the tuning table or the straight harmonic term carries this was not found. The row trim_error
+does not show it, since a shift 10% short at trim 15 moves the frequency at vtune 0.6 V by only about
+0.03%.
 
 ## Limits of the model
 
-- The tap-to-tap difference that the slope count reads is about 1.2% of the frequency, so the row's 1%
-  asks for the two taps to agree to about 0.012% of the frequency, or 0.5 fF. The block decomposition
-  itself reaches 0.4 fF when driven with a transient's own harmonics, and the model's own harmonics and
-  the interpolation of the vtune table add to that.
-- The harmonic term is taken at codes 0 and 15 and interpolated between them.
-- The tuning network and the buffer are driven with their sides in antiphase about a fixed mean, so the
-  tank's common-mode ripple at 2 f (4 to 6 mV at tt, 33 mV at ff_cold) is left out for them.
+- The tap-to-tap difference that the slope count reads is about 1.2% of the frequency, so 0.8% of it
+  asks for the two taps to agree to about 0.4 fF per side. The kept setting reads it -0.83 to +1.46%
+  off in the tuning bench, and its parts err by more than that on their own (Slope between the clamp
+  taps).
+- The harmonic term is taken at codes 0 and 15 and interpolated between them. At ff_cold, code 5, this
+  put it 0.98 fF low at both taps, which the agreement row sees and the slope does not.
+- The tuning network and the buffer take the common mode of the pair's own runs, which leaves out what
+  the tuning network adds to it: 1 to 2.5 mV at 2 f against 4 to 6 mV in the transients at tt, and 13
+  to 26% low at ss_hot and ss_cold.
 - At ff_cold the core-and-buffer transients of codes 0 to 2 lose the step at reltol 1e-3 and run again at
   the sign-off options, as the whole macro did (transient bench note).
