@@ -271,7 +271,7 @@ def level_grid(levels):
     that takes it furthest out.
 
     The harmonic term runs at the taps and goes on straight out to the outer points. Held at its tap value
-    instead, it read the slope between the taps 0.6 to 3% high at the trims that the logic picks.
+    instead, it read the slope between the taps 0.5 to 3% higher at the trims that the logic picks.
     """
     low_tap, high_tap = levels.tap_vtunes()
     return (low_tap - max(levels.shifts), low_tap, high_tap, high_tap - min(levels.shifts))

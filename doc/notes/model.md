@@ -69,7 +69,7 @@ them, and the same step carries on from 0.3 V (or the lower tap, if lower) less 
 ss_hot, trims 5, 9 and 11, the linear interpolation read the table 0.14 to 0.18 fF high at the lower
 tap and 0.07 to 0.09 fF high at the upper one against a cubic through the nearest four points, which
 made 0.14 to 0.17% of the tap-to-tap difference. The table that the model reads therefore also holds
-the midpoints, each from a cubic through the four nearest run points (35 to 39 points in all).
+the midpoints, each from a cubic through the four nearest run points (33 to 39 points in all).
 
 ## Driven runs
 
@@ -256,7 +256,7 @@ to them. What we found:
   (Harmonics).
 - Outside the taps, the old two-point level grid held the harmonic term and the swing at their tap
   values. The picked trims put the effective taps 9 to 27 mV from trim 8's, and there the hold read the
-  slope 0.6 to 3% high. The level grid now carries the term straight on to the outer points.
+  slope 0.5 to 3% higher than the term carried straight on, which the level grid now does.
 - Linear interpolation of the vtune table read it 0.14 to 0.17% high (Trim and clamp levels).
 - The harmonic term's interpolation in code moves both taps alike: at ff_cold, a harmonic run at code 5
   read 0.98 fF above the interpolation between codes 0 and 15 at both taps, which leaves the slope.
