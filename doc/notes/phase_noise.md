@@ -153,14 +153,17 @@ The bench now takes the code and trim that the model's calibration picks. From
 | tt | 6 | 9 | | | | | -110.32 |
 | ff_cold | 6 | 11 | -115.95 | -110.37 | -114.62 | -120.49 | -107.94 |
 | ff_cold, ladder re-centred (attempt 10 of the tuning note) | 5 | 12 | -115.84 | -110.16 | -114.43 | -119.53 | -107.70 |
+| ff_cold, ladder re-centred, model of the merged branch | 5 | 11 | -115.83 | -110.16 | -114.42 | -119.74 | -107.71 |
 
 At ff_cold the estimate misses -108 by 0.06 dB, where the previous landing read -109.33 at trim 8
 with the b3 section and the AC-picked code 5. The pair and tail flicker term dominates. Which of the
 changes (trim 11, code 6, the section removed, the wire load to the buffer) moved it was not traced,
 and the row is on the pending list.
 
-With the ladder re-centred and the model's level terms past the taps, ff_cold takes code 5 at trim 12,
-about 34 mV more vvar than trim 11 of the old ladder, and the estimate reads -107.70 dBc/Hz. The tail
-slope rose to -47.6 kHz/uA and the vbp slope to 438 MHz/V there. Kvco needs that vvar at ff_cold, so the
-row stays on the pending list with this figure; the attempts above, on the pair and the bias, hold the
-analysis of what is left (more tail current, a longer PMOS channel and its cost in start-up).
+With the ladder re-centred, ff_cold takes code 5 at trim 12 or 11 (the two model versions of the
+tuning note's attempts 10 and 11), 25 to 34 mV more vvar than trim 11 of the old ladder, and the
+estimate reads -107.70 and -107.71 dBc/Hz. The tail slope is -47.6 kHz/uA and the vbp slope 438 MHz/V
+there, and one trim step moved the estimate by only 0.01 dB, so the vvar that Kvco needs is not what
+holds the row back. It stays on the pending list with this figure; the attempts above, on the pair and
+the bias, hold the analysis of what is left (more tail current, a longer PMOS channel and its cost in
+start-up).

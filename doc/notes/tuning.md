@@ -494,10 +494,32 @@ tuning --corner CORNER --samples 0 -j 1` (commit 1731518):
 | ff_cold | 5, 12 | 72.51 | 147.33 | 3.6, 1.8 | 0.652 | 415.7 | -2.50 | +0.13 |
 
 Both Kvco rows hold at the four corners at the code and trim that the model's calibration picks, with
-the trims 3 to 12 leaving three steps at each end. kvco_max at ff_cold keeps 1.8%, short of the 2% aim.
+the trims 3 to 12 leaving three steps at each end of the ladder. kvco_max at ff_cold keeps 1.8%, short of the 2% aim.
 slope_error still misses at ss_hot and ff_cold, now with opposite signs, so the model's error on D is
 not one offset. The runs of ss_hot and tt used main's tree and the others a second worktree of the
 same commit, one bench a run folder.
+
+### Attempt 11: the re-centred ladder with the merged model
+
+The model branch then landed with a cheaper answer to the same kink: the harmonic runs stay at the two
+taps and the harmonic term runs on straight from them to the outer level points, with the tank's common
+mode at 2 f and 4 f in the harmonic runs and midpoints in the vtune table (model note). It replaced
+attempt 10's harmonic runs at the outer points, which had cost about 100 s of block CPU a corner. With
+the 8 um junction, from the same command at commit 5d394c1 (ss_hot and ff_cold from a worktree of
+main with the branch's model commit 7eb0771, which differs from 5d394c1 in one docstring):
+
+| corner | code, trim | kvco_min (MHz/V) | kvco_max (MHz/V) | margins (%) | vtune_at_target (V) | D | slope_error (%) | trim_error (%) |
+|---|---|---|---|---|---|---|---|---|
+| tt | 6, 8 | 72.15 | 144.22 | 3.1, 3.9 | 0.671 | 412.9 | +0.49 | +0.09 |
+| ss_hot | 7, 8 | 72.63 | 139.98 | 3.8, 6.7 | 0.693 | 405.4 | +0.72 | +0.02 |
+| ss_cold | 6, 4 | 73.21 | 143.84 | 4.6, 4.1 | 0.636 | 419.9 | -1.47 | +0.02 |
+| ff_cold | 5, 11 | 71.16 | 144.40 | 1.7, 3.7 | 0.643 | 406.9 | +0.79 | +0.07 |
+
+Both Kvco rows hold at the four corners, kvco_min by 1.7% at ff_cold, short of the 2% aim, and kvco_max
+by 3.7% or more. This is the kept state. slope_error holds at three corners and misses at ss_cold,
+where the model reads the difference low and the transistors land one step over the target, still
+inside the 398 to 422 counts that hold both rows. The crossings were run on attempt 10's model
+(crossings note).
 
 ## False resonance on the extracted view
 
