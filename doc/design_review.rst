@@ -210,17 +210,16 @@ Rows from the review of the second and third landings (prefix M) and of the plan
      - The calibration counts the divided clock at two clamp taps and trims vvar in 16 steps of
        about 9 mV, which scales the slope (tuning note, trim study and budget).
      - kvco_min and kvco_max at four corners at the code and trim that the model's calibration
-       picks, with their margins printed. kvco_max holds; kvco_min misses at tt and ff_cold because
-       the model's trim stops short (K4), and it held at every corner with the trim from the
-       transistors' own counts (tuning note, attempts 7 to 9). The crossings are not run yet
-       (pending rows kvco_min and crossings_tuning).
+       picks, with their margins printed: both hold, kvco_min by 1.7% at ff_cold (tuning note,
+       attempts 7 to 11). At the crossings the hot bcs ones run out of trim and ff_passives_wcs
+       over-trims (crossings note, pending row crossings_tuning).
    * - M2
      - The agreement margin was 0.06% at ss_cold, largest at codes 5 to 8, where the harmonic term
        was interpolated across the b3 section's boundary.
      - major
      - The b3 section is gone (M4), so the tuning network has no boundary, and the harmonic runs
        are placed as the model note gives.
-     - agreement at four corners: 0.26, 0.11 and 0.12% at tt, ss_hot and ss_cold, 0.66% at ff_cold
+     - agreement at four corners: 0.09 to 0.14% (model note)
        after the block runs' drive start was mended (pending row agreement).
    * - M3
      - The buffer's input MIMs hang on tp and tn outside the drawn core with no wire load on that
@@ -244,12 +243,14 @@ Rows from the review of the second and third landings (prefix M) and of the plan
      - With the section gone every gate resistor of the tuning cell sits on the two gate nodes that
        the estimate reads, and the trim ladder and select tree are part of the bias block in the same
        .noise run, so the varactor gate term holds them.
-     - phase_noise at four corners: -107.94 dBc/Hz at ff_cold, pending.
+     - phase_noise at four corners: -107.71 dBc/Hz at ff_cold, pending (phase noise note).
    * - M6
      - CI took 24 to 28 of its 30 minutes, and the model's block runs are made by three benches at
        every corner and again by the coil fault.
      - major
-     - Cheaper block runs (model note), and the CPU time of every run printed.
+     - The block runs of a corner are made once and shared by its benches, keyed on the corner, the
+       cells and the model's code; the calibration's draws run in four processes; the CPU time of
+       every run is printed.
      - the whole of .ci/run on a clean clone: 38 minutes against 30, missed (pending row
        cpu_budget); the README's budgets table.
    * - K1
@@ -274,15 +275,18 @@ Rows from the review of the second and third landings (prefix M) and of the plan
      - Nothing compared the model's two-level difference with the transistors, and its 0.15 V grid
        read it 1 to 3.7% high.
      - major
-     - Grid points at each corner's tap voltages, swing law and harmonic term at both taps, and the
-       block runs' drive started at its mean, which took the error from 12 to 17% down.
-     - row slope_error (within ±1%) at four corners: +1.7 to +3.2%, pending.
+     - Grid points at each corner's tap voltages, swing law and harmonic term at both taps, the
+       block runs' drive started at its mean (12 to 17% down to 1.7 to 3.2%), the tank's common
+       mode in the harmonic runs, midpoints in the vtune table, and the level terms carried past
+       the taps, which took out a kink at the middle trim.
+     - row slope_error (within ±1%) at four corners: +0.49, +0.72 and +0.79% at tt, ss_hot and
+       ff_cold, -1.47% at ss_cold, pending.
    * - K5
      - Tabulating each trim state would overrun CI.
      - major
      - A trim state is a shift of the tuning table's vtune axis by the bias block's own step.
-     - row trim_error (trim 15 against transistors, within ±0.4%) at four corners: 0.48% at
-       ff_cold, pending; CI time.
+     - row trim_error (trim 15 against transistors, within ±0.4%) at four corners: 0.09% at most;
+       CI time.
 
 Self-biased blocks
 ------------------
