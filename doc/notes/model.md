@@ -295,6 +295,35 @@ Whether the tuning table or the straight harmonic term carries this was not foun
 does not show it, since a shift 10% short at trim 15 moves the frequency at vtune 0.6 V by only about
 0.03%.
 
+## With the ladder re-centred
+
+The bias block's junction then went from 24 to 8 um, which raised every trim tap by about three steps
+(varactor bias note), and the branch merged into main at 5d394c1. The picks moved down by two to three
+trims, where the model's error is smaller. From `signoff sim signoff/puttank.toml tuning --corner CORNER
+--samples 0 -j 1` (tuning note, attempt 11), agreement and calibration the same way:
+
+| corner | code, trim | slope_error | trim_error | agreement | yield |
+|---|---|---|---|---|---|
+| tt | 6, 8 | +0.49% | +0.09% | | |
+| ss_hot | 7, 8 | +0.72% | +0.02% | | |
+| ss_cold | 6, 4 | -1.47% | +0.02% | | |
+| ff_cold | 5, 11 | +0.79% | +0.07% | 0.090% | 99.8% (trims 8 to 15, 2 draws at 15) |
+
+slope_error now misses only at ss_cold, and there with the model low, the other way from the error's
+growth above trim 8. The agreement and yield at tt, ss_hot and ss_cold were not run on this state
+before CI.
+
+Before the branch landed, main tried the other way round: harmonic runs at the two outer level points
+as well (four Broyden runs at each), on the two-level model without the common mode. It took the
+block CPU from about 165 to 260 s a corner and read slope_error +0.27, +1.37, +0.22 and -2.50% at tt,
+ss_hot, ss_cold and ff_cold (tuning note, attempt 10), with agreement 0.10 to 0.14%. The branch's
+straight term is cheaper and closer, so main took it.
+
+The block runs of a corner are now made once in a sign-off run. The first bench of the corner to ask
+runs them and stores the parameters under a key of the corner's header and cells (comments left out),
+the model's code and the netlists that the decks include; the corner's other benches wait on the lock
+and load them, and print cpu_s_blocks = 0. A planted fault that changes any of these runs them again.
+
 ## Limits of the model
 
 - The tap-to-tap difference that the slope count reads is about 1.2% of the frequency, so 0.8% of it
