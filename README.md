@@ -121,9 +121,10 @@ law, and the unit test of the law (`tests/test_model.py`, a Q 5 tank of 2 nH, 2.
 `model/` is a real-number SystemVerilog model of the macro (law, divider, clamp), with its parameters for
 one corner written by `puttank/model.py` from block runs of the drawn and schematic cells: AC runs of the
 bank, coil and wire loads, and transients of the tuning network, pair and buffer input driven at four
-swings, with the tank's third harmonic found by a balance at 3 f on the same blocks (model note). A trim
-state is a shift of the tuning table's vtune axis by the bias block's own step, and the clamp's two taps
-come from a DC run of the clamp. The agreement bench holds the model to 16 core-and-buffer transients a
+swings, with the tank's third and fifth harmonics found by a balance on the same blocks and the tank's
+common mode at 2 f and 4 f carried into them (model note). A trim state is a shift of the tuning table's
+vtune axis by the bias block's own step, and the clamp's two taps come from a DC run of the clamp. The
+block runs of a corner are made once in a sign-off run and shared by its benches. The agreement bench holds the model to 16 core-and-buffer transients a
 corner, the calibration bench runs the calibration logic in Icarus against the model over 500 draws of
 k, and the tuning, phase-noise and pushing benches take their code and trim from that calibration with
 k = 1.
