@@ -34,7 +34,7 @@ MAX_POINTS = 64  # of one grid, in the model's reader
 
 # DRIVEN TRANSIENTS
 RELTOL = 1e-3  # as the oscillator runs
-WORKERS = 2
+WORKERS = 4  # the harmonic steps run one after another, so the first bench of a corner waits on them
 # The tank's common mode is free in the pair's runs, and the rest of the tank holds it as in the oscillator.
 REST_OF_TANK_F = 1.3e-12
 TANK_MEAN_V = 0.5  # the tuning and buffer inputs are AC-coupled, so their drive's mean is immaterial

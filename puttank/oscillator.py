@@ -1,6 +1,7 @@
 """Transient runs of the whole macro in the bench rig, started from a settled varactor bias."""
 import os
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 from puttank import ngspice
@@ -108,9 +109,16 @@ def frequency(name, code, vtune, directory=None, trim=None):
 
 
 def tank_bench(bench, cases, figures):
-    """Main of a bench that runs cases in one deck and prints figures(label -> Measurement)."""
+    """Main of a bench that runs each of cases in a deck of its own, side by side, and prints figures(label -> Measurement).
+
+    A deck of several macros steps at the pace of all of them, which took the amplitude bench's three
+    macros 130 to 340 s in CI against 28 to 37 s for each alone at tt.
+    """
     try:
-        for name, value in figures(tank_runs("tank", cases)).items():
+        with ThreadPoolExecutor(len(cases)) as pool:
+            runs = {label: pool.submit(tank_runs, f"tank_{label}", {label: case}) for label, case in cases.items()}
+            measured = {label: run.result()[label] for label, run in runs.items()}
+        for name, value in figures(measured).items():
             print(f"{name} = {value:.9g}")
     except (SimulationError, WaveformError) as error:
         sys.exit(f"{bench}: {error}")
