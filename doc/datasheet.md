@@ -8,7 +8,7 @@ buffer drives the serializer clock, and a divide-by-16 feeds the calibration log
 code at start-up, trims the varactor gate bias from the slope that it counts, and then hands vtune to the
 PLL.
 
-Every figure below comes from the CI run of commit 6e5f88e on 2026-12-26 (`.ci/run` on a clean clone with an empty HOME, `SIGNOFF PASS core` and `SIGNOFF OPEN puttank`, with the rows of the pending list open), unless its line names another run. The tables of rows and the plots were made from that run's `build/signoff` by `tools/datasheet.py` (`make datasheet`).
+Every figure below comes from the CI run of commit d782bc2 on 2026-12-26 (`.ci/run` on a clean clone with an empty HOME, `SIGNOFF PASS core` and `SIGNOFF OPEN puttank`, with the rows of the pending list open), unless its line names another run. The tables of rows and the plots were made from that run's `build/signoff` by `tools/datasheet.py` (`make datasheet`).
 
 ## Ports
 
@@ -70,39 +70,39 @@ low, band 0, trim 8).
 | row | limit | worst | margin | where | source |
 |---|---|---|---|---|---|
 | function_typical | 15.99 to 16.01 | 16 | 0.0095 | tt | extracted core |
-| function | at least 0 MHz | 135.3 | 135 | ff_cold | extracted core |
-| startup | at least 2 | 2.355 | 0.355 | ss_hot | extracted core |
-| startup_mismatch | at least 2 | 2.955 | 0.955 | tt sample 9 | extracted core |
-| amplitude | at least 0.6 V | 0.8609 | 0.261 | ss_hot | extracted core |
-| amplitude_mismatch | at least 0.6 V | 1.011 | 0.411 | tt sample 4 | extracted core |
-| kvco_min | at least 70 MHz/V | 66.13 | -3.87 | ff_cold | extracted core |
-| kvco_max | at most 150 MHz/V | 138.4 | 11.6 | ss_cold | extracted core |
-| vtune_at_target | 0.3 to 0.9 V | 0.8966 | 0.00343 | ff_cold | extracted core |
-| phase_noise | at most -108 dBc/Hz | -107.9 | -0.064 | ff_cold | extracted core |
-| power | at most 8.5 mW | 7.318 | 1.18 | tt | extracted core |
-| calibration_yield | at least 99 % | 100 | 1 | tt | model |
-| agreement | at most 0.4 % | 0.6646 | -0.265 | ff_cold | model against extracted core |
+| function | at least 0 MHz | 134.5 | 135 | ff_cold | extracted core |
+| startup | at least 2 | 2.323 | 0.323 | ss_hot | extracted core |
+| startup_mismatch | at least 2 | 2.927 | 0.927 | tt sample 9 | extracted core |
+| amplitude | at least 0.6 V | 0.858 | 0.258 | ss_hot | extracted core |
+| amplitude_mismatch | at least 0.6 V | 1.008 | 0.408 | tt sample 6 | extracted core |
+| kvco_min | at least 70 MHz/V | 71.16 | 1.16 | ff_cold | extracted core |
+| kvco_max | at most 150 MHz/V | 144.4 | 5.6 | ff_cold | extracted core |
+| vtune_at_target | 0.3 to 0.9 V | 0.6931 | 0.207 | ss_hot | extracted core |
+| phase_noise | at most -108 dBc/Hz | -107.7 | -0.288 | ff_cold | extracted core |
+| power | at most 8.5 mW | 7.328 | 1.17 | tt | extracted core |
+| calibration_yield | at least 99 % | 99.8 | 0.8 | ff_cold | model |
+| agreement | at most 0.4 % | 0.1318 | 0.268 | ss_cold | model against extracted core |
 | logic_bench | at most 0 | 0 | 0 | tt | RTL in Icarus and d_cosim |
 | logic_slack | at least 0 ns | 0.1033 | 0.103 | tt | routed logic (ORFS) |
 | logic_route | at most 0 | 0 | 0 | tt | routed logic (ORFS) |
-| phase_noise_stretch (stretch) | at most -114 dBc/Hz | -107.9 | -6.06 | ff_cold | extracted core |
-| pushing (stretch) | at most 30 MHz/V | 282.2 | -252 | ss_cold | extracted core |
-| coverage_top | at least 2.61e+09 Hz | 2.618e+09 | 8.03e+06 | ff_cold | extracted core |
-| coverage_bottom | at most 2.39e+09 Hz | 2.306e+09 | 8.41e+07 | ff_cold | extracted core |
-| coverage_bottom_hot_low | at most 2.39e+09 Hz | 2.382e+09 | 8.27e+06 | ff_cold temp=85 vdd=1.08 | extracted core |
-| clamp_error | at most 10 mV | 2.288 | 7.71 | ss_cold | extracted core |
+| phase_noise_stretch (stretch) | at most -114 dBc/Hz | -107.7 | -6.29 | ff_cold | extracted core |
+| pushing (stretch) | at most 30 MHz/V | 283.6 | -254 | ss_cold | extracted core |
+| coverage_top | at least 2.61e+09 Hz | 2.617e+09 | 6.59e+06 | ff_cold | extracted core |
+| coverage_bottom | at most 2.39e+09 Hz | 2.302e+09 | 8.76e+07 | ff_cold | extracted core |
+| coverage_bottom_hot_low | at most 2.39e+09 Hz | 2.377e+09 | 1.27e+07 | ff_cold temp=85 vdd=1.08 | extracted core |
+| clamp_error | at most 10 mV | 2.188 | 7.81 | ss_cold | extracted core |
 | settle_tail | at most 1 % | 0.0009171 | 0.999 | tt | extracted core |
-| settle_vvar | at most 10 mV | 0.0062 | 9.99 | ss_hot | extracted core |
-| settle_gate | at most 10 mV | 0.0066 | 9.99 | ss_hot | extracted core |
-| slope_error | -1 to 1 % | 2.646 | -1.65 | ff_cold | model against extracted core |
-| trim_error | -0.4 to 0.4 % | 0.4772 | -0.0772 | ff_cold | model against extracted core |
-| swing_law | at most 5 % | 0.604 | 4.4 | ss_hot | model against extracted core |
-| idle_current | at most 5 uA | 0.5466 | 4.45 | ss_hot | extracted core |
+| settle_vvar | at most 10 mV | 0.0016 | 10 | ss_hot | extracted core |
+| settle_gate | at most 10 mV | 0.0017 | 10 | ss_hot | extracted core |
+| slope_error | -1 to 1 % | -1.466 | -0.466 | ss_cold | model against extracted core |
+| trim_error | -0.4 to 0.4 % | 0.0934 | 0.307 | tt | model against extracted core |
+| swing_law | at most 5 % | 0.436 | 4.56 | ff_cold | model against extracted core |
+| idle_current | at most 5 uA | 0.5465 | 4.45 | ss_hot | extracted core |
 | idle_divider | at most 0 | 0 | 0 | tt | extracted core |
 | output_swing | at least 0.3 V | 0.3831 | 0.0831 | ss_hot | extracted core |
 | output_cm_low | at least 0.75 V | 0.8398 | 0.0898 | ss_hot | extracted core |
-| output_cm_high | at most 1.15 V | 1.066 | 0.0835 | ff_cold | extracted core |
-| output_duty_low | at least 47 % | 49.96 | 2.96 | ss_hot | extracted core |
+| output_cm_high | at most 1.15 V | 1.067 | 0.0834 | ff_cold | extracted core |
+| output_duty_low | at least 47 % | 49.97 | 2.97 | ss_hot | extracted core |
 | output_duty_high | at most 53 % | 50.06 | 2.94 | ff_cold | extracted core |
 
 Each row holds its worst over the four corners above, or over 10 fixed-seed mismatch samples at tt where the row says so. The margin is the distance to the nearer limit in the row's unit. calibration_yield is the share of 500 fixed-seed draws of k (Gaussian, 3.3% sigma) whose calibrated code holds 2.5 GHz within vtune 0.35 to 0.85 V. The logic rows sit at one corner, since the flow times its own slow and fast corners.
@@ -120,16 +120,16 @@ picks with k = 1 at each corner, on the whole macro at vtune 0.3 to 0.9 V.
 
 | corner | code | trim | vtune at 2.5 GHz | Kvco over 0.4 to 0.8 V | count difference between the clamp taps |
 |---|---|---|---|---|---|
-| tt | 6 | 9 | 0.654 V | 69.5 to 137.6 MHz/V | 394 |
-| ss_hot | 6 | 9 | 0.438 V | 71.2 to 136.0 MHz/V | 393 |
-| ss_cold | 6 | 5 | 0.621 V | 71.0 to 138.4 MHz/V | 404 |
-| ff_cold | 6 | 11 | 0.897 V | 66.1 to 133.5 MHz/V | 376 |
+| tt | 6 | 8 | 0.671 V | 72.2 to 144.2 MHz/V | 413 |
+| ss_hot | 7 | 8 | 0.693 V | 72.6 to 140.0 MHz/V | 405 |
+| ss_cold | 6 | 4 | 0.636 V | 73.2 to 143.8 MHz/V | 420 |
+| ff_cold | 5 | 11 | 0.643 V | 71.2 to 144.4 MHz/V | 407 |
 
 Kvco falls with vtune at every corner, because the varactors work on the depletion flank of their C-V
 curve. The calibration trims the varactor gate bias so that the count difference between the clamp
-taps lands on 410 counts, where both Kvco rows hold on the transistors (tuning note). The model reads
-that difference 1.7 to 2.7% high, so at its pick the counts land at 376 to 404 and kvco_min misses at
-tt and ff_cold.
+taps lands on 410 counts, where both Kvco rows hold on the transistors (tuning note). At the model's
+pick the transistors' counts land at 405 to 420, and both rows hold at every corner, kvco_min by 1.7%
+at ff_cold and kvco_max by 3.7% there.
 
 ## Phase noise
 
@@ -143,22 +143,22 @@ vvar), its density from .noise weighted by the frequency slope that a transient 
 that source shows. The plot extends the printed 1 MHz terms, the white part at 20 dB a decade and the
 slow part at 30 dB a decade.
 
-At 1 MHz the worst corner is ff_cold, -107.94 dBc/Hz against -108, at code 6 and trim 11. There the
-white part reads -116.0 dBc/Hz (loaded Q 4.70, differential peak 1.17 V, F 8.6), and the slow sources
-add -110.4 dBc/Hz from the pair and tail, -114.6 from the PMOS gates and -120.5 from the varactor gates
-with their bias and trim ladder, so the phase noise's 1/f^3 corner sits at 5.3 MHz. The device's own
-flicker corner, 23 MHz, taken as Leeson's corner would give -102.1 dBc/Hz, which the bench prints as a
-bound. The other corners read -110.3 (tt), -112.0 (ss_hot) and -112.2 dBc/Hz (ss_cold).
+At 1 MHz the worst corner is ff_cold, -107.71 dBc/Hz against -108, at code 5 and trim 11. There the
+white part reads -115.8 dBc/Hz (loaded Q 4.71, differential peak 1.17 V, F 8.7), and the slow sources
+add -110.2 dBc/Hz from the pair and tail, -114.4 from the PMOS gates and -119.7 from the varactor gates
+with their bias and trim ladder, so the phase noise's 1/f^3 corner sits at 5.5 MHz. The device's own
+flicker corner, 23 MHz, taken as Leeson's corner would give -101.9 dBc/Hz, which the bench prints as a
+bound. The other corners read -110.3 (tt), -112.1 (ss_hot) and -112.1 dBc/Hz (ss_cold).
 
 ## Power
 
-Total power at tt is 7.32 mW against 8.5 mW, read from a transient of the whole macro at code 15
+Total power at tt is 7.33 mW against 8.5 mW, read from a transient of the whole macro at code 15
 and vtune 0 V (the higher of the whole bench's two cases). It splits by supply and block as follows.
 
 | part | supply | power at tt |
 |---|---|---|
 | core tail, 3.95 mA (startup bench) | vdd | 4.74 mW |
-| bias, buffer, clamp and the buffer's dummy load | vdd | 1.78 mW |
+| bias, buffer, clamp and the buffer's dummy load | vdd | 1.79 mW |
 | divider and bank drivers | vddd | 0.71 mW |
 | reference current into iref | iref | 0.09 mW |
 
@@ -187,7 +187,7 @@ not drawn.
 vtune, vdd, a trim code and a tank-capacitance factor k it gives div; its frequency follows
 omega^2 = 1/(L k C) - (R/L)^2 with C per side built from the fixed, bank, tuning, pair and buffer
 capacitances of the corner, the last three at the code's swing, and the capacitance that the tank's
-third harmonic adds at that code. A trim state shifts the tuning table's vtune axis by the bias block's
+third and fifth harmonics and its common mode add at that code. A trim state shifts the tuning table's vtune axis by the bias block's
 own step. While clamp is high the tank sees the clamp's tap, 0.5 vdd or 0.3 vdd. Its parameters are a
 text file given by the plusarg `+model=FILE`, written for one corner from block runs by
 `puttank/model.py` (every bench that uses the model writes `model.txt` in its run folder). The model
@@ -195,14 +195,14 @@ note describes the law and its parameters.
 
 | corner | largest error against the transistors, 16 codes at vtune 0.6 V | swing law error, codes 0, 7 and 15 | model's difference between the clamp taps against the transistors | calibration yield |
 |---|---|---|---|---|
-| tt | 0.259% | 0.29% | +1.75% | 100% |
-| ss_hot | 0.114% | 0.60% | +2.36% | 100% |
-| ss_cold | 0.122% | 0.52% | +2.19% | 100% |
-| ff_cold | 0.665% | 0.25% | +2.65% | 100% |
+| tt | 0.093% | 0.17% | +0.49% | 100% |
+| ss_hot | 0.118% | 0.33% | +0.72% | 100% |
+| ss_cold | 0.132% | 0.19% | -1.47% | 100% |
+| ff_cold | 0.090% | 0.44% | +0.79% | 99.8% |
 
 The transistor runs are the core, coil, bias, buffer and clamp at each code, started from a settled
-bias; the model was not fitted to them. The agreement at ff_cold and the difference between the taps
-miss their limits (0.4% and ±1%) and stand on the pending list.
+bias; the model was not fitted to them. The difference between the taps misses its ±1% at ss_cold
+and stands on the pending list.
 
 ## Risks
 
@@ -213,27 +213,28 @@ miss their limits (0.4% and ±1%) and stand on the pending list.
   ff_cold), from `signoff sim signoff/puttank.toml startup --corner ss_hot` and `amplitude` at ss_hot and
   ff_cold on a scratch copy with rfmode=1 removed from the schematics and the view. The RF card is the
   pessimistic one for start-up and swing, and the rows are judged on it.
-- Supply pushing. The stretch row pushing reads 134 (ff_cold) to 282 MHz/V (ss_cold) against 30 MHz/V,
+- Supply pushing. The stretch row pushing reads 140 (ff_cold) to 284 MHz/V (ss_cold) against 30 MHz/V,
   and the trim ladder adds to it at high trims. A PLL must hold vdd clean in its loop bandwidth, or
   carry it in its noise budget.
-- Kvco. kvco_min is missed at tt and ff_cold at the model's pick (66.1 MHz/V at ff_cold); Kvco spans
-  66.1 to 138.4 MHz/V over the window and the corners, which the loop's gain margin must carry. In
-  silicon the logic counts the real VCO, where the same rule held both rows at every corner.
-- Trim range. With the transistors' own counts ff_cold needed the top trim, 15, so the ladder has no
-  step in hand at that corner.
-- Third harmonic. The tank voltage carries a third harmonic of about 10%, which lowers the frequency by
+- Kvco. Kvco spans 71.2 to 144.4 MHz/V over the window and the four corners at the model's pick, which
+  the loop's gain margin must carry. In silicon the logic counts the real VCO.
+- Trim range. The four corners take trims 4 to 11, but the hot crossings with bcs passives need about
+  two steps more than trim 15 gives (crossings note).
+- Harmonics. The tank voltage carries a third harmonic of about 10%, which lowers the frequency by
   about 8% of C against a sinusoidal reading. The model takes it from block runs; a change of the pair
   or the coil's Q moves it.
 
 ## Not done
 
-- kvco_min misses 70 MHz/V at tt and ff_cold at the model's pick after three recorded attempts on the
-  trimmed structure (tuning note). slope_error, trim_error, agreement (ff_cold) and phase_noise
-  (ff_cold) are also missed. Each stays on the pending list with its figure.
+- phase_noise misses -108 dBc/Hz at ff_cold by 0.29 dB, and slope_error misses ±1% at ss_cold. Each
+  stays on the pending list with its figure.
+- At the crossings of the specification's ranges that are not sign-off corners, the hot ones with bcs
+  passives run out of trim and kvco_min falls to 67.8 MHz/V, and at ff with 1.32 V, 0 C and wcs
+  passives the model's calibration over-trims code 0 and kvco_max reaches 154.6 MHz/V (crossings
+  note).
 - The stretch rows phase_noise_stretch and pushing are missed.
 - The coil, bias, buffer, divider and clamp are not drawn, so their rows are on their schematics.
 - The specification's two rule scripts of the project's own (LU.b and the wide-line spacing) are not
   written, because signoff's DRC runs the kit's deck, which holds those rules.
-- The tuning bench has not run at the four crossings.
 - The tuning curves above are at each corner's calibrated code and trim only; `make curves` draws every
-  code at tt alone, on the drawn cells of the previous landing.
+  code at tt alone, at the middle trim.
