@@ -115,8 +115,8 @@ Each names the run that covers it.
      - blocking
      - A varactor section switched by b3 adds slope at the high codes, where a heavy MIM corner puts
        the calibrated code, and Cc and vvar were re-chosen. Three recorded attempts on this structure
-       leave kvco_min missed (tuning note), so the row stays on the pending list with its best
-       figure.
+       left kvco_min missed (tuning note). The measured trim of M1 later took the section's place,
+       and both rows now hold at the four corners.
      - tuning bench at four corners; rows kvco_min, kvco_max, vtune_at_target.
    * - L3
      - The estimate took the pair's 20.5 MHz device flicker corner as Leeson's 1/f^3 corner, which
@@ -251,8 +251,8 @@ Rows from the review of the second and third landings (prefix M) and of the plan
      - The block runs of a corner are made once and shared by its benches, keyed on the corner, the
        cells and the model's code; the calibration's draws run in four processes; the CPU time of
        every run is printed.
-     - the whole of .ci/run on a clean clone: 38 minutes against 30, missed (pending row
-       cpu_budget); the README's budgets table.
+     - the whole of .ci/run on a clean clone: 27 minutes 49 s against 30 (commit d782bc2); the
+       README's budgets table.
    * - K1
      - Steps of 6% and a slope read to ±2.7% do not fit the 150/70 budget.
      - blocking
