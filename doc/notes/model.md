@@ -304,14 +304,14 @@ trims, where the model's error is smaller. From `signoff sim signoff/puttank.tom
 
 | corner | code, trim | slope_error | trim_error | agreement | yield |
 |---|---|---|---|---|---|
-| tt | 6, 8 | +0.49% | +0.09% | | |
-| ss_hot | 7, 8 | +0.72% | +0.02% | | |
-| ss_cold | 6, 4 | -1.47% | +0.02% | | |
+| tt | 6, 8 | +0.49% | +0.09% | 0.093% | 100% |
+| ss_hot | 7, 8 | +0.72% | +0.02% | 0.118% | 100% |
+| ss_cold | 6, 4 | -1.47% | +0.02% | 0.132% | 100% |
 | ff_cold | 5, 11 | +0.79% | +0.07% | 0.090% | 99.8% (trims 8 to 15, 2 draws at 15) |
 
 slope_error now misses only at ss_cold, and there with the model low, the other way from the error's
-growth above trim 8. The agreement and yield at tt, ss_hot and ss_cold were not run on this state
-before CI.
+growth above trim 8. The agreement and yield at tt, ss_hot and ss_cold are from the CI run of commit
+d782bc2, which read the same tuning figures at all four corners.
 
 Before the branch landed, main tried the other way round: harmonic runs at the two outer level points
 as well (four Broyden runs at each), on the two-level model without the common mode. It took the
@@ -319,7 +319,8 @@ block CPU from about 165 to 260 s a corner and read slope_error +0.27, +1.37, +0
 ss_hot, ss_cold and ff_cold (tuning note, attempt 10), with agreement 0.10 to 0.14%. The branch's
 straight term is cheaper and closer, so main took it.
 
-The block runs of a corner are now made once in a sign-off run. The first bench of the corner to ask
+The block runs of a corner are now made once in a sign-off run (182.5 to 205.4 s of CPU a corner in the
+CI run of d782bc2, four decks at a time). The first bench of the corner to ask
 runs them and stores the parameters under a key of the corner's header and cells (comments left out),
 the model's code and the netlists that the decks include; the corner's other benches wait on the lock
 and load them, and print cpu_s_blocks = 0. A planted fault that changes any of these runs them again.
