@@ -45,7 +45,7 @@ Xbbp vbr clampb vbp vdd sg13_lv_pmos w=4u l=0.13u
 * temperature, as the varactor's flat band does. The own mirror keeps vvar off the tail's sizes.
 Xnv pv nref vss vss sg13_lv_nmos w=1u l=1u
 Xpvd pv pv vdd vdd sg13_lv_pmos w=20u l=1u
-Xpv vs15 pv vdd vdd sg13_lv_pmos w=20u l=1u $ wide, so it stays saturated with the top tap 0.13 V under vdd at ss_cold
+Xpv vs15 pv vdd vdd sg13_lv_pmos w=20u l=1u $ wide for headroom: the top tap sits only 0.11 V under vdd at ss_cold
 Xjd vs0 vs0 vs0 vss sg13_lv_pmos w=8u l=1u $ source and drain junctions only, gate in accumulation; 8 um leaves the corners three trim steps from either end
 
 * TRIM LADDER
