@@ -20,7 +20,7 @@ RIG = ("spice/core.spice", "benches/offset_rig.spice")
 STEPS = {
     "tp": ("itp", 50e-6),
     "tail": ("itail", 50e-6),
-    "vbp": ("ivbp", 0.1e-6),
+    "vbp": ("ivbp", 0.025e-6),  # about 10 mV across the 400 kOhm filter
     "vvar": ("ivvar", 0.2e-6),
 }
 PMOS_GATE = "xcore.xpair.gp1"

@@ -19,10 +19,10 @@ Xnt pd nref vss vss sg13_lv_nmos w=4u l=1u
 Xpd pd pd vdd vdd sg13_lv_pmos w=10u l=0.4u ng=2 $ buffer reference diode
 Xntd td nref vss vss sg13_lv_nmos w=4u l=1u
 Xptd td td vdd vdd sg13_lv_pmos w=20u l=0.8u $ the tail is 52 of these, same L and finger width
-* 400 kOhm and 20 pF: 20 kHz corner. Above it the resistor's own noise falls as 1/(R C^2), and at 100 kOhm
-* and 10 pF it was the largest slow source at 1 MHz offset (.noise contributions, tt).
+* 400 kOhm and 40 pF: 10 kHz corner. Above it the resistor's own noise falls as 1/(R C^2). The tail gate
+* leaks about 8 nA, 3 mV across 400 kOhm, so C and not R grows.
 Xrf td vtg vss rppd w=0.5u l=768u
-Xcf vtg vdd cap_cmim w=115u l=115u
+Xcf vtg vdd cap_cmim w=163u l=163u
 * while clamped the filter is bypassed, so the tail settles in well under the 2 us wait
 Xbyn td clamp vtg vss sg13_lv_nmos w=2u l=0.13u
 Xbyp td clampb vtg vdd sg13_lv_pmos w=4u l=0.13u
@@ -34,8 +34,8 @@ Xtoff vtg en vdd vdd sg13_lv_pmos w=2u l=0.13u
 Xnb vbr nref vss vss sg13_lv_nmos w=2u l=1u
 Xrh vdd xh vss rppd w=1u l=19u
 Xrep vbr vbr xh xh sg13_lv_pmos w=4.5u l=0.13u $ pair PMOS density and length: 128 um at 1.3 mA
-* 100 kOhm and 20 pF: vbp moves the tail's Vsd, about 330 MHz/V at tt, so the replica's noise is filtered
-Xrbf vbr vbp vss rppd w=0.5u l=192u
+* 400 kOhm and 20 pF: vbp moves the tail's Vsd, about 330 MHz/V at tt, so the replica's noise is filtered
+Xrbf vbr vbp vss rppd w=0.5u l=768u
 Xcbf vbp vdd cap_cmim w=115u l=115u
 Xbbn vbr clamp vbp vss sg13_lv_nmos w=2u l=0.13u $ bypass while clamped, as for the tail gate
 Xbbp vbr clampb vbp vdd sg13_lv_pmos w=4u l=0.13u
