@@ -167,3 +167,43 @@ there, and one trim step moved the estimate by only 0.01 dB, so the vvar that Kv
 holds the row back. It stays on the pending list with this figure; the attempts above, on the pair and
 the bias, hold the analysis of what is left (more tail current, a longer PMOS channel and its cost in
 start-up).
+
+## Attempt 10: the bias filters
+
+At ff_cold, code 5, trim 11, the .noise contributions of the pair and tail sum (a scratch copy of the
+bench's deck with one contribution line a device) were the NMOS pair's flicker and thermal noise (38%),
+the PMOS pair's (38%), the tail device (14%) and the tail gate filter's resistor (8%). Those of the PMOS
+gate term were the PMOS gate resistor (45%), the vbp filter's resistor (26%), the replica (16%) and the
+mirror and reference below it (12%). Every filter part falls at 1 MHz as the filter grows, and the pair
+itself does not, so we grew the filters:
+
+- the tail gate filter from 20 to 40 pF (163 um square). Its resistor stays at 400 kOhm, because the
+  tail gate leaks about 8 nA at ff_cold, which already drops 3.1 mV across it (DC run of the offset
+  fixture), and three times the resistance would drop 9 mV, about 9% of the tail current;
+- the vbp filter from 100 to 400 kOhm (768 um of rppd), where the PMOS gates leak only 0.2 nA
+  (0.07 mV across it).
+
+The offset fixture's vbp step went from 0.1 to 0.025 uA, so vbp still moves by about 10 mV. With the
+0.1 uA step it moved by 36 mV on the larger resistor, that copy ran 17 MHz away from the others, and the
+tp, tail and vvar slopes of the other copies read 18 to 20% lower (-25.3 kHz/uA for tp against -31.0),
+although nothing else in those copies had changed. A 1 um change of the filter capacitor moved no
+slope by more than 0.3%, and the slopes came back with the smaller step, so we read this as the shared
+time step of the five copies. Over a longer run (16 to 32 ns) the two settings still differed by 17%, so
+the slopes of the fixture carry an error of that order wherever one copy runs far from the others.
+
+From `signoff sim signoff/puttank.toml phase_noise --corner CORNER --samples 0 -j 1` at commit 2d8016d,
+in dBc/Hz at 1 MHz:
+
+| corner | code, trim | tp slope (kHz/uA) | tail slope (kHz/uA) | vbp slope (MHz/V) | white | pair and tail | PMOS gates | varactor gates | estimate |
+|---|---|---|---|---|---|---|---|---|---|
+| ff_cold, before (ec2c38a) | 5, 11 | -31.0 | -47.6 | 438 | -115.83 | -110.16 | -114.42 | -119.74 | -107.71 |
+| ff_cold | 5, 11 | -31.8 | -48.4 | 454 | -115.82 | -110.26 | -116.77 | -119.76 | -108.18 |
+| tt | 6, 8 | -21.8 | -31.4 | 317 | -115.40 | -114.24 | -119.34 | -121.16 | -110.67 |
+
+The row is met at ff_cold by 0.18 dB. The .noise run alone, with the slopes of the run before the
+change, gave -108.32 dBc/Hz, so the gain is the filters' and not the slopes'. The settle bench at ss_hot
+reads a tail error of 0.019% (`signoff sim signoff/puttank.toml settle --corner ss_hot --samples 0 -j 1`),
+since the clamp's bypass still charges the larger capacitor within the 2 us wait. The pair's own
+flicker is now about three quarters of the largest term, so further margin needs the pair itself (a
+longer channel) or a swing less sensitive to the tail current, at the costs in start-up and band
+centre recorded above.
