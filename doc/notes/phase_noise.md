@@ -179,7 +179,7 @@ itself does not, so we grew the filters:
 
 - the tail gate filter from 20 to 40 pF (163 um square). Its resistor stays at 400 kOhm, because the
   tail gate leaks about 8 nA at ff_cold, which already drops 3.1 mV across it (DC run of the offset
-  fixture), and three times the resistance would drop 9 mV, about 9% of the tail current;
+  fixture), and three times the resistance dropped 9.0 mV there;
 - the vbp filter from 100 to 400 kOhm (768 um of rppd), where the PMOS gates leak only 0.2 nA
   (0.07 mV across it).
 
