@@ -199,8 +199,10 @@ in dBc/Hz at 1 MHz:
 | ff_cold, before (ec2c38a) | 5, 11 | -31.0 | -47.6 | 438 | -115.83 | -110.16 | -114.42 | -119.74 | -107.71 |
 | ff_cold | 5, 11 | -31.8 | -48.4 | 454 | -115.82 | -110.26 | -116.77 | -119.76 | -108.18 |
 | tt | 6, 8 | -21.8 | -31.4 | 317 | -115.40 | -114.24 | -119.34 | -121.16 | -110.67 |
+| ss_hot | 7, 8 | -14.1 | -18.0 | 203 | -114.51 | -119.70 | -122.25 | -121.57 | -112.29 |
+| ss_cold | 6, 4 | -16.2 | -23.0 | 251 | -115.37 | -117.54 | -121.57 | -123.15 | -112.33 |
 
-The row is met at ff_cold by 0.18 dB. The .noise run alone, with the slopes of the run before the
+The row is met at all four corners, at ff_cold by 0.18 dB. The .noise run alone, with the slopes of the run before the
 change, gave -108.32 dBc/Hz, so the gain is the filters' and not the slopes'. The settle bench at ss_hot
 reads a tail error of 0.019% (`signoff sim signoff/puttank.toml settle --corner ss_hot --samples 0 -j 1`),
 since the clamp's bypass still charges the larger capacitor within the 2 us wait. The pair's own
