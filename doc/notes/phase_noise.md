@@ -209,3 +209,9 @@ since the clamp's bypass still charges the larger capacitor within the 2 us wait
 flicker is now about three quarters of the largest term, so further margin needs the pair itself (a
 longer channel) or a swing less sensitive to the tail current, at the costs in start-up and band
 centre recorded above.
+
+A tail of 56 x its diode was tried on a scratch copy of the ff_cold run after attempt 10 (the extracted
+tail's multiplier raised, offsets and .noise runs as the bench makes them, white part held): the pair
+and tail term fell from -110.26 to -111.07 dBc/Hz and the estimate from -108.18 to -108.60, but the
+larger swing lowered the frequency at code 5 by 13 MHz, against 7 MHz of margin on coverage_top at the
+worst corner, and it would add about 0.37 mW at tt. It was not kept.
