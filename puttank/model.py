@@ -273,14 +273,14 @@ def run_levels(directory):
 
 
 def level_grid(levels):
-    """vtune points of the swing law and the harmonic term: both taps, and each tap moved by the trim shift
-    that takes it furthest out.
+    """vtune points of the swing law and the harmonic term: both taps moved by the shift of every trim.
 
-    The harmonic term runs at the taps and goes on straight out to the outer points. Held at its tap value
-    instead, it read the slope between the taps 0.5 to 3% higher at the trims that the logic picks.
+    The model then reads both terms at every trim's effective taps without interpolating. On four points (the
+    taps and the two furthest out) the linear reading of the swing law moved the slope between the taps by
+    0.25 to 0.6% at trims 1, 4 and 12.
     """
-    low_tap, high_tap = levels.tap_vtunes()
-    return (low_tap - max(levels.shifts), low_tap, high_tap, high_tap - min(levels.shifts))
+    points = sorted(tap - shift for tap in levels.tap_vtunes() for shift in levels.shifts)
+    return tuple(float(point) for index, point in enumerate(points) if index == 0 or point - points[index - 1] > 1e-9)
 
 
 def tuning_grid(levels):
@@ -410,10 +410,33 @@ class Parameters:
 
     def set_harmonic(self, conductance, capacitance):
         """The harmonic term from its values at HARMONIC_CODES (rows) and at both taps (columns)."""
-        for column, values in ((self.harmonic_g, conductance), (self.harmonic_c, capacitance)):
-            by_code = np.array([np.interp(range(16), HARMONIC_CODES, values[:, tap]) for tap in range(2)]).T
-            slope = (by_code[:, 1] - by_code[:, 0]) / (self.tap_vtunes[1] - self.tap_vtunes[0])
-            column[:] = by_code[:, :1] + np.outer(slope, np.array(self.level_vtunes) - self.tap_vtunes[0])
+        self.harmonic_taps = [np.array([np.interp(range(16), HARMONIC_CODES, values[:, tap]) for tap in range(2)]).T
+                              for values in (conductance, capacitance)]
+        self.spread_harmonic()
+        self.rebalance()
+        self.spread_harmonic()
+
+    def third_current(self, code, vtune):
+        """Size of the blocks' current at 3 f under the sinusoid at the code's swing."""
+        return abs(self.nonlinear(vtune, self.swing_at(code, vtune), 2))
+
+    def spread_harmonic(self):
+        """The harmonic term at every level point from its tap values, in proportion to the blocks' current at 3 f.
+
+        The term goes with the tank's third harmonic, and the harmonic goes with the current that drives it.
+        Taken straight on from the taps, the term left the slope between the taps 2.2% steeper at trim 12 than
+        at trim 4 (tt). Scaled with the harmonic that this current drives into the tank's admittance at 3 f,
+        it over-corrected by as much again at ff_cold, because that estimate moves 1.3 to 1.6 times as far
+        along vtune as the transistors' third harmonic.
+        """
+        grid = np.array(self.level_vtunes)
+        low, high = self.tap_vtunes
+        taps = [int(np.argmin(abs(grid - tap))) for tap in (low, high)]
+        weight = np.clip((grid - low) / (high - low), 0, 1)
+        third = np.array([[self.third_current(code, vtune) for vtune in grid] for code in range(16)])
+        for column, values in zip((self.harmonic_g, self.harmonic_c), self.harmonic_taps):
+            column[:] = ((1 - weight) * values[:, :1] * third / third[:, taps[0], None]
+                         + weight * values[:, 1:] * third / third[:, taps[1], None])
 
     def bank_part(self, code, column):
         on = self.unit_g_on if column == 0 else self.unit_on

@@ -142,20 +142,26 @@ def synthetic():
     grid = model.tuning_grid(found)
     driven = {}
     for index, swing in enumerate(model.SWINGS_V):
-        driven[f"p{index}"] = Response(-4e-3 + 8e-3 * (swing - 0.7), 600e-15, (0j, 0j))
+        driven[f"p{index}"] = Response(-4e-3 + 8e-3 * (swing - 0.7), 600e-15, (2e-3 * swing ** 3 + 0j, 0j))
         driven[f"u{index}"] = Response(0.0, 20e-15, (0j, 0j))
         for point, vtune in enumerate(grid):
-            driven[f"t{index}v{point}"] = Response(1e-3 * (1 - vtune), 700e-15 - 100e-15 * vtune, (0j, 0j))
+            driven[f"t{index}v{point}"] = Response(1e-3 * (1 - vtune), 700e-15 - 100e-15 * vtune,
+                                                   (-1e-3 * (1 - vtune) * swing ** 3 + 0j, 0j))
     return model.Parameters(driven, small, found, grid)
 
 
 def test_the_level_terms_reach_every_trim_at_both_taps():
     found = synthetic()
     low, high = found.levels.tap_vtunes()
-    reached = [tap - shift for tap in (low, high) for shift in found.levels.shifts]
-    assert min(found.level_vtunes) == pytest.approx(min(reached))
-    assert max(found.level_vtunes) == pytest.approx(max(reached))
+    reached = sorted(tap - shift for tap in (low, high) for shift in found.levels.shifts)
+    assert found.level_vtunes == pytest.approx(reached)
     assert low in found.level_vtunes and high in found.level_vtunes
+
+
+def test_level_grid_drops_a_point_that_two_trims_share():
+    shifts = tuple(0.02 * (trim - 8) for trim in range(16))  # trims 12 apart take one tap onto the other
+    grid = model.level_grid(model.Levels(1.2, (0.3, 0.5), shifts))
+    assert len(grid) == 28 and all(np.diff(grid) > 1e-9)
 
 
 def test_refined_table_adds_midpoints_that_a_cubic_meets():
@@ -175,13 +181,21 @@ def test_tuning_table_holds_the_run_points_and_their_midpoints():
     assert found.vtunes[::2] == pytest.approx(runs)
 
 
-def test_harmonic_term_runs_on_straight_beyond_the_taps():
+def test_harmonic_term_meets_its_tap_values_and_goes_with_the_third_current():
     found = synthetic()
-    found.set_harmonic(np.zeros((2, 2)), np.array([[10e-15, 12e-15], [4e-15, 5e-15]]))
+    found.set_harmonic(np.array([[-1e-4, -2e-4], [-3e-4, -4e-4]]), np.array([[10e-15, 12e-15], [4e-15, 5e-15]]))
     low, high = found.tap_vtunes
     assert found.harmonic_at(0, low) == pytest.approx(10e-15)
-    assert found.harmonic_at(0, low - 0.05) == pytest.approx(10e-15 - 0.05 * 2e-15 / (high - low))
-    assert found.harmonic_at(15, high + 0.05) == pytest.approx(5e-15 + 0.05 * 1e-15 / (high - low))
+    assert found.harmonic_at(15, high) == pytest.approx(5e-15)
+    assert found.harmonic_g_at(15, low) == pytest.approx(-3e-4)
+    outer = found.level_vtunes[0]
+    assert found.harmonic_at(0, outer) == pytest.approx(10e-15 * found.third_current(0, outer) / found.third_current(0, low))
+    assert abs(found.harmonic_at(0, outer) - 10e-15) > 0.1e-15
+    middle = (low + high) / 2
+    inside = min(found.level_vtunes, key=lambda vtune: abs(vtune - middle))
+    weight = (inside - low) / (high - low)
+    assert found.harmonic_at(0, inside) == pytest.approx(found.third_current(0, inside) * (
+        (1 - weight) * 10e-15 / found.third_current(0, low) + weight * 12e-15 / found.third_current(0, high)))
     assert found.harmonic_at(15, 2.0) == found.harmonic_at(15, found.level_vtunes[-1])
 
 
@@ -199,13 +213,14 @@ def test_written_records_carry_both_clamp_levels_and_every_trim(tmp_path):
     for line in (tmp_path / "model.txt").read_text().splitlines():
         name, *values = line.split()
         records.setdefault(name, []).append(values)
-    assert records["level_grid_v"][0][0] == "4"
-    assert [float(value) for value in records["level_grid_v"][0][1:]] == pytest.approx([0.36 - 7 * STEP_V, 0.36, 0.6, 0.6 + 8 * STEP_V])
+    assert records["level_grid_v"][0][0] == "32"
+    grid = [float(value) for value in records["level_grid_v"][0][1:]]
+    assert grid == pytest.approx(sorted(tap - STEP_V * (trim - 8) for tap in (0.36, 0.6) for trim in range(16)))
     assert [float(value) for value in records["tap_ratio"][0]] == [0.3, 0.5]
     assert [int(row[0]) for row in records["trim_shift_v"]] == list(range(16))
     assert float(records["trim_shift_v"][15][1]) == pytest.approx(7 * STEP_V)
-    assert all(len(row) == 5 for row in records["swing_v"] + records["harmonic_f"])
-    assert [float(value) for value in records["harmonic_f"][3][2:4]] == [0.0, 1e-15]
+    assert all(len(row) == 33 for row in records["swing_v"] + records["harmonic_f"])
+    assert [float(records["harmonic_f"][3][1 + grid.index(tap)]) for tap in (0.36, 0.6)] == pytest.approx([0.0, 1e-15])
     points = int(records["vtune_grid_v"][0][0])
     assert [len(row) for row in records["tuning_f"]] == [points + 1] * len(model.SWINGS_V)
 
