@@ -39,7 +39,7 @@ One text record a line, for one corner:
 | unit_f | bit, C on, C off of one unit | AC runs of the bank |
 | swing_grid_v | N, swings | the driven runs' grid |
 | vtune_grid_v | N, vtunes | both clamp taps, every effective vtune that the rows reach, and the midpoints |
-| level_grid_v | N, vtunes | the corner's two clamp taps, and each moved out by the largest trim shift |
+| level_grid_v | N, vtunes | both clamp taps moved by the shift of each trim (32 points) |
 | tap_ratio | low, high | DC run of the clamp at level high and level low |
 | trim_shift_v | trim, volts | DC run of the bias block at each of the 16 trim codes |
 | swing_v | code, swing at each level point | swing law |
@@ -47,10 +47,12 @@ One text record a line, for one corner:
 | pair_f, buffer_f | C at each swing | driven runs |
 | tuning_f | swing index, C at each vtune | driven runs |
 
-Swing and harmonic are interpolated linearly in vtune between the level points and hold their end
-values outside them. The harmonic runs are made at the two taps, and the harmonic term runs on straight
-from them to the two outer points, where the swing law is solved again. The outer points are the taps
-moved by the largest trim shift each way, so every trim's effective taps lie inside the grid.
+The level points are every trim's effective taps, so the model reads swing and harmonic there without
+interpolating. Elsewhere both are interpolated linearly in vtune and hold their end values outside the
+grid. The harmonic runs are made at the two taps only. At every other level point the harmonic term
+(capacitance and conductance) is the tap value scaled by the size of the blocks' current at 3 f under the
+sinusoid there against its size at the tap, blended linearly between the two taps, and the swing law is
+solved again with it (Harmonic term across the trims).
 
 ## Trim and clamp levels
 
@@ -276,6 +278,7 @@ the law against the saved macro runs at the trims shown, from block runs of the 
 | 3 | midpoints and the straight harmonic term, no common mode | +0.58 | +1.68 | +0.56 | -1.83 (trim 10), -1.43 (trim 11) | offline from block runs of row 11 |
 | 4 | as 3, the tuning network and the buffer with the common mode of the pair's own runs (kept) | +0.69 | +0.80 | -0.83 | +0.42 (trim 10), +0.76 (trim 11) | offline |
 | 4 | the same, tuning bench | +1.01 (6, 10) | +0.92 (6, 10) | -0.83 (6, 6) | +1.46 (5, 13) | `signoff sim signoff/puttank.toml tuning --corner CORNER --samples 0 -j 1` |
+| 5 | 32 level points, harmonic term scaled by the blocks' current at 3 f (kept, Harmonic term across the trims), tuning bench after the ladder was re-centred | +0.49 (6, 8) | +0.72 (7, 8) | +0.06 (6, 3) | -0.32 (5, 11) | as 4 |
 
 Attempt 1 brought the model's common mode within 0.7 mV and 5 degrees of the transients' at every
 corner, but read ff_cold 4.9% high. At ff_cold, code 5, trim 8, the pair's run read 1.06 fF more
@@ -291,7 +294,7 @@ more. The error also grows with the trim, by about 0.33% a step above trim 8. At
 +0.69% at trim 9 to +1.01% at trim 10, as the model's tuning network gained 1.41 fF of tap-to-tap difference on
 the 9.3 mV step against 1.17 fF for the coil's need. At ff_cold it read +0.42, +0.76 and +1.46% at trims
 10, 11 and 13: the model's difference grows with the shift about 1.17 times as fast as the transistors'.
-Whether the tuning table or the straight harmonic term carries this was not found. The row trim_error
+The straight harmonic term carried it (Harmonic term across the trims). The row trim_error
 does not show it, since a shift 10% short at trim 15 moves the frequency at vtune 0.6 V by only about
 0.03%.
 
@@ -325,12 +328,95 @@ runs them and stores the parameters under a key of the corner's header and cells
 the model's code and the netlists that the decks include; the corner's other benches wait on the lock
 and load them, and print cpu_s_blocks = 0. A planted fault that changes any of these runs them again.
 
+## Harmonic term across the trims
+
+Before this change the model's tap-to-tap difference D grew with the trim shift about 1.17 times as fast
+as the transistors', so slope_error moved by about 0.33% a trim step. We looked for the excess offline
+at tt (code 6, trims 4, 8 and 12), ss_cold (code 6, trims 1, 4 and 8) and ff_cold (code 5, trims 8, 11
+and 14). Each corner's block decks were run as the benches run them, the macro was run at both clamp
+taps at each trim with the tuning bench's transient, and the law was evaluated in Python from the saved
+block results. These scratch runs are outside the repository and are not kept. What we found (at tt
+unless given):
+
+- The shift is right. An operating point of the macro moved the varactor gates by 37.06 mV from trim 8
+  to trim 4 and to trim 12, against 37.11 mV in the levels deck. The tuning network driven at 1.2 V with
+  vvar at trim 4 or 12 read D within 0.15 and 0.27 fF of the table at the shifted vtune, and driven with
+  the macro's own waveform within 0.05 fF.
+- The swing law is right. Its swing came within 0.06% of the macro's fundamental in all six runs.
+- Driven with each side of the macro's waveform (mean and harmonics 1 to 6), the blocks' D followed
+  the coil's need from trim 4 to trim 12 within 0.2 fF. The pair's D fell by 2.19 fF over those eight
+  steps, against 0.89 fF for the pair under the sinusoid in the model, while the tuning network's rose
+  by 12.04 fF against the table's 11.71 fF. The excess is in the harmonic term, whose D the straight
+  line held fixed at every trim.
+- The model's own harmonic runs at the effective taps of trims 4, 8 and 12 lowered the term's D by
+  0.42 fF from trim 4 to trim 12, and by 0.71 fF from trim 8 to trim 14 at ff_cold, against about
+  1.1 and 1.0 fF that the transistors call for. Runs at more level points would also cost about 95 s of
+  CPU a corner (With the ladder re-centred).
+- The term goes with the tank's third harmonic. The term over the transistors' third harmonic came out
+  the same at both taps within 0.1% at ff_cold and 0.25% at tt (trim 8). Scaled by the transistors'
+  third harmonic at each trim, the law read slope_error flat across the trims within 0.5% at all three
+  corners (last row below).
+
+The kept law scales the term (capacitance and conductance) from its tap values by the size of the
+blocks' current at 3 f under the sinusoid, taken from the driven runs' tables at the level point and the
+code's swing (Parameter file). It needs no run of its own. Its estimate of the third harmonic falls by
+1.50% at the lower tap and 0.58% at the upper one from trim 4 to trim 12 at tt, against 1.69 and 0.75%
+for the transistors, and at ff_cold (trims 8 to 14) by 0.92 and 0.40% against 1.00 and 0.41%. The
+harmonic that this current drives into the tank's admittance at 3 f moves 1.3 to 1.6 times as far as
+the transistors' and over-corrects (attempt 5b). Note that the choice between 5b, 5c and 5 was made
+against the transistors' third harmonic and slope at tt, ss_cold and ff_cold, so the bench figures at
+those corners are not an independent test of it. ss_hot and the crossing are. No parameter was fitted.
+
+Offline slope_error (%) at the trims given, from block runs of the kept decks:
+
+| # | harmonic term along vtune | tt, trims 4, 8, 12 | ss_cold, trims 1, 4, 8 | ff_cold, trims 8, 11, 14 |
+|---|---|---|---|---|
+| 4 | straight on from the taps, four level points (before) | -0.96, +0.49, +1.92 | -2.30, -1.47, -0.45 | -0.33, +0.80, +2.22 |
+| 5a | the same on the 32 level points | -0.53, +0.49, +1.67 | -1.71, -1.12, -0.45 | -0.33, +0.57, +1.71 |
+| 5b | scaled by the harmonic that the blocks' current at 3 f drives into the tank's admittance at 3 f | +0.39, +0.49, -0.33 | -0.08, -0.17, -0.45 | -0.33, -1.51, -2.41 |
+| 5c | as 5b, with the pair's own admittance at 3 f taken from the harmonic runs at the taps | +0.45, +0.49, -0.16 | -0.03, -0.15, -0.45 | -0.33, -1.23, -1.88 |
+| 5 | scaled by the blocks' current at 3 f (kept) | +0.72, +0.49, +0.65 | +0.25, -0.01, -0.45 | -0.33, -0.31, -0.15 |
+| check | scaled by the transistors' third harmonic, not a model | +0.54, +0.49, +0.52 | +0.03, -0.12, -0.45 | -0.33, -0.49, -0.47 |
+
+The 32 level points are every trim's two effective taps, so the model reads the swing law there
+without interpolating between the four points that it had before (attempt 5a).
+
+With the kept law the model's D per trim step came to 1.003, 0.953 and 1.012 times the transistors'
+at tt, ss_cold and ff_cold (trims 4 to 12, 1 to 8 and 8 to 14, offline), against 1.162, 1.108 and 1.207
+before. Figures from `signoff sim signoff/puttank.toml tuning --corner CORNER --samples 0 -j 1`, agreement
+and calibration the same way, on commit 0205791 (trims of the 500 draws in brackets; D is the
+transistors' count difference between the taps in one long window):
+
+| corner | code, trim | slope_error | trim_error | D | kvco_min, kvco_max (MHz/V) | agreement | swing_law | yield | blocks CPU (s) |
+|---|---|---|---|---|---|---|---|---|---|
+| tt | 6, 8 | +0.49% | +0.08% | 412.9 | 72.15, 144.22 | 0.093% | 0.171% | 100% (3 to 11) | 161.5 |
+| ss_hot | 7, 8 | +0.72% | +0.02% | 405.4 | 72.63, 139.98 | 0.110% | 0.237% | 100% (4 to 11) | 158.2 |
+| ss_cold | 6, 3 | +0.06% | +0.03% | 410.9 | 72.10, 140.69 | 0.114% | 0.145% | 100% (0 to 6, 30 at trim 0) | 201.4 |
+| ff_cold | 5, 11 | -0.32% | +0.06% | 406.9 | 71.16, 144.40 | 0.101% | 0.360% | 99.8% (8 to 15, 13 at trim 15) | 165.8 |
+
+tt and ss_hot pick trim 8 as before, and their slope_error did not move, since the law is unchanged at
+trim 8's taps. ff_cold keeps its pick and went from +0.79% to -0.32%, and ss_cold now picks trim 3 and
+went from -1.47% to +0.06%. The block decks are the same as before, so their CPU time only moved with the load of
+the machine. More draws now end at the ends of the ladder (30 at trim 0 at ss_cold, 13 at trim 15 at
+ff_cold, against 2 at trim 15 before), because the model no longer reads D low at the low trims and high
+at the high ones.
+
+At the crossing ff_passives_wcs (`signoff sim tools/crossings.toml tuning --corner ff_passives_wcs
+--samples 0 -j 1`) the pick moved from code 0, trim 6 to code 0, trim 3, and the transistors read
+D = 401.1 counts, kvco_min 71.12 and kvco_max 142.61 MHz/V (154.58 before, crossings note), with slope_error +1.73% and
+trim_error +0.08%. Macro runs there at trims 0, 3, 6 and 9 (code 0) put the model's D per step at 0.997
+times the transistors', against 1.21 for the straight term evaluated from the same block runs. The
+slope_error of +1.4 to +1.9% across those trims is the model's error at the taps at code 0 at this
+crossing, which the trim does not move.
+
 ## Limits of the model
 
 - The tap-to-tap difference that the slope count reads is about 1.2% of the frequency, so 0.8% of it
-  asks for the two taps to agree to about 0.4 fF per side. The kept setting reads it -0.83 to +1.46%
-  off in the tuning bench, and its parts err by more than that on their own (Slope between the clamp
-  taps).
+  asks for the two taps to agree to about 0.4 fF per side. Its parts err by more than that on their own
+  (Slope between the clamp taps).
+- The harmonic term is run at the taps only and carried to the other trims' effective taps in
+  proportion to the blocks' current at 3 f, which the transistors' third harmonic, not the model's own
+  harmonic runs, picked out among three laws (Harmonic term across the trims).
 - The harmonic term is taken at codes 0 and 15 and interpolated between them. At ff_cold, code 5, this
   put it 0.98 fF low at both taps, which the agreement row sees and the slope does not.
 - The tuning network and the buffer take the common mode of the pair's own runs, which leaves out what
