@@ -95,7 +95,7 @@ let lower = tap_low * vdd
 
 * RTL's slope thresholds in counts of one long window, j = 0 first
 let thresholds = vector(15)
-compose thresholds values 483 472 462 452 442 433 424 414 406 397 388 380 372 364 356
+compose thresholds values 512 497 482 468 455 441 429 416 404 392 381 370 359 348 338
 let index = 0
 repeat 15
   let value = thresholds[index]

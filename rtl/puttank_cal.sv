@@ -21,11 +21,11 @@ module puttank_cal (
   localparam logic [COUNT_BITS - 1:0] TARGET = 16'd500;  // 2.5 GHz
   localparam logic [3:0] MIDDLE_TRIM = 4'd8;
 
-  // Slope thresholds in counts of one long window, j = 0 first: round(410 * 1.022 ** (7.5 - j))
+  // Slope thresholds in counts of one long window, j = 0 first: round(410 * 1.03 ** (7.5 - j))
   localparam int STEPS = 15;
   localparam logic [STEPS * COUNT_BITS - 1:0] THRESHOLDS = {
-    16'd483, 16'd472, 16'd462, 16'd452, 16'd442, 16'd433, 16'd424, 16'd414,
-    16'd406, 16'd397, 16'd388, 16'd380, 16'd372, 16'd364, 16'd356
+    16'd512, 16'd497, 16'd482, 16'd468, 16'd455, 16'd441, 16'd429, 16'd416,
+    16'd404, 16'd392, 16'd381, 16'd370, 16'd359, 16'd348, 16'd338
   };
 
   typedef enum logic [2:0] {IDLE, SETTLE, WINDOW, DRAIN, DECIDE, FINISHED} state_t;

@@ -44,31 +44,31 @@ Xbbp vbr clampb vbp vdd sg13_lv_pmos w=4u l=0.13u
 * 25 uA into a forward p+/n-well junction, whose voltage has no process corner and falls with
 * temperature, as the varactor's flat band does. The own mirror keeps vvar off the tail's sizes.
 Xnv pv nref vss vss sg13_lv_nmos w=1u l=1u
-Xpvd pv pv vdd vdd sg13_lv_pmos w=20u l=1u
-Xpv vs15 pv vdd vdd sg13_lv_pmos w=20u l=1u $ wide for headroom: the top tap sits only 0.11 V under vdd at ss_cold
-Xjd vs0 vs0 vs0 vss sg13_lv_pmos w=8u l=1u $ source and drain junctions only, gate in accumulation; 8 um leaves the corners three trim steps from either end
+Xpvd pv pv vdd vdd sg13_lv_pmos w=320u l=2u ng=16
+Xpv vs15 pv vdd vdd sg13_lv_pmos w=320u l=2u ng=16 $ W/L 160 at 2 um for headroom and output resistance: the top tap sits 0.06 V under vdd at ss_cold, which still loses 16% of its current
+Xjd vs0 vs0 vs0 vss sg13_lv_pmos w=8u l=1u $ source and drain junctions only, gate in accumulation; 8 um puts the corners and crossings near trims 2 to 13
 
 * TRIM LADDER
 * The junction current runs through 15 equal rppd steps, so tap k sits k steps above the junction.
 * The step goes with the sheet resistance, and calibration measures the slope that it gives.
-Xrs1 vs1 vs0 vss rppd w=2u l=3u $ about 370 Ohm, 9 mV at 25 uA: 2.2% of the slope count a step
-Xrs2 vs2 vs1 vss rppd w=2u l=3u
-Xrs3 vs3 vs2 vss rppd w=2u l=3u
-Xrs4 vs4 vs3 vss rppd w=2u l=3u
-Xrs5 vs5 vs4 vss rppd w=2u l=3u
-Xrs6 vs6 vs5 vss rppd w=2u l=3u
-Xrs7 vs7 vs6 vss rppd w=2u l=3u
-Xrs8 vs8 vs7 vss rppd w=2u l=3u
-Xrs9 vs9 vs8 vss rppd w=2u l=3u
-Xrs10 vs10 vs9 vss rppd w=2u l=3u
-Xrs11 vs11 vs10 vss rppd w=2u l=3u
-Xrs12 vs12 vs11 vss rppd w=2u l=3u
-Xrs13 vs13 vs12 vss rppd w=2u l=3u
-Xrs14 vs14 vs13 vss rppd w=2u l=3u
-Xrs15 vs15 vs14 vss rppd w=2u l=3u
+Xrs1 vs1 vs0 vss rppd w=2u l=4u $ about 500 Ohm, 12.7 mV at tt: 3% of the slope count a step
+Xrs2 vs2 vs1 vss rppd w=2u l=4u
+Xrs3 vs3 vs2 vss rppd w=2u l=4u
+Xrs4 vs4 vs3 vss rppd w=2u l=4u
+Xrs5 vs5 vs4 vss rppd w=2u l=4u
+Xrs6 vs6 vs5 vss rppd w=2u l=4u
+Xrs7 vs7 vs6 vss rppd w=2u l=4u
+Xrs8 vs8 vs7 vss rppd w=2u l=4u
+Xrs9 vs9 vs8 vss rppd w=2u l=4u
+Xrs10 vs10 vs9 vss rppd w=2u l=4u
+Xrs11 vs11 vs10 vss rppd w=2u l=4u
+Xrs12 vs12 vs11 vss rppd w=2u l=4u
+Xrs13 vs13 vs12 vss rppd w=2u l=4u
+Xrs14 vs14 vs13 vss rppd w=2u l=4u
+Xrs15 vs15 vs14 vss rppd w=2u l=4u
 
 * TRIM SELECT
-* A tree of PMOS pass devices picks tap t3..t0. The taps sit 0.6 to 1 V up, where a PMOS with its
+* A tree of PMOS pass devices picks tap t3..t0. The taps sit 0.7 to 1.08 V up, where a PMOS with its
 * gate at ground conducts and one with its gate at vdd is off, and the tree carries no DC current.
 Xi0n t0b t0 vss vss sg13_lv_nmos w=0.5u l=0.13u
 Xi0p t0b t0 vdd vdd sg13_lv_pmos w=1u l=0.13u
