@@ -44,8 +44,8 @@ Xbbp vbr clampb vbp vdd sg13_lv_pmos w=4u l=0.13u
 * 25 uA into a forward p+/n-well junction, whose voltage has no process corner and falls with
 * temperature, as the varactor's flat band does. The own mirror keeps vvar off the tail's sizes.
 Xnv pv nref vss vss sg13_lv_nmos w=1u l=1u
-Xpvd pv pv vdd vdd sg13_lv_pmos w=320u l=2u ng=16
-Xpv vs15 pv vdd vdd sg13_lv_pmos w=320u l=2u ng=16 $ W/L 160 at 2 um for headroom and output resistance: the top tap sits 0.06 V under vdd at ss_cold, which still loses 16% of its current
+Xpvd pv pv vdd vdd sg13_lv_pmos w=640u l=0.5u ng=32
+Xpv vs15 pv vdd vdd sg13_lv_pmos w=640u l=0.5u ng=32 $ the top tap sits 0.06 V under vdd at ss_cold, so W/L is 1280 for the least Vsd in triode; a 20 um by 1 um pair moved vvar 135 mV/V there at trim 3
 Xjd vs0 vs0 vs0 vss sg13_lv_pmos w=8u l=1u $ source and drain junctions only, gate in accumulation; 8 um puts the corners and crossings near trims 2 to 13
 
 * TRIM LADDER
