@@ -32,18 +32,18 @@ At the new trim the found code is counted again in a short window at the upper t
 
 ## Trim rule
 
-One trim step raises the varactor gate bias by about 9 mV, which multiplies the count difference D between the taps by about 1.022 on the transistors (trim study in the tuning note), so the thresholds form a geometric ladder around the target:
+One trim step raises the varactor gate bias by about 12.7 mV at tt (11.2 to 13.4 mV over the sign-off corners), which multiplies the count difference D between the taps by about 1.03 on the transistors (exp(step / 0.42 V), trim study in the tuning note), so the thresholds form a geometric ladder around the target:
 
     correction = -8 + (number of j in 0..14 with D < THRESHOLD[j])
     THRESHOLD[j] = round(SLOPE_TARGET * STEP_RATIO ^ (7.5 - j))
 
-The RTL holds the 15 thresholds as a literal table (THRESHOLDS). SLOPE_TARGET = 410 counts and STEP_RATIO = 1.022 come from the trim budget of the tuning note, which puts the target inside 392.7 to 427.2 counts, where both Kvco rows hold at every corner.
+The RTL holds the 15 thresholds as a literal table (THRESHOLDS). SLOPE_TARGET = 410 counts and STEP_RATIO = 1.03 come from the trim budget of the tuning note, which puts the target inside 392.7 to 427.2 counts, where both Kvco rows hold at every corner. The ratio was 1.022 with the 9.3 mV step of the earlier ladder, which could not reach the hot crossings with bcs passives (tuning note, attempt 12).
 
 | j | 0 | 1 | 2 | 3 | 4 | 5 | 6 | 7 | 8 | 9 | 10 | 11 | 12 | 13 | 14 |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| THRESHOLD | 483 | 472 | 462 | 452 | 442 | 433 | 424 | 414 | 406 | 397 | 388 | 380 | 372 | 364 | 356 |
+| THRESHOLD | 512 | 497 | 482 | 468 | 455 | 441 | 429 | 416 | 404 | 392 | 381 | 370 | 359 | 348 | 338 |
 
-A D of 410 counts is 32.0 MHz between the taps. D measures the frequency change over 0.2 vdd, and the span and the local slope move opposite ways with vdd, so its ratio to kvco_min moves only +0.4% and -1.5% between 1.08 and 1.32 V at tt. A D below 356 gives +7, and one of 483 or more gives -8. The window count can gain or lose one edge by the phase of div, so each count is the floor or the ceiling of its law value and D can be off by up to two counts.
+A D of 410 counts is 32.0 MHz between the taps. D measures the frequency change over 0.2 vdd, and the span and the local slope move opposite ways with vdd, so its ratio to kvco_min moves only +0.4% and -1.5% between 1.08 and 1.32 V at tt. A D below 338 gives +7, and one of 512 or more gives -8. The window count can gain or lose one edge by the phase of div, so each count is the floor or the ceiling of its law value and D can be off by up to two counts. tests/test_thresholds.py checks the table against the rule in its comment and against the copy in the d_cosim deck.
 
 ## Timing
 
@@ -115,19 +115,19 @@ model_slope_70.txt, model_slope_120.txt, model_slope_140.txt and model_slope_200
 
 ## Results
 
-From `signoff sim signoff/puttank.toml logic --corner tt --samples 0 -j 1` with the study's threshold table (about 100 s of wall time):
+From `signoff sim signoff/puttank.toml logic --samples 0 -j 1` (run at tt) with the 1.03 threshold table (about 105 s of wall time):
 
 | figure | value |
 |---|---|
 | calibrations | 70 |
-| ties_counted (search) | 8 |
-| recheck_ties_below, recheck_ties_above | 8, 0 |
-| undecided_steps | 41 |
+| ties_counted (search) | 9 |
+| recheck_ties_below, recheck_ties_above | 9, 0 |
+| undecided_steps | 45 |
 | calibration_failures | 0 |
-| trims at done, model_nominal.txt | 15 |
+| trims at done, model_nominal.txt | 14 and 15 |
 | trims at done, model_slope_70.txt | 15 |
-| trims at done, model_slope_120.txt | 9 and 11 to 15 |
-| trims at done, model_slope_140.txt | 1, 2 and 4 to 8 |
+| trims at done, model_slope_120.txt | 8 and 10 to 15 |
+| trims at done, model_slope_140.txt | 2, 3 and 5 to 8 |
 | trims at done, model_slope_200.txt | 0 |
 | resets | 67 |
 | reset_failures | 0 |
@@ -136,7 +136,7 @@ From `signoff sim signoff/puttank.toml logic --corner tt --samples 0 -j 1` with 
 | cosim_failures | 0 |
 | failures | 0 |
 
-With tests/faults/neighbour_compare_reversed.patch applied to a copy of the project, the same command read calibration_failures 74, reset_failures 0 and cosim_failures 3 (both slope counts ran at code 6 against the law's 7, and the band ended at 6), failures 77, and the row logic_bench missed. Note that the recheck mends the reversed neighbour compare in most calibrations, so the final band alone would not show it.
+With tests/faults/neighbour_compare_reversed.patch applied to a copy of the project and the earlier 1.022 table, the same command read calibration_failures 74, reset_failures 0 and cosim_failures 3 (both slope counts ran at code 6 against the law's 7, and the band ended at 6), failures 77, and the row logic_bench missed. Note that the recheck mends the reversed neighbour compare in most calibrations, so the final band alone would not show it.
 
 The calibration bench (benches/calibration_tb.sv) took 161.3 s of CPU time for 500 draws of k (3.3% sigma, numpy's default_rng with seed 1, as benches/calibration.py draws them) on model_nominal.txt at vdd 1.2 V, with `vvp -n` of the bench, the model and the RTL while other workers' jobs shared the machine (load average about 2.6). All 500 draws held 2.5 GHz between vtune 0.35 and 0.85 V, and the trims at done ranged from 0 to 11. About 95% of each calibration is the four long windows, and nearly all of the time goes into the div periods (about 135,000 a draw) through the model's divider and the RTL's counter. On 20 draws, three changes took 0.42 s a draw down to 0.32 s: the divider schedules the falling edge of div with the rising one, so its process wakes once a period, the timer has a process of its own, so the sequence logic does not run on every count of the timer, and the bench waits for done in one fork in place of a loop over cycles. Scheduling 16 periods at a time in the divider was slower (0.36 s a draw).
 
