@@ -51,7 +51,7 @@ Xjd vs0 vs0 vs0 vss sg13_lv_pmos w=8u l=1u $ source and drain junctions only, ga
 * TRIM LADDER
 * The junction current runs through 15 equal rppd steps, so tap k sits k steps above the junction.
 * The step goes with the sheet resistance, and calibration measures the slope that it gives.
-Xrs1 vs1 vs0 vss rppd w=2u l=4u $ about 500 Ohm, 12.7 mV at tt: 3% of the slope count a step
+Xrs1 vs1 vs0 vss rppd w=2u l=4u $ about 510 Ohm, 12.7 mV at tt: 3% of the slope count a step
 Xrs2 vs2 vs1 vss rppd w=2u l=4u
 Xrs3 vs3 vs2 vss rppd w=2u l=4u
 Xrs4 vs4 vs3 vss rppd w=2u l=4u
