@@ -41,37 +41,49 @@ The varactor bias falls with temperature, as the flat band does, so at 85 C the 
 
 ## Kvco at the crossings
 
-The tuning bench ran at the four crossings once the trim ladder had been re-centred and the model's
-level terms taken past the taps (tuning note, attempt 10), with `signoff sim tools/crossings.toml tuning
---corner CORNER --samples 0 -j 1` at commit b659349 on the drawn cells. As at the sign-off corners, the
-bench takes the code and trim that the model's calibration picks with k = 1. D is the transistors'
-count difference between the clamp taps in one long window, against the calibration's target of 410.
+The tuning bench runs at the four crossings with `signoff sim tools/crossings.toml tuning --corner
+CORNER --samples 0 -j 1` on the drawn cells. As at the sign-off corners, the bench takes the code and
+trim that the model's calibration picks with k = 1. D is the transistors' count difference between
+the clamp taps in one long window, against the calibration's target of 410. The need is the trim that
+would bring D to 410 on the transistors, from D and the vvar bench's taps (tuning note, attempt 12).
 
-| crossing | code, trim | kvco_min (MHz/V) | kvco_max (MHz/V) | vtune_at_target (V) | D | slope_error (%) | trim_error (%) | code 0 at 0.85 V (GHz) | code 15 at 0.35 V (GHz) |
-|---|---|---|---|---|---|---|---|---|---|
-| ss_cold_high | 4, 4 | 73.86 | 147.25 | 0.727 | 414.7 | -1.14 | +0.13 | 2.6128 | 2.2366 |
-| ff_hot_low | 9, 15 | 68.81 | 135.86 | 0.556 | 392.3 | +1.68 | +0.08 | 2.7211 | 2.3696 |
-| ss_passives_bcs | 13, 15 | 67.78 | 132.68 | 0.647 | 383.1 | +0.50 | -0.07 | 2.8114 | 2.4289 |
-| ff_passives_wcs | 0, 6 | 75.96 | 154.58 | 0.651 | 434.5 | -1.84 | +0.18 | 2.5155 | 2.1755 |
+With the 4 um trim ladder and the 640 um mirror pair (commit 143510b, with the merged model of
+attempt 11):
 
-Only ss_cold_high holds both Kvco rows. What the others show:
-- The two hot crossings with bcs passives run out of trim. Both end at trim 15 with D 383 and 392 counts,
-  two to three steps short of the target. The sign-off corner ss_hot, also at 85 C and 1.08 V but with
-  wcs passives, lands at trim 8. The ladder's step goes with the rppd sheet resistance, so bcs makes it
-  smaller: 8.85 mV at ff_hot_low and 8.12 mV at ss_passives_bcs against 9.69 mV at ss_hot, and trim 15
-  reaches 0.851 and 0.838 V against 0.861 V (`signoff sim tools/crossings.toml vvar --corner CORNER
-  --samples 0 -j 1`). The ladder spans 15 steps, and the corners and
-  crossings together need about 14 (ss_cold at trim 3 up to about 17 at ff_hot_low), so no centring of
-  the present ladder holds all of them with a step to spare.
-- At ff_passives_wcs the model's calibration over-trims. There the model's D rises about 3.3% a trim
-  step at code 0 against about 2.2% on the transistors, so the second slope count's correction
-  overshoots, and the transistors read D = 434.5, which takes kvco_max over 150 MHz/V. The band also
-  sits low there: code 0 reaches only 2.5155 GHz at 0.85 V, so the calibration has no code above it.
-- At ss_passives_bcs the band sits high: code 15 reads 2.4289 GHz at 0.35 V, above the 2.39 GHz that
+| crossing | code, trim | need | kvco_min (MHz/V) | kvco_max (MHz/V) | vtune_at_target (V) | D | slope_error (%) | trim_error (%) | code 0 at 0.85 V (GHz) | code 15 at 0.35 V (GHz) |
+|---|---|---|---|---|---|---|---|---|---|---|
+| ss_cold_high | 4, 4 | 2.5 | 76.10 | 152.84 | 0.742 | 430.5 | -1.72 | +0.11 | 2.6117 | 2.2345 |
+| ff_hot_low | 9, 11 | 12.2 | 69.48 | 137.35 | 0.560 | 396.5 | +2.48 | +0.08 | 2.7208 | 2.3689 |
+| ss_passives_bcs | 12, 12 | 13.2 | 71.35 | 141.06 | 0.480 | 406.8 | +0.82 | -0.05 | 2.8103 | 2.4264 |
+| ff_passives_wcs | 0, 4 | 2.7 | 75.26 | 152.73 | 0.646 | 429.3 | -1.70 | +0.12 | 2.5158 | 2.1762 |
+
+With the 3 um ladder (commit b659349, the model of attempt 10) the same command read:
+
+| crossing | code, trim | kvco_min (MHz/V) | kvco_max (MHz/V) | D | slope_error (%) |
+|---|---|---|---|---|---|
+| ss_cold_high | 4, 4 | 73.86 | 147.25 | 414.7 | -1.14 |
+| ff_hot_low | 9, 15 | 68.81 | 135.86 | 392.3 | +1.68 |
+| ss_passives_bcs | 13, 15 | 67.78 | 132.68 | 383.1 | +0.50 |
+| ff_passives_wcs | 0, 6 | 75.96 | 154.58 | 434.5 | -1.84 |
+
+Every crossing now needs a trim from 2.5 to 13.2 and lands on one from 4 to 12, so none runs out of
+trim. ss_passives_bcs now holds both Kvco rows, and ss_cold_high, which held both before, now misses
+kvco_max. What the others show:
+- The misses that remain come from the model's error on D, which is larger than the ±1% of the trim
+  budget at every crossing but ss_passives_bcs. At ff_hot_low the model reads D 2.5% high and stops
+  one step short of the need. At ss_cold_high and ff_passives_wcs it reads D 1.7% low at the picked
+  trim and picks trim 4 against needs of 2.5 and 2.7. That is more than 1.7% accounts for, so the
+  model's D per trim step there likely differs from the transistors' too (it was not read on this
+  ladder). A step is now 3% of D, against 2.2% before, so one step's error moves a Kvco row by about
+  3%. At ss_cold_high that took kvco_max from 147.25 to 152.84 MHz/V.
+- At ff_passives_wcs the model's D rises faster per trim step than the transistors' at code 0 (3.3%
+  against 2.2% a step with the 3 um ladder), so the second slope count's correction overshoots. The
+  band also sits low there: code 0 reaches only 2.5158 GHz at 0.85 V, so the calibration has no code
+  above it.
+- At ss_passives_bcs the band sits high: code 15 reads 2.4264 GHz at 0.35 V, above the 2.39 GHz that
   coverage_bottom allows at the sign-off corners.
 
 None of these crossings is a sign-off corner, and no row of the specification is judged at them. They
-stay on the pending list (crossings_tuning) with this analysis. Holding Kvco at every crossing needs a
-wider trim range (a larger step or a fifth bit, with the calibration's thresholds and the model's
-trim records to match), and the model's step of D per trim within a few tenths of a percent of the
-transistors' at the band's ends.
+stay on the pending list (crossings_tuning) with this analysis. The trim range now covers them, and
+holding Kvco at every crossing needs the model's D within about ±1% of the transistors' (row
+slope_error) at the crossings as well.

@@ -311,20 +311,26 @@ with the ratios taken where each corner lands. Interpolating the table to the vv
 corner to D* = 410 (tt +15 mV, ss_hot +15 mV, ss_cold -14 mV, ff_cold +70 mV against the untrimmed
 bias), D / kvco_min lies within 5.42 to 5.61 and D / kvco_max within 2.848 to 2.93, so D* must lie in
 392.7 to 427.2 counts, a window of 1.088. Inside it the landing moves by:
-- half a trim step, ±1.1% of D,
+- half a trim step, ±1.5% of D with the 4 um ladder (12.7 mV a step at tt, D 1.03 times a step),
 - one count in each of the two windows, ±2 counts of 410, ±0.5%,
 - the model's error on D, since the tuning bench runs at the trim that the model's calibration picks,
   up to ±1% where the two-level check (row slope_error) holds.
 
-That is ±2.6% against ±4.2%, so the budget closes with about 1.6% left on each row, short of the 2%
-aim of the plan. We took D* = 410 counts (32.0 MHz between the taps) and thresholds 2.2% apart:
+That is ±3.0% against ±4.2%, so the budget closes with about 1.2% left on each row, short of the 2%
+aim of the plan. The 9.3 mV step of the earlier ladder left about 1.6%, but 15 such steps could not
+reach both ss_cold and the hot crossings with bcs passives (attempt 12). We kept D* = 410 counts
+(32.0 MHz between the taps), the middle of the window, since a coarser step takes the same from both
+rows, and set the thresholds 3% apart:
 
-    THRESHOLD[j] = round(410 x 1.022^(7.5 - j)),  j = 0 .. 14
-                 = 483 472 462 452 442 433 424 414 406 397 388 380 372 364 356
+    THRESHOLD[j] = round(410 x 1.03^(7.5 - j)),  j = 0 .. 14
+                 = 512 497 482 468 455 441 429 416 404 392 381 370 359 348 338
 
-and the trim correction is -8 plus the number of thresholds that D lies below. With the middle
-trim 15 to 27 mV above the untrimmed vvar, the corners land near trims 7 (tt), 8 (ss_hot), 4
-(ss_cold) and 13 (ff_cold), inside 0 to 15 with room for the passive crossings.
+and the trim correction is -8 plus the number of thresholds that D lies below. On the transistors D
+grows 1.027 a step at ss_cold, 1.030 at ff_cold, 1.031 at tt and 1.033 at ss_hot (exp(step / 0.42 V)
+with the vvar bench's steps), so a correction of n steps lands within about 0.3% x n of the
+threshold that it aimed at, and the second slope count takes up the rest. The corners land at trims
+6 (tt), 5 (ss_hot), 3 (ss_cold) and 8 (ff_cold) against needs of 5.5, 5.9, 1.8 and 8.3 (attempt
+12), with at least three trims below each corner and seven above it.
 
 A wider budget would need a flatter C-V across the window, which no sizing of one flank gives
 (attempts 1 to 6 above).
@@ -520,6 +526,67 @@ by 3.7% or more. This is the kept state. slope_error holds at three corners and 
 where the model reads the difference low and the transistors land one step over the target, still
 inside the 398 to 422 counts that hold both rows. The crossings were run on attempt 10's model
 (crossings note).
+
+### Attempt 12: a coarser trim step for the crossings
+
+At the crossings (crossings note) the two hot crossings with bcs passives ran out of trim at 15. We
+took the vvar that brings each corner and crossing to D = 410 as its vvar at the picked trim plus
+0.42 V x ln(410 / D), from attempt 11 and the crossing runs, and placed it on each ladder's taps
+(vvar bench). On the 3 um ladder they need trims 2.8 (ss_cold), 7.7 (tt), 8.5 (ss_hot), 11.3
+(ff_cold), 3.5 (ss_cold_high), 17.1 (ff_hot_low), 18.5 (ss_passives_bcs) and 3.8 (ff_passives_wcs),
+15.7 steps end to end. bcs passives need a higher vvar (0.866 V at ss_passives_bcs against 0.798 V at
+ss_hot) and also shrink the rppd step, so no centring of 15 such steps holds them all.
+
+A fifth trim bit at the same step was ruled out. The mirror output sits at the top of the ladder,
+and at ss_cold 31 steps of 8.1 mV above the 0.848 V junction come to 1.10 V, above the 1.08 V supply.
+The ladder's whole span is what the headroom limits, so a fifth bit would only halve the step inside
+the span that 15 larger steps give, at the cost of the macro's ports, the model's records and the
+d_cosim VCO. A larger step meets the same limit: the top tap at ss_cold rises with the step, and the
+mirror pair then runs in triode. So we set the step just large enough for the span and widened the
+pair for the headroom that is left:
+- ladder resistors 2 um by 4 um in place of 2 um by 3 um (12.7 mV at tt in place of 9.3 mV), with
+  the junction kept at 8 um, which puts the needs at trims 1.8 to 13.2,
+- mirror pair 640 um by 0.5 um in place of 20 um by 1 um, so that vvar moves less with vdd at the
+  trims that the corners take, although the top tap sits 59 mV under vdd at ss_cold, against 0.11 V
+  (varactor bias note, Trim ladder),
+- thresholds 3% apart in place of 2.2%, with D* kept at 410 (budget above).
+
+From `signoff sim signoff/puttank.toml tuning --corner CORNER --samples 0 -j 1` at commit 143510b:
+
+| corner | code, trim | kvco_min (MHz/V) | kvco_max (MHz/V) | margins (%) | vtune_at_target (V) | D | slope_error (%) | trim_error (%) | code 0 at 0.85 V (GHz) |
+|---|---|---|---|---|---|---|---|---|---|
+| tt | 6, 6 | 72.67 | 145.53 | 3.8, 3.0 | 0.674 | 416.5 | -0.41 | +0.10 | 2.6567 |
+| ss_hot | 6, 5 | 73.30 | 141.53 | 4.7, 5.6 | 0.454 | 409.2 | -0.39 | +0.01 | 2.7087 |
+| ss_cold | 6, 3 | 73.70 | 145.18 | 5.3, 3.2 | 0.639 | 423.8 | -2.19 | +0.03 | 2.6815 |
+| ff_cold | 5, 8 | 71.05 | 144.19 | 1.5, 3.9 | 0.643 | 406.6 | -0.10 | +0.08 | 2.6166 |
+
+Before (attempt 11), the same corners read codes and trims 6, 8 (tt), 7, 8 (ss_hot), 6, 4 (ss_cold)
+and 5, 11 (ff_cold), kvco_min 72.15, 72.63, 73.21 and 71.16 MHz/V and kvco_max 144.22, 139.98, 143.84
+and 144.40 MHz/V. A first run with a 320 um by 2 um pair (commit e7f63ae) read 72.59 to 145.31 (6, 6)
+at tt, 73.24 to 141.69 (7, 6) at ss_hot and 73.53 to 144.74 (6, 3) at ss_cold, with slope_error
+-2.03% at ss_cold, before we changed the pair for ss_cold's supply dependence. ff_cold was not run on
+that pair.
+
+Both Kvco rows hold at the four corners at the trims 3 to 8 that the model's calibration picks,
+kvco_min by 1.5% at ff_cold (1.7% before) and kvco_max by 3.0% or more. coverage_top keeps
+2.6166 GHz at ff_cold (2.617 before). slope_error holds at three corners and misses at ss_cold
+(-2.19%, -1.47% before), where the model reads D low and the transistors land about one step over
+their need of 1.8, at D = 423.8, still inside the 392.7 to 427.2 counts of the budget. At the
+crossings every need lies within trims 2.5 to 13.2 and every pick within 4 to 12 (crossings note).
+This is the kept state.
+
+The rows that read trim 15 or the middle trim, from `signoff sim signoff/puttank.toml BENCH --corner
+CORNER --samples 0 -j 1` on the same commit:
+
+| bench, corner | row | now | before |
+|---|---|---|---|
+| startup, ss_hot | startup (trims 0, 8 and 15) | 2.276 | 2.323 |
+| amplitude, ss_hot | amplitude (trims 8 and 15) | 0.852 V | 0.858 V |
+| amplitude, ff_cold | coverage_bottom_hot_low (trim 8) | 2.3734 GHz | 2.377 GHz |
+| settle, ss_hot | settle_vvar, settle_gate (trim 0 to 15) | 0.0038 mV, 0.004 mV | 0.002 mV, 0.002 mV |
+
+The before column is from the CI run of d782bc2 (puttank, Results). The pushing and phase-noise benches
+were not run on this ladder.
 
 ## False resonance on the extracted view
 

@@ -64,34 +64,62 @@ of those sections.
 ## Trim ladder
 
 The calibration trims vvar in 16 steps. The junction current runs through a ladder of 15 equal rppd
-resistors (2 um by 3 um, about 370 Ohm) above the junction, and a tree of PMOS pass devices picks tap
-t3..t0 as vvar. The taps sit 0.6 to 1 V up, where a PMOS with its gate at ground conducts and one with
-its gate at vdd is off, and the tree carries no DC current, so its on-resistance sets no error. The
-mirror pair is 20 um by 1 um. The filter and its clamp bypass follow the tree as before, so a new trim
-settles within the calibration's 2 us wait (settle bench, with the trim stepped from 0 to 15 as en
-rises).
+resistors (2 um by 4 um, about 510 Ohm) above the junction, and a tree of PMOS pass devices picks tap
+t3..t0 as vvar. The taps sit 0.7 to 1.08 V up, where a PMOS with its gate at ground conducts and one
+with its gate at vdd is off, and the tree carries no DC current, so its on-resistance sets no error.
+The mirror pair is 640 um by 0.5 um in 32 fingers. The filter and its clamp bypass follow the tree as
+before, so a new trim settles within the calibration's 2 us wait (settle bench, with the trim stepped
+from 0 to 15 as en rises).
 
-The junction sets where the ladder sits. At 24 um it put tap 8 15 to 27 mV above the untrimmed vvar,
-and the transistors' own slope counts then took ff_cold to the top trim (tuning note, attempt 9). At
-8 um every tap rises by 21 to 33 mV, about three steps, so the corners land three or more steps from
-either end. The mirror output sits at the top of the ladder at every trim, so at ss_cold (1.08 V) it
-has 0.11 V left, against 0.13 V before.
+The step and the junction set where the corners land. The vvar that brings the count difference D to
+410 counts spans about 16 steps of the earlier 2 um by 3 um ladder (9.3 mV at tt) over the sign-off
+corners and the crossings, from ss_cold near trim 2.8 to ss_passives_bcs near trim 18.5, because bcs
+passives need a higher vvar and shrink the rppd step at the same time (tuning note, attempt 12). With
+4 um steps the same span is about 11.3 steps, and with the junction kept at 8 um the corners and
+crossings need trims 1.8 (ss_cold) to 13.2 (ss_passives_bcs). Before that, the junction went from
+24 to 8 um, which raised every tap by 21 to 33 mV (tuning note, attempt 10).
 
-From `signoff sim tools/blocks.toml vvar --corner CORNER --samples 0 -j 1`, which also steps the trim:
+The mirror output sits at the top of the ladder at every trim. The longer ladder leaves it 59 mV at
+ss_cold (1.08 V), against 0.11 V with 3 um steps, so the pair runs in triode there and the leg carries
+about 15% less than at 1.32 V. From `signoff sim tools/blocks.toml vvar --corner CORNER --samples 0 -j
+1` and the same with tools/crossings.toml, which also step the trim:
 
-| corner | vvar at trim 0 (V) | at trim 8 (V) | at trim 15 (V) | step (mV) | vvar per volt of vdd, trim 0 and 15 (mV/V) |
-|---|---|---|---|---|---|
-| tt | 0.815 | 0.889 | 0.954 | 9.3 | 9.8, 63.0 |
-| ss_hot | 0.716 | 0.793 | 0.861 | 9.7 | 15.4, 87.2 |
-| ss_cold | 0.848 | 0.913 | 0.970 | 8.1 | 41.5, 265.0 |
-| ff_cold | 0.855 | 0.928 | 0.991 | 9.1 | 6.8, 46.3 |
+| corner | vvar at trim 0 (V) | at trim 8 (V) | at trim 15 (V) | step (mV) | top tap under vdd (mV) | vvar per volt of vdd, trim 0 and 15 (mV/V) |
+|---|---|---|---|---|---|---|
+| tt | 0.816 | 0.918 | 1.007 | 12.74 | 193 | 7.5, 63.3 |
+| ss_hot | 0.718 | 0.826 | 0.920 | 13.51 | 160 | 10.9, 81.9 |
+| ss_cold | 0.850 | 0.941 | 1.021 | 11.38 | 59 | 37.8, 322.8 |
+| ff_cold | 0.856 | 0.955 | 1.041 | 12.32 | 279 | 5.7, 50.9 |
+| ss_cold_high | 0.854 | 0.961 | 1.054 | 13.36 | 266 | 6.1, 58.3 |
+| ff_hot_low | 0.720 | 0.819 | 0.905 | 12.28 | 175 | 9.5, 65.4 |
+| ss_passives_bcs | 0.718 | 0.808 | 0.887 | 11.28 | 193 | 9.1, 58.3 |
+| ff_passives_wcs | 0.856 | 0.974 | 1.078 | 14.78 | 242 | 6.1, 63.4 |
+
+With 3 um steps and the 20 um by 1 um pair the same bench read steps of 9.28, 9.69, 8.09 and 9.07 mV
+at tt, ss_hot, ss_cold and ff_cold, with the top tap 246, 219, 110 and 329 mV under vdd.
 
 The ladder turns the supply dependence of the 25 uA leg into vvar, and the figure per volt grows with
-the trim, so the leg's current itself moves with vdd: about 38% per volt at tt and more at ss_cold,
-where the mirror output is close to vdd. With the 24 um junction a 40 um by 2 um mirror pair (the
-same W/L) changed nothing (192.4 against 189.3 mV/V at the top trim at ss_cold), and the cause was not
-traced further. At the trims that the corners take (about 2 at ss_cold) vvar moves under 80 mV per
-volt, a few MHz/V of pushing against the swing's share. It adds to the pushing stretch row.
+the trim. The leg moves about 29% per volt at tt and 167% per volt at ss_cold, where the pair is in
+triode, against 38% and 184% before. In triode the pair's W/L sets the Vsd that it needs, so a 40 um
+by 2 um pair once read the same as 20 um by 1 um, while wider pairs help. With the 20 um by 1 um pair
+the 4 um ladder read 135 mV/V at ss_cold's trim 3 and 87 mV/V at ss_hot's trim 7. We compared pairs
+of 80 to 1280 um at L 0.5 to 2 um in scratch DC runs of the bias block (the vvar bench's trim steps
+at the eight corners, not kept): 640 um by 0.5 um read lowest at ss_cold and longer pairs lower at tt
+and ss_hot, and we took the former, since ss_cold sets the pushing stretch row. A 320 um by 2 um pair,
+the first one tried, read 113.5 mV/V at the trim 3 that the model's calibration picked at ss_cold.
+
+At the trims that the model's calibration picks (tuning note, attempt 12):
+
+| corner | trim before | vvar per volt before (mV/V) | trim now | vvar per volt now (mV/V) |
+|---|---|---|---|---|
+| tt | 8 | 38.2 | 6 | 29.8 |
+| ss_hot | 8 | 53.7 | 5 | 34.6 |
+| ss_cold | 4 | 101.1 | 3 | 94.8 |
+| ff_cold | 11 | 35.8 | 8 | 29.8 |
+
+vvar moves less with vdd at every corner's trim. ss_cold stays the largest, and at the trim 2 that
+its need (1.8) would give without the model's error on D it reads 75.8 mV/V. It adds to the pushing
+stretch row, which was not run on this ladder.
 
 ### Trim settling at ss_hot
 
@@ -102,4 +130,5 @@ wells, passed only about 5 uA into the 5 pF filter capacitor and the gate nodes.
 ladder sat at its final level within 0.1 us, so the ladder was not the limit. At 4 um the same run
 reads 0.006 mV at ss_hot and under 0.001 mV at the other corners (`signoff sim signoff/puttank.toml
 settle --corner CORNER --samples 0 -j 1`). The tree carries no DC current, so its width moves no
-settled level.
+settled level. With the 4 um ladder and the 640 um pair the same run reads 0.0038 mV (vvar) and
+0.004 mV (gate) at ss_hot, on the schematic of the bias block.
