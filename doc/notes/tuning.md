@@ -575,8 +575,8 @@ their need of 1.8, at D = 423.8, still inside the 392.7 to 427.2 counts of the b
 crossings every need lies within trims 2.5 to 13.2 and every pick within 4 to 12 (crossings note).
 This is the kept state.
 
-The rows that read trim 15 or the middle trim, from `signoff sim signoff/puttank.toml BENCH --corner
-CORNER --samples 0 -j 1` on the same commit:
+The rows that read trim 15, the middle trim or the vvar leg's supply dependence, from `signoff sim
+signoff/puttank.toml BENCH --corner CORNER --samples 0 -j 1` on the same commit:
 
 | bench, corner | row | now | before |
 |---|---|---|---|
@@ -584,9 +584,10 @@ CORNER --samples 0 -j 1` on the same commit:
 | amplitude, ss_hot | amplitude (trims 8 and 15) | 0.852 V | 0.858 V |
 | amplitude, ff_cold | coverage_bottom_hot_low (trim 8) | 2.3734 GHz | 2.377 GHz |
 | settle, ss_hot | settle_vvar, settle_gate (trim 0 to 15) | 0.0038 mV, 0.004 mV | 0.002 mV, 0.002 mV |
+| pushing, ss_cold | pushing (stretch, picked trim) | 283.0 MHz/V (trim 3) | 283.6 MHz/V (trim 4) |
+| phase_noise, ff_cold | phase_noise (picked trim) | -107.713 dBc/Hz (trim 8) | -107.71 dBc/Hz (trim 11) |
 
-The before column is from the CI run of d782bc2 (puttank, Results). The pushing and phase-noise benches
-were not run on this ladder.
+The before column is from the CI run of d782bc2 (puttank, Results).
 
 ## False resonance on the extracted view
 

@@ -101,12 +101,13 @@ at tt, ss_hot, ss_cold and ff_cold, with the top tap 246, 219, 110 and 329 mV un
 The ladder turns the supply dependence of the 25 uA leg into vvar, and the figure per volt grows with
 the trim. The leg moves about 29% per volt at tt and 167% per volt at ss_cold, where the pair is in
 triode, against 38% and 184% before. In triode the pair's W/L sets the Vsd that it needs, so a 40 um
-by 2 um pair once read the same as 20 um by 1 um, while wider pairs help. With the 20 um by 1 um pair
-the 4 um ladder read 135 mV/V at ss_cold's trim 3 and 87 mV/V at ss_hot's trim 7. We compared pairs
-of 80 to 1280 um at L 0.5 to 2 um in scratch DC runs of the bias block (the vvar bench's trim steps
-at the eight corners, not kept): 640 um by 0.5 um read lowest at ss_cold and longer pairs lower at tt
-and ss_hot, and we took the former, since ss_cold sets the pushing stretch row. A 320 um by 2 um pair,
-the first one tried, read 113.5 mV/V at the trim 3 that the model's calibration picked at ss_cold.
+by 2 um pair once read the same as 20 um by 1 um, while wider pairs help. We compared pairs of 40 to
+1280 um at L 0.5 to 2 um in scratch DC runs of the bias block (the vvar bench's trim steps at the
+eight corners, not kept). With the 20 um by 1 um pair the 4 um ladder read 135 mV/V at ss_cold's
+trim 3 and 87 mV/V at ss_hot's trim 7. 640 um by 0.5 um read lowest at ss_cold and longer pairs lower
+at tt and ss_hot, and we took the former, since ss_cold sets the pushing stretch row. A 320 um by
+2 um pair, the first one committed, read 113.5 mV/V at the trim 3 that the model's calibration picked
+at ss_cold.
 
 At the trims that the model's calibration picks (tuning note, attempt 12):
 
@@ -118,8 +119,10 @@ At the trims that the model's calibration picks (tuning note, attempt 12):
 | ff_cold | 11 | 35.8 | 8 | 29.8 |
 
 vvar moves less with vdd at every corner's trim. ss_cold stays the largest, and at the trim 2 that
-its need (1.8) would give without the model's error on D it reads 75.8 mV/V. It adds to the pushing
-stretch row, which was not run on this ladder.
+its need (1.8) would give without the model's error on D it reads 75.8 mV/V. The pushing bench reads
+283.0 MHz/V at ss_cold (code 6, trim 3) against 283.6 MHz/V at trim 4 before (`signoff sim
+signoff/puttank.toml pushing --corner ss_cold --samples 0 -j 1`), so vvar's share of the pushing
+stretch row is small there.
 
 ### Trim settling at ss_hot
 
