@@ -586,8 +586,16 @@ signoff/puttank.toml BENCH --corner CORNER --samples 0 -j 1` on the same commit:
 | settle, ss_hot | settle_vvar, settle_gate (trim 0 to 15) | 0.0038 mV, 0.004 mV | 0.002 mV, 0.002 mV |
 | pushing, ss_cold | pushing (stretch, picked trim) | 283.0 MHz/V (trim 3) | 283.6 MHz/V (trim 4) |
 | phase_noise, ff_cold | phase_noise (picked trim) | -107.713 dBc/Hz (trim 8) | -107.71 dBc/Hz (trim 11) |
+| agreement, ff_cold | agreement (middle trim) | 0.094% | 0.090% |
 
 The before column is from the CI run of d782bc2 (puttank, Results).
+
+The model's calibration over 500 draws of k (`signoff sim signoff/puttank.toml calibration --corner
+CORNER --samples 0 -j 1`) holds 2.5 GHz in 100% of the draws at tt, ss_hot and ss_cold and 99.8% at
+ff_cold (one draw missed, as before). The draws end at trims 4 to 8 (tt), 3 to 8 (ss_hot), 0 to 5
+(ss_cold) and 6 to 11 (ff_cold), against 8 to 15 at ff_cold before. At ss_cold 7 draws end at trim 0,
+the bottom of the ladder, so the spread of k reaches the ladder's lower end there. The yield row
+does not judge Kvco on the draws.
 
 ## False resonance on the extracted view
 
