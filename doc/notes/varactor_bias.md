@@ -57,9 +57,9 @@ of those sections.
   divided down by a resistor ratio) reaches -0.76 mV/K at 0.82 V, because a junction plus PTAT
   term at 0.82 V always falls about 1.5 mV/K. That needs an amplifier and a start-up circuit, which
   we did not build.
-- The mirror output has 0.2 V across it at ss_cold, so vvar moves 6 to 29 mV per volt of vdd. At the
-  pushing bench's 50 mV step that is under 1.5 mV of vvar, small against the amplitude effect that
-  dominates pushing. The pushing bench was not run on this version.
+- The mirror output sits at the top of the trim ladder and has only 59 mV across it at ss_cold, so the
+  pair runs in triode there and vvar moves 30 to 95 mV per volt of vdd at the trims that the corners
+  take (Trim ladder, below). This adds to the pushing stretch row.
 
 ## Trim ladder
 
