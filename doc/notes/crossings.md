@@ -83,7 +83,19 @@ kvco_max. What the others show:
 - At ss_passives_bcs the band sits high: code 15 reads 2.4264 GHz at 0.35 V, above the 2.39 GHz that
   coverage_bottom allows at the sign-off corners.
 
-None of these crossings is a sign-off corner, and no row of the specification is judged at them. They
-stay on the pending list (crossings_tuning) with this analysis. The trim range now covers them, and
-holding Kvco at every crossing needs the model's D within about ±1% of the transistors' (row
-slope_error) at the crossings as well.
+With the model's harmonic term taken across the trims (model note, attempt 5), the same command at
+commit b142cca read:
+
+| crossing | code, trim | kvco_min (MHz/V) | kvco_max (MHz/V) | vtune_at_target (V) | D | slope_error (%) | trim_error (%) | code 0 at 0.85 V (GHz) | code 15 at 0.35 V (GHz) |
+|---|---|---|---|---|---|---|---|---|---|
+| ss_cold_high | 4, 2 | 72.06 | 142.71 | 0.717 | 402.1 | +1.11 | +0.07 | 2.6132 | 2.2384 |
+| ff_hot_low | 9, 12 | 71.22 | 141.69 | 0.570 | 408.4 | +1.79 | +0.07 | 2.7202 | 2.3672 |
+| ss_passives_bcs | 12, 12 | 71.33 | 141.06 | 0.479 | 407.0 | +0.55 | -0.05 | 2.8105 | 2.4265 |
+| ff_passives_wcs | 0, 3 | 72.57 | 146.31 | 0.635 | 411.4 | +2.22 | +0.07 | 2.5162 | 2.1785 |
+
+All four crossings now hold both Kvco rows, with kvco_min at least 71.22 MHz/V and kvco_max at most
+146.31 MHz/V. The model's D per trim step follows the transistors', so the picks land within 402 to
+412 counts, although the model's error at the taps reads +0.55 to +2.22% here. The band still sits low
+at ff_passives_wcs (code 0 reaches 2.5162 GHz at 0.85 V) and high at ss_passives_bcs (code 15 reads
+2.4265 GHz at 0.35 V). None of these crossings is a sign-off corner, and no row of the specification is
+judged at them.

@@ -597,6 +597,34 @@ ff_cold (one draw missed, as before). The draws end at trims 4 to 8 (tt), 3 to 8
 the bottom of the ladder, so the spread of k reaches the ladder's lower end there. The yield row
 does not judge Kvco on the draws.
 
+### Attempt 13: the ladder of attempt 12 with the model's harmonic term across the trims
+
+The model then took the harmonic term at every trim's effective taps, scaled with the blocks' current at
+3 f (model note, attempt 5), and the bias filters grew for the phase noise (phase noise note, attempt
+10), which moves no DC level of the tuning. From `signoff sim signoff/puttank.toml tuning --corner
+CORNER --samples 0 -j 1` and `signoff sim tools/crossings.toml tuning --corner CORNER --samples 0 -j 1`
+at commit b142cca, four runs at a time in separate worktrees:
+
+| corner | code, trim | kvco_min (MHz/V) | kvco_max (MHz/V) | margins (%) | vtune_at_target (V) | D | slope_error (%) | trim_error (%) | code 0 at 0.85 V (GHz) | code 15 at 0.35 V (GHz) |
+|---|---|---|---|---|---|---|---|---|---|---|
+| tt | 6, 5 | 70.74 | 140.74 | 1.05, 6.17 | 0.662 | 403.2 | +1.03 | +0.07 | 2.6574 | 2.2954 |
+| ss_hot | 6, 5 | 73.34 | 141.35 | 4.77, 5.77 | 0.454 | 409.4 | +0.90 | +0.01 | 2.7087 | 2.2912 |
+| ss_cold | 6, 2 | 72.05 | 140.74 | 2.93, 6.17 | 0.629 | 411.0 | +0.64 | +0.02 | 2.6821 | 2.2770 |
+| ff_cold | 5, 8 | 70.74 | 143.38 | 1.06, 4.42 | 0.638 | 404.4 | -0.02 | +0.05 | 2.6168 | 2.3032 |
+| ss_cold_high | 4, 2 | 72.06 | 142.71 | 2.94, 4.86 | 0.717 | 402.1 | +1.11 | +0.07 | 2.6132 | 2.2384 |
+| ff_hot_low | 9, 12 | 71.22 | 141.69 | 1.74, 5.54 | 0.570 | 408.4 | +1.79 | +0.07 | 2.7202 | 2.3672 |
+| ss_passives_bcs | 12, 12 | 71.33 | 141.06 | 1.90, 5.96 | 0.479 | 407.0 | +0.55 | -0.05 | 2.8105 | 2.4265 |
+| ff_passives_wcs | 0, 3 | 72.57 | 146.31 | 3.66, 2.46 | 0.635 | 411.4 | +2.22 | +0.07 | 2.5162 | 2.1785 |
+
+Both Kvco rows now hold at the four corners and at the four crossings. The transistors' D lands
+within 402 to 412 counts everywhere, against 396 to 431 in attempt 12 on the same ladder, because the
+model's D per trim step now follows the transistors'. slope_error holds at ss_hot, ss_cold and ff_cold
+and misses at tt by 0.03% (+1.03%, where the model reads D high and the transistors stop at 403.2),
+so kvco_min keeps only 1.05% there and 1.06% at ff_cold. The 2% aim on kvco_min is not met: half a
+3% step, the model's ±1% and a count in each window leave about 1.2% a row (budget above). At the
+crossings slope_error reads +0.55 to +2.22% (the row is judged at the sign-off corners only). The
+model's remaining error is at the taps themselves and does not move with the trim (model note).
+
 ## False resonance on the extracted view
 
 The kvco_ac bench at ff_cold read f0 from a false crossing of Im(Y) at 2.116 GHz for codes 8 and 9
