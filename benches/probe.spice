@@ -36,13 +36,13 @@ Rt3 t3_s t3 1k
 Xbias iref en clamp t0 t1 t2 t3 vtg vbp vvar ibuf vdd vss bias
 
 * PAIR ALONE
-* 1 H holds both sides at one DC level, as the coil does, and is open at f0
+* 1 uH holds both sides at one DC level, as the coil does, and adds only a susceptance at f0
 Xpa tpa tna vtg vbp vdda vss pair
-Lbig tpa tna 1
+Lbig tpa tna 1u
 Vpa sa vss dc 0 ac 0.5
 Vna sna vss dc 0 ac 0.5 180
-Cpa sa tpa 1
-Cna sna tna 1
+Cpa sa tpa 1n
+Cna sna tna 1n
 * half the difference of the two short-circuit currents, for .noise
 Hsp nsp vss Vpa 0.5
 Hsn nsense nsp Vna -0.5
@@ -52,8 +52,8 @@ Xca tca tnca cta coil
 Rca cta vss 1g
 Vpc sc vss dc 0 ac 0.5
 Vnc snc vss dc 0 ac 0.5 180
-Cpc sc tca 1
-Cnc snc tnca 1
+Cpc sc tca 1n
+Cnc snc tnca 1n
 
 * WHOLE TANK WITH PAIR
 Xcore tp tn vtg vbp vtune vvar b0 b1 b2 b3 clamp vdd vddd vss core
@@ -69,6 +69,9 @@ Cop outp vss 50f
 Con outn vss 50f
 Vpb sb vss dc 0 ac 0.5
 Vnb snb vss dc 0 ac 0.5 180
-Cpb sb tp 1
-Cnb snb tn 1
+* Coupling of 1 nF, and not 1 F, in all three probes: with 1 F and 1 H the AC matrix spans about twenty
+* decades, and in mismatch samples the admittance at code 0 jumped from point to point. Each admittance
+* is read from the source currents and the node voltages, so the coupling value does not enter it.
+Cpb sb tp 1n
+Cnb snb tn 1n
 .ends probe

@@ -94,6 +94,22 @@ The coverage row for code 0 misses at tt (2.603 GHz against 2.61 GHz) with the p
 pair adds about 95 fF a side (next section). Code 0 still reaches 2.5 GHz at every corner run, and the
 row comes back once the trim gives that capacitance back.
 
+## Start-up probe in mismatch
+
+The CI run of f9e9947 read startup_mismatch 0.806 at tt, sample 7, at code 0 and trim 0, where every
+other sample read 2.88 or more. The bias was sound in that sample (vvar 0.816 V, the same as the
+others), but the AC admittance of the whole tank jumped from point to point across 1.8 to 3.4 GHz
+instead of following a resonance, so the first zero of its susceptance fell at a random 2.08 GHz
+with 24 mS of loss. The probe coupled its sources through 1 F and held the pair alone with 1 H, so
+the AC matrix spanned about twenty decades. With `.option pivrel=0.1` the same sample read a smooth
+admittance, which points to the sparse solver's pivoting. The fix is in the probe: every coupling
+capacitor is 1 nF and the pair's DC feed 1 uH. Each admittance is read from the source currents and
+the node voltages, and the feed adds only a susceptance to the pair, whose real part alone is used,
+so no figure depends on these values. A first cut with only the whole tank's coupling at 1 nF still
+failed, at sample 1. With all three, `signoff sim signoff/puttank.toml startup --corner tt --samples
+10 -j 4` read 2.947 nominal (2.947 before) and 2.88 to 3.10 over the samples, and ss_hot read 2.275
+(2.276 before).
+
 ## Tank capacitance against the first cut
 
 The pair adds capacitance to the tank, so the trim MIM must give it back to keep 2.5 GHz in the middle of
