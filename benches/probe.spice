@@ -36,13 +36,14 @@ Rt3 t3_s t3 1k
 Xbias iref en clamp t0 t1 t2 t3 vtg vbp vvar ibuf vdd vss bias
 
 * PAIR ALONE
-* 1 uH holds both sides at one DC level, as the coil does, and adds only a susceptance at f0
+* 1 H holds both sides at one DC level, as the coil does, and is open at f0. The pair's probe keeps
+* 1 F, since its short-circuit noise is also read at 10 kHz.
 Xpa tpa tna vtg vbp vdda vss pair
-Lbig tpa tna 1u
+Lbig tpa tna 1
 Vpa sa vss dc 0 ac 0.5
 Vna sna vss dc 0 ac 0.5 180
-Cpa sa tpa 1n
-Cna sna tna 1n
+Cpa sa tpa 1
+Cna sna tna 1
 * half the difference of the two short-circuit currents, for .noise
 Hsp nsp vss Vpa 0.5
 Hsn nsense nsp Vna -0.5
@@ -69,9 +70,9 @@ Cop outp vss 50f
 Con outn vss 50f
 Vpb sb vss dc 0 ac 0.5
 Vnb snb vss dc 0 ac 0.5 180
-* Coupling of 1 nF, and not 1 F, in all three probes: with 1 F and 1 H the AC matrix spans about twenty
-* decades, and in mismatch samples the admittance at code 0 jumped from point to point. Each admittance
-* is read from the source currents and the node voltages, so the coupling value does not enter it.
+* Coupling of 1 nF, and not 1 F, here and at the coil: with 1 F the AC matrix spans about twenty decades,
+* and in mismatch samples the admittance at code 0 jumped from point to point. Each admittance is read
+* from the source currents and the node voltages, so the coupling value does not enter it.
 Cpb sb tp 1n
 Cnb snb tn 1n
 .ends probe

@@ -208,11 +208,11 @@ Rows from the review of the second and third landings (prefix M) and of the plan
        at ff_cold.
      - blocking
      - The calibration counts the divided clock at two clamp taps and trims vvar in 16 steps of
-       about 9 mV, which scales the slope (tuning note, trim study and budget).
+       about 12.7 mV, which scales the slope (tuning note, trim study, budget and attempt 12).
      - kvco_min and kvco_max at four corners at the code and trim that the model's calibration
-       picks, with their margins printed: both hold, kvco_min by 1.7% at ff_cold (tuning note,
-       attempts 7 to 11). At the crossings the hot bcs ones run out of trim and ff_passives_wcs
-       over-trims (crossings note, pending row crossings_tuning).
+       picks, with their margins printed: both hold, kvco_min by 1.05% at tt and 1.06% at ff_cold,
+       short of the 2% aim (tuning note, attempts 7 to 13). The tuning bench at the four crossings
+       holds both rows too (crossings note).
    * - M2
      - The agreement margin was 0.06% at ss_cold, largest at codes 5 to 8, where the harmonic term
        was interpolated across the b3 section's boundary.
@@ -243,7 +243,8 @@ Rows from the review of the second and third landings (prefix M) and of the plan
      - With the section gone every gate resistor of the tuning cell sits on the two gate nodes that
        the estimate reads, and the trim ladder and select tree are part of the bias block in the same
        .noise run, so the varactor gate term holds them.
-     - phase_noise at four corners: -107.71 dBc/Hz at ff_cold, pending (phase noise note).
+     - phase_noise at four corners: -108.18 dBc/Hz at ff_cold after the bias filters grew
+       (phase noise note, attempt 10).
    * - M6
      - CI took 24 to 28 of its 30 minutes, and the model's block runs are made by three benches at
        every corner and again by the coil fault.
@@ -256,8 +257,9 @@ Rows from the review of the second and third landings (prefix M) and of the plan
    * - K1
      - Steps of 6% and a slope read to ±2.7% do not fit the 150/70 budget.
      - blocking
-     - Steps of 2.2% of the count difference, windows of 204.8 us with a 16-bit counter, and a trim
-       range that covers the four corners with room for the crossings.
+     - Steps of 3% of the count difference (2.2% at first, widened for the crossings), windows of
+       204.8 us with a 16-bit counter, and a trim range that covers the four corners and the four
+       crossings, whose needs lie at trims 1.8 to 13.2.
      - kvco rows at four corners; the count difference printed against the transistors.
    * - K2
      - A fixed voltage step about vdd/2 misreads Kvco by 12 to 15% over the supply range.
@@ -279,8 +281,10 @@ Rows from the review of the second and third landings (prefix M) and of the plan
        block runs' drive started at its mean (12 to 17% down to 1.7 to 3.2%), the tank's common
        mode in the harmonic runs, midpoints in the vtune table, and the level terms carried past
        the taps, which took out a kink at the middle trim.
-     - row slope_error (within ±1%) at four corners: +0.49, +0.72 and +0.79% at tt, ss_hot and
-       ff_cold, -1.47% at ss_cold, pending.
+     - row slope_error (within ±1%) at four corners: +0.90, +0.64 and -0.02% at ss_hot, ss_cold
+       and ff_cold, +1.03% at tt, pending. The harmonic term now follows the blocks' current at
+       3 f across the trims, so the model's count difference per trim step is within 5% of the
+       transistors' (model note, attempt 5).
    * - K5
      - Tabulating each trim state would overrun CI.
      - major

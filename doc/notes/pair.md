@@ -102,13 +102,14 @@ others), but the AC admittance of the whole tank jumped from point to point acro
 instead of following a resonance, so the first zero of its susceptance fell at a random 2.08 GHz
 with 24 mS of loss. The probe coupled its sources through 1 F and held the pair alone with 1 H, so
 the AC matrix spanned about twenty decades. With `.option pivrel=0.1` the same sample read a smooth
-admittance, which points to the sparse solver's pivoting. The fix is in the probe: every coupling
-capacitor is 1 nF and the pair's DC feed 1 uH. Each admittance is read from the source currents and
-the node voltages, and the feed adds only a susceptance to the pair, whose real part alone is used,
-so no figure depends on these values. A first cut with only the whole tank's coupling at 1 nF still
-failed, at sample 1. With all three, `signoff sim signoff/puttank.toml startup --corner tt --samples
-10 -j 4` read 2.947 nominal (2.947 before) and 2.88 to 3.10 over the samples, and ss_hot read 2.275
-(2.276 before).
+admittance, which points to the sparse solver's pivoting. The fix is in the probe: the whole tank's
+and the coil's couplings are 1 nF. Each admittance is read from the source currents and the node
+voltages, so no figure depends on the value. A first cut with only the whole tank's coupling at 1 nF
+still failed, at sample 1. A second with the pair's probe at 1 nF and a 1 uH feed as well passed, but
+the phase noise bench reads the pair's short-circuit noise through that probe at 10 kHz too, where
+1 uH shorts the pair and 1 nF is no short, and its device corner read 0 Hz in the CI run of 827f51d.
+The pair's probe went back to 1 F and 1 H. With that, `signoff sim signoff/puttank.toml startup
+--corner tt --samples 10 -j 4` read 2.947 nominal (2.947 before) and 2.88 to 3.10 over the samples.
 
 ## Tank capacitance against the first cut
 
