@@ -252,8 +252,8 @@ Rows from the review of the second and third landings (prefix M) and of the plan
      - The block runs of a corner are made once and shared by its benches, keyed on the corner, the
        cells and the model's code; the calibration's draws run in four processes; the CPU time of
        every run is printed.
-     - the whole of .ci/run on a clean clone: 27 minutes 49 s against 30 (commit d782bc2); the
-       README's budgets table.
+     - the whole of .ci/run on a clean clone: 27 minutes 30 s against 30 (commit c491f3f), and
+       31 minutes 3 s on the same benches in an earlier run (827f51d); the README's budgets table.
    * - K1
      - Steps of 6% and a slope read to ±2.7% do not fit the 150/70 budget.
      - blocking

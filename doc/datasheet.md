@@ -8,7 +8,7 @@ buffer drives the serializer clock, and a divide-by-16 feeds the calibration log
 code at start-up, trims the varactor gate bias from the slope that it counts, and then hands vtune to the
 PLL.
 
-Every figure below comes from the CI run of commit d782bc2 on 2026-12-26 (`.ci/run` on a clean clone with an empty HOME, `SIGNOFF PASS core` and `SIGNOFF OPEN puttank`, with the rows of the pending list open), unless its line names another run. The tables of rows and the plots were made from that run's `build/signoff` by `tools/datasheet.py` (`make datasheet`).
+Every figure below comes from the CI run of commit c491f3f on 2026-12-26 (`.ci/run` on a clean clone with an empty HOME, `SIGNOFF PASS core` and `SIGNOFF OPEN puttank`, with the rows of the pending list open), unless its line names another run. The tables of rows and the plots were made from that run's `build/signoff` by `tools/datasheet.py` (`make datasheet`).
 
 ## Ports
 
@@ -23,7 +23,7 @@ Every figure below comes from the CI run of commit d782bc2 on 2026-12-26 (`.ci/r
 | clamp | input | vddd logic | holds vtune at a tap of the clamp's ladder and bypasses the bias filters and the varactor gate resistors |
 | level | input | vddd logic | clamp tap: vdd/2 when low, 0.3 vdd when high |
 | b0 to b3 | input | vddd logic | band code, b3 the MSB; frequency falls as the code rises |
-| t0 to t3 | input | vddd logic | trim of vvar, t3 the MSB; about 9 mV and 2.2% of the slope count a step, code 8 the middle |
+| t0 to t3 | input | vddd logic | trim of vvar, t3 the MSB; about 12.7 mV and 3% of the slope count a step, code 8 the middle |
 | outp, outn | output | CML | into 50 fF each and the serializer's clock input |
 | div | output | vddd CMOS | output frequency over 16, into 20 fF |
 
@@ -49,7 +49,7 @@ The calibration logic (`rtl/puttank_cal.sv`) sits beside the macro in the digita
   the two is kept. All of this runs at the middle trim, 8.
 - Slope and trim. At the found code, div is counted over 5120 cycles (204.8 us) with vtune at 0.3 vdd
   (level high) and again at 0.5 vdd. The difference D of the two counts sets a trim correction from
-  -8 to +7 against fixed thresholds 2.2% apart around 410 counts. The found code and both neighbours
+  -8 to +7 against fixed thresholds 3% apart around 410 counts. The found code and both neighbours
   are counted again at the new trim and the closest to 500 is kept, and a second slope count at that
   code sets the trim again. A calibration takes about 21,300 to 21,700 cycles (0.86 ms).
 - Hold and release. clamp and hold fall and done rises. en stays high, and vtune belongs to the PLL,
@@ -70,38 +70,38 @@ low, band 0, trim 8).
 | row | limit | worst | margin | where | source |
 |---|---|---|---|---|---|
 | function_typical | 15.99 to 16.01 | 16 | 0.0095 | tt | extracted core |
-| function | at least 0 MHz | 134.5 | 135 | ff_cold | extracted core |
-| startup | at least 2 | 2.323 | 0.323 | ss_hot | extracted core |
-| startup_mismatch | at least 2 | 2.927 | 0.927 | tt sample 9 | extracted core |
-| amplitude | at least 0.6 V | 0.858 | 0.258 | ss_hot | extracted core |
-| amplitude_mismatch | at least 0.6 V | 1.008 | 0.408 | tt sample 6 | extracted core |
-| kvco_min | at least 70 MHz/V | 71.16 | 1.16 | ff_cold | extracted core |
-| kvco_max | at most 150 MHz/V | 144.4 | 5.6 | ff_cold | extracted core |
-| vtune_at_target | 0.3 to 0.9 V | 0.6931 | 0.207 | ss_hot | extracted core |
-| phase_noise | at most -108 dBc/Hz | -107.7 | -0.288 | ff_cold | extracted core |
-| power | at most 8.5 mW | 7.328 | 1.17 | tt | extracted core |
+| function | at least 0 MHz | 133.8 | 134 | ff_cold | extracted core |
+| startup | at least 2 | 2.275 | 0.275 | ss_hot | extracted core |
+| startup_mismatch | at least 2 | 2.882 | 0.882 | tt sample 9 | extracted core |
+| amplitude | at least 0.6 V | 0.8523 | 0.252 | ss_hot | extracted core |
+| amplitude_mismatch | at least 0.6 V | 1.002 | 0.402 | tt sample 6 | extracted core |
+| kvco_min | at least 70 MHz/V | 70.74 | 0.736 | tt | extracted core |
+| kvco_max | at most 150 MHz/V | 143.4 | 6.62 | ff_cold | extracted core |
+| vtune_at_target | 0.3 to 0.9 V | 0.4537 | 0.154 | ss_hot | extracted core |
+| phase_noise | at most -108 dBc/Hz | -108.2 | 0.183 | ff_cold | extracted core |
+| power | at most 8.5 mW | 7.338 | 1.16 | tt | extracted core |
 | calibration_yield | at least 99 % | 99.8 | 0.8 | ff_cold | model |
-| agreement | at most 0.4 % | 0.1318 | 0.268 | ss_cold | model against extracted core |
+| agreement | at most 0.4 % | 0.1115 | 0.289 | ss_cold | model against extracted core |
 | logic_bench | at most 0 | 0 | 0 | tt | RTL in Icarus and d_cosim |
-| logic_slack | at least 0 ns | 0.1033 | 0.103 | tt | routed logic (ORFS) |
+| logic_slack | at least 0 ns | 0.1016 | 0.102 | tt | routed logic (ORFS) |
 | logic_route | at most 0 | 0 | 0 | tt | routed logic (ORFS) |
-| phase_noise_stretch (stretch) | at most -114 dBc/Hz | -107.7 | -6.29 | ff_cold | extracted core |
-| pushing (stretch) | at most 30 MHz/V | 283.6 | -254 | ss_cold | extracted core |
-| coverage_top | at least 2.61e+09 Hz | 2.617e+09 | 6.59e+06 | ff_cold | extracted core |
-| coverage_bottom | at most 2.39e+09 Hz | 2.302e+09 | 8.76e+07 | ff_cold | extracted core |
-| coverage_bottom_hot_low | at most 2.39e+09 Hz | 2.377e+09 | 1.27e+07 | ff_cold temp=85 vdd=1.08 | extracted core |
+| phase_noise_stretch (stretch) | at most -114 dBc/Hz | -108.2 | -5.82 | ff_cold | extracted core |
+| pushing (stretch) | at most 30 MHz/V | 282.4 | -252 | ss_cold | extracted core |
+| coverage_top | at least 2.61e+09 Hz | 2.617e+09 | 6.79e+06 | ff_cold | extracted core |
+| coverage_bottom | at most 2.39e+09 Hz | 2.303e+09 | 8.68e+07 | ff_cold | extracted core |
+| coverage_bottom_hot_low | at most 2.39e+09 Hz | 2.374e+09 | 1.64e+07 | ff_cold temp=85 vdd=1.08 | extracted core |
 | clamp_error | at most 10 mV | 2.188 | 7.81 | ss_cold | extracted core |
-| settle_tail | at most 1 % | 0.0009171 | 0.999 | tt | extracted core |
-| settle_vvar | at most 10 mV | 0.0016 | 10 | ss_hot | extracted core |
-| settle_gate | at most 10 mV | 0.0017 | 10 | ss_hot | extracted core |
-| slope_error | -1 to 1 % | -1.466 | -0.466 | ss_cold | model against extracted core |
-| trim_error | -0.4 to 0.4 % | 0.0934 | 0.307 | tt | model against extracted core |
-| swing_law | at most 5 % | 0.436 | 4.56 | ff_cold | model against extracted core |
-| idle_current | at most 5 uA | 0.5465 | 4.45 | ss_hot | extracted core |
+| settle_tail | at most 1 % | 0.0401 | 0.96 | ss_cold | extracted core |
+| settle_vvar | at most 10 mV | 0.0038 | 10 | ss_hot | extracted core |
+| settle_gate | at most 10 mV | 0.0041 | 10 | ss_hot | extracted core |
+| slope_error | -1 to 1 % | 1.033 | -0.0329 | tt | model against extracted core |
+| trim_error | -0.4 to 0.4 % | 0.0743 | 0.326 | tt | model against extracted core |
+| swing_law | at most 5 % | 0.343 | 4.66 | ff_cold | model against extracted core |
+| idle_current | at most 5 uA | 0.5537 | 4.45 | ss_hot | extracted core |
 | idle_divider | at most 0 | 0 | 0 | tt | extracted core |
 | output_swing | at least 0.3 V | 0.3831 | 0.0831 | ss_hot | extracted core |
 | output_cm_low | at least 0.75 V | 0.8398 | 0.0898 | ss_hot | extracted core |
-| output_cm_high | at most 1.15 V | 1.067 | 0.0834 | ff_cold | extracted core |
+| output_cm_high | at most 1.15 V | 1.067 | 0.0833 | ff_cold | extracted core |
 | output_duty_low | at least 47 % | 49.97 | 2.97 | ss_hot | extracted core |
 | output_duty_high | at most 53 % | 50.06 | 2.94 | ff_cold | extracted core |
 
@@ -120,16 +120,17 @@ picks with k = 1 at each corner, on the whole macro at vtune 0.3 to 0.9 V.
 
 | corner | code | trim | vtune at 2.5 GHz | Kvco over 0.4 to 0.8 V | count difference between the clamp taps |
 |---|---|---|---|---|---|
-| tt | 6 | 8 | 0.671 V | 72.2 to 144.2 MHz/V | 413 |
-| ss_hot | 7 | 8 | 0.693 V | 72.6 to 140.0 MHz/V | 405 |
-| ss_cold | 6 | 4 | 0.636 V | 73.2 to 143.8 MHz/V | 420 |
-| ff_cold | 5 | 11 | 0.643 V | 71.2 to 144.4 MHz/V | 407 |
+| tt | 6 | 5 | 0.662 V | 70.7 to 140.7 MHz/V | 403 |
+| ss_hot | 6 | 5 | 0.454 V | 73.3 to 141.3 MHz/V | 409 |
+| ss_cold | 6 | 2 | 0.629 V | 72.0 to 140.7 MHz/V | 411 |
+| ff_cold | 5 | 8 | 0.638 V | 70.7 to 143.4 MHz/V | 404 |
 
 Kvco falls with vtune at every corner, because the varactors work on the depletion flank of their C-V
 curve. The calibration trims the varactor gate bias so that the count difference between the clamp
-taps lands on 410 counts, where both Kvco rows hold on the transistors (tuning note). At the model's
-pick the transistors' counts land at 405 to 420, and both rows hold at every corner, kvco_min by 1.7%
-at ff_cold and kvco_max by 3.7% there.
+taps lands on 410 counts, where both Kvco rows hold on the transistors (tuning note). A trim step
+moves vvar by about 12.7 mV and the count difference by about 3%. At the model's pick the transistors'
+counts land at 403 to 411, and both rows hold at every corner, kvco_min by 1.05% at tt and 1.06% at
+ff_cold and kvco_max by 4.4% at ff_cold.
 
 ## Phase noise
 
@@ -143,22 +144,23 @@ vvar), its density from .noise weighted by the frequency slope that a transient 
 that source shows. The plot extends the printed 1 MHz terms, the white part at 20 dB a decade and the
 slow part at 30 dB a decade.
 
-At 1 MHz the worst corner is ff_cold, -107.71 dBc/Hz against -108, at code 5 and trim 11. There the
+At 1 MHz the worst corner is ff_cold, -108.18 dBc/Hz against -108, at code 5 and trim 8. There the
 white part reads -115.8 dBc/Hz (loaded Q 4.71, differential peak 1.17 V, F 8.7), and the slow sources
-add -110.2 dBc/Hz from the pair and tail, -114.4 from the PMOS gates and -119.7 from the varactor gates
-with their bias and trim ladder, so the phase noise's 1/f^3 corner sits at 5.5 MHz. The device's own
+add -110.3 dBc/Hz from the pair and tail, -116.8 from the PMOS gates and -119.8 from the varactor gates
+with their bias and trim ladder, so the phase noise's 1/f^3 corner sits at 4.8 MHz. The device's own
 flicker corner, 23 MHz, taken as Leeson's corner would give -101.9 dBc/Hz, which the bench prints as a
-bound. The other corners read -110.3 (tt), -112.1 (ss_hot) and -112.1 dBc/Hz (ss_cold).
+bound. The other corners read -110.67 (tt), -112.13 (ss_hot) and -112.35 dBc/Hz (ss_cold). The tail
+gate filter (40 pF) and the vbp filter (400 kOhm) were grown for this row (phase noise note, attempt 10).
 
 ## Power
 
-Total power at tt is 7.33 mW against 8.5 mW, read from a transient of the whole macro at code 15
+Total power at tt is 7.34 mW against 8.5 mW, read from a transient of the whole macro at code 15
 and vtune 0 V (the higher of the whole bench's two cases). It splits by supply and block as follows.
 
 | part | supply | power at tt |
 |---|---|---|
 | core tail, 3.95 mA (startup bench) | vdd | 4.74 mW |
-| bias, buffer, clamp and the buffer's dummy load | vdd | 1.79 mW |
+| bias, buffer, clamp and the buffer's dummy load | vdd | 1.80 mW |
 | divider and bank drivers | vddd | 0.71 mW |
 | reference current into iref | iref | 0.09 mW |
 
@@ -195,14 +197,14 @@ note describes the law and its parameters.
 
 | corner | largest error against the transistors, 16 codes at vtune 0.6 V | swing law error, codes 0, 7 and 15 | model's difference between the clamp taps against the transistors | calibration yield |
 |---|---|---|---|---|
-| tt | 0.093% | 0.17% | +0.49% | 100% |
-| ss_hot | 0.118% | 0.33% | +0.72% | 100% |
-| ss_cold | 0.132% | 0.19% | -1.47% | 100% |
-| ff_cold | 0.090% | 0.44% | +0.79% | 99.8% |
+| tt | 0.094% | 0.17% | +1.03% | 100% |
+| ss_hot | 0.108% | 0.26% | +0.90% | 100% |
+| ss_cold | 0.112% | 0.14% | +0.64% | 100% |
+| ff_cold | 0.098% | 0.34% | -0.02% | 99.8% |
 
 The transistor runs are the core, coil, bias, buffer and clamp at each code, started from a settled
-bias; the model was not fitted to them. The difference between the taps misses its ±1% at ss_cold
-and stands on the pending list.
+bias; the model was not fitted to them. The difference between the taps misses its ±1% at tt by
+0.03% and stands on the pending list.
 
 ## Risks
 
@@ -213,25 +215,22 @@ and stands on the pending list.
   ff_cold), from `signoff sim signoff/puttank.toml startup --corner ss_hot` and `amplitude` at ss_hot and
   ff_cold on a scratch copy with rfmode=1 removed from the schematics and the view. The RF card is the
   pessimistic one for start-up and swing, and the rows are judged on it.
-- Supply pushing. The stretch row pushing reads 140 (ff_cold) to 284 MHz/V (ss_cold) against 30 MHz/V,
-  and the trim ladder adds to it at high trims. A PLL must hold vdd clean in its loop bandwidth, or
+- Supply pushing. The stretch row pushing reads 134 (ff_cold) to 282 MHz/V (ss_cold) against 30 MHz/V,
+  and the trim ladder adds to it, most at ss_cold, where its mirror has 59 mV of headroom. A PLL must hold vdd clean in its loop bandwidth, or
   carry it in its noise budget.
-- Kvco. Kvco spans 71.2 to 144.4 MHz/V over the window and the four corners at the model's pick, which
-  the loop's gain margin must carry. In silicon the logic counts the real VCO.
-- Trim range. The four corners take trims 4 to 11, but the hot crossings with bcs passives need about
-  two steps more than trim 15 gives (crossings note).
+- Kvco. Kvco spans 70.7 to 143.4 MHz/V over the window and the four corners at the model's pick, which
+  the loop's gain margin must carry. kvco_min keeps only about 1% at tt and ff_cold. In silicon the logic counts the real VCO.
+- Trim range. The four corners take trims 2 to 8, and the four crossings need trims 1.8 to 13.2 of the
+  0 to 15 range (crossings note).
 - Harmonics. The tank voltage carries a third harmonic of about 10%, which lowers the frequency by
   about 8% of C against a sinusoidal reading. The model takes it from block runs; a change of the pair
   or the coil's Q moves it.
 
 ## Not done
 
-- phase_noise misses -108 dBc/Hz at ff_cold by 0.29 dB, and slope_error misses ±1% at ss_cold. Each
-  stays on the pending list with its figure.
-- At the crossings of the specification's ranges that are not sign-off corners, the hot ones with bcs
-  passives run out of trim and kvco_min falls to 67.8 MHz/V, and at ff with 1.32 V, 0 C and wcs
-  passives the model's calibration over-trims code 0 and kvco_max reaches 154.6 MHz/V (crossings
-  note).
+- slope_error misses ±1% at tt (+1.03%) and stays on the pending list with its figure.
+- At the crossings, which are not sign-off corners, the model's difference between the taps reads
+  +0.55 to +2.22% off, although both Kvco rows hold there (crossings note).
 - The stretch rows phase_noise_stretch and pushing are missed.
 - The coil, bias, buffer, divider and clamp are not drawn, so their rows are on their schematics.
 - The specification's two rule scripts of the project's own (LU.b and the wide-line spacing) are not
