@@ -70,9 +70,9 @@ Cop outp vss 50f
 Con outn vss 50f
 Vpb sb vss dc 0 ac 0.5
 Vnb snb vss dc 0 ac 0.5 180
-* Coupling of 1 nF, and not 1 F, here and at the coil: with 1 F the AC matrix spans about twenty decades,
-* and in mismatch samples the admittance at code 0 jumped from point to point. Each admittance is read
-* from the source currents and the node voltages, so the coupling value does not enter it.
+* Coupling of 1 nF here and at the coil: with 1 F in all three probes the AC solution at code 0 jumped
+* from point to point in mismatch samples. Each admittance is read from the source currents and the node
+* voltages, so the coupling value does not enter it.
 Cpb sb tp 1n
 Cnb snb tn 1n
 .ends probe
