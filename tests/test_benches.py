@@ -1,5 +1,6 @@
 import importlib.util
 import os
+import re
 import subprocess
 import sys
 from pathlib import Path
@@ -240,3 +241,16 @@ def test_idle_fails_without_its_waveform(tmp_path):
     code, _, message = run_post("idle_post.py", tmp_path)
     assert code != 0
     assert "no such file" in message
+
+
+def test_threshold_table_follows_the_rule_in_its_comment():
+    rule = re.search(r"round\((\d+) \* ([\d.]+) \*\* \(7\.5 - j\)\)", (ROOT / "rtl/puttank_cal.sv").read_text())
+    assert rule is not None
+    target, ratio = float(rule.group(1)), float(rule.group(2))
+    assert bench("logic").rtl_thresholds() == [round(target * ratio ** (7.5 - j)) for j in range(15)]
+
+
+def test_cosimulation_deck_copies_the_threshold_table():
+    copied = re.search(r"compose thresholds values ([\d ]+)", (ROOT / "benches/logic_cosim.sp").read_text())
+    assert copied is not None
+    assert [int(value) for value in copied.group(1).split()] == bench("logic").rtl_thresholds()

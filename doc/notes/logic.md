@@ -43,7 +43,7 @@ The RTL holds the 15 thresholds as a literal table (THRESHOLDS). SLOPE_TARGET = 
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
 | THRESHOLD | 512 | 497 | 482 | 468 | 455 | 441 | 429 | 416 | 404 | 392 | 381 | 370 | 359 | 348 | 338 |
 
-A D of 410 counts is 32.0 MHz between the taps. D measures the frequency change over 0.2 vdd, and the span and the local slope move opposite ways with vdd, so its ratio to kvco_min moves only +0.4% and -1.5% between 1.08 and 1.32 V at tt. A D below 338 gives +7, and one of 512 or more gives -8. The window count can gain or lose one edge by the phase of div, so each count is the floor or the ceiling of its law value and D can be off by up to two counts. tests/test_thresholds.py checks the table against the rule in its comment and against the copy in the d_cosim deck.
+A D of 410 counts is 32.0 MHz between the taps. D measures the frequency change over 0.2 vdd, and the span and the local slope move opposite ways with vdd, so its ratio to kvco_min moves only +0.4% and -1.5% between 1.08 and 1.32 V at tt. A D below 338 gives +7, and one of 512 or more gives -8. The window count can gain or lose one edge by the phase of div, so each count is the floor or the ceiling of its law value and D can be off by up to two counts. Two tests in tests/test_benches.py check the table, as the logic bench reads it, against the rule in its comment and against the copy in the d_cosim deck.
 
 ## Timing
 
