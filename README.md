@@ -49,8 +49,8 @@ and 5 at trims 5, 5, 2 and 8 at tt, ss_hot, ss_cold and ff_cold.
 | startup_mismatch | at least 2 | 2.882 | tt, 10 samples | extracted core | met |
 | amplitude: differential peak at the buffer input, trims 8 and 15 | at least 0.6 V | 0.852 V | ss_hot | extracted core | met |
 | amplitude_mismatch | at least 0.6 V | 1.002 V | tt, 10 samples | extracted core | met |
-| kvco_min, at the model's code and trim | at least 70 MHz/V | 70.7 MHz/V | tt (73.3 at ss_hot, 72.0 at ss_cold, 70.7 at ff_cold) | extracted core | met |
-| kvco_max | at most 150 MHz/V | 143.4 MHz/V | ff_cold | extracted core | met |
+| kvco_min: least slope of the 0.1 V steps of vtune from 0.4 to 0.8 V, at the model's code and trim | at least 70 MHz/V | 70.7 MHz/V | tt (73.3 at ss_hot, 72.0 at ss_cold, 70.7 at ff_cold) | extracted core | met |
+| kvco_max: greatest slope of the same steps | at most 150 MHz/V | 143.4 MHz/V | ff_cold | extracted core | met |
 | vtune_at_target | 0.3 to 0.9 V | 0.454 to 0.662 V | ss_hot, tt | extracted core | met |
 | phase_noise (estimate) | at most -108 dBc/Hz | -108.18 dBc/Hz | ff_cold (-110.67 at tt, -112.13 at ss_hot, -112.35 at ss_cold) | extracted core | met |
 | power | at most 8.5 mW | 7.34 mW | tt | extracted core | met |
@@ -81,6 +81,10 @@ Rows of the project's own configuration, from the design review:
 | output_swing, each of outp and outn | at least 0.3 V pp | 0.383 V | ss_hot | extracted core | met |
 | output common mode | 0.75 to 1.15 V | 0.840 to 1.067 V | ss_hot, ff_cold | extracted core | met |
 | output duty cycle | 47 to 53% | 49.97 to 50.06% | ss_hot, ff_cold | extracted core | met |
+
+Both Kvco rows read the slope of each 0.1 V step of vtune from 0.4 to 0.8 V. The slope at a single
+point runs further out near both ends of the window, so a loop designed to these figures must allow
+for more at 0.4 V and less at 0.8 V.
 
 The trim holds both Kvco rows at every corner at the model's pick: the transistors' count difference
 between the clamp taps lands at 403 to 411 counts against the target of 410, and kvco_min keeps 1.05%
@@ -164,7 +168,7 @@ column. `doc/core.png` shows the core, and `doc/notes/layout.md` the rail estima
 | vss | ground | 0 V | one substrate tie net |
 | iref | input | 100 uA | reference current; the pin sits 0.25 V above the reference diode's Vgs, 0.88 V at tt and 0.98 V at ss_hot, so the source needs 0.1 V of headroom there |
 | vtune | input | 0 to 1.2 V | from the loop filter, released while clamp is high |
-| en | input | vddd logic | enables bias and divider; with en low only leakage flows and div is static |
+| en | input | vddd logic | enables bias and divider; with en low, vdd and vddd draw only leakage, iref still sinks the reference current, and div is static |
 | clamp | input | vddd logic | holds vtune at a tap of the clamp's ladder and bypasses the bias filters and the varactor gate resistors |
 | level | input | vddd logic | tap of the clamp: vdd/2 when low, 0.3 vdd when high |
 | b0 to b3 | input | vddd logic | band code, b3 is the MSB; frequency falls as the code rises |

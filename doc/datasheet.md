@@ -19,7 +19,7 @@ Every figure below comes from the CI run of commit c491f3f on 2026-12-26 (`.ci/r
 | vss | ground | 0 V | one substrate tie net |
 | iref | input | 100 uA | reference current; the pin sits 0.25 V above the reference diode's Vgs |
 | vtune | input | 0 to 1.2 V | from the loop filter; released by the PLL while hold is high |
-| en | input | vddd logic | enables bias and divider; with en low only leakage flows and div is static |
+| en | input | vddd logic | enables bias and divider; with en low, vdd and vddd draw only leakage, iref still sinks the reference current, and div is static |
 | clamp | input | vddd logic | holds vtune at a tap of the clamp's ladder and bypasses the bias filters and the varactor gate resistors |
 | level | input | vddd logic | clamp tap: vdd/2 when low, 0.3 vdd when high |
 | b0 to b3 | input | vddd logic | band code, b3 the MSB; frequency falls as the code rises |
@@ -107,6 +107,10 @@ low, band 0, trim 8).
 
 Each row holds its worst over the four corners above, or over 10 fixed-seed mismatch samples at tt where the row says so. The margin is the distance to the nearer limit in the row's unit. calibration_yield is the share of 500 fixed-seed draws of k (Gaussian, 3.3% sigma) whose calibrated code holds 2.5 GHz within vtune 0.35 to 0.85 V. The logic rows sit at one corner, since the flow times its own slow and fast corners.
 
+kvco_min and kvco_max are the least and the greatest slope of the four 0.1 V steps of vtune from 0.4 to
+0.8 V. The slope at a single point runs further out near both ends of the window, above the steepest
+step near 0.4 V and below the flattest near 0.8 V.
+
 The source column says what each figure was computed on. "Extracted core" means the drawn pair, tuning
 network and bank through their extracted view, with the bias, buffer, divider, clamp and coil from their
 schematics, since those are not drawn. The phase noise is an estimate (below).
@@ -118,7 +122,7 @@ schematics, since those are not drawn. The phase noise is an estimate (below).
 The curves are the tuning bench's transistor runs at the code and trim that the model's calibration
 picks with k = 1 at each corner, on the whole macro at vtune 0.3 to 0.9 V.
 
-| corner | code | trim | vtune at 2.5 GHz | Kvco over 0.4 to 0.8 V | count difference between the clamp taps |
+| corner | code | trim | vtune at 2.5 GHz | slopes of the 0.1 V steps from 0.4 to 0.8 V | count difference between the clamp taps |
 |---|---|---|---|---|---|
 | tt | 6 | 5 | 0.662 V | 70.7 to 140.7 MHz/V | 403 |
 | ss_hot | 6 | 5 | 0.454 V | 73.3 to 141.3 MHz/V | 409 |
@@ -218,8 +222,9 @@ bias; the model was not fitted to them. The difference between the taps misses i
 - Supply pushing. The stretch row pushing reads 134 (ff_cold) to 282 MHz/V (ss_cold) against 30 MHz/V,
   and the trim ladder adds to it, most at ss_cold, where its mirror has 59 mV of headroom. A PLL must hold vdd clean in its loop bandwidth, or
   carry it in its noise budget.
-- Kvco. Kvco spans 70.7 to 143.4 MHz/V over the window and the four corners at the model's pick, which
-  the loop's gain margin must carry. kvco_min keeps only about 1% at tt and ff_cold. In silicon the logic counts the real VCO.
+- Kvco. The slopes of the 0.1 V steps from 0.4 to 0.8 V span 70.7 to 143.4 MHz/V over the four
+  corners at the model's pick, and the slope at a single point runs further out near both ends of the
+  window. The loop's gain margin must carry both. kvco_min keeps only about 1% at tt and ff_cold. In silicon the logic counts the real VCO.
 - Trim range. The four corners take trims 2 to 8, and the four crossings need trims 1.8 to 13.2 of the
   0 to 15 range (crossings note).
 - Harmonics. The tank voltage carries a third harmonic of about 10%, which lowers the frequency by
