@@ -1,4 +1,4 @@
-.subckt rig vss code=7 vt=0.6 dvdd=0 enable=1 trim=8 level=0
+.subckt rig vss code=7 vt=0.6 dvdd=0 enable=1 trim=8 level=0 clamped=0
 
 * SUPPLIES AND REFERENCE
 Vsup vdd vss {vdd + dvdd}
@@ -11,7 +11,7 @@ Iref vref iref 100u
 * logic inputs through 1 kOhm, as from a standard cell
 Ven en_s vss {vddd * enable}
 Ren en_s en 1k
-Vcl clamp_s vss 0
+Vcl clamp_s vss {vddd * clamped}
 Rcl clamp_s clamp 1k
 Vb0 b0_s vss {vddd * (code % 2)}
 Vb1 b1_s vss {vddd * (floor(code / 2) % 2)}
@@ -33,8 +33,9 @@ Rt2 t2_s t2 1k
 Rt3 t3_s t3 1k
 
 * LOOP FILTER
+* the drive is released while clamp is high, as the PLL holds its charge pump off then
 Vvt vt_s vss {vt}
-Rvt vt_s vtune 10k
+Rvt vt_s vtune {clamped > 0.5 ? 1e12 : 1e4}
 Cvt vtune vss 20p
 
 Xdut vdd vddd vss iref vtune en clamp level b0 b1 b2 b3 t0 t1 t2 t3 outp outn div puttank

@@ -1,6 +1,7 @@
 import os
 import sys
 from concurrent.futures import ThreadPoolExecutor
+from functools import partial
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
@@ -38,6 +39,13 @@ def slope_figures(transistors, modelled):
             "slope_counts": measured / DIVIDE * LONG_WINDOW_S}
 
 
+def count_figures(settled, counted):
+    """The rise between the clamp taps with clamp high, as the logic counts it, against the settled loop state."""
+    figures = slope_figures(settled, counted)
+    return {"count_error_pct": figures["slope_error_pct"],
+            "count_slope_counts": (counted[1] - counted[0]) / DIVIDE * LONG_WINDOW_S}
+
+
 def run_name(code, vtune, trim):
     return f"c{code}_t{trim}_v{round(vtune * 10000)}"
 
@@ -58,11 +66,17 @@ def main():
               "coverage": [(other, vtune, trim) for other, vtune in COVERAGE.values()]}
 
     # one macro a run: a run holding several steps at the pace of all of them
-    runs = {run_name(*point): point for group in points.values() for point in group}
+    # the counted runs are the longest, so they go first
+    levels = (1, 0)  # level high is the lower tap
+    runs = {f"count_c{code}_t{trim}_l{level}": partial(oscillator.counted, f"count_c{code}_t{trim}_l{level}", code,
+                                                        level, trim) for level in levels}
+    runs.update({run_name(*point): partial(oscillator.frequency, run_name(*point), point[0], point[1], trim=point[2])
+                 for group in points.values() for point in group})
     with ThreadPoolExecutor(WORKERS) as pool:
-        found = dict(zip(runs, pool.map(lambda name: oscillator.frequency(name, runs[name][0], runs[name][1],
-                                                                           trim=runs[name][2]), runs)))
+        futures = {name: pool.submit(run) for name, run in runs.items()}
+        found = {name: future.result() for name, future in futures.items()}
     measured = {group: [found[run_name(*point)] for point in members] for group, members in points.items()}
+    counted = [found[f"count_c{code}_t{trim}_l{level}"] for level in levels]
     modelled = {group: model.frequencies(path, [(c, v, 1.0, t) for c, v, t in points[group]], directory)
                 for group in ("taps", "trim")}
 
@@ -83,6 +97,16 @@ def main():
         print(f"frequency_hz_tap_{side} = {value:.9g}")
         print(f"model_frequency_hz_tap_{side} = {law:.9g}")
     for name, value in slope_figures(measured["taps"], modelled["taps"]).items():
+        print(f"{name} = {value:.6g}")
+
+    # SLOPE AS THE LOGIC COUNTS IT
+    for side, (result, offsets) in zip(("low", "high"), counted):
+        print(f"frequency_hz_count_{side} = {result.frequency_hz:.9g}")
+        print(f"drift_hz_count_{side} = {result.drift_hz:.6g}")
+        for gate, offset in zip(("p", "n"), offsets):
+            print(f"gate_offset_mv_count_{side}_{gate} = {offset:.4g}")
+    frequencies = [result.frequency_hz for result, _ in counted]
+    for name, value in count_figures(measured["taps"], frequencies).items():
         print(f"{name} = {value:.6g}")
 
     # TRIM STATE

@@ -19,13 +19,17 @@ FIRST_STEP_S = 8e-12
 FIRST_AVERAGE_S = 3e-9
 STOP_S = 16e-9
 SETTLE_S = 5e-9
+# With clamp high the gates see vvar through the bypass as well. Counted runs read late, where a
+# bypass that pulls the gates off their bias has done so (most of it within 15 ns at tt).
+COUNT_STOP_S = 30e-9
+COUNT_SETTLE_S = 15e-9
 # The sign-off options hold reltol at 1e-4. These runs take 1e-3, which at tt on the extracted cells
 # moved no frequency by more than 0.03%, Kvco by 0.1% and the phase-noise estimate by 0.12 dB, and
 # took 40% less CPU time (transient bench note).
 RELTOL = 1e-3
 
 
-def settled_deck(cases, probes, stop, output, rig="rig", path="xdut.", reltol=RELTOL):
+def settled_deck(cases, probes, stop, output, rig="rig", path="xdut.", reltol=RELTOL, settle=SETTLE_S):
     """Deck body that runs every rig instance of cases from a settled varactor bias.
 
     cases maps a label to the rig's parameters as text (for example "code=0 vt=0.85"), and path leads
@@ -53,7 +57,7 @@ def settled_deck(cases, probes, stop, output, rig="rig", path="xdut.", reltol=RE
             first += [f"meas tran shift_{name} avg {node} from={FIRST_S - FIRST_AVERAGE_S:g} to={FIRST_S:g}",
                       f"let start = 2 * ${name} - shift_{name}",
                       f"alterparam {name} = $&start"]
-            corrected += [f"meas tran end_{name} avg {node} from={SETTLE_S:g} to={stop:g}",
+            corrected += [f"meas tran end_{name} avg {node} from={settle:g} to={stop:g}",
                           f"let error = (end_{name} - ${name}) * 1000",
                           f"echo \"gate_error_mv_{label}_{index} = $&error\""]
     option = f"option reltol={reltol:g}" if reltol else ""  # after each reset, which restores the deck's options
@@ -83,12 +87,13 @@ def rig_settings(code, vtune, dvdd=0, trim=None):
     return settings + (f" trim={trim}" if trim is not None else "")
 
 
-def settled_run(name, cases, probes, stop=STOP_S, directory=None, rig="rig", path="xdut.", includes=INCLUDES):
+def settled_run(name, cases, probes, stop=STOP_S, directory=None, rig="rig", path="xdut.", includes=INCLUDES,
+                settle=SETTLE_S):
     """Run cases from a settled bias; returns the printed figures and the wrdata record of probes."""
     directory = Path(directory or os.environ["SIGNOFF_DIR"])
     output = directory / f"{name}.txt"
     output.unlink(missing_ok=True)
-    figures = run_settled(name, lambda reltol: settled_deck(cases, probes, stop, output.name, rig, path, reltol),
+    figures = run_settled(name, lambda reltol: settled_deck(cases, probes, stop, output.name, rig, path, reltol, settle),
                           directory, includes)
     print(f"cpu_s_{name} = {figures['cpu_s']:.1f}")
     return figures, read_wrdata(output)
@@ -106,6 +111,19 @@ def tank_runs(name, cases, directory=None):
 
 def frequency(name, code, vtune, directory=None, trim=None):
     return tank_runs(name, {"osc": (code, vtune, 0, trim)}, directory)["osc"].frequency_hz
+
+
+def counted(name, code, level, trim, directory=None):
+    """One clamp tap with clamp high and the loop filter's drive released, as the calibration counts it.
+
+    Returns the Measurement and each varactor gate's mean over the measured window less its
+    operating point, in mV.
+    """
+    probes = ["v(xosc.xdut.tp)", "v(xosc.xdut.tn)"]
+    figures, (time, columns) = settled_run(name, {"osc": f"code={code} trim={trim} clamped=1 level={level}"}, probes,
+                                           stop=COUNT_STOP_S, directory=directory, settle=COUNT_SETTLE_S)
+    offsets = ngspice.need(figures, *[f"gate_error_mv_osc_{index}" for index in range(len(GATES))])
+    return measure(time, differential(columns, *probes), settle=COUNT_SETTLE_S, min_cycles=20), offsets
 
 
 def tank_bench(bench, cases, figures):

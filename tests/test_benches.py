@@ -67,6 +67,13 @@ def test_rig_settings_carry_a_supply_step_and_a_trim_only_when_given():
     assert oscillator.rig_settings(7, 0.6, None, 15) == "code=7 vt=0.6 trim=15"
 
 
+def test_counted_run_reads_its_gates_over_the_late_window():
+    deck = oscillator.settled_deck({"osc": "code=3 trim=5 clamped=1 level=1"}, ["v(xosc.xdut.tp)"], 30e-9, "tank.txt",
+                                   settle=15e-9).splitlines()
+    assert "meas tran end_gate_osc_0 avg v(xosc.xdut.xcore.xtuning.gp) from=1.5e-08 to=3e-08" in deck
+    assert "Xosc 0 rig code=3 trim=5 clamped=1 level=1" in deck
+
+
 # CALIBRATION
 
 def calibration(k, code, trim, held):
@@ -105,6 +112,20 @@ def test_tuning_slope_error_and_long_window_counts():
     assert printed["model_slope_mhz"] == pytest.approx(29.6)
     # 30 MHz over 16, for 204.8 us
     assert printed["slope_counts"] == pytest.approx(384)
+
+
+def test_tuning_count_state_against_the_settled_taps():
+    printed = bench("tuning").count_figures((2.48e9, 2.51e9), (2.484e9, 2.511e9))
+    assert printed["count_error_pct"] == pytest.approx(-10)
+    # 27 MHz over 16, for 204.8 us
+    assert printed["count_slope_counts"] == pytest.approx(345.6)
+    printed = bench("tuning").count_figures((2.484e9, 2.511e9), (2.48e9, 2.51e9))
+    assert printed["count_error_pct"] == pytest.approx(100 / 9)
+
+
+def test_tuning_count_state_fails_when_the_settled_taps_do_not_rise():
+    with pytest.raises(TuningError, match="does not rise"):
+        bench("tuning").count_figures((2.51e9, 2.51e9), (2.48e9, 2.51e9))
 
 
 def test_tuning_slope_fails_when_the_transistors_do_not_rise():
