@@ -8,18 +8,19 @@ VARACTOR_W = "8u"
 VARACTOR_L = "1u"
 COUPLING = "28u"           # Cc, square cap_cmim side
 TRIM = "12.5u"             # fixed trim, square cap_cmim side
-GATE_RESISTOR_L = "202u"   # rhigh, 0.5 um wide
+GATE_RESISTOR_L = ("50.5u", "151.5u")  # rhigh, 0.5 um wide: gate side, then the bypassed part
 
 OUTPUT = Path(__file__).resolve().parent.parent / "spice" / "tuning.spice"
 
 
-def branch(suffix, tank, gate, count, coupling, notes):
-    coupling_note, varactor_note, resistor_note = notes
+def branch(suffix, tank, gate, tap, count, coupling, notes):
+    coupling_note, varactor_note, resistor_notes = notes
     lines = [f"XCc{suffix} {gate} {tank} cap_cmim w={coupling} l={coupling}{coupling_note}"]
     for index in range(1, count + 1):
         note = varactor_note if index == 1 else ""
         lines.append(f"XV{suffix}{index} vss {gate} vss vtune sg13_lv_pmos w={VARACTOR_W} l={VARACTOR_L} ng=1 rfmode=1{note}")
-    lines.append(f"XR{suffix} {gate} vvar vss rhigh w=0.5u l={GATE_RESISTOR_L}{resistor_note}")
+    for part, (a, b), length, note in zip("ab", ((gate, tap), (tap, "vvar")), GATE_RESISTOR_L, resistor_notes):
+        lines.append(f"XR{suffix}{part} {a} {b} vss rhigh w=0.5u l={length}{note}")
     return lines
 
 
@@ -29,24 +30,26 @@ def netlist(varactors, coupling, trim):
 
     notes = (" $ about 1.4 Cv at vtune 0.6 V, sets Kvco",
              " $ widest single finger that keeps Q near 9 at every corner",
-             " $ 550 kOhm: corner with Cc + Cv near 140 kHz at tt, below 210 kHz at bcs")
-    mirror_notes = (" $ mirror of the P side", "", "")
+             (" $ 137 kOhm: the gates settle through it in about 0.3 us while clamp is high",
+              " $ 412 kOhm more: 550 kOhm puts the corner with Cc + Cv near 140 kHz at tt, below 210 kHz at bcs"))
+    mirror_notes = (" $ mirror of the P side", "", ("", ""))
     lines += ["* VARACTORS",
               "* One finger per instance, because the RF card's well resistance goes with fingers over",
               "* width. The well carries vtune and source and drain sit on vss, so the channel never",
               "* inverts. Cc has its bottom plate on the tank."]
-    lines += branch("p", "tp", "gp", varactors, coupling, notes) + [""]
-    lines += branch("n", "tn", "gn", varactors, coupling, mirror_notes) + [""]
+    lines += branch("p", "tp", "gp", "bp", varactors, coupling, notes) + [""]
+    lines += branch("n", "tn", "gn", "bn", varactors, coupling, mirror_notes) + [""]
 
     lines += ["* GATE BYPASS",
-              "* While clamp is high each gate resistor is shorted, so the gates settle in tens of ns and",
-              "* calibration counts on the bias that the loop will see. Off, the switches add only junctions.",
+              "* While clamp is high the switches short the outer part of each gate resistor. They sit at",
+              "* its tap, where the swing is under 10 mV. On the gate node they would conduct unequally",
+              "* over its 0.5 V of swing and rectify it, which pulls the gate mean tens of mV below vvar.",
               "Xclinvn clampb clamp vss vss sg13_lv_nmos w=0.5u l=0.13u $ drives the switch gates only",
               "Xclinvp clampb clamp vddd vddd sg13_lv_pmos w=1u l=0.13u"]
-    for gate in ("gp", "gn"):
-        lines += [f"Xbyn{gate} {gate} clamp vvar vss sg13_lv_nmos w=0.5u l=0.13u",
-                  f"Xbyp{gate} {gate} clampb vvar vddd sg13_lv_pmos w=1u l=0.13u"
-                  + (" $ passes vvar, 0.8 to 0.9 V" if gate == "gp" else "")]
+    for tap in ("bp", "bn"):
+        lines += [f"Xbyn{tap} {tap} clamp vvar vss sg13_lv_nmos w=0.5u l=0.13u",
+                  f"Xbyp{tap} {tap} clampb vvar vddd sg13_lv_pmos w=1u l=0.13u"
+                  + (" $ passes vvar, 0.8 to 0.9 V" if tap == "bp" else "")]
     lines += ["",
               "* FIXED TRIM",
               f"XTp tp vss cap_cmim w={trim} l={trim} $ about 236 fF: coverage holds at every corner and at ff, 85 C, 1.08 V",
