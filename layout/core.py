@@ -29,13 +29,13 @@ COUPLING_CAP_TUNING, TRIM_CAP = 28.0, 12.5
 VARACTOR_W, VARACTOR_L = 8.0, 1.0  # one finger
 VARACTORS = 28  # each side
 ROW_FINGERS = 14
-GATE_R_W, GATE_R_L, GATE_R_SEGMENTS = 0.5, 202.0, 4  # rhigh, drawn as four straight segments in series
+GATE_R_W, GATE_R_L, GATE_R_SEGMENTS = 0.5, 202.0, 4  # rhigh in straight segments, tapped after the first
 SMALL_W, SMALL_L = {"nmos": 0.5, "pmos": 1.0}, 0.13
 # left stripe, right stripe and gate of the nmos and the pmos in each column of switches
 SWITCH_COLUMNS = [
-    (-4.4, ("vvar", "gp", "clamp"), ("vvar", "gp", "clampb")),
+    (-4.4, ("vvar", "bp", "clamp"), ("vvar", "bp", "clampb")),
     (-0.9, ("vss", "clampb", "clamp"), ("vddd", "clampb", "clamp")),
-    (2.6, ("vvar", "gn", "clamp"), ("vvar", "gn", "clampb")),
+    (2.6, ("vvar", "bn", "clamp"), ("vvar", "bn", "clampb")),
 ]
 
 # PLACEMENT
@@ -480,14 +480,15 @@ def varactor_row(d, count, x_inner, y, side):
 
 
 def gate_resistor(d, side, x_inner, y):
-    """Segments in series, joined alternately at the top and the bottom; returns both ends."""
+    """Segments in series, joined alternately at the top and the bottom; returns both ends and the tap."""
     centres = [side * (x_inner + 0.25 + 2.0 * k) for k in range(GATE_R_SEGMENTS)]
     for k, x in enumerate(centres):
         d.place("resistor_gate", x - 0.25, y)
         if k + 1 < len(centres):
             y_join = y + GATE_R_L / GATE_R_SEGMENTS + 0.28 if k % 2 == 0 else y - 0.28
             d.box(METAL[1], x - side * 0.23, y_join - 0.13, centres[k + 1] + side * 0.23, y_join + 0.13)
-    return centres[0], centres[-1], y - 0.28
+    tap = ((centres[0] + centres[1]) / 2, y + GATE_R_L / GATE_R_SEGMENTS + 0.28)
+    return centres[0], centres[-1], y - 0.28, tap
 
 
 def switch(d, kind, a, b, left, right, gate, tracks, rails):
@@ -581,24 +582,26 @@ def tuning(devices):
         d.box(METAL[5], side * 5.5, y_strap - 0.5, side * 7.5, y_trim)
         d.via(side * 6.5, y_strap, 2, 5)
 
-        # gate line onto the top plate
+        # gate line from the varactor rows onto the top plate
         y_plate = COUPLING_CAP_TUNING / 2
+        d.box(METAL[2], side * line - 0.2, y_plate, side * line + 0.2, top + VARACTOR_W + 0.42)
         d.via(side * line, y_plate, 2, 6)
         d.box(METAL[6], side * (COUPLING_CAP_TUNING - 1.0), y_plate - 1.0, side * (line + 0.82), y_plate + 1.0)
 
     # GATE RESISTORS
     ends = {}
-    for side in (-1, 1):
-        gate_end, far_end, y = gate_resistor(d, side, outer + 15.0, COUPLING_CAP_TUNING / 2)
+    for side, tap_net in ((-1, "bp"), (1, "bn")):
+        gate_end, far_end, y, tap = gate_resistor(d, side, outer + 15.0, COUPLING_CAP_TUNING / 2)
         d.via(gate_end, y, 1, 3)
         d.box(METAL[3], side * line, y - 0.15, gate_end, y + 0.15)
         ends[("vvar", side)] = (far_end, y)
+        ends[(tap_net, side)] = tap
 
     # SWITCHES
     y_n = y_strap - 17.0
     y_p = y_n + 5.45
     rails = {"vss": [y_n - 5.8], "vddd": [y_p + 6.4]}
-    lower = ["vvar", "gp", "gn"]
+    lower = ["vvar", "bp", "bn"]
     middle = ["clamp", "clampb"]
     tracks = {}
     for k, net in enumerate(lower):
@@ -611,13 +614,9 @@ def tuning(devices):
         switch(d, "pmos", a, y_p, *pmos, tracks, rails)
 
     # LONG LINES
-    # gate lines, resistor ends and the vss return come down the sides and drop a via on each track they cross
-    line_top = top + VARACTOR_W + 0.42
-    verticals = [("gp", -line, line_top), ("gn", line, line_top)]
-    for (net, side), (x, y) in ends.items():
+    # resistor taps and far ends come down the sides and drop a via on each track they cross
+    for (net, _), (x, y) in ends.items():
         d.via(x, y, 1, 2)
-        verticals.append((net, x, y))
-    for net, x, y in verticals:
         for y_track, crossings in tracks[net].items():
             d.via(x, y_track, 2, 3)
             crossings.append(x)

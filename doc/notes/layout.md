@@ -44,17 +44,22 @@ remakes the picture.
   bottom plate of the coupling MIM and the top plate of the trim MIM meet on one Metal5 plate, which
   is the tank port. The trim's bottom plate goes down to a Metal2 vss strap, whose height follows the
   trim size.
-- Each gate node comes down the outer edge on its own Metal2 line, which lands on its MIM's top plate
-  through a stack of vias.
+- Each gate node comes down the outer edge on its own Metal2 line from the varactor rows to its
+  MIM's top plate, which it reaches through a stack of vias. A Metal3 run joins it there to the gate
+  end of its resistor.
 - Each 202 um rhigh gate resistor is four straight 50.5 um segments in series, joined on Metal1
-  at alternate ends. The kit's PCell with bends draws each segment at the full l, so it cannot draw
-  the netlist's length. LVS merges the series segments.
+  at alternate ends. The join after the first segment from the gate end is the tap (bp, bn), which
+  leaves 50.5 um between gate and tap and 151.5 um between tap and vvar. The kit's PCell with bends
+  draws each segment at the full l, so it cannot draw the netlist's length. LVS merges the series
+  segments on each side of the tap.
 - The clamp inverter and the two bypass gates sit in one strip of three columns below the
-  capacitors, the inverter on the axis and the gp and gn bypass gates on either side, NMOS below and
+  capacitors, the inverter on the axis and the bp and bn bypass gates on either side, NMOS below and
   PMOS above in a vddd well. Gates meet on Metal3 tracks between the two rows, and drains and sources
-  on tracks below and above them. The gate lines and the resistor ends come down the outer edges and
+  on tracks below and above them. The tap and the far end of each resistor come down on Metal2 and
   drop a via on each track of their net. Three substrate ties on the vss rail and three well ties on
   the vddd rail keep every switch finger within 20 um of a tie.
+- Only the taps reach the switch strip. The gate nodes carry about 0.5 V of swing, which a switch
+  on them would rectify, so their lines end at the MIMs.
 - Before the removal of the b3 section (tuning note), the cell also held a switched row of four
   varactors per side with its own MIM and gate resistor, and four more switch columns.
 
