@@ -69,7 +69,7 @@ def main():
     # the counted runs are the longest, so they go first
     levels = (1, 0)  # level high is the lower tap
     runs = {f"count_c{code}_t{trim}_l{level}": partial(oscillator.counted, f"count_c{code}_t{trim}_l{level}", code,
-                                                        level, trim) for level in levels}
+                                                        vtune, level, trim) for vtune, level in zip(taps, levels)}
     runs.update({run_name(*point): partial(oscillator.frequency, run_name(*point), point[0], point[1], trim=point[2])
                  for group in points.values() for point in group})
     with ThreadPoolExecutor(WORKERS) as pool:
@@ -100,12 +100,13 @@ def main():
         print(f"{name} = {value:.6g}")
 
     # SLOPE AS THE LOGIC COUNTS IT
-    for side, (result, offsets) in zip(("low", "high"), counted):
+    for side, (result, offsets, pulls) in zip(("low", "high"), counted):
         print(f"frequency_hz_count_{side} = {result.frequency_hz:.9g}")
         print(f"drift_hz_count_{side} = {result.drift_hz:.6g}")
-        for gate, offset in zip(("p", "n"), offsets):
+        for gate, offset, pull in zip(("p", "n"), offsets, pulls):
             print(f"gate_offset_mv_count_{side}_{gate} = {offset:.4g}")
-    frequencies = [result.frequency_hz for result, _ in counted]
+            print(f"gate_pull_mv_count_{side}_{gate} = {pull:.4g}")
+    frequencies = [result.frequency_hz for result, _, _ in counted]
     for name, value in count_figures(measured["taps"], frequencies).items():
         print(f"{name} = {value:.6g}")
 

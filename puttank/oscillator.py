@@ -23,13 +23,17 @@ SETTLE_S = 5e-9
 # bypass that pulls the gates off their bias has done so (most of it within 15 ns at tt).
 COUNT_STOP_S = 30e-9
 COUNT_SETTLE_S = 15e-9
+# the runs that find where the clamp's bypass pulls the gates
+PULL_S = 20e-9
+PULL_AVERAGE_S = 5e-9
 # The sign-off options hold reltol at 1e-4. These runs take 1e-3, which at tt on the extracted cells
 # moved no frequency by more than 0.03%, Kvco by 0.1% and the phase-noise estimate by 0.12 dB, and
 # took 40% less CPU time (transient bench note).
 RELTOL = 1e-3
 
 
-def settled_deck(cases, probes, stop, output, rig="rig", path="xdut.", reltol=RELTOL, settle=SETTLE_S):
+def settled_deck(cases, probes, stop, output, rig="rig", path="xdut.", reltol=RELTOL, settle=SETTLE_S,
+                 clamp_rises=False):
     """Deck body that runs every rig instance of cases from a settled varactor bias.
 
     cases maps a label to the rig's parameters as text (for example "code=0 vt=0.85"), and path leads
@@ -37,16 +41,30 @@ def settled_deck(cases, probes, stop, output, rig="rig", path="xdut.", reltol=RE
     here, so a gate pushed off its bias by the building swing would stay off for the whole run. An
     operating point gives each gate its bias, a short first run shows how far the swing moves it, and
     the measured run starts the gate that far on the other side.
+
+    With clamp_rises the measured run holds clamp high. The operating point and the first run hold it
+    low, so the mirrored start takes only the building swing's shift. Two runs from that start, with
+    clamp high and with clamp low, then show where the clamp's bypass pulls each gate against vvar, and
+    the measured run starts the gate there and vvar at its operating point. A bypass that pulls the
+    gates is then at its pull when the record starts, and vvar does not have to take up their charge
+    through its own slow path.
     """
     instances, initial, parameters = [], [], []
     operating, first, corrected, saved = [], [], [], []
+    pulls = {"high": [], "low": []}  # read after the pull run with clamp high and with clamp low
     for label, settings in cases.items():
         top = f"x{label}.{path}"
-        instances.append(f"X{label} 0 {rig} {settings}")
+        instances.append(f"X{label} 0 {rig} {settings}" + (f" clamped={{clamped_{label}}}" if clamp_rises else ""))
         parameters.append(f"mean_{label}=0.5")
         tank = [f"v({top}tp)", f"v({top}tn)"]
         initial.append(f"{tank[0]}={{mean_{label}+{KICK_V}}} {tank[1]}={{mean_{label}-{KICK_V}}}")
         operating += [f"let mean = ({tank[0]} + {tank[1]}) / 2", f"alterparam mean_{label} = $&mean"]
+        if clamp_rises:
+            vvar = f"v({top}vvar)"
+            parameters += [f"clamped_{label}=0", f"vvar_{label}=0.8"]
+            initial.append(f"{vvar}={{vvar_{label}}}")
+            saved.append(vvar)
+            operating += [f"let bias = {vvar}", f"alterparam vvar_{label} = $&bias"]
         for index, (gate, sign) in enumerate(GATES):
             name, node = f"gate_{label}_{index}", f"v({top}{gate})"
             parameters.append(f"{name}=0.8")
@@ -56,16 +74,30 @@ def settled_deck(cases, probes, stop, output, rig="rig", path="xdut.", reltol=RE
             operating += [f"let bias = {node}", f"set {name} = $&bias", f"alterparam {name} = $&bias"]
             first += [f"meas tran shift_{name} avg {node} from={FIRST_S - FIRST_AVERAGE_S:g} to={FIRST_S:g}",
                       f"let start = 2 * ${name} - shift_{name}",
+                      f"set start_{name} = $&start",
                       f"alterparam {name} = $&start"]
+            if clamp_rises:
+                for side, lines in pulls.items():
+                    lines += [f"let offset = {node} - {vvar}",
+                              f"meas tran {side}_{name} avg offset from={PULL_S - PULL_AVERAGE_S:g} to={PULL_S:g}",
+                              f"set {side}_{name} = $&{side}_{name}"]
+                pulls["low"] += [f"let start = $start_{name} + $high_{name} - $low_{name}", f"alterparam {name} = $&start",
+                                 f"let pull = ($high_{name} - $low_{name}) * 1000",
+                                 f"echo \"gate_pull_mv_{label}_{index} = $&pull\""]
             corrected += [f"meas tran end_{name} avg {node} from={settle:g} to={stop:g}",
                           f"let error = (end_{name} - ${name}) * 1000",
                           f"echo \"gate_error_mv_{label}_{index} = $&error\""]
     option = f"option reltol={reltol:g}" if reltol else ""  # after each reset, which restores the deck's options
     lines = [*instances, f".param {' '.join(parameters)}", f".ic {' '.join(initial)}", ".control",
              "op", *operating, "reset", option,
-             f"save {' '.join(saved)}", f"tran {FIRST_STEP_S:g} {FIRST_S:g} 0 {FIRST_STEP_S:g}", *first, "reset", option,
-             f"save {' '.join(saved + probes)}", f"tran {STEP_S:g} {stop:g} 0 {STEP_S:g}", *corrected,
-             "set wr_singlescale", "set wr_vecnames", f"wrdata {output} {' '.join(probes)}", ".endc"]
+             f"save {' '.join(saved)}", f"tran {FIRST_STEP_S:g} {FIRST_S:g} 0 {FIRST_STEP_S:g}", *first]
+    if clamp_rises:
+        for side, clamped in (("high", 1), ("low", 0)):
+            lines += [*[f"alterparam clamped_{label} = {clamped}" for label in cases], "reset", option,
+                      f"save {' '.join(saved)}", f"tran {FIRST_STEP_S:g} {PULL_S:g} 0 {FIRST_STEP_S:g}", *pulls[side]]
+        lines += [f"alterparam clamped_{label} = 1" for label in cases]
+    lines += ["reset", option, f"save {' '.join(saved + probes)}", f"tran {STEP_S:g} {stop:g} 0 {STEP_S:g}", *corrected,
+              "set wr_singlescale", "set wr_vecnames", f"wrdata {output} {' '.join(probes)}", ".endc"]
     return "\n".join(lines) + "\n"
 
 
@@ -88,12 +120,13 @@ def rig_settings(code, vtune, dvdd=0, trim=None):
 
 
 def settled_run(name, cases, probes, stop=STOP_S, directory=None, rig="rig", path="xdut.", includes=INCLUDES,
-                settle=SETTLE_S):
+                settle=SETTLE_S, clamp_rises=False):
     """Run cases from a settled bias; returns the printed figures and the wrdata record of probes."""
     directory = Path(directory or os.environ["SIGNOFF_DIR"])
     output = directory / f"{name}.txt"
     output.unlink(missing_ok=True)
-    figures = run_settled(name, lambda reltol: settled_deck(cases, probes, stop, output.name, rig, path, reltol, settle),
+    figures = run_settled(name, lambda reltol: settled_deck(cases, probes, stop, output.name, rig, path, reltol, settle,
+                                                               clamp_rises),
                           directory, includes)
     print(f"cpu_s_{name} = {figures['cpu_s']:.1f}")
     return figures, read_wrdata(output)
@@ -113,17 +146,20 @@ def frequency(name, code, vtune, directory=None, trim=None):
     return tank_runs(name, {"osc": (code, vtune, 0, trim)}, directory)["osc"].frequency_hz
 
 
-def counted(name, code, level, trim, directory=None):
-    """One clamp tap with clamp high and the loop filter's drive released, as the calibration counts it.
+def counted(name, code, vtune, level, trim, directory=None):
+    """One clamp tap (vtune, the tap's voltage) with clamp high and the loop filter's drive released, as the
+    calibration counts it, started as settled_deck's clamp_rises describes.
 
-    Returns the Measurement and each varactor gate's mean over the measured window less its
-    operating point, in mV.
+    Returns the Measurement, and for each varactor gate its mean over the measured window less its
+    operating point and the pull of the bypass that its start took, both in mV.
     """
     probes = ["v(xosc.xdut.tp)", "v(xosc.xdut.tn)"]
-    figures, (time, columns) = settled_run(name, {"osc": f"code={code} trim={trim} clamped=1 level={level}"}, probes,
-                                           stop=COUNT_STOP_S, directory=directory, settle=COUNT_SETTLE_S)
+    figures, (time, columns) = settled_run(name, {"osc": f"code={code} vt={vtune} trim={trim} level={level}"}, probes,
+                                           stop=COUNT_STOP_S, directory=directory, settle=COUNT_SETTLE_S,
+                                           clamp_rises=True)
     offsets = ngspice.need(figures, *[f"gate_error_mv_osc_{index}" for index in range(len(GATES))])
-    return measure(time, differential(columns, *probes), settle=COUNT_SETTLE_S, min_cycles=20), offsets
+    pulls = ngspice.need(figures, *[f"gate_pull_mv_osc_{index}" for index in range(len(GATES))])
+    return measure(time, differential(columns, *probes), settle=COUNT_SETTLE_S, min_cycles=20), offsets, pulls
 
 
 def tank_bench(bench, cases, figures):

@@ -67,11 +67,20 @@ def test_rig_settings_carry_a_supply_step_and_a_trim_only_when_given():
     assert oscillator.rig_settings(7, 0.6, None, 15) == "code=7 vt=0.6 trim=15"
 
 
-def test_counted_run_reads_its_gates_over_the_late_window():
-    deck = oscillator.settled_deck({"osc": "code=3 trim=5 clamped=1 level=1"}, ["v(xosc.xdut.tp)"], 30e-9, "tank.txt",
-                                   settle=15e-9).splitlines()
+def test_counted_run_raises_clamp_for_the_measured_run_only():
+    deck = oscillator.settled_deck({"osc": "code=3 vt=0.36 trim=5 level=1"}, ["v(xosc.xdut.tp)"], 30e-9, "tank.txt",
+                                   settle=15e-9, clamp_rises=True).splitlines()
+    assert "Xosc 0 rig code=3 vt=0.36 trim=5 level=1 clamped={clamped_osc}" in deck
+    assert "clamped_osc=0" in next(line for line in deck if line.startswith(".param")).split()
+    # first run and pull runs with clamp low and high, then the measured run with clamp high
+    runs = [index for index, line in enumerate(deck) if line.startswith("tran ")]
+    raised = [index for index, line in enumerate(deck) if line.startswith("alterparam clamped_osc")]
+    assert len(runs) == 4 and len(raised) == 3
+    assert runs[0] < raised[0] < runs[1] < raised[1] < runs[2] < raised[2] < runs[3]
+    assert [deck[index].split()[-1] for index in raised] == ["1", "0", "1"]
+    start = deck.index("let start = $start_gate_osc_0 + $high_gate_osc_0 - $low_gate_osc_0")
+    assert runs[2] < start < runs[3]
     assert "meas tran end_gate_osc_0 avg v(xosc.xdut.xcore.xtuning.gp) from=1.5e-08 to=3e-08" in deck
-    assert "Xosc 0 rig code=3 trim=5 clamped=1 level=1" in deck
 
 
 # CALIBRATION
