@@ -29,7 +29,7 @@ COUPLING_CAP_TUNING, TRIM_CAP = 28.0, 12.5
 VARACTOR_W, VARACTOR_L = 8.0, 1.0  # one finger
 VARACTORS = 28  # each side
 ROW_FINGERS = 14
-GATE_R_W, GATE_R_L, GATE_R_SEGMENTS = 0.5, 202.0, 4  # rhigh in straight segments, tapped after the first
+GATE_R_W, GATE_R_L, GATE_R_SEGMENTS = 0.5, 202.0, 8  # rhigh in straight segments, tapped after the first
 SMALL_W, SMALL_L = {"nmos": 0.5, "pmos": 1.0}, 0.13
 # left stripe, right stripe and gate of the nmos and the pmos in each column of switches
 SWITCH_COLUMNS = [

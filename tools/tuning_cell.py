@@ -8,7 +8,7 @@ VARACTOR_W = "8u"
 VARACTOR_L = "1u"
 COUPLING = "28u"           # Cc, square cap_cmim side
 TRIM = "12.5u"             # fixed trim, square cap_cmim side
-GATE_RESISTOR_L = ("50.5u", "151.5u")  # rhigh, 0.5 um wide: gate side, then the bypassed part
+GATE_RESISTOR_L = ("25.25u", "176.75u")  # rhigh, 0.5 um wide: gate side, then the bypassed part
 
 OUTPUT = Path(__file__).resolve().parent.parent / "spice" / "tuning.spice"
 
@@ -30,8 +30,8 @@ def netlist(varactors, coupling, trim):
 
     notes = (" $ about 1.4 Cv at vtune 0.6 V, sets Kvco",
              " $ widest single finger that keeps Q near 9 at every corner",
-             (" $ 137 kOhm: the gates settle through it in about 0.3 us while clamp is high",
-              " $ 412 kOhm more: 550 kOhm puts the corner with Cc + Cv near 140 kHz at tt, below 210 kHz at bcs"))
+             (" $ 69 kOhm: with clamp high the gates settle within 3 mV in the 2 us wait at ss_cold",
+              " $ 481 kOhm more: 550 kOhm puts the corner with Cc + Cv near 140 kHz at tt, below 210 kHz at bcs"))
     mirror_notes = (" $ mirror of the P side", "", ("", ""))
     lines += ["* VARACTORS",
               "* One finger per instance, because the RF card's well resistance goes with fingers over",
