@@ -291,6 +291,12 @@ Rows from the review of the second and third landings (prefix M) and of the plan
      - A trim state is a shift of the tuning table's vtune axis by the bias block's own step.
      - row trim_error (trim 15 against transistors, within ±0.4%) at four corners: 0.09% at most;
        CI time.
+   * - C1
+     - With clamp high the gate bypass rectified the swing, so D read 10.6% low at tt and trims
+       landed high.
+     - major
+     - Bypass moved to a tap 69 kOhm from the gate.
+     - row count_state at four corners.
 
 Self-biased blocks
 ------------------

@@ -169,7 +169,7 @@ column. `doc/core.png` shows the core, and `doc/notes/layout.md` the rail estima
 | iref | input | 100 uA | reference current; the pin sits 0.25 V above the reference diode's Vgs, 0.88 V at tt and 0.98 V at ss_hot, so the source needs 0.1 V of headroom there |
 | vtune | input | 0 to 1.2 V | from the loop filter, released while clamp is high |
 | en | input | vddd logic | enables bias and divider; with en low, vdd and vddd draw only leakage, iref still sinks the reference current, and div is static |
-| clamp | input | vddd logic | holds vtune at a tap of the clamp's ladder and bypasses the bias filters and the varactor gate resistors |
+| clamp | input | vddd logic | holds vtune at a tap of the clamp's ladder and bypasses the bias filters and all but 69 kOhm of each varactor gate resistor |
 | level | input | vddd logic | tap of the clamp: vdd/2 when low, 0.3 vdd when high |
 | b0 to b3 | input | vddd logic | band code, b3 is the MSB; frequency falls as the code rises |
 | t0 to t3 | input | vddd logic | trim code of vvar, t3 is the MSB; each step raises vvar by about 12.7 mV and the slope by about 3%, and code 8 is the middle |

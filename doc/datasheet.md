@@ -20,7 +20,7 @@ Every figure below comes from the CI run of commit c491f3f on 2026-12-26 (`.ci/r
 | iref | input | 100 uA | reference current; the pin sits 0.25 V above the reference diode's Vgs |
 | vtune | input | 0 to 1.2 V | from the loop filter; released by the PLL while hold is high |
 | en | input | vddd logic | enables bias and divider; with en low, vdd and vddd draw only leakage, iref still sinks the reference current, and div is static |
-| clamp | input | vddd logic | holds vtune at a tap of the clamp's ladder and bypasses the bias filters and the varactor gate resistors |
+| clamp | input | vddd logic | holds vtune at a tap of the clamp's ladder and bypasses the bias filters and all but 69 kOhm of each varactor gate resistor |
 | level | input | vddd logic | clamp tap: vdd/2 when low, 0.3 vdd when high |
 | b0 to b3 | input | vddd logic | band code, b3 the MSB; frequency falls as the code rises |
 | t0 to t3 | input | vddd logic | trim of vvar, t3 the MSB; about 12.7 mV and 3% of the slope count a step, code 8 the middle |
@@ -42,7 +42,8 @@ The calibration logic (`rtl/puttank_cal.sv`) sits beside the macro in the digita
 ## Operation
 
 - Start-up. After start the logic raises en, clamp and hold. The bias, the tail and the varactor
-  gates settle within the 2 us wait, because clamp bypasses their filters, and vtune sits at vdd/2.
+  gates settle within the 2 us wait, because clamp bypasses the bias filters and all but 69 kOhm of
+  each gate resistor, and vtune sits at vdd/2.
 - Calibration. The band is set by successive approximation from the MSB. Each trial counts div over
   80 cycles of clk_ref (3.2 us), where 500 counts is 2.5 GHz and one count is 5 MHz, and a count above
   500 keeps the bit. The neighbour code on the other side of 2.5 GHz is then counted and the closer of
@@ -51,7 +52,9 @@ The calibration logic (`rtl/puttank_cal.sv`) sits beside the macro in the digita
   (level high) and again at 0.5 vdd. The difference D of the two counts sets a trim correction from
   -8 to +7 against fixed thresholds 3% apart around 410 counts. The found code and both neighbours
   are counted again at the new trim and the closest to 500 is kept, and a second slope count at that
-  code sets the trim again. A calibration takes about 21,300 to 21,700 cycles (0.86 ms).
+  code sets the trim again. A calibration takes about 21,300 to 21,700 cycles (0.86 ms). With clamp
+  high the varactor gates sit at the same mean as with clamp low, so the counted D is the slope that
+  the loop runs on (row count_state).
 - Hold and release. clamp and hold fall and done rises. en stays high, and vtune belongs to the PLL,
   whose loop then settles within the window of 0.35 to 0.85 V that the calibration leaves.
 

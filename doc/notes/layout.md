@@ -47,9 +47,9 @@ remakes the picture.
 - Each gate node comes down the outer edge on its own Metal2 line from the varactor rows to its
   MIM's top plate, which it reaches through a stack of vias. A Metal3 run joins it there to the gate
   end of its resistor.
-- Each 202 um rhigh gate resistor is four straight 50.5 um segments in series, joined on Metal1
+- Each 202 um rhigh gate resistor is eight straight 25.25 um segments in series, joined on Metal1
   at alternate ends. The join after the first segment from the gate end is the tap (bp, bn), which
-  leaves 50.5 um between gate and tap and 151.5 um between tap and vvar. The kit's PCell with bends
+  leaves 25.25 um between gate and tap and 176.75 um between tap and vvar. The kit's PCell with bends
   draws each segment at the full l, so it cannot draw the netlist's length. LVS merges the series
   segments on each side of the tap.
 - The clamp inverter and the two bypass gates sit in one strip of three columns below the
@@ -76,26 +76,25 @@ remakes the picture.
 
 ## Results
 
-The rows come from `signoff run signoff/core.toml` after `make views`, on the cell without the b3
-section, with the 12.5 um trim MIM and with the diffusion shared out (Simulated view). It ends
-`SIGNOFF PASS core`. The start-up figures are the least of twelve points, band codes 0 and 15 at
-vtune 0 and 1.2 V at trims 0, 8 and 15, on the folded view below. The same run on the view as
-Magic wrote it read within 0.0014 of these at each of the 48 points (2.3547 at ss_hot and trim 15).
+The rows come from `signoff run signoff/core.toml` after `make views` (commit c5c278b, the tuning
+cell with its gate resistors tapped for the bypass), which ends `SIGNOFF PASS core`. The start-up
+figures are the least of four points, band codes 0 and 15 at vtune 0 and 1.2 V, at each of trims 0,
+8 and 15, on the folded view below.
 
 | cell | DRC | LVS | area |
 |---|---|---|---|
 | pair | clean | matched, 14 devices | 9841.3 um2 |
-| tuning | clean | matched, 68 devices | 9381.0 um2 |
+| tuning | clean | matched, 70 devices | 9672.7 um2 |
 | bank | clean | matched, 121 devices | 4363.7 um2 |
 
 Start-up safety factor on the extracted cells (limit at least 2):
 
 | corner | trim 0 | trim 8 | trim 15 |
 |---|---|---|---|
-| tt | 3.227 | 3.106 | 3.022 |
-| ss_hot | 2.520 | 2.430 | 2.354 |
-| ss_cold | 2.880 | 2.779 | 2.708 |
-| ff_cold | 3.743 | 3.608 | 3.519 |
+| tt | 3.177 | 3.031 | 2.945 |
+| ss_hot | 2.478 | 2.356 | 2.274 |
+| ss_cold | 2.838 | 2.717 | 2.645 |
+| ff_cold | 3.688 | 3.531 | 3.442 |
 
 The CI run of 2026-12-25, with the b3 section and trim code 8 only, read a tuning cell of
 11086 um2 and a worst safety factor of 2.382 at ss_hot.

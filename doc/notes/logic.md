@@ -26,7 +26,7 @@ The neighbour's side needs the found code's own count, which is known for every 
 
 The search gives the code that `search()` in puttank/tuning.py gives on the same counts. The neighbour is counted afresh, although it was counted as a trial in most cases.
 
-The tuning slope is then measured at the found code. level rises, which moves vtune to the lower tap, and after 50 cycles of settling one long window is counted. level falls, and after another 50 cycles a second long window is counted at the upper tap. The difference D of the two counts (upper less lower) is the frequency change over 0.2 vdd in counts, and it moves the trim by a correction from -8 to +7 (see below). The trim saturates at 0 and 15.
+The tuning slope is then measured at the found code. level rises, which moves vtune to the lower tap, and after 50 cycles of settling one long window is counted. level falls, and after another 50 cycles a second long window is counted at the upper tap. The difference D of the two counts (upper less lower) is the frequency change over 0.2 vdd in counts, and it moves the trim by a correction from -8 to +7 (see below). The trim saturates at 0 and 15. Both long windows run with clamp high. The varactor gates then sit at vvar through the 69 kOhm left of each gate resistor, as they do through the whole resistor once clamp falls, so D is the slope that the loop runs on (row count_state, tuning note).
 
 At the new trim the found code is counted again in a short window at the upper tap, then the code below it and the code above it where they lie inside 0 to 15, each after 50 cycles of settling. A code replaces the best one only when its count is strictly closer to 500, so the found code wins a tie with either neighbour. A second slope count at the kept code sets the trim again in the same way. It also takes out the spread of the trim step, because the first correction moved D by the step that the bias block really has. clamp, hold and level then fall and done rises, with en left high.
 

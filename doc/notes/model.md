@@ -192,6 +192,18 @@ took 14.2 s, and a 5 ps step with a 0.8 ns lead-in took 10.3 s but read 0.45 to 
 lead-in from 0.4 to 3.6 ns moved no point by more than 0.05 fF, and a first run at 10 ps by no more than
 0.15 fF.
 
+### Clamp state of the tuning network
+
+The tuning network's block runs hold clamp low, as the macro does in the loop. The calibration
+counts with clamp high, and row count_state holds the two states together on the transistors (the
+taps' D with clamp high against the settled loop state, within ±1% and at most 0.45% off at the four
+corners, tuning note), so the same tables serve the model's calibration. The block runs were tried
+with clamp high at tt, on the cell with its bypass tap a quarter of the way along each gate
+resistor (commit ca72406). There the 38 gates of a deck each pull the one shared vvar node through
+137 kOhm, and the tuning network read 0.4 to 3.5 fF more than with clamp low, most at low vtune.
+The model's D rose by 0.52 to 0.59% at trims 4 to 6, its calibration picked trim 4 in place of 5, and
+slope_error read +1.59% against +0.93%, so the change was not kept.
+
 ## Agreement
 
 The agreement bench runs the core, coil, bias, buffer and clamp at trim 8 at each of the 16 codes at

@@ -139,8 +139,9 @@ well as less flicker and a quieter varactor bias.
 
 ## Gate resistors and the trim
 
-The b3 section is gone, so every gate resistor of the tuning cell sits on one of the two gate nodes
-gp and gn, and the estimate's varactor gate term reads the density at gp from the same .noise run of
+The b3 section is gone, so every gate resistor of the tuning cell joins one of the two gate nodes
+gp and gn to vvar, in two parts about the bypass tap, and the estimate's varactor gate term reads the
+density at gp from the same .noise run of
 the core with buffer and bias. That run holds the trim ladder and its select tree, since they are
 part of the bias block, so their noise reaches the gate term with the resistors'. Both gates are
 still taken as one, moving together.

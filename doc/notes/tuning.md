@@ -18,7 +18,7 @@ again to change the cell.
 | vvar | gate bias from the bias block |
 | vss | source and drain of the varactors, resistor bodies, trim bottom plates |
 | vddd | supply of the clamp inverter and the bypass gates |
-| clamp | high while calibration runs, shorts the gate resistors |
+| clamp | high while calibration runs, shorts the outer seven eighths of each gate resistor |
 
 ## Devices
 
@@ -28,8 +28,8 @@ The list is per side, and the N side mirrors the P side.
 |---|---|---|---|
 | varactor | 28 | sg13_lv_pmos 8 um by 1 um, ng=1, rfmode=1 | Q 9.0 to 9.7 at Vgb 0.25 V over the corners, 30 fF each |
 | Cc | 1 | cap_cmim 28 by 28 um, about 1.18 pF | about 1.4 Cv at vtune 0.6 V, sets Kvco |
-| gate resistor | 1 | rhigh 0.5 by 202 um, about 550 kOhm | gate bias corner 143 kHz at tt with Cc + Cv |
-| gate bypass | 1 | sg13_lv_nmos 0.5 by 0.13 um and sg13_lv_pmos 1 by 0.13 um | shorts the gate resistor while clamp is high, passes vvar at 0.8 to 0.9 V |
+| gate resistor | 2 in series | rhigh 0.5 by 25.25 um (69 kOhm) from the gate to the tap, 0.5 by 176.75 um (481 kOhm) from the tap to vvar | gate bias corner 143 kHz at tt with Cc + Cv; the gates settle through 69 kOhm within the calibration's 2 us wait |
+| gate bypass | 1 | sg13_lv_nmos 0.5 by 0.13 um and sg13_lv_pmos 1 by 0.13 um | joins the tap to vvar while clamp is high, passes vvar at 0.8 to 1.0 V |
 | fixed trim | 1 | cap_cmim 12.5 by 12.5 um, about 236 fF | centres the band (coverage at four corners and at ff, 85 C, 1.08 V, see Removal of the b3 section) |
 
 Shared by both sides is the clamp inverter (NMOS 0.5 um and PMOS 1 um, both 0.13 um long), which
@@ -135,17 +135,22 @@ short, and 103 mV short at ss_hot, so the gates were not settled when calibratio
 section's gates moved between vss and vvar with the same 1.1 us time constant whenever the search
 set or cleared b3.
 
-Each gate resistor is now bypassed by a transmission gate (NMOS 0.5/0.13 um, PMOS
-1/0.13 um) while clamp is high, as the bias block does for its filters, so clamp and vddd are ports
-of the tuning cell and clamp a port of the core. With the bypass the settle bench reads the gate
-at 2 us within 0.1 mV of its value at 6 us at tt (row settle_gate).
+Each gate resistor is therefore split at a tap one eighth of the way from the gate, 69 kOhm from
+the gate and 481 kOhm from vvar. While clamp is high a transmission gate (NMOS 0.5/0.13 um, PMOS
+1/0.13 um) joins the tap to vvar, as the bias block bypasses its filters, so clamp and vddd are
+ports of the tuning cell and clamp a port of the core. The gates then settle through 69 kOhm. The
+switch sits at the tap and not on the gate node, because the gate swings about 0.5 V peak to peak
+and a switch there rectifies that swing (Counting state with clamp high, below). The settle bench
+reads at 2 us against 6 us (`signoff sim signoff/puttank.toml settle --corner CORNER --samples 0 -j 1`,
+commit c5c278b):
 
-| row | corner | figure | limit | run |
-|---|---|---|---|---|
-| settle_tail | tt | 0.001% | at most 1% | `signoff sim signoff/puttank.toml settle --corner tt --samples 0 -j 1` |
-| settle_vvar | tt | 0.0 mV | at most 10 mV | same run |
-| settle_gate | tt | 0.0 mV | at most 10 mV | same run |
-| clamp_error | tt | 1.76 mV | at most 10 mV | `signoff sim signoff/puttank.toml clamp --corner tt --samples 0 -j 1` |
+| row | limit | tt | ss_hot | ss_cold | ff_cold |
+|---|---|---|---|---|---|
+| settle_tail | at most 1% | 0.003% | 0.019% | 0.040% | 0.0001% |
+| settle_vvar | at most 10 mV | 0.14 mV | 0.30 mV | 0.46 mV | 0.01 mV |
+| settle_gate | at most 10 mV | 0.48 mV | 0.97 mV | 2.66 mV | 0.03 mV |
+
+clamp_error read 1.76 mV at tt (`signoff sim signoff/puttank.toml clamp --corner tt --samples 0 -j 1`).
 
 The other corners are in the README's results. With the RF varactors these two microsecond benches
 took 13 to 15 minutes a corner, held near 6 ps steps by the card's charge states. Both decks now
@@ -686,3 +691,76 @@ that the model's calibration picks (code 5, trim 11):
 The oscillator frequencies moved by a few parts in a million and D by 0.04%, so the sharing changes
 none of the rows of the tuning bench. kvco_min stays missed at ff_cold (Kvco trim: attempts), and
 `signoff run signoff/core.toml` still ends `SIGNOFF PASS core` (layout note, Results).
+
+## Counting state with clamp high
+
+The calibration counts the slope with clamp high, and the loop runs with clamp low, so the varactor
+gates must sit at the same mean in both states. Row count_state of the project's configuration
+holds this on the whole macro: the tuning bench counts D at both clamp taps with clamp high, as the
+logic does, and compares it with the settled tap runs with clamp low, within ±1%.
+
+### The fault
+
+In the earlier cell the bypass transmission gates joined gp and gn to vvar directly. The gate nodes
+swing about 0.5 V peak to peak around vvar (0.85 to 1.0 V). There the PMOS conducts more above vvar
+than below it, and the NMOS, near its threshold, conducts only near the bottom of the swing, so the
+pair rectifies the swing and pulls the gate mean down. In a block run at tt (vvar held at 0.90 V,
+0.85 V differential drive, 1.5 us) the gate mean sat 43.9 mV under vvar with clamp high, against
+0.35 mV with clamp low. In the macro the gates' charge also went into vvar, which recovers through
+the trim ladder over hundreds of ns. The varactors see vvar - vtune, so the counting state acted as
+a higher vtune, on the flatter part of the curve. D read low, and the trim rule raised vvar by steps
+that the loop then ran on.
+
+No bench saw it, because every transistor run of the macro held clamp low, the settle bench runs
+without a swing, and the logic benches count the model or a closed-form law.
+
+### Counted runs
+
+A counted run starts from the same mirrored start as the tap runs, taken with clamp low, where the
+gate resistors are far slower than the record. Two 20 ns runs from that start, one with clamp high
+and one with clamp low, then give each gate's pull against vvar over their last 5 ns. The measured
+run (30 ns, read from 15 ns) starts each gate at its pull and vvar at its operating point, so a
+bypass that pulls the gates is at its pull when the record starts and vvar does not have to take up
+their charge. The bench prints each gate's pull and its mean against its operating point, and the
+drift over the record. A counted run takes about 100 s of CPU at tt, against 33 s for a tap run.
+
+Started from the clamp-low mirrored start alone, the counted runs on the earlier cell read
+count_state at -2.4% at tt with the gates still falling, and a 150 ns run of the same deck read
+-2.4, -3.9, -5.3, -6.7, -7.8 and -8.6% over 15 to 30, 30 to 50, 50 to 70, 70 to 100, 100 to 125 and
+125 to 150 ns. With the pull runs the earlier cell reads -10.55% at tt (commit 9ed194d with the bench
+of 358eff4), with the gates 60 to 73 mV under their operating point and drifts of 29 and 61 kHz:
+
+| state, earlier cell, tt, code 6, trim 5 | lower tap (GHz) | upper tap (GHz) | D (counts) |
+|---|---|---|---|
+| clamp low, settled gates | 2.463160 | 2.494661 | 403.2 |
+| clamp high, counted run | 2.472767 | 2.500943 | 360.7 |
+
+### Attempts
+
+| attempt | change | count_state (%) at tt, ss_hot, ss_cold, ff_cold | other rows | kept |
+|---|---|---|---|---|
+| 0 | bypass on the gate nodes (commit 9ed194d) | -10.55 at tt | | |
+| 1 | bypass at a tap a quarter of the way along each gate resistor, 137 kOhm from the gate (commit 358eff4) | +0.05, -0.12, -0.18, +0.45 | settle_gate 7.5, 9.7, 31.5 and 1.3 mV against 10 mV, since the gate trailed vvar by 29 mV at 2 us at ss_cold with a time constant near 0.5 us; slope_error +1.16% at ss_hot | no |
+| 2 | the tap one eighth of the way, 69 kOhm from the gate, the resistor drawn as eight 25.25 um segments (commit c5c278b) | +0.10, -0.09, -0.22, +0.45 | settle_gate at most 2.66 mV (ss_cold); the tuning rows below | yes |
+
+The pulls on the kept cell are under 1 mV at tt, ss_hot and ss_cold. At ff_cold they reach 4.5 and
+-2.8 mV at the upper tap, of opposite sign on the two sides. Part of a pull is the start's own
+residual offset relaxing faster through 69 kOhm than through 550 kOhm in the 20 ns run, rather than
+rectification at the tap. The two were not separated.
+
+### What the new cell moved
+
+The gate lines now end at the coupling MIMs, so each gate node lost about 7 fF of wiring to vss in
+the extracted view (25.4 fF against 32.3 fF), and the branch's slope rose: at tt, code 6 and trim 5,
+D went from 403.2 to 410.3 counts. The tuning bench on commit c5c278b (`signoff sim
+signoff/puttank.toml tuning --corner CORNER --samples 0 -j 1`):
+
+| corner | code, trim | kvco_min (MHz/V) | kvco_max (MHz/V) | vtune_at_target (V) | D | slope_error (%) | count_state (%) | code 0 at 0.85 V (GHz) | code 15 at 0.35 V (GHz) |
+|---|---|---|---|---|---|---|---|---|---|
+| tt | 6, 5 | 72.14 | 143.19 | 0.624 | 410.3 | +0.76 | +0.10 | 2.6617 | 2.2975 |
+| ss_hot | 7, 5 | 72.81 | 139.53 | 0.643 | 404.0 | +0.92 | -0.09 | 2.7137 | 2.2938 |
+| ss_cold | 6, 1 | 71.54 | 138.89 | 0.580 | 405.3 | +0.19 | -0.22 | 2.6876 | 2.2811 |
+| ff_cold | 5, 8 | 72.67 | 146.00 | 0.605 | 412.1 | -0.33 | +0.45 | 2.6205 | 2.3050 |
+
+slope_error now holds at all four corners. kvco_min keeps 2.2% at ss_cold at least, and kvco_max
+2.7% at ff_cold. The settle rows are under Gate bias corner and settling above.
