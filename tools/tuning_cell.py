@@ -42,7 +42,7 @@ def netlist(varactors, coupling, trim):
 
     lines += ["* GATE BYPASS",
               "* While clamp is high the switches short the outer part of each gate resistor. They sit at",
-              "* its tap, where the swing is under 10 mV. On the gate node they would conduct unequally",
+              "* its tap, where the swing is under 20 mV. On the gate node they would conduct unequally",
               "* over its 0.5 V of swing and rectify it, which pulls the gate mean tens of mV below vvar.",
               "Xclinvn clampb clamp vss vss sg13_lv_nmos w=0.5u l=0.13u $ drives the switch gates only",
               "Xclinvp clampb clamp vddd vddd sg13_lv_pmos w=1u l=0.13u"]

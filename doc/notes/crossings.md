@@ -47,6 +47,21 @@ trim that the model's calibration picks with k = 1. D is the transistors' count 
 the clamp taps in one long window, against the calibration's target of 410. The need is the trim that
 would bring D to 410 on the transistors, from D and the vvar bench's taps (tuning note, attempt 12).
 
+With the varactor gate bypass at its tap (commit c5c278b):
+
+| crossing | code, trim | kvco_min (MHz/V) | kvco_max (MHz/V) | vtune_at_target (V) | D | slope_error (%) | count_state (%) | trim_error (%) | code 0 at 0.85 V (GHz) | code 15 at 0.35 V (GHz) |
+|---|---|---|---|---|---|---|---|---|---|---|
+| ss_cold_high | 4, 2 | 73.29 | 145.22 | 0.673 | 409.3 | +0.97 | -0.01 | +0.08 | 2.6176 | 2.2406 |
+| ff_hot_low | 9, 11 | 70.79 | 140.07 | 0.532 | 403.3 | +1.43 | +0.34 | +0.07 | 2.7251 | 2.3712 |
+| ss_passives_bcs | 13, 12 | 71.22 | 140.45 | 0.624 | 405.0 | +0.15 | -0.07 | -0.06 | 2.8152 | 2.4288 |
+| ff_passives_wcs | 0, 2 | 71.90 | 143.00 | 0.585 | 403.6 | +1.81 | +1.05 | +0.07 | 2.5208 | 2.1824 |
+
+Both Kvco rows hold at all four crossings. count_state reads +1.05% at ff_passives_wcs, outside its
+±1%, and slope_error +1.43% and +1.81% at ff_hot_low and ff_passives_wcs. Both rows are judged at
+the sign-off corners only, and the pending list carries these misses as the row crossings_counts.
+At ff_passives_wcs the counted runs' pulls are the largest (ff devices), and part of a pull is the
+start's residual relaxing through 69 kOhm (tuning note, Counting state with clamp high).
+
 With the 4 um trim ladder and the 640 um mirror pair (commit 143510b, with the merged model of
 attempt 11):
 

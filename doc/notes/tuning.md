@@ -743,7 +743,9 @@ of 358eff4), with the gates 60 to 73 mV under their operating point and drifts o
 | 1 | bypass at a tap a quarter of the way along each gate resistor, 137 kOhm from the gate (commit 358eff4) | +0.05, -0.12, -0.18, +0.45 | settle_gate 7.5, 9.7, 31.5 and 1.3 mV against 10 mV, since the gate trailed vvar by 29 mV at 2 us at ss_cold with a time constant near 0.5 us; slope_error +1.16% at ss_hot | no |
 | 2 | the tap one eighth of the way, 69 kOhm from the gate, the resistor drawn as eight 25.25 um segments (commit c5c278b) | +0.10, -0.09, -0.22, +0.45 | settle_gate at most 2.66 mV (ss_cold); the tuning rows below | yes |
 
-The pulls on the kept cell are under 1 mV at tt, ss_hot and ss_cold. At ff_cold they reach 4.5 and
+On the kept cell the tap swings 16.4 mV peak to peak in the same block run, and after 1.5 us with
+clamp high the gate mean sits 0.13 mV above vvar (against 0.28 mV for the tap at a quarter). The
+pulls in the counted runs are under 1 mV at tt, ss_hot and ss_cold. At ff_cold they reach 4.5 and
 -2.8 mV at the upper tap, of opposite sign on the two sides. Part of a pull is the start's own
 residual offset relaxing faster through 69 kOhm than through 550 kOhm in the 20 ns run, rather than
 rectification at the tap. The two were not separated.
