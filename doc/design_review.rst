@@ -243,8 +243,7 @@ Rows from the review of the second and third landings (prefix M) and of the plan
      - With the section gone every gate resistor of the tuning cell sits on the two gate nodes that
        the estimate reads, and the trim ladder and select tree are part of the bias block in the same
        .noise run, so the varactor gate term holds them.
-     - phase_noise at four corners: -108.18 dBc/Hz at ff_cold after the bias filters grew
-       (phase noise note, attempt 10).
+     - phase_noise at four corners: -108.14 dBc/Hz at ff_cold (phase noise note, attempt 10).
    * - M6
      - CI took 24 to 28 of its 30 minutes, and the model's block runs are made by three benches at
        every corner and again by the coil fault.
@@ -252,8 +251,8 @@ Rows from the review of the second and third landings (prefix M) and of the plan
      - The block runs of a corner are made once and shared by its benches, keyed on the corner, the
        cells and the model's code; the calibration's draws run in four processes; the CPU time of
        every run is printed.
-     - the whole of .ci/run on a clean clone: 27 minutes 30 s against 30 (commit c491f3f), and
-       31 minutes 3 s on the same benches in an earlier run (827f51d); the README's budgets table.
+     - the whole of .ci/run on a clean clone: 29 minutes 2 s against 30 (commit a8c0243), with
+       the counted runs of count_state; the README's budgets table.
    * - K1
      - Steps of 6% and a slope read to ±2.7% do not fit the 150/70 budget.
      - blocking
@@ -281,10 +280,10 @@ Rows from the review of the second and third landings (prefix M) and of the plan
        block runs' drive started at its mean (12 to 17% down to 1.7 to 3.2%), the tank's common
        mode in the harmonic runs, midpoints in the vtune table, and the level terms carried past
        the taps, which took out a kink at the middle trim.
-     - row slope_error (within ±1%) at four corners: +0.90, +0.64 and -0.02% at ss_hot, ss_cold
-       and ff_cold, +1.03% at tt, pending. The harmonic term now follows the blocks' current at
-       3 f across the trims, so the model's count difference per trim step is within 5% of the
-       transistors' (model note, attempt 5).
+     - row slope_error (within ±1%) at four corners: +0.76, +0.92, +0.19 and -0.33% at tt,
+       ss_hot, ss_cold and ff_cold. The harmonic term follows the blocks' current at 3 f across
+       the trims, so the model's count difference per trim step is within 5% of the transistors'
+       (model note, attempt 5).
    * - K5
      - Tabulating each trim state would overrun CI.
      - major

@@ -28,9 +28,9 @@ cross-coupled pair and the varactors) are simulated on the kit's RF card (rfmode
 
 ## Results
 
-Figures come from the `signoff run` of both configurations in the `.ci/run` of commit c491f3f on a clean
-clone with an empty HOME on 2026-12-26 (`SIGNOFF PASS core`, `SIGNOFF OPEN puttank` with 32 of 33 rows
-met). `doc/datasheet.md` carries the same figures with their margins, the tuning curves, the phase-noise
+Figures come from the `signoff run` of both configurations in the `.ci/run` of commit a8c0243 on a clean
+clone with an empty HOME on 2026-12-26 (`SIGNOFF PASS core`, and `SIGNOFF PASS puttank` with all 34
+rows met; the two stretch rows are missed and gate nothing). `doc/datasheet.md` carries the same figures with their margins, the tuning curves, the phase-noise
 estimate and power by block. Each row holds its worst over the corners tt, ss_hot, ss_cold and ff_cold,
 or over 10 fixed-seed mismatch samples where the row says so. Every bench simulates the drawn pair,
 tuning network and bank through their extracted view, with the bias, buffer, divider, clamp and coil
@@ -38,44 +38,45 @@ from their schematics, since those are not drawn; signoff's table calls such row
 because not every cell is drawn. The source column says extracted core for such rows. The phase noise
 is an estimate by Leeson's form with the slow sources weighted by measured frequency slopes, since
 ngspice has no periodic noise analysis (phase noise note). The Kvco, vtune, phase-noise and pushing
-rows run at the band code and trim that the model's calibration picks at each corner: codes 6, 6, 6
-and 5 at trims 5, 5, 2 and 8 at tt, ss_hot, ss_cold and ff_cold.
+rows run at the band code and trim that the model's calibration picks at each corner: codes 6, 7, 6
+and 5 at trims 5, 5, 1 and 8 at tt, ss_hot, ss_cold and ff_cold.
 
 | row | limit | worst | where | source | status |
 |---|---|---|---|---|---|
 | function_typical: divide ratio, whole macro | 15.99 to 16.01 | 16.000 | tt | extracted core | met |
-| function: margin of 2.5 GHz inside the range | at least 0 MHz | 133.8 MHz | ff_cold | extracted core | met |
-| startup: safety factor, trims 0, 8 and 15 | at least 2 | 2.275 | ss_hot, trim 15 | extracted core | met |
-| startup_mismatch | at least 2 | 2.882 | tt, 10 samples | extracted core | met |
+| function: margin of 2.5 GHz inside the range | at least 0 MHz | 137.9 MHz | ff_cold | extracted core | met |
+| startup: safety factor, trims 0, 8 and 15 | at least 2 | 2.274 | ss_hot, trim 15 | extracted core | met |
+| startup_mismatch | at least 2 | 2.879 | tt, 10 samples | extracted core | met |
 | amplitude: differential peak at the buffer input, trims 8 and 15 | at least 0.6 V | 0.852 V | ss_hot | extracted core | met |
-| amplitude_mismatch | at least 0.6 V | 1.002 V | tt, 10 samples | extracted core | met |
-| kvco_min: least slope of the 0.1 V steps of vtune from 0.4 to 0.8 V, at the model's code and trim | at least 70 MHz/V | 70.7 MHz/V | tt (73.3 at ss_hot, 72.0 at ss_cold, 70.7 at ff_cold) | extracted core | met |
-| kvco_max: greatest slope of the same steps | at most 150 MHz/V | 143.4 MHz/V | ff_cold | extracted core | met |
-| vtune_at_target | 0.3 to 0.9 V | 0.454 to 0.662 V | ss_hot, tt | extracted core | met |
-| phase_noise (estimate) | at most -108 dBc/Hz | -108.18 dBc/Hz | ff_cold (-110.67 at tt, -112.13 at ss_hot, -112.35 at ss_cold) | extracted core | met |
+| amplitude_mismatch | at least 0.6 V | 1.001 V | tt, 10 samples | extracted core | met |
+| kvco_min: least slope of the 0.1 V steps of vtune from 0.4 to 0.8 V, at the model's code and trim | at least 70 MHz/V | 71.5 MHz/V | ss_cold (72.1 at tt, 72.8 at ss_hot, 72.7 at ff_cold) | extracted core | met |
+| kvco_max: greatest slope of the same steps | at most 150 MHz/V | 146.0 MHz/V | ff_cold | extracted core | met |
+| vtune_at_target | 0.3 to 0.9 V | 0.580 to 0.643 V | ss_cold, ss_hot | extracted core | met |
+| phase_noise (estimate) | at most -108 dBc/Hz | -108.14 dBc/Hz | ff_cold (-110.63 at tt, -112.26 at ss_hot, -112.32 at ss_cold) | extracted core | met |
 | power | at most 8.5 mW | 7.34 mW | tt | extracted core | met |
 | calibration_yield: 500 draws of k, 3.3% sigma | at least 99% | 99.8% | ff_cold (100% elsewhere) | model | met |
 | agreement: 16 codes at vtune 0.6 V | at most 0.4% | 0.112% | ss_cold | model against extracted core | met |
 | logic_bench: calibration testbench, reset test, d_cosim run | no failure | 0 | one corner | RTL | met |
 | logic_slack: setup and hold, slow and fast, 5% derate | at least 0 ns | 0.102 ns | fast, hold | routed logic | met |
 | logic_route: violations after detailed routing | none | 0 | | routed logic | met |
-| phase_noise_stretch (stretch) | at most -114 dBc/Hz | -108.18 dBc/Hz | ff_cold | extracted core | missed |
-| pushing (stretch) | at most 30 MHz/V | 282.4 MHz/V | ss_cold | extracted core | missed |
+| phase_noise_stretch (stretch) | at most -114 dBc/Hz | -108.14 dBc/Hz | ff_cold | extracted core | missed |
+| pushing (stretch) | at most 30 MHz/V | 282.5 MHz/V | ss_cold | extracted core | missed |
 
 Rows of the project's own configuration, from the design review:
 
 | row | limit | worst | where | source | status |
 |---|---|---|---|---|---|
-| coverage_top: code 0 at vtune 0.85 V, at the picked trim | at least 2.61 GHz | 2.617 GHz | ff_cold | extracted core | met |
-| coverage_bottom: code 15 at vtune 0.35 V, at the picked trim | at most 2.39 GHz | 2.303 GHz | ff_cold | extracted core | met |
-| coverage_bottom_hot_low: the same at ff, 85 C, vdd 1.08 V, trim 8 | at most 2.39 GHz | 2.374 GHz | ff_cold at 85 C, 1.08 V | extracted core | met |
-| slope_error: model's difference between the clamp taps against the transistors | within ±1% | +1.03% | tt (+0.90 ss_hot, +0.64 ss_cold, -0.02 ff_cold) | model against extracted core | missed, pending |
-| trim_error: model at trim 15 against the transistors | within ±0.4% | +0.074% | tt | model against extracted core | met |
+| coverage_top: code 0 at vtune 0.85 V, at the picked trim | at least 2.61 GHz | 2.620 GHz | ff_cold | extracted core | met |
+| coverage_bottom: code 15 at vtune 0.35 V, at the picked trim | at most 2.39 GHz | 2.305 GHz | ff_cold | extracted core | met |
+| coverage_bottom_hot_low: the same at ff, 85 C, vdd 1.08 V, trim 8 | at most 2.39 GHz | 2.376 GHz | ff_cold at 85 C, 1.08 V | extracted core | met |
+| slope_error: model's difference between the clamp taps against the transistors | within ±1% | +0.92% | ss_hot (+0.76 tt, +0.19 ss_cold, -0.33 ff_cold) | model against extracted core | met |
+| count_state: the taps' difference counted with clamp high against the settled loop state, at the picked code and trim | within ±1% | +0.45% | ff_cold (+0.10 tt, -0.09 ss_hot, -0.22 ss_cold) | extracted core | met |
+| trim_error: model at trim 15 against the transistors | within ±0.4% | +0.077% | tt | model against extracted core | met |
 | swing_law: model swing against transistors at codes 0, 7, 15 | at most 5% | 0.34% | ff_cold | model against extracted core | met |
-| clamp_error after 2 us, both taps | at most 10 mV | 2.19 mV | ss_cold | extracted core | met |
+| clamp_error after 2 us, both taps | at most 10 mV | 2.36 mV | ss_cold | extracted core | met |
 | settle_tail, 2 us after en | at most 1% | 0.040% | ss_cold | extracted core | met |
-| settle_vvar, 2 us after en, trim stepped 0 to 15 | at most 10 mV | 0.0038 mV | ss_hot | extracted core | met |
-| settle_gate, 2 us after en, trim stepped 0 to 15 | at most 10 mV | 0.0041 mV | ss_hot | extracted core | met |
+| settle_vvar, 2 us after en, trim stepped 0 to 15 | at most 10 mV | 0.46 mV | ss_cold | extracted core | met |
+| settle_gate, 2 us after en, trim stepped 0 to 15 | at most 10 mV | 2.66 mV | ss_cold | extracted core | met |
 | idle_current, en low | at most 5 uA | 0.55 uA | ss_hot | extracted core | met |
 | idle_divider, en low | no toggle | 0 | all | extracted core | met |
 | output_swing, each of outp and outn | at least 0.3 V pp | 0.383 V | ss_hot | extracted core | met |
@@ -87,15 +88,17 @@ point runs further out near both ends of the window, so a loop designed to these
 for more at 0.4 V and less at 0.8 V.
 
 The trim holds both Kvco rows at every corner at the model's pick: the transistors' count difference
-between the clamp taps lands at 403 to 411 counts against the target of 410, and kvco_min keeps 1.05%
-at tt and 1.06% at ff_cold, short of the 2% aim. The tuning note gives the study, the budget and the
-attempts (3% trim steps in attempt 12, the model's harmonic term across the trims in attempt 13), and
-the pending list the open rows.
+between the clamp taps lands at 404 to 412 counts against the target of 410, kvco_min keeps 2.2% at
+ss_cold and kvco_max 2.7% at ff_cold. The calibration counts with clamp high, where the varactor gates
+sit at vvar through 69 kOhm of their resistors, and count_state holds that count to the loop's state.
+The tuning note gives the study, the budget, the attempts and the counting state, and the pending list
+the open rows.
 
 The crossings (ss with 1.32 V at 0 C, ff with 1.08 V at 85 C, and the passives against the
 transistors) are recorded in `doc/notes/crossings.md`. The tuning bench holds both Kvco rows at all
-four of them, with kvco_min at least 71.2 MHz/V and kvco_max at most 146.3 MHz/V (tools/crossings.toml,
-commit b142cca).
+four of them, with kvco_min at least 70.8 MHz/V and kvco_max at most 145.2 MHz/V (tools/crossings.toml,
+commit c5c278b). There count_state reads +1.05% at ff with wcs passives and slope_error up to +1.81%,
+which the pending list carries.
 
 The rows that are not met, and the parts not built yet, are listed in `signoff/pending`, which CI
 prints. Both configurations simulate the drawn pair, tuning network and bank through their
@@ -148,11 +151,11 @@ signoff makes. The pending list keeps this as its own row.
 | cell | area | DRC | LVS |
 |---|---|---|---|
 | pair | 9841.3 um2 | clean | matched |
-| tuning | 9381.0 um2 | clean | matched |
+| tuning | 9672.7 um2 | clean | matched |
 | bank | 4363.7 um2 | clean | matched |
 
 The areas are signoff's CELL.area_um2 from the `signoff run signoff/core.toml` of the CI run above,
-which ended SIGNOFF PASS core. The tuning cell lost its b3 section in this landing (tuning note). The pair halves are interdigitated in
+which ended SIGNOFF PASS core. The pair halves are interdigitated in
 common centroid with end dummies, the two sides of the tuning network mirror each other about the
 tank axis, and each bit of the bank has its units in mirror pairs about the centre of a 16-slot
 column. `doc/core.png` shows the core, and `doc/notes/layout.md` the rail estimate.
@@ -193,8 +196,9 @@ transients, not part of CI). The curves at tt in `doc/curves/tuning_tt.png` and
 `doc/curves/tuning_tt.csv` come from `make curves` on 2026-12-26 (commit 1731518's cells, the 8 um
 ladder junction and the drawn view with its shared diffusion), at the middle trim (8), the rig's default.
 They were not made again after the ladder's steps grew from 3 to 4 um (tuning note, attempt 12), which
-raised the middle trim's vvar at tt from 0.889 to 0.918 V, so they show the earlier ladder. Curves at
-the other corners are not made.
+raised the middle trim's vvar at tt from 0.889 to 0.918 V, nor after the varactor gate lines were
+shortened for the bypass tap, which raised D at tt by about 2%, so they show the earlier cells. Curves
+at the other corners are not made.
 
 The project needs `signoff`, the sign-off command installed on the design machines, with ngspice 45
 (with its XSPICE d_cosim and the ivlng library), the IHP SG13G2 kit under `$PDK_ROOT`, Icarus Verilog 13,
@@ -228,23 +232,24 @@ start-up bench), 1.80 mW in the bias, buffer, clamp and the buffer's dummy load,
 divider and bank drivers, and 0.09 mW in the reference (datasheet, power).
 
 CPU time of each ngspice run, as the benches print it (`cpu_s_NAME`), least to greatest over the four
-corners, from the CI run of commit c491f3f, with many runs sharing the cores. A run repeated at the
+corners, from the CI run of commit a8c0243, with many runs sharing the cores. A run repeated at the
 sign-off options after a lost step prints the CPU time of its second run only.
 
 | run | CI | budget |
 |---|---|---|
-| amplitude bench, one macro a run, three runs side by side | 36 to 88 s a run | 30 s a core-and-buffer transient: missed |
-| pushing bench, one deck of two macros | 79 to 100 s | |
-| whole bench, one macro (6 ns first run, 80 ns measured run) | 115 to 277 s a run, two runs a corner | 120 s a whole-macro transient: missed at every corner's code 0 run |
-| agreement bench, one core-and-buffer transient a code (16 a corner) | the largest of each corner 29.6 to 55.7 s | 30 s a core-and-buffer transient: missed |
-| model block runs (DC, AC, driven and harmonic decks), made once a corner and shared by the agreement, calibration, tuning, phase-noise and pushing benches | 192 to 233 s a corner | |
-| tuning bench, twelve runs of one macro after the model's runs | 31 to 72 s a run | |
-| phase noise bench, the offset deck of five cores with buffer | 169 to 206 s | |
-| flow bench, ORFS | 184 s of CPU, 249 s of wall time | |
-| the whole `.ci/run` | 27 minutes 30 s of wall time, 201 minutes of CPU | 30 minutes on 8 cores: met |
+| amplitude bench, one macro a run, three runs side by side | 30 to 71 s a run | 30 s a core-and-buffer transient: missed |
+| pushing bench, one deck of two macros | 79 to 104 s | |
+| whole bench, one macro (6 ns first run, 80 ns measured run) | 106 to 260 s a run, two runs a corner | 120 s a whole-macro transient: missed at every corner's code 0 run and at code 15 at tt, ss_cold and ff_cold |
+| agreement bench, one core-and-buffer transient a code (16 a corner) | the largest of each corner 31.5 to 54.6 s | 30 s a core-and-buffer transient: missed |
+| model block runs (DC, AC, driven and harmonic decks), made once a corner and shared by the agreement, calibration, tuning, phase-noise and pushing benches | 195 to 218 s a corner | |
+| tuning bench, twelve runs of one macro after the model's runs | 32 to 73 s a run | |
+| tuning bench, two counted runs with clamp high (6 ns first run, two 20 ns pull runs, 30 ns measured run) | 96 to 128 s a run | |
+| phase noise bench, the offset deck of five cores with buffer | 169 to 223 s | |
+| flow bench, ORFS | 177 s of CPU, 233 s of wall time | |
+| the whole `.ci/run` | 29 minutes 2 s of wall time, 213 minutes of CPU | 30 minutes on 8 cores: met |
 
 The oscillator runs take reltol 1e-3 and the folded view of the drawn cells. The code 0 runs at
-ff_cold lose the step at that tolerance and run again at the sign-off options. The same benches took
-28 minutes 58 s and 31 minutes 3 s in two earlier CI runs of this issue (commits f9e9947 and 827f51d),
-with 4 to 21% more CPU in each bench in the second, so the whole run sits within about two minutes of
-its budget and moves by as much from run to run. Single runs over their budget remain.
+ff_cold lose the step at that tolerance and run again at the sign-off options. The counted runs take
+about 15 CPU-minutes, and the whole run now sits within a minute of its budget. Earlier CI runs of the
+same benches moved by up to two minutes from run to run, so a run over 30 minutes can be expected.
+Single runs over their budget remain.

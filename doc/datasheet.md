@@ -8,7 +8,7 @@ buffer drives the serializer clock, and a divide-by-16 feeds the calibration log
 code at start-up, trims the varactor gate bias from the slope that it counts, and then hands vtune to the
 PLL.
 
-Every figure below comes from the CI run of commit c491f3f on 2026-12-26 (`.ci/run` on a clean clone with an empty HOME, `SIGNOFF PASS core` and `SIGNOFF OPEN puttank`, with the rows of the pending list open), unless its line names another run. The tables of rows and the plots were made from that run's `build/signoff` by `tools/datasheet.py` (`make datasheet`).
+Every figure below comes from the CI run of commit a8c0243 on 2026-12-26 (`.ci/run` on a clean clone with an empty HOME, `SIGNOFF PASS core` and `SIGNOFF PASS puttank`, with the two stretch rows missed), unless its line names another run. The tables of rows and the plots were made from that run's `build/signoff` by `tools/datasheet.py` (`make datasheet`).
 
 ## Ports
 
@@ -73,36 +73,37 @@ low, band 0, trim 8).
 | row | limit | worst | margin | where | source |
 |---|---|---|---|---|---|
 | function_typical | 15.99 to 16.01 | 16 | 0.0095 | tt | extracted core |
-| function | at least 0 MHz | 133.8 | 134 | ff_cold | extracted core |
-| startup | at least 2 | 2.275 | 0.275 | ss_hot | extracted core |
-| startup_mismatch | at least 2 | 2.882 | 0.882 | tt sample 9 | extracted core |
-| amplitude | at least 0.6 V | 0.8523 | 0.252 | ss_hot | extracted core |
-| amplitude_mismatch | at least 0.6 V | 1.002 | 0.402 | tt sample 6 | extracted core |
-| kvco_min | at least 70 MHz/V | 70.74 | 0.736 | tt | extracted core |
-| kvco_max | at most 150 MHz/V | 143.4 | 6.62 | ff_cold | extracted core |
-| vtune_at_target | 0.3 to 0.9 V | 0.4537 | 0.154 | ss_hot | extracted core |
-| phase_noise | at most -108 dBc/Hz | -108.2 | 0.183 | ff_cold | extracted core |
-| power | at most 8.5 mW | 7.338 | 1.16 | tt | extracted core |
+| function | at least 0 MHz | 137.9 | 138 | ff_cold | extracted core |
+| startup | at least 2 | 2.274 | 0.274 | ss_hot | extracted core |
+| startup_mismatch | at least 2 | 2.879 | 0.879 | tt sample 9 | extracted core |
+| amplitude | at least 0.6 V | 0.8524 | 0.252 | ss_hot | extracted core |
+| amplitude_mismatch | at least 0.6 V | 1.001 | 0.401 | tt sample 2 | extracted core |
+| kvco_min | at least 70 MHz/V | 71.54 | 1.54 | ss_cold | extracted core |
+| kvco_max | at most 150 MHz/V | 146 | 4 | ff_cold | extracted core |
+| vtune_at_target | 0.3 to 0.9 V | 0.6429 | 0.257 | ss_hot | extracted core |
+| phase_noise | at most -108 dBc/Hz | -108.1 | 0.137 | ff_cold | extracted core |
+| power | at most 8.5 mW | 7.339 | 1.16 | tt | extracted core |
 | calibration_yield | at least 99 % | 99.8 | 0.8 | ff_cold | model |
-| agreement | at most 0.4 % | 0.1115 | 0.289 | ss_cold | model against extracted core |
+| agreement | at most 0.4 % | 0.1122 | 0.288 | ss_cold | model against extracted core |
 | logic_bench | at most 0 | 0 | 0 | tt | RTL in Icarus and d_cosim |
 | logic_slack | at least 0 ns | 0.1016 | 0.102 | tt | routed logic (ORFS) |
 | logic_route | at most 0 | 0 | 0 | tt | routed logic (ORFS) |
-| phase_noise_stretch (stretch) | at most -114 dBc/Hz | -108.2 | -5.82 | ff_cold | extracted core |
-| pushing (stretch) | at most 30 MHz/V | 282.4 | -252 | ss_cold | extracted core |
-| coverage_top | at least 2.61e+09 Hz | 2.617e+09 | 6.79e+06 | ff_cold | extracted core |
-| coverage_bottom | at most 2.39e+09 Hz | 2.303e+09 | 8.68e+07 | ff_cold | extracted core |
-| coverage_bottom_hot_low | at most 2.39e+09 Hz | 2.374e+09 | 1.64e+07 | ff_cold temp=85 vdd=1.08 | extracted core |
-| clamp_error | at most 10 mV | 2.188 | 7.81 | ss_cold | extracted core |
-| settle_tail | at most 1 % | 0.0401 | 0.96 | ss_cold | extracted core |
-| settle_vvar | at most 10 mV | 0.0038 | 10 | ss_hot | extracted core |
-| settle_gate | at most 10 mV | 0.0041 | 10 | ss_hot | extracted core |
-| slope_error | -1 to 1 % | 1.033 | -0.0329 | tt | model against extracted core |
-| trim_error | -0.4 to 0.4 % | 0.0743 | 0.326 | tt | model against extracted core |
+| phase_noise_stretch (stretch) | at most -114 dBc/Hz | -108.1 | -5.86 | ff_cold | extracted core |
+| pushing (stretch) | at most 30 MHz/V | 282.5 | -253 | ss_cold | extracted core |
+| coverage_top | at least 2.61e+09 Hz | 2.62e+09 | 1.05e+07 | ff_cold | extracted core |
+| coverage_bottom | at most 2.39e+09 Hz | 2.305e+09 | 8.5e+07 | ff_cold | extracted core |
+| coverage_bottom_hot_low | at most 2.39e+09 Hz | 2.376e+09 | 1.42e+07 | ff_cold temp=85 vdd=1.08 | extracted core |
+| clamp_error | at most 10 mV | 2.357 | 7.64 | ss_cold | extracted core |
+| settle_tail | at most 1 % | 0.04013 | 0.96 | ss_cold | extracted core |
+| settle_vvar | at most 10 mV | 0.461 | 9.54 | ss_cold | extracted core |
+| settle_gate | at most 10 mV | 2.657 | 7.34 | ss_cold | extracted core |
+| slope_error | -1 to 1 % | 0.9188 | 0.0812 | ss_hot | model against extracted core |
+| count_state | -1 to 1 % | 0.4453 | 0.555 | ff_cold | extracted core |
+| trim_error | -0.4 to 0.4 % | 0.0772 | 0.323 | tt | model against extracted core |
 | swing_law | at most 5 % | 0.343 | 4.66 | ff_cold | model against extracted core |
 | idle_current | at most 5 uA | 0.5537 | 4.45 | ss_hot | extracted core |
 | idle_divider | at most 0 | 0 | 0 | tt | extracted core |
-| output_swing | at least 0.3 V | 0.3831 | 0.0831 | ss_hot | extracted core |
+| output_swing | at least 0.3 V | 0.3828 | 0.0828 | ss_hot | extracted core |
 | output_cm_low | at least 0.75 V | 0.8398 | 0.0898 | ss_hot | extracted core |
 | output_cm_high | at most 1.15 V | 1.067 | 0.0833 | ff_cold | extracted core |
 | output_duty_low | at least 47 % | 49.97 | 2.97 | ss_hot | extracted core |
@@ -127,17 +128,18 @@ picks with k = 1 at each corner, on the whole macro at vtune 0.3 to 0.9 V.
 
 | corner | code | trim | vtune at 2.5 GHz | slopes of the 0.1 V steps from 0.4 to 0.8 V | count difference between the clamp taps |
 |---|---|---|---|---|---|
-| tt | 6 | 5 | 0.662 V | 70.7 to 140.7 MHz/V | 403 |
-| ss_hot | 6 | 5 | 0.454 V | 73.3 to 141.3 MHz/V | 409 |
-| ss_cold | 6 | 2 | 0.629 V | 72.0 to 140.7 MHz/V | 411 |
-| ff_cold | 5 | 8 | 0.638 V | 70.7 to 143.4 MHz/V | 404 |
+| tt | 6 | 5 | 0.624 V | 72.1 to 143.2 MHz/V | 410 |
+| ss_hot | 7 | 5 | 0.643 V | 72.8 to 139.5 MHz/V | 404 |
+| ss_cold | 6 | 1 | 0.580 V | 71.5 to 138.9 MHz/V | 405 |
+| ff_cold | 5 | 8 | 0.605 V | 72.7 to 146.0 MHz/V | 412 |
 
 Kvco falls with vtune at every corner, because the varactors work on the depletion flank of their C-V
 curve. The calibration trims the varactor gate bias so that the count difference between the clamp
 taps lands on 410 counts, where both Kvco rows hold on the transistors (tuning note). A trim step
 moves vvar by about 12.7 mV and the count difference by about 3%. At the model's pick the transistors'
-counts land at 403 to 411, and both rows hold at every corner, kvco_min by 1.05% at tt and 1.06% at
-ff_cold and kvco_max by 4.4% at ff_cold.
+counts land at 404 to 412, and both rows hold at every corner, kvco_min by 2.2% at ss_cold and kvco_max
+by 2.7% at ff_cold. The logic counts with clamp high, and the count it reads there differs from the
+settled loop state by -0.22 to +0.45% over the four corners (row count_state).
 
 ## Phase noise
 
@@ -151,12 +153,12 @@ vvar), its density from .noise weighted by the frequency slope that a transient 
 that source shows. The plot extends the printed 1 MHz terms, the white part at 20 dB a decade and the
 slow part at 30 dB a decade.
 
-At 1 MHz the worst corner is ff_cold, -108.18 dBc/Hz against -108, at code 5 and trim 8. There the
+At 1 MHz the worst corner is ff_cold, -108.14 dBc/Hz against -108, at code 5 and trim 8. There the
 white part reads -115.8 dBc/Hz (loaded Q 4.71, differential peak 1.17 V, F 8.7), and the slow sources
-add -110.3 dBc/Hz from the pair and tail, -116.8 from the PMOS gates and -119.8 from the varactor gates
+add -110.2 dBc/Hz from the pair and tail, -116.7 from the PMOS gates and -119.6 from the varactor gates
 with their bias and trim ladder, so the phase noise's 1/f^3 corner sits at 4.8 MHz. The device's own
 flicker corner, 23 MHz, taken as Leeson's corner would give -101.9 dBc/Hz, which the bench prints as a
-bound. The other corners read -110.67 (tt), -112.13 (ss_hot) and -112.35 dBc/Hz (ss_cold). The tail
+bound. The other corners read -110.63 (tt), -112.26 (ss_hot) and -112.32 dBc/Hz (ss_cold). The tail
 gate filter (40 pF) and the vbp filter (400 kOhm) were grown for this row (phase noise note, attempt 10).
 
 ## Power
@@ -181,7 +183,7 @@ clamp share one supply in the macro.
 | cell | area | wiring capacitance (Magic) |
 |---|---|---|
 | pair | 9841 um2 | 356 fF |
-| tuning | 9381 um2 | |
+| tuning | 9673 um2 | |
 | bank | 4364 um2 | 386 fF |
 
 The areas are signoff's figures for the three drawn cells, which pass the kit's DRC deck and LVS in
@@ -204,14 +206,14 @@ note describes the law and its parameters.
 
 | corner | largest error against the transistors, 16 codes at vtune 0.6 V | swing law error, codes 0, 7 and 15 | model's difference between the clamp taps against the transistors | calibration yield |
 |---|---|---|---|---|
-| tt | 0.094% | 0.17% | +1.03% | 100% |
-| ss_hot | 0.108% | 0.26% | +0.90% | 100% |
-| ss_cold | 0.112% | 0.14% | +0.64% | 100% |
-| ff_cold | 0.098% | 0.34% | -0.02% | 99.8% |
+| tt | 0.099% | 0.14% | +0.76% | 100% |
+| ss_hot | 0.108% | 0.22% | +0.92% | 100% |
+| ss_cold | 0.112% | 0.19% | +0.19% | 100% |
+| ff_cold | 0.098% | 0.34% | -0.33% | 99.8% |
 
 The transistor runs are the core, coil, bias, buffer and clamp at each code, started from a settled
-bias; the model was not fitted to them. The difference between the taps misses its ±1% at tt by
-0.03% and stands on the pending list.
+bias; the model was not fitted to them. The model's block runs hold clamp low, as the loop does, and
+row count_state holds the state that the logic counts in to the same one (model note).
 
 ## Risks
 
@@ -222,23 +224,24 @@ bias; the model was not fitted to them. The difference between the taps misses i
   ff_cold), from `signoff sim signoff/puttank.toml startup --corner ss_hot` and `amplitude` at ss_hot and
   ff_cold on a scratch copy with rfmode=1 removed from the schematics and the view. The RF card is the
   pessimistic one for start-up and swing, and the rows are judged on it.
-- Supply pushing. The stretch row pushing reads 134 (ff_cold) to 282 MHz/V (ss_cold) against 30 MHz/V,
+- Supply pushing. The stretch row pushing reads 135 (ff_cold) to 283 MHz/V (ss_cold) against 30 MHz/V,
   and the trim ladder adds to it, most at ss_cold, where its mirror has 59 mV of headroom. A PLL must hold vdd clean in its loop bandwidth, or
   carry it in its noise budget.
-- Kvco. The slopes of the 0.1 V steps from 0.4 to 0.8 V span 70.7 to 143.4 MHz/V over the four
+- Kvco. The slopes of the 0.1 V steps from 0.4 to 0.8 V span 71.5 to 146.0 MHz/V over the four
   corners at the model's pick, and the slope at a single point runs further out near both ends of the
-  window. The loop's gain margin must carry both. kvco_min keeps only about 1% at tt and ff_cold. In silicon the logic counts the real VCO.
-- Trim range. The four corners take trims 2 to 8, and the four crossings need trims 1.8 to 13.2 of the
-  0 to 15 range (crossings note).
+  window. The loop's gain margin must carry both. kvco_min keeps 2.2% at ss_cold and kvco_max 2.7% at
+  ff_cold. In silicon the logic counts the real VCO.
+- Trim range. The four corners take trims 1 to 8, and the four crossings trims 2 to 12 of the 0 to 15
+  range (crossings note).
 - Harmonics. The tank voltage carries a third harmonic of about 10%, which lowers the frequency by
   about 8% of C against a sinusoidal reading. The model takes it from block runs; a change of the pair
   or the coil's Q moves it.
 
 ## Not done
 
-- slope_error misses ±1% at tt (+1.03%) and stays on the pending list with its figure.
 - At the crossings, which are not sign-off corners, the model's difference between the taps reads
-  +0.55 to +2.22% off, although both Kvco rows hold there (crossings note).
+  +0.15 to +1.81% off and count_state +1.05% at ff with wcs passives, although both Kvco rows hold
+  there (crossings note, pending row crossings_counts).
 - The stretch rows phase_noise_stretch and pushing are missed.
 - The coil, bias, buffer, divider and clamp are not drawn, so their rows are on their schematics.
 - The specification's two rule scripts of the project's own (LU.b and the wide-line spacing) are not
