@@ -19,8 +19,7 @@ FIRST_STEP_S = 8e-12
 FIRST_AVERAGE_S = 3e-9
 STOP_S = 16e-9
 SETTLE_S = 5e-9
-# With clamp high the gates see vvar through the bypass as well. Counted runs read late, where a
-# bypass that pulls the gates off their bias has done so (most of it within 15 ns at tt).
+# Counted runs are read from 15 ns, so that what the bypass still moves after their start shows as drift.
 COUNT_STOP_S = 30e-9
 COUNT_SETTLE_S = 15e-9
 # the runs that find where the clamp's bypass pulls the gates
