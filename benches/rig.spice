@@ -1,3 +1,5 @@
+* The clamp parameter is named clamped: numparam puts a parameter's value in place of its name in the
+* instance lines below, and the macro holds a subcircuit called clamp.
 .subckt rig vss code=7 vt=0.6 dvdd=0 enable=1 trim=8 level=0 clamped=0
 
 * SUPPLIES AND REFERENCE

@@ -73,9 +73,9 @@ def settled_deck(cases, probes, stop, output, rig="rig", path="xdut.", reltol=RE
             operating += [f"let bias = {node}", f"set {name} = $&bias", f"alterparam {name} = $&bias"]
             first += [f"meas tran shift_{name} avg {node} from={FIRST_S - FIRST_AVERAGE_S:g} to={FIRST_S:g}",
                       f"let start = 2 * ${name} - shift_{name}",
-                      f"set start_{name} = $&start",
                       f"alterparam {name} = $&start"]
             if clamp_rises:
+                first.append(f"set start_{name} = $&start")
                 for side, lines in pulls.items():
                     lines += [f"let offset = {node} - {vvar}",
                               f"meas tran {side}_{name} avg offset from={PULL_S - PULL_AVERAGE_S:g} to={PULL_S:g}",

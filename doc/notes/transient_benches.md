@@ -13,6 +13,8 @@ The deck therefore runs three analyses:
 
 The measured run prints `gate_error_mv_LABEL_INDEX`, the mean of each gate over the measurement window less its bias, and each bench prints `drift_hz_LABEL`, the frequency of the second half of the measured cycles less that of the first half.
 
+The tuning bench's two counted runs hold clamp high in the measured run and start from two more runs that find where the clamp's bypass pulls the gates (tuning note, Counting state with clamp high).
+
 ## Whole and idle benches
 
 The whole bench ran two macros and an idle one in a single 180 ns transient, which took 412 to 595 s of wall time in a full run. It now runs one macro a transient (code 0 at vtune 1.2 V, then code 15 at vtune 0 V), each for 80 ns, and measures at least 20 output cycles and 8 divider cycles after 5 ns of settling. The divider runs at about 135 MHz at the bottom of the range at ss_cold, so 8 periods and one to find the first edge need about 67 ns; a 70 ns run found only seven there. The idle state (en low) is a bench of its own, a 40 ns transient whose current is averaged over its last 20 ns.
