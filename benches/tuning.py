@@ -50,6 +50,10 @@ def run_name(code, vtune, trim):
     return f"c{code}_t{trim}_v{round(vtune * 10000)}"
 
 
+def count_name(code, level, trim):
+    return f"count_c{code}_t{trim}_l{level}"
+
+
 def main():
     # the code and trim that the calibration logic picks on the model of this corner, with the tank as drawn (k = 1)
     directory = Path(os.environ["SIGNOFF_DIR"])
@@ -68,15 +72,15 @@ def main():
     # one macro a run: a run holding several steps at the pace of all of them
     # the counted runs are the longest, so they go first
     levels = (1, 0)  # level high is the lower tap
-    runs = {f"count_c{code}_t{trim}_l{level}": partial(oscillator.counted, f"count_c{code}_t{trim}_l{level}", code,
-                                                        vtune, level, trim) for vtune, level in zip(taps, levels)}
+    runs = {count_name(code, level, trim): partial(oscillator.counted, count_name(code, level, trim), code, vtune,
+                                                    level, trim) for vtune, level in zip(taps, levels)}
     runs.update({run_name(*point): partial(oscillator.frequency, run_name(*point), point[0], point[1], trim=point[2])
                  for group in points.values() for point in group})
     with ThreadPoolExecutor(WORKERS) as pool:
         futures = {name: pool.submit(run) for name, run in runs.items()}
         found = {name: future.result() for name, future in futures.items()}
     measured = {group: [found[run_name(*point)] for point in members] for group, members in points.items()}
-    counted = [found[f"count_c{code}_t{trim}_l{level}"] for level in levels]
+    counted = [found[count_name(code, level, trim)] for level in levels]
     modelled = {group: model.frequencies(path, [(c, v, 1.0, t) for c, v, t in points[group]], directory)
                 for group in ("taps", "trim")}
 
