@@ -542,7 +542,7 @@ def tuning(devices):
     rows = VARACTORS // ROW_FINGERS
     top = y_var + (rows - 1) * pitch
     line = outer + 11.0
-    y_trim = -4.65 - TRIM_CAP
+    y_trim = -4.7 - TRIM_CAP  # the trim's bottom plate, over 10 um wide, keeps 0.6 um (M5.f) from the tank strip
     y_strap = y_trim - 1.45
 
     # VARACTORS
