@@ -180,7 +180,8 @@ Each names the run that covers it.
      - minor
      - Not built. signoff's DRC runs the kit's deck, whose latch-up table holds LU.b and whose
        Metal tables hold the wide-line spacing rules, and the project writes no check that signoff
-       makes.
+       makes. Those wide-line checks measure with shielding; the pending row says what that leaves
+       unreported and what a run without shielding read on the drawn core.
      - own_rule_scripts row of the pending list.
    * - L11
      - One drawn core would leave the pair-alone admittance of the start-up bench on the schematic.

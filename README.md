@@ -144,17 +144,20 @@ a 5% derate, routed (flow note); the flow's `make lvs` is not used, since it fai
 The specification also asks for two rule scripts of the project's own (LU.b and the wide-line
 spacing rules). They are not written. signoff's DRC runs the kit's deck, whose latch-up table holds
 LU.b and whose Metal tables hold the wide-line spacing rules, and the project writes no check that
-signoff makes. The pending list keeps this as its own row.
+signoff makes. The pending list keeps this as its own row. The deck's wide-line checks measure with
+shielding, so they do not report a space that faces a wide part where its edge lies on the line's
+own edge. Run without shielding (KLayout's transparent option) at commit 46209e8, in a run not kept in
+the project, the same rules report nothing on the three drawn cells and the core.
 
 ## Drawn core
 
 | cell | area | DRC | LVS |
 |---|---|---|---|
 | pair | 9841.3 um2 | clean | matched |
-| tuning | 9672.7 um2 | clean | matched |
+| tuning | 9677.9 um2 | clean | matched |
 | bank | 4363.7 um2 | clean | matched |
 
-The areas are signoff's CELL.area_um2 from the `signoff run signoff/core.toml` of the CI run above,
+The areas are signoff's CELL.area_um2 from `signoff run signoff/core.toml` at commit 46209e8,
 which ended SIGNOFF PASS core. The pair halves are interdigitated in
 common centroid with end dummies, the two sides of the tuning network mirror each other about the
 tank axis, and each bit of the bank has its units in mirror pairs about the centre of a 16-slot

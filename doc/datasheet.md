@@ -245,6 +245,8 @@ row count_state holds the state that the logic counts in to the same one (model 
 - The stretch rows phase_noise_stretch and pushing are missed.
 - The coil, bias, buffer, divider and clamp are not drawn, so their rows are on their schematics.
 - The specification's two rule scripts of the project's own (LU.b and the wide-line spacing) are not
-  written, because signoff's DRC runs the kit's deck, which holds those rules.
+  written, because signoff's DRC runs the kit's deck, which holds those rules. The deck's wide-line
+  checks measure with shielding and do not report a space beside a wide part whose edge is the line's
+  own; the same rules run without shielding at commit 46209e8 report nothing on the drawn core.
 - The tuning curves above are at each corner's calibrated code and trim only; `make curves` draws every
   code at tt alone, at the middle trim.

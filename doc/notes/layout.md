@@ -43,7 +43,9 @@ remakes the picture.
 - Each side's 28 um coupling MIM is below its varactors, with the 12.5 um trim MIM below it. The
   bottom plate of the coupling MIM and the top plate of the trim MIM meet on one Metal5 plate, which
   is the tank port. The trim's bottom plate goes down to a Metal2 vss strap, whose height follows the
-  trim size.
+  trim size. That bottom plate is a Metal5 plate 13.7 um wide, and the tank port's strip above it
+  runs beside it for 11.1 um, so the two keep 0.6 um (M5.f, a line wider than 10 um over a run of
+  more than 10 um).
 - Each gate node comes down the outer edge on its own Metal2 line from the varactor rows to its
   MIM's top plate, which it reaches through a stack of vias. A Metal3 run joins it there to the gate
   end of its resistor.
@@ -76,15 +78,20 @@ remakes the picture.
 
 ## Results
 
-The rows come from `signoff run signoff/core.toml` after `make views` (commit c5c278b, the tuning
-cell with its gate resistors tapped for the bypass), which ends `SIGNOFF PASS core`. The start-up
+The rows come from `signoff run signoff/core.toml` after `make views` (commit 46209e8, the tuning
+cell with its gate resistors tapped for the bypass and its trim MIMs 0.6 um below the tank strip),
+which ends `SIGNOFF PASS core`. DRC is signoff's run of the kit's deck. The deck's wide-line checks
+(M1.e, M1.f and their Metal2 to Metal5 kin) measure with shielding, so they do not report a space
+that faces a wide part where its edge lies on the line's own edge. Run without shielding (KLayout's
+transparent option) at the same commit, in a run not kept in the project, those rules and TopMetal2's
+report nothing on the three cells and on `core.gds`. The start-up
 figures are the least of four points, band codes 0 and 15 at vtune 0 and 1.2 V, at each of trims 0,
 8 and 15, on the folded view below.
 
 | cell | DRC | LVS | area |
 |---|---|---|---|
 | pair | clean | matched, 14 devices | 9841.3 um2 |
-| tuning | clean | matched, 70 devices | 9672.7 um2 |
+| tuning | clean | matched, 70 devices | 9677.9 um2 |
 | bank | clean | matched, 121 devices | 4363.7 um2 |
 
 Start-up safety factor on the extracted cells (limit at least 2):
