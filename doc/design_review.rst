@@ -252,8 +252,9 @@ Rows from the review of the second and third landings (prefix M) and of the plan
      - The block runs of a corner are made once and shared by its benches, keyed on the corner, the
        cells and the model's code; the calibration's draws run in four processes; the CPU time of
        every run is printed.
-     - the whole of .ci/run on a clean clone: 29 minutes 2 s against 30 (commit a8c0243), with
-       the counted runs of count_state; the README's budgets table.
+     - the whole of .ci/run on a clean clone: 38 minutes 30 s against 30 (commit 0458669), missed
+       and carried as pending row cpu_budget; 29 minutes 2 s at a8c0243 with the same benches on a
+       faster day of the host; the README's budgets table.
    * - K1
      - Steps of 6% and a slope read to ±2.7% do not fit the 150/70 budget.
      - blocking
@@ -281,8 +282,8 @@ Rows from the review of the second and third landings (prefix M) and of the plan
        block runs' drive started at its mean (12 to 17% down to 1.7 to 3.2%), the tank's common
        mode in the harmonic runs, midpoints in the vtune table, and the level terms carried past
        the taps, which took out a kink at the middle trim.
-     - row slope_error (within ±1%) at four corners: +0.76, +0.92, +0.19 and -0.33% at tt,
-       ss_hot, ss_cold and ff_cold. The harmonic term follows the blocks' current at 3 f across
+     - row slope_error (within ±1%) at four corners: +0.64, +0.92, +0.17 and -0.21% at tt,
+       ss_hot, ss_cold and ff_cold (CI run of 0458669). The harmonic term follows the blocks' current at 3 f across
        the trims, so the model's count difference per trim step is within 5% of the transistors'
        (model note, attempt 5).
    * - K5

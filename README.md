@@ -28,8 +28,8 @@ cross-coupled pair and the varactors) are simulated on the kit's RF card (rfmode
 
 ## Results
 
-Figures come from the `signoff run` of both configurations in the `.ci/run` of commit a8c0243 on a clean
-clone with an empty HOME on 2026-12-26 (`SIGNOFF PASS core`, and `SIGNOFF PASS puttank` with all 34
+Figures come from the `signoff run` of both configurations in the `.ci/run` of commit 0458669 on a clean
+clone with an empty HOME on 2026-12-27 (`SIGNOFF PASS core`, and `SIGNOFF PASS puttank` with all 34
 rows met; the two stretch rows are missed and gate nothing). `doc/datasheet.md` carries the same figures with their margins, the tuning curves, the phase-noise
 estimate and power by block. Each row holds its worst over the corners tt, ss_hot, ss_cold and ff_cold,
 or over 10 fixed-seed mismatch samples where the row says so. Every bench simulates the drawn pair,
@@ -44,15 +44,15 @@ and 5 at trims 5, 5, 1 and 8 at tt, ss_hot, ss_cold and ff_cold.
 | row | limit | worst | where | source | status |
 |---|---|---|---|---|---|
 | function_typical: divide ratio, whole macro | 15.99 to 16.01 | 16.000 | tt | extracted core | met |
-| function: margin of 2.5 GHz inside the range | at least 0 MHz | 137.9 MHz | ff_cold | extracted core | met |
+| function: margin of 2.5 GHz inside the range | at least 0 MHz | 138.0 MHz | ff_cold | extracted core | met |
 | startup: safety factor, trims 0, 8 and 15 | at least 2 | 2.274 | ss_hot, trim 15 | extracted core | met |
-| startup_mismatch | at least 2 | 2.879 | tt, 10 samples | extracted core | met |
+| startup_mismatch | at least 2 | 2.880 | tt, 10 samples | extracted core | met |
 | amplitude: differential peak at the buffer input, trims 8 and 15 | at least 0.6 V | 0.852 V | ss_hot | extracted core | met |
 | amplitude_mismatch | at least 0.6 V | 1.001 V | tt, 10 samples | extracted core | met |
-| kvco_min: least slope of the 0.1 V steps of vtune from 0.4 to 0.8 V, at the model's code and trim | at least 70 MHz/V | 71.5 MHz/V | ss_cold (72.1 at tt, 72.8 at ss_hot, 72.7 at ff_cold) | extracted core | met |
+| kvco_min: least slope of the 0.1 V steps of vtune from 0.4 to 0.8 V, at the model's code and trim | at least 70 MHz/V | 71.6 MHz/V | ss_cold (72.1 at tt, 72.8 at ss_hot, 72.7 at ff_cold) | extracted core | met |
 | kvco_max: greatest slope of the same steps | at most 150 MHz/V | 146.0 MHz/V | ff_cold | extracted core | met |
-| vtune_at_target | 0.3 to 0.9 V | 0.580 to 0.643 V | ss_cold, ss_hot | extracted core | met |
-| phase_noise (estimate) | at most -108 dBc/Hz | -108.14 dBc/Hz | ff_cold (-110.63 at tt, -112.26 at ss_hot, -112.32 at ss_cold) | extracted core | met |
+| vtune_at_target | 0.3 to 0.9 V | 0.580 to 0.642 V | ss_cold, ss_hot | extracted core | met |
+| phase_noise (estimate) | at most -108 dBc/Hz | -108.14 dBc/Hz | ff_cold (-110.63 at tt, -112.25 at ss_hot, -112.32 at ss_cold) | extracted core | met |
 | power | at most 8.5 mW | 7.34 mW | tt | extracted core | met |
 | calibration_yield: 500 draws of k, 3.3% sigma | at least 99% | 99.8% | ff_cold (100% elsewhere) | model | met |
 | agreement: 16 codes at vtune 0.6 V | at most 0.4% | 0.112% | ss_cold | model against extracted core | met |
@@ -60,17 +60,17 @@ and 5 at trims 5, 5, 1 and 8 at tt, ss_hot, ss_cold and ff_cold.
 | logic_slack: setup and hold, slow and fast, 5% derate | at least 0 ns | 0.102 ns | fast, hold | routed logic | met |
 | logic_route: violations after detailed routing | none | 0 | | routed logic | met |
 | phase_noise_stretch (stretch) | at most -114 dBc/Hz | -108.14 dBc/Hz | ff_cold | extracted core | missed |
-| pushing (stretch) | at most 30 MHz/V | 282.5 MHz/V | ss_cold | extracted core | missed |
+| pushing (stretch) | at most 30 MHz/V | 282.6 MHz/V | ss_cold | extracted core | missed |
 
 Rows of the project's own configuration, from the design review:
 
 | row | limit | worst | where | source | status |
 |---|---|---|---|---|---|
-| coverage_top: code 0 at vtune 0.85 V, at the picked trim | at least 2.61 GHz | 2.620 GHz | ff_cold | extracted core | met |
+| coverage_top: code 0 at vtune 0.85 V, at the picked trim | at least 2.61 GHz | 2.621 GHz | ff_cold | extracted core | met |
 | coverage_bottom: code 15 at vtune 0.35 V, at the picked trim | at most 2.39 GHz | 2.305 GHz | ff_cold | extracted core | met |
 | coverage_bottom_hot_low: the same at ff, 85 C, vdd 1.08 V, trim 8 | at most 2.39 GHz | 2.376 GHz | ff_cold at 85 C, 1.08 V | extracted core | met |
-| slope_error: model's difference between the clamp taps against the transistors | within ±1% | +0.92% | ss_hot (+0.76 tt, +0.19 ss_cold, -0.33 ff_cold) | model against extracted core | met |
-| count_state: the taps' difference counted with clamp high against the settled loop state, at the picked code and trim | within ±1% | +0.45% | ff_cold (+0.10 tt, -0.09 ss_hot, -0.22 ss_cold) | extracted core | met |
+| slope_error: model's difference between the clamp taps against the transistors | within ±1% | +0.92% | ss_hot (+0.64 tt, +0.17 ss_cold, -0.21 ff_cold) | model against extracted core | met |
+| count_state: the taps' difference counted with clamp high against the settled loop state, at the picked code and trim | within ±1% | +0.47% | ff_cold (+0.13 tt, -0.09 ss_hot, -0.23 ss_cold) | extracted core | met |
 | trim_error: model at trim 15 against the transistors | within ±0.4% | +0.077% | tt | model against extracted core | met |
 | swing_law: model swing against transistors at codes 0, 7, 15 | at most 5% | 0.34% | ff_cold | model against extracted core | met |
 | clamp_error after 2 us, both taps | at most 10 mV | 2.36 mV | ss_cold | extracted core | met |
@@ -157,7 +157,7 @@ the project, the same rules report nothing on the three drawn cells and the core
 | tuning | 9677.9 um2 | clean | matched |
 | bank | 4363.7 um2 | clean | matched |
 
-The areas are signoff's CELL.area_um2 from `signoff run signoff/core.toml` at commit 46209e8,
+The areas are signoff's CELL.area_um2 from the `signoff run signoff/core.toml` of the CI run above,
 which ended SIGNOFF PASS core. The pair halves are interdigitated in
 common centroid with end dummies, the two sides of the tuning network mirror each other about the
 tank axis, and each bit of the bank has its units in mirror pairs about the centre of a 16-slot
@@ -235,24 +235,28 @@ start-up bench), 1.80 mW in the bias, buffer, clamp and the buffer's dummy load,
 divider and bank drivers, and 0.09 mW in the reference (datasheet, power).
 
 CPU time of each ngspice run, as the benches print it (`cpu_s_NAME`), least to greatest over the four
-corners, from the CI run of commit a8c0243, with many runs sharing the cores. A run repeated at the
+corners, from the CI run of commit 0458669, with many runs sharing the cores. A run repeated at the
 sign-off options after a lost step prints the CPU time of its second run only.
 
 | run | CI | budget |
 |---|---|---|
-| amplitude bench, one macro a run, three runs side by side | 30 to 71 s a run | 30 s a core-and-buffer transient: missed |
-| pushing bench, one deck of two macros | 79 to 104 s | |
-| whole bench, one macro (6 ns first run, 80 ns measured run) | 106 to 260 s a run, two runs a corner | 120 s a whole-macro transient: missed at every corner's code 0 run and at code 15 at tt, ss_cold and ff_cold |
-| agreement bench, one core-and-buffer transient a code (16 a corner) | the largest of each corner 31.5 to 54.6 s | 30 s a core-and-buffer transient: missed |
-| model block runs (DC, AC, driven and harmonic decks), made once a corner and shared by the agreement, calibration, tuning, phase-noise and pushing benches | 195 to 218 s a corner | |
-| tuning bench, twelve runs of one macro after the model's runs | 32 to 73 s a run | |
-| tuning bench, two counted runs with clamp high (6 ns first run, two 20 ns pull runs, 30 ns measured run) | 96 to 128 s a run | |
-| phase noise bench, the offset deck of five cores with buffer | 169 to 223 s | |
-| flow bench, ORFS | 177 s of CPU, 233 s of wall time | |
-| the whole `.ci/run` | 29 minutes 2 s of wall time, 213 minutes of CPU | 30 minutes on 8 cores: met |
+| amplitude bench, one macro a run, three runs side by side | 42 to 76 s a run | 30 s a core-and-buffer transient: missed |
+| pushing bench, one deck of two macros | 138 to 175 s | |
+| whole bench, one macro (6 ns first run, 80 ns measured run) | 130 to 365 s a run, two runs a corner | 120 s a whole-macro transient: missed at every run |
+| agreement bench, one core-and-buffer transient a code (16 a corner) | the largest of each corner 40.2 to 82.4 s | 30 s a core-and-buffer transient: missed |
+| model block runs (DC, AC, driven and harmonic decks), made once a corner and shared by the agreement, calibration, tuning, phase-noise and pushing benches | 240 to 279 s a corner | |
+| tuning bench, twelve runs of one macro after the model's runs | 39 to 98 s a run | |
+| tuning bench, two counted runs with clamp high (6 ns first run, two 20 ns pull runs, 30 ns measured run) | 144 to 192 s a run | |
+| phase noise bench, the offset deck of five cores with buffer | 224 to 302 s | |
+| flow bench, ORFS | 240 s of CPU, 317 s of wall time | |
+| the whole `.ci/run` | 38 minutes 30 s of wall time (CPU total not taken) | 30 minutes on 8 cores: missed |
 
 The oscillator runs take reltol 1e-3 and the folded view of the drawn cells. The code 0 runs at
 ff_cold lose the step at that tolerance and run again at the sign-off options. The counted runs take
-about 15 CPU-minutes, and the whole run now sits within a minute of its budget. Earlier CI runs of the
-same benches moved by up to two minutes from run to run, so a run over 30 minutes can be expected.
-Single runs over their budget remain.
+about 23 CPU-minutes. This run missed the 30-minute aim by 8.5 minutes, and the pending list carries
+it as cpu_budget. The ends of the ranges above lie 7 to 75% above those of the CI run of a8c0243 (29
+minutes 2 s), whose circuits differ only by the trim MIMs' 50 nm shift and whose benches make the same
+runs. On the same host and day, the tuning bench at tt, run alone, took 6 minutes 5 s and 237.5 s of
+block runs on commit 9a835ad (the circuits of a8c0243) and 5 minutes 56 s and 224.9 s on the layout of
+0458669, so the host ran slower than on 2026-12-26 and the change added no runs. Single runs over
+their budget remain.

@@ -8,7 +8,7 @@ buffer drives the serializer clock, and a divide-by-16 feeds the calibration log
 code at start-up, trims the varactor gate bias from the slope that it counts, and then hands vtune to the
 PLL.
 
-Every figure below comes from the CI run of commit a8c0243 on 2026-12-26 (`.ci/run` on a clean clone with an empty HOME, `SIGNOFF PASS core` and `SIGNOFF PASS puttank`, with the two stretch rows missed), unless its line names another run. The tables of rows and the plots were made from that run's `build/signoff` by `tools/datasheet.py` (`make datasheet`).
+Every figure below comes from the CI run of commit 0458669 on 2026-12-27 (`.ci/run` on a clean clone with an empty HOME, `SIGNOFF PASS core` and `SIGNOFF PASS puttank`, with the two stretch rows missed), unless its line names another run. The tables of rows and the plots were made from that run's `build/signoff` by `tools/datasheet.py` (`make datasheet`).
 
 ## Ports
 
@@ -73,34 +73,34 @@ low, band 0, trim 8).
 | row | limit | worst | margin | where | source |
 |---|---|---|---|---|---|
 | function_typical | 15.99 to 16.01 | 16 | 0.0095 | tt | extracted core |
-| function | at least 0 MHz | 137.9 | 138 | ff_cold | extracted core |
+| function | at least 0 MHz | 138 | 138 | ff_cold | extracted core |
 | startup | at least 2 | 2.274 | 0.274 | ss_hot | extracted core |
-| startup_mismatch | at least 2 | 2.879 | 0.879 | tt sample 9 | extracted core |
+| startup_mismatch | at least 2 | 2.88 | 0.88 | tt sample 9 | extracted core |
 | amplitude | at least 0.6 V | 0.8524 | 0.252 | ss_hot | extracted core |
 | amplitude_mismatch | at least 0.6 V | 1.001 | 0.401 | tt sample 2 | extracted core |
-| kvco_min | at least 70 MHz/V | 71.54 | 1.54 | ss_cold | extracted core |
-| kvco_max | at most 150 MHz/V | 146 | 4 | ff_cold | extracted core |
-| vtune_at_target | 0.3 to 0.9 V | 0.6429 | 0.257 | ss_hot | extracted core |
-| phase_noise | at most -108 dBc/Hz | -108.1 | 0.137 | ff_cold | extracted core |
+| kvco_min | at least 70 MHz/V | 71.57 | 1.57 | ss_cold | extracted core |
+| kvco_max | at most 150 MHz/V | 146 | 3.96 | ff_cold | extracted core |
+| vtune_at_target | 0.3 to 0.9 V | 0.6423 | 0.258 | ss_hot | extracted core |
+| phase_noise | at most -108 dBc/Hz | -108.1 | 0.136 | ff_cold | extracted core |
 | power | at most 8.5 mW | 7.339 | 1.16 | tt | extracted core |
 | calibration_yield | at least 99 % | 99.8 | 0.8 | ff_cold | model |
-| agreement | at most 0.4 % | 0.1122 | 0.288 | ss_cold | model against extracted core |
+| agreement | at most 0.4 % | 0.1118 | 0.288 | ss_cold | model against extracted core |
 | logic_bench | at most 0 | 0 | 0 | tt | RTL in Icarus and d_cosim |
 | logic_slack | at least 0 ns | 0.1016 | 0.102 | tt | routed logic (ORFS) |
 | logic_route | at most 0 | 0 | 0 | tt | routed logic (ORFS) |
 | phase_noise_stretch (stretch) | at most -114 dBc/Hz | -108.1 | -5.86 | ff_cold | extracted core |
-| pushing (stretch) | at most 30 MHz/V | 282.5 | -253 | ss_cold | extracted core |
-| coverage_top | at least 2.61e+09 Hz | 2.62e+09 | 1.05e+07 | ff_cold | extracted core |
-| coverage_bottom | at most 2.39e+09 Hz | 2.305e+09 | 8.5e+07 | ff_cold | extracted core |
+| pushing (stretch) | at most 30 MHz/V | 282.6 | -253 | ss_cold | extracted core |
+| coverage_top | at least 2.61e+09 Hz | 2.621e+09 | 1.05e+07 | ff_cold | extracted core |
+| coverage_bottom | at most 2.39e+09 Hz | 2.305e+09 | 8.49e+07 | ff_cold | extracted core |
 | coverage_bottom_hot_low | at most 2.39e+09 Hz | 2.376e+09 | 1.42e+07 | ff_cold temp=85 vdd=1.08 | extracted core |
 | clamp_error | at most 10 mV | 2.357 | 7.64 | ss_cold | extracted core |
 | settle_tail | at most 1 % | 0.04013 | 0.96 | ss_cold | extracted core |
 | settle_vvar | at most 10 mV | 0.461 | 9.54 | ss_cold | extracted core |
 | settle_gate | at most 10 mV | 2.657 | 7.34 | ss_cold | extracted core |
-| slope_error | -1 to 1 % | 0.9188 | 0.0812 | ss_hot | model against extracted core |
-| count_state | -1 to 1 % | 0.4453 | 0.555 | ff_cold | extracted core |
-| trim_error | -0.4 to 0.4 % | 0.0772 | 0.323 | tt | model against extracted core |
-| swing_law | at most 5 % | 0.343 | 4.66 | ff_cold | model against extracted core |
+| slope_error | -1 to 1 % | 0.9197 | 0.0803 | ss_hot | model against extracted core |
+| count_state | -1 to 1 % | 0.4726 | 0.527 | ff_cold | extracted core |
+| trim_error | -0.4 to 0.4 % | 0.0767 | 0.323 | tt | model against extracted core |
+| swing_law | at most 5 % | 0.34 | 4.66 | ff_cold | model against extracted core |
 | idle_current | at most 5 uA | 0.5537 | 4.45 | ss_hot | extracted core |
 | idle_divider | at most 0 | 0 | 0 | tt | extracted core |
 | output_swing | at least 0.3 V | 0.3828 | 0.0828 | ss_hot | extracted core |
@@ -129,8 +129,8 @@ picks with k = 1 at each corner, on the whole macro at vtune 0.3 to 0.9 V.
 | corner | code | trim | vtune at 2.5 GHz | slopes of the 0.1 V steps from 0.4 to 0.8 V | count difference between the clamp taps |
 |---|---|---|---|---|---|
 | tt | 6 | 5 | 0.624 V | 72.1 to 143.2 MHz/V | 410 |
-| ss_hot | 7 | 5 | 0.643 V | 72.8 to 139.5 MHz/V | 404 |
-| ss_cold | 6 | 1 | 0.580 V | 71.5 to 138.9 MHz/V | 405 |
+| ss_hot | 7 | 5 | 0.642 V | 72.8 to 139.5 MHz/V | 404 |
+| ss_cold | 6 | 1 | 0.580 V | 71.6 to 138.9 MHz/V | 405 |
 | ff_cold | 5 | 8 | 0.605 V | 72.7 to 146.0 MHz/V | 412 |
 
 Kvco falls with vtune at every corner, because the varactors work on the depletion flank of their C-V
@@ -139,7 +139,7 @@ taps lands on 410 counts, where both Kvco rows hold on the transistors (tuning n
 moves vvar by about 12.7 mV and the count difference by about 3%. At the model's pick the transistors'
 counts land at 404 to 412, and both rows hold at every corner, kvco_min by 2.2% at ss_cold and kvco_max
 by 2.7% at ff_cold. The logic counts with clamp high, and the count it reads there differs from the
-settled loop state by -0.22 to +0.45% over the four corners (row count_state).
+settled loop state by -0.23 to +0.47% over the four corners (row count_state).
 
 ## Phase noise
 
@@ -158,7 +158,7 @@ white part reads -115.8 dBc/Hz (loaded Q 4.71, differential peak 1.17 V, F 8.7),
 add -110.2 dBc/Hz from the pair and tail, -116.7 from the PMOS gates and -119.6 from the varactor gates
 with their bias and trim ladder, so the phase noise's 1/f^3 corner sits at 4.8 MHz. The device's own
 flicker corner, 23 MHz, taken as Leeson's corner would give -101.9 dBc/Hz, which the bench prints as a
-bound. The other corners read -110.63 (tt), -112.26 (ss_hot) and -112.32 dBc/Hz (ss_cold). The tail
+bound. The other corners read -110.63 (tt), -112.25 (ss_hot) and -112.32 dBc/Hz (ss_cold). The tail
 gate filter (40 pF) and the vbp filter (400 kOhm) were grown for this row (phase noise note, attempt 10).
 
 ## Power
@@ -206,10 +206,10 @@ note describes the law and its parameters.
 
 | corner | largest error against the transistors, 16 codes at vtune 0.6 V | swing law error, codes 0, 7 and 15 | model's difference between the clamp taps against the transistors | calibration yield |
 |---|---|---|---|---|
-| tt | 0.099% | 0.14% | +0.76% | 100% |
-| ss_hot | 0.108% | 0.22% | +0.92% | 100% |
-| ss_cold | 0.112% | 0.19% | +0.19% | 100% |
-| ff_cold | 0.098% | 0.34% | -0.33% | 99.8% |
+| tt | 0.097% | 0.14% | +0.64% | 100% |
+| ss_hot | 0.108% | 0.26% | +0.92% | 100% |
+| ss_cold | 0.112% | 0.17% | +0.17% | 100% |
+| ff_cold | 0.096% | 0.34% | -0.21% | 99.8% |
 
 The transistor runs are the core, coil, bias, buffer and clamp at each code, started from a settled
 bias; the model was not fitted to them. The model's block runs hold clamp low, as the loop does, and
@@ -227,7 +227,7 @@ row count_state holds the state that the logic counts in to the same one (model 
 - Supply pushing. The stretch row pushing reads 135 (ff_cold) to 283 MHz/V (ss_cold) against 30 MHz/V,
   and the trim ladder adds to it, most at ss_cold, where its mirror has 59 mV of headroom. A PLL must hold vdd clean in its loop bandwidth, or
   carry it in its noise budget.
-- Kvco. The slopes of the 0.1 V steps from 0.4 to 0.8 V span 71.5 to 146.0 MHz/V over the four
+- Kvco. The slopes of the 0.1 V steps from 0.4 to 0.8 V span 71.6 to 146.0 MHz/V over the four
   corners at the model's pick, and the slope at a single point runs further out near both ends of the
   window. The loop's gain margin must carry both. kvco_min keeps 2.2% at ss_cold and kvco_max 2.7% at
   ff_cold. In silicon the logic counts the real VCO.

@@ -196,8 +196,8 @@ lead-in from 0.4 to 3.6 ns moved no point by more than 0.05 fF, and a first run 
 
 The tuning network's block runs hold clamp low, as the macro does in the loop. The calibration
 counts with clamp high, and row count_state holds the two states together on the transistors (the
-taps' D with clamp high against the settled loop state, within ±1% and at most 0.45% off at the four
-corners, tuning note), so the same tables serve the model's calibration. The block runs were tried
+taps' D with clamp high against the settled loop state, within ±1% and at most 0.47% off at the four
+corners in the CI run of 0458669, tuning note), so the same tables serve the model's calibration. The block runs were tried
 with clamp high at tt, on the cell with its bypass tap a quarter of the way along each gate
 resistor (commit ca72406). There the 38 gates of a deck each pull the one shared vvar node through
 137 kOhm, and the tuning network read 0.4 to 3.5 fF more than with clamp low, most at low vtune.
