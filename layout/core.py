@@ -542,7 +542,9 @@ def tuning(devices):
     rows = VARACTORS // ROW_FINGERS
     top = y_var + (rows - 1) * pitch
     line = outer + 11.0
-    y_trim = -4.7 - TRIM_CAP  # the trim's bottom plate, over 10 um wide, keeps 0.6 um (M5.f) from the tank strip
+    y_strip = -3.5  # lower edge of the tank port strip under the coupling MIM
+    # the trim's bottom plate, over 10 um wide, keeps 0.6 um (M5.f) from the strip; the plate reaches 0.6 um past the MIM
+    y_trim = y_strip - 0.6 - 0.6 - TRIM_CAP
     y_strap = y_trim - 1.45
 
     # VARACTORS
@@ -572,7 +574,7 @@ def tuning(devices):
             return x if side > 0 else -x - size
         d.place(cap_name(COUPLING_CAP_TUNING), left_edge(2.0, COUPLING_CAP_TUNING), 0.0)
         d.place(cap_name(TRIM_CAP), left_edge(2.0, TRIM_CAP), y_trim)
-        d.port(net, 5, side * 4.0, -3.5, side * (COUPLING_CAP_TUNING + 2.0), -0.5)
+        d.port(net, 5, side * 4.0, y_strip, side * (COUPLING_CAP_TUNING + 2.0), -0.5)
 
         # trim top plate up to the tank plate
         d.box(METAL[6], side * 6.18, -4.0 - TRIM_CAP / 2, side * 7.82, -1.68)
